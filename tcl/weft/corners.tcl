@@ -1,0 +1,238 @@
+# Corner names and model sections
+
+namespace eval ::weft::corners {
+    variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+    variable table {}
+    variable kits {sky130 sky130A/libs.tech/combined}
+}
+
+# Read the names file in a safe interpreter
+proc ::weft::corners::read_names {{path ""}} {
+    variable root
+    if {$path eq ""} {
+        set path [file join $root corners names.tcl]
+    }
+    if {![file readable $path]} {
+        error "corner names: cannot read $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+
+    set table [dict create general {} process {} temperature {} supply {}]
+    set reader [interp create -safe]
+    foreach group {general process temperature supply} {
+        interp alias $reader $group {} ::weft::corners::add_entry table $group
+    }
+    try {
+        $reader eval $text
+    } on error {message} {
+        interp delete $reader
+        error "corner names: $path: $message"
+    }
+    interp delete $reader
+
+    foreach group {general process temperature supply} {
+        if {[dict size [dict get $table $group]] == 0} {
+            error "corner names: $path defines no $group name"
+        }
+    }
+    return $table
+}
+
+# Check and store one entry of a group
+proc ::weft::corners::add_entry {tableName group name args} {
+    upvar 1 $tableName table
+    switch -- $group {
+        general {
+            set pattern {^[A-Z][a-z]+$}
+            if {[llength $args] != 0} {
+                error "general name $name takes no value"
+            }
+            set value {}
+        }
+        process {
+            set pattern {^K[a-z]+$}
+            if {[llength $args] != 1 || [catch {dict size [lindex $args 0]}]} {
+                error "process $name needs one dictionary of devices, res, cap and extraction"
+            }
+            set value [dict merge {mismatch 0} [lindex $args 0]]
+            if {[lsort [dict keys $value]] ne {cap devices extraction mismatch res}} {
+                error "process $name: the keys are devices, res, cap, extraction and mismatch"
+            }
+            if {[dict get $value devices] ni {tt ss ff sf fs}} {
+                error "process $name: devices [dict get $value devices] is not one of tt ss ff sf fs"
+            }
+            foreach part {res cap} {
+                if {[dict get $value $part] ni {typ low high}} {
+                    error "process $name: $part [dict get $value $part] is not one of typ low high"
+                }
+            }
+            if {([dict get $value res] eq "typ") != ([dict get $value cap] eq "typ")} {
+                error "process $name: resistance and capacitance are typical together or not at all"
+            }
+            if {[dict get $value extraction] ni {typical hrhc lrlc hrlc lrhc}} {
+                error "process $name: extraction [dict get $value extraction] is not a Magic style variant"
+            }
+            if {[dict get $value mismatch] ni {0 1}} {
+                error "process $name: mismatch is 0 or 1"
+            }
+        }
+        temperature - supply {
+            set pattern [expr {$group eq "temperature" ? {^T[a-z]$} : {^V[a-z]$}}]
+            if {[llength $args] != 1 || ![string is double -strict [lindex $args 0]]} {
+                error "$group $name needs one number"
+            }
+            set value [lindex $args 0]
+        }
+    }
+    if {![regexp $pattern $name]} {
+        error "$group name $name does not match $pattern"
+    }
+    if {[dict exists $table $group $name]} {
+        error "$group name $name is defined twice"
+    }
+    dict set table $group $name $value
+    return
+}
+
+# Names table, read once
+proc ::weft::corners::names {} {
+    variable table
+    if {[dict size $table] == 0} {
+        set table [read_names]
+    }
+    return $table
+}
+
+# Split a corner name into its parts
+proc ::weft::corners::parse {corner {table ""}} {
+    if {$table eq ""} {
+        set table [names]
+    }
+    if {![regexp {^([A-Z][a-z]+)(K[a-z]+)(T[a-z])(V[a-z])$} $corner -> general process temp supply]} {
+        error "corner $corner is not a name of the form GtKttTtVt"
+    }
+    foreach {group name} [list general $general process $process temperature $temp supply $supply] {
+        if {![dict exists $table $group $name]} {
+            error "corner $corner: $name is not a $group name"
+        }
+    }
+    set result [dict get $table process $process]
+    dict set result name $corner
+    dict set result process $process
+    dict set result temp [dict get $table temperature $temp]
+    dict set result vdd [dict get $table supply $supply]
+    dict set result temperature_name $temp
+    dict set result supply_name $supply
+    return $result
+}
+
+# Cache key: devices, temperature and supply, and the RC names where they matter
+proc ::weft::corners::key {corner {rc_matters 0} {table ""}} {
+    set parts [parse $corner $table]
+    set devices [dict get $parts devices]
+    if {[dict get $parts mismatch]} {
+        append devices mm
+    }
+    set key "${devices}_[dict get $parts temperature_name]_[dict get $parts supply_name]"
+    if {$rc_matters} {
+        append key "_r[dict get $parts res]_c[dict get $parts cap]"
+    }
+    return $key
+}
+
+# Folder of the kit's combined model files
+proc ::weft::corners::model_folder {{kit sky130}} {
+    variable kits
+    global env
+    if {![dict exists $kits $kit]} {
+        error "kit $kit is unknown: the model sections are known for [join [dict keys $kits] {, }]"
+    }
+    if {![info exists env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set"
+    }
+    set folder [file join $env(PDK_ROOT) [dict get $kits $kit]]
+    if {![file readable [file join $folder sky130.lib.spice]]} {
+        error "kit $kit: no sky130.lib.spice in $folder"
+    }
+    return $folder
+}
+
+# Cards of one section of a model library, nested sections written out
+proc ::weft::corners::section_cards {path section} {
+    set channel [open $path]
+    set lines [split [read $channel] \n]
+    close $channel
+
+    set cards {}
+    set inside 0
+    foreach line $lines {
+        set line [string trim $line]
+        if {!$inside} {
+            if {[regexp -nocase "^\\.lib\\s+$section\$" $line]} {
+                set inside 1
+            }
+            continue
+        }
+        if {[regexp -nocase {^\.endl} $line]} {
+            return $cards
+        }
+        set words [regexp -all -inline {\S+} [string map {\" "" ' ""} $line]]
+        switch -regexp -- [string tolower [lindex $words 0]] {
+            {^\.lib$} {
+                set nested [file join [file dirname $path] [lindex $words 1]]
+                foreach card [section_cards $nested [lindex $words 2]] {
+                    lappend cards $card
+                }
+            }
+            {^\.include$} {
+                lappend cards [list include [file join [file dirname $path] [lindex $words 1]]]
+            }
+            {^\.} {
+                lappend cards [list card $line]
+            }
+        }
+    }
+    error "model library $path has no complete section $section"
+}
+
+# Cards of a process and RC name: the device section with its RC files swapped in
+proc ::weft::corners::process_cards {process {kit sky130} {table ""}} {
+    if {$table eq ""} {
+        set table [names]
+    }
+    if {![dict exists $table process $process]} {
+        error "$process is not a process name"
+    }
+    set entry [dict get $table process $process]
+    set section [dict get $entry devices]
+    if {[dict get $entry mismatch]} {
+        append section _mm
+    }
+    set folder [model_folder $kit]
+    set cards [section_cards [file join $folder sky130.lib.spice] $section]
+
+    set res [dict get $entry res]
+    set cap [dict get $entry cap]
+    set swapped {}
+    foreach card $cards {
+        lassign $card kind text
+        if {$kind eq "include"} {
+            set relative [string range $text [string length $folder]+1 end]
+            if {[file join $folder $relative] ne $text} {
+                error "$process: include $text lies outside $folder"
+            }
+            if {$res ne "typ"} {
+                set relative [string map [list res_nom res_$res cap_nom cap_$cap \
+                    res_typical__cap_typical res_${res}__cap_${cap}] $relative]
+            }
+            if {![file readable [file join $folder $relative]]} {
+                error "$process: the kit has no $relative"
+            }
+            set text $relative
+        }
+        lappend swapped [list $kind $text]
+    }
+    return $swapped
+}
