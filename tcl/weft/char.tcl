@@ -1,0 +1,373 @@
+# Corner characterisation with grid refinement
+
+namespace eval ::weft::char {
+    variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+    # Refinement target and limit: percent of the simulated value, or ns
+    variable target {2.5 0.001}
+    variable limit {5.0 0.002}
+    variable axis_limit 24
+    variable gmin 1e-15
+    variable gmin_change 5.0
+    variable quantities {delay transition}
+    variable session {}
+}
+
+# Read a cache file
+proc ::weft::char::read_cache {path} {
+    if {![file readable $path]} {
+        error "no measurement cache $path: characterise the corner first"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    if {[catch {dict size $text}] || ![dict exists $text key] || ![dict exists $text cells]} {
+        error "measurement cache $path is not readable"
+    }
+    return $text
+}
+
+# Write a cache file in one step
+proc ::weft::char::write_cache {path cache} {
+    file mkdir [file dirname $path]
+    set channel [open $path.part w]
+    puts $channel $cache
+    close $channel
+    file rename -force $path.part $path
+}
+
+# Netlist of a cell
+proc ::weft::char::netlist {cell settings} {
+    variable root
+    if {[dict exists $settings netlist]} {
+        return [dict get $settings netlist]
+    }
+    return [file join $root build extracted $cell.spice]
+}
+
+# Whether a netlist holds a PDK resistor or capacitor
+proc ::weft::char::holds_passives {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return [regexp -nocase {sky130_fd_pr__(res|cap)_} $text]
+}
+
+# Characterise cells at a corner into the cache
+proc ::weft::char::char_corner {corner args} {
+    variable root
+    set folder [file join $root build char]
+    set only {}
+    foreach {option value} $args {
+        switch -- $option {
+            -folder {set folder $value}
+            -cells {set only $value}
+            default {error "char_corner: unknown option $option"}
+        }
+    }
+    set parts [weft::corners::parse $corner]
+    set cells [weft::lib::selected $only]
+
+    set rc_matters 0
+    foreach cell $cells {
+        set path [netlist $cell [dict get $weft::lib::cells $cell]]
+        if {![file readable $path]} {
+            error "$cell: no netlist $path (extract the cells first)"
+        }
+        set rc_matters [expr {$rc_matters || [holds_passives $path]}]
+    }
+    set key [weft::corners::key $corner $rc_matters]
+    set run [file join $folder $key]
+    file mkdir $run
+    puts "char $corner: cache $key, [llength $cells] cells"
+
+    variable session
+    set session [weft::ngspice::open_session $run]
+    set cache [dict create key $key corner $corner section [dict get $parts process] \
+        temp [dict get $parts temp] vdd [dict get $parts vdd] cells {}]
+    try {
+        foreach cell $cells {
+            dict set cache cells $cell [char_cell $cell $parts $run]
+        }
+    } finally {
+        dict set cache commands [dict get $session commands]
+        weft::ngspice::close_session session
+    }
+    write_cache [file join $run cache.dict] $cache
+    puts "char $corner: wrote [file join $run cache.dict]"
+    return $key
+}
+
+# One cell: receivers, arcs and leakage
+proc ::weft::char::char_cell {cell parts run} {
+    variable session
+    variable gmin
+    variable gmin_change
+    set settings [dict get $weft::lib::cells $cell]
+    set inputs [dict get $settings input]
+    set outputs [dict get $settings output]
+    set bench [weft::measure::bench $cell $inputs $outputs [netlist $cell $settings] $parts]
+    set deck [file join $run $cell.sp]
+    set channel [open $deck w]
+    puts -nonewline $channel [weft::measure::deck $bench]
+    close $channel
+    weft::ngspice::send session [list "source [file normalize $deck]"]
+
+    set template [dict get $weft::lib::templates [dict get $settings delay]]
+    set slews [dict get $template index_1]
+    set loads [dict get $template index_2]
+    set middle_slew [lindex $slews [expr {[llength $slews] / 2}]]
+    set middle_load [lindex $loads [expr {[llength $loads] / 2}]]
+    set result [dict create status ok problems {} pins {} arcs {} leakage {}]
+
+    # Receivers at the middle slew and load
+    foreach pin $inputs {
+        set levels [dict create]
+        foreach other $inputs {
+            if {$other ne $pin} {
+                dict set levels $other 0
+            }
+        }
+        foreach arc [dict get $settings arcs] {
+            if {[dict get $arc related_pin] eq $pin} {
+                set levels [dict get $arc levels]
+                break
+            }
+        }
+        set output_loads [dict create]
+        foreach output $outputs {
+            dict set output_loads $output [expr {$middle_load * 1e-12}]
+        }
+        foreach edge {rise fall} {
+            dict set result pins $pin $edge [weft::measure::receiver session $bench $pin $edge $levels \
+                [expr {$middle_slew * 1e-9}] $output_loads]
+        }
+        dict set result pins $pin slew $middle_slew
+        dict set result pins $pin load $middle_load
+        puts "  $cell $pin: rise [format %.4g [dict get $result pins $pin rise first]] pF, fall [format %.4g [dict get $result pins $pin fall first]] pF to the threshold"
+    }
+
+    # Arcs, each output edge refined on its own grid
+    foreach arc [dict get $settings arcs] {
+        foreach edge {rise fall} {
+            set input_edge [expr {([dict get $arc sense] eq "negative_unate") == ($edge eq "rise") ? "fall" : "rise"}]
+            set measured [dict create related [dict get $arc related_pin] pin [dict get $arc pin] \
+                edge $edge input_edge $input_edge levels [dict get $arc levels]]
+            set table [refine [list ::weft::char::arc_point $bench $measured] $slews $loads]
+            set name "[dict get $arc related_pin]->[dict get $arc pin] when '[dict get $arc when]' $edge"
+            dict set result arcs [list [dict get $arc related_pin] [dict get $arc pin] [dict get $arc when] $edge] $table
+            puts [format "  %s %s: %dx%d points, %d runs, worst centre %.2f of the target" $cell $name \
+                [llength [dict get $table index_1]] [llength [dict get $table index_2]] \
+                [dict get $table runs] [dict get $table worst]]
+            if {[dict get $table status] ne "ok"} {
+                dict set result status failed
+                dict lappend result problems "$name: [dict get $table status]"
+            }
+        }
+    }
+
+    # Leakage of each listed state
+    foreach state [dict get $settings leakage] {
+        set powers [weft::measure::leakage session $bench [dict get $state levels] $gmin]
+        set change [gmin_change "$cell leakage when [dict get $state when]" \
+            [dict get $powers power] [dict get $powers power_finer]]
+        dict set result leakage [dict get $state when] [dict replace $powers change $change]
+    }
+    weft::ngspice::send session {remcirc}
+    return $result
+}
+
+# Grid of one arc edge, refined until every cell centre interpolates within the target
+proc ::weft::char::refine {simulator slews loads} {
+    variable target
+    variable limit
+    variable axis_limit
+    variable quantities
+    set slews [lmap value $slews {format %.6g $value}]
+    set loads [lmap value $loads {format %.6g $value}]
+    set known [dict create]
+    set runs 0
+    while {1} {
+        # Grid and cell centres
+        foreach s $slews {
+            foreach l $loads {
+                simulate known runs $s $l
+            }
+        }
+        set tables [tables $known $slews $loads]
+        set centres {}
+        set failing {}
+        for {set i 0} {$i < [llength $slews] - 1} {incr i} {
+            for {set j 0} {$j < [llength $loads] - 1} {incr j} {
+                set s [weft::interp::midpoint [lindex $slews $i] [lindex $slews $i+1]]
+                set l [weft::interp::midpoint [lindex $loads $j] [lindex $loads $j+1]]
+                simulate known runs $s $l
+                set centre [centre_error $known $tables $slews $loads $s $l]
+                lappend centres $centre
+                if {[dict get $centre target] > 1} {
+                    lappend failing [list $i $j]
+                }
+            }
+        }
+        if {[llength $failing] == 0} {
+            break
+        }
+
+        # Axis of each failing cell, from its edge midpoints
+        set split_slews {}
+        set split_loads {}
+        foreach cell $failing {
+            lassign $cell i j
+            lassign [lrange $slews $i $i+1] s1 s2
+            lassign [lrange $loads $j $j+1] l1 l2
+            set s [weft::interp::midpoint $s1 $s2]
+            set l [weft::interp::midpoint $l1 $l2]
+            set slew_miss 0
+            set load_miss 0
+            foreach {point ends} [list [list $s $l1] [list $s1 $l1 $s2 $l1] [list $s $l2] [list $s1 $l2 $s2 $l2]] {
+                simulate known runs {*}$point
+                set slew_miss [expr {max($slew_miss, [edge_error $known $point $ends])}]
+            }
+            foreach {point ends} [list [list $s1 $l] [list $s1 $l1 $s1 $l2] [list $s2 $l] [list $s2 $l1 $s2 $l2]] {
+                simulate known runs {*}$point
+                set load_miss [expr {max($load_miss, [edge_error $known $point $ends])}]
+            }
+            foreach axis [weft::interp::split_choice $slew_miss $load_miss] {
+                if {$axis eq "slew"} {
+                    lappend split_slews $i
+                } else {
+                    lappend split_loads $j
+                }
+            }
+        }
+        set split_slews [lsort -integer -unique $split_slews]
+        set split_loads [lsort -integer -unique $split_loads]
+        set room_slews [expr {$axis_limit - [llength $slews]}]
+        set room_loads [expr {$axis_limit - [llength $loads]}]
+        if {[llength $split_slews] > $room_slews || [llength $split_loads] > $room_loads} {
+            # At the axis limit, judge the centres against the hard limit
+            break
+        }
+        set slews [weft::interp::split_axis $slews $split_slews]
+        set loads [weft::interp::split_axis $loads $split_loads]
+    }
+
+    set worst 0
+    set status ok
+    foreach centre $centres {
+        set worst [expr {max($worst, [dict get $centre target])}]
+        if {[dict get $centre limit] > 1 && $status eq "ok"} {
+            set status [format "a centre misses interpolation by %.3g ps (%.3g %%) at slew %s ns, load %s pF, with %d and %d points" \
+                [expr {[dict get $centre error] * 1000}] [dict get $centre percent] \
+                [dict get $centre slew] [dict get $centre load] [llength $slews] [llength $loads]]
+        }
+    }
+    set result [tables $known $slews $loads]
+    dict set result index_1 $slews
+    dict set result index_2 $loads
+    dict set result centres $centres
+    dict set result worst $worst
+    dict set result runs $runs
+    dict set result status $status
+    return $result
+}
+
+# Simulate a point once
+proc ::weft::char::simulate {knownName runsName slew load} {
+    upvar 1 $knownName known $runsName runs simulator simulator
+    set point [list $slew $load]
+    if {[dict exists $known $point]} {
+        return [dict get $known $point]
+    }
+    set values [{*}$simulator $slew $load $known]
+    incr runs
+    dict set known $point $values
+    return $values
+}
+
+# One arc point in the corner's session
+proc ::weft::char::arc_point {bench arc slew load known} {
+    variable session
+    # Stop time from the nearest load already run, scaled up for a heavier load
+    set after 1e-9
+    set best {}
+    dict for {other values} $known {
+        set other_load [lindex $other 1]
+        if {$best eq "" || abs($other_load - $load) < abs([lindex $best 0] - $load)} {
+            set best [list $other_load [dict get $values after]]
+        }
+    }
+    if {$best ne ""} {
+        lassign $best other_load other_after
+        set after [expr {max(2e-10, 1.5 * $other_after * max(1.0, double($load) / $other_load))}]
+    }
+    return [weft::measure::arc_point session $bench $arc [expr {$slew * 1e-9}] [expr {$load * 1e-12}] $after]
+}
+
+# Change of a leakage power at a tenfold smaller gmin, in percent
+proc ::weft::char::gmin_change {where power finer} {
+    variable gmin
+    variable gmin_change
+    if {![string is double -strict $power] || ![string is double -strict $finer] || $power <= 0 || $finer <= 0} {
+        error "$where: leakage [list $power] and [list $finer] nW are not physical"
+    }
+    set change [expr {100.0 * abs($finer - $power) / $power}]
+    if {$change >= $gmin_change} {
+        error "$where: [format %.4g $power] nW at gmin $gmin moves [format %.3g $change] % at a tenfold smaller gmin"
+    }
+    return $change
+}
+
+# Tables of every quantity on a grid
+proc ::weft::char::tables {known slews loads} {
+    set result [dict create]
+    foreach quantity {delay transition energy} {
+        set rows {}
+        foreach s $slews {
+            set row {}
+            foreach l $loads {
+                lappend row [dict get $known [list $s $l] $quantity]
+            }
+            lappend rows $row
+        }
+        dict set result $quantity $rows
+    }
+    return $result
+}
+
+# Worst interpolation error at a centre, against the target and the limit
+proc ::weft::char::centre_error {known tables slews loads s l} {
+    variable target
+    variable limit
+    variable quantities
+    set worst [dict create target 0 limit 0 slew $s load $l error 0 percent 0 quantity delay]
+    foreach quantity $quantities {
+        set simulated [dict get $known [list $s $l] $quantity]
+        set interpolated [weft::interp::bilinear $slews $loads [dict get $tables $quantity] $s $l]
+        set against_target [expr {abs([weft::interp::miss $simulated $interpolated {*}$target])}]
+        set against_limit [expr {abs([weft::interp::miss $simulated $interpolated {*}$limit])}]
+        if {$against_target > [dict get $worst target]} {
+            set worst [dict create target $against_target limit $against_limit slew $s load $l \
+                error [expr {$interpolated - $simulated}] \
+                percent [expr {100.0 * ($interpolated - $simulated) / abs($simulated)}] quantity $quantity]
+        }
+    }
+    return $worst
+}
+
+# Error of linear interpolation along one edge, over the target
+proc ::weft::char::edge_error {known point ends} {
+    variable target
+    variable quantities
+    lassign $ends s1 l1 s2 l2
+    lassign $point s l
+    set share [expr {$s1 == $s2 ? double($l - $l1) / ($l2 - $l1) : double($s - $s1) / ($s2 - $s1)}]
+    set worst 0
+    foreach quantity $quantities {
+        set v1 [dict get $known [list $s1 $l1] $quantity]
+        set v2 [dict get $known [list $s2 $l2] $quantity]
+        set simulated [dict get $known $point $quantity]
+        set interpolated [expr {$v1 + $share * ($v2 - $v1)}]
+        set worst [expr {max($worst, abs([weft::interp::miss $simulated $interpolated {*}$target]))}]
+    }
+    return $worst
+}

@@ -1,0 +1,9 @@
+# weft package
+
+package require Tcl 8.6
+namespace eval ::weft {}
+
+foreach part {corners interp ngspice measure lib char liberty} {
+    source [file join [file dirname [info script]] $part.tcl]
+}
+package provide weft 0.1
