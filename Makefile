@@ -1,0 +1,62 @@
+# weft-drive flow
+
+SHELL := /bin/bash
+LAUNCH ?=
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+CELLS := weft_inv_1 weft_inv_2 weft_inv_4
+CI_CORNERS := GtKttTtVt GtKssThVl GtKhlTtVl GtKlhTtVl
+
+EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+CHAR_SOURCES := char/weft.tcl corners/corners.spi templates/bench.sp \
+	$(addprefix tcl/weft/,char.tcl measure.tcl ngspice.tcl interp.tcl lib.tcl corners.tcl)
+LIB_SOURCES := tcl/weft/liberty.tcl $(foreach cell,$(CELLS),cells/$(cell)/$(cell).lef)
+LIBS := $(foreach corner,$(CI_CORNERS),build/liberty/$(corner)/weft__$(corner).lib)
+
+.PHONY: all lib libs extract views corners unit test clean
+
+all: libs
+
+# Typical library
+lib: build/liberty/GtKttTtVt/weft__GtKttTtVt.lib
+
+# Libraries of the CI corners, side by side under make -j
+libs: $(LIBS)
+
+# Extracted cells, as the sign-off simulates them
+extract: $(EXTRACTED)
+
+# One signoff call for every cell, because its runs share a build folder
+$(EXTRACTED) &: $(foreach cell,$(CELLS),cells/$(cell)/$(cell).mag cells/$(cell)/$(cell).spice) signoff/weft.toml
+	signoff extract signoff/weft.toml $(CELLS)
+
+# Layout and LEF from each cell's Magic script
+views: $(foreach cell,$(CELLS),cells/$(cell)/$(cell).mag)
+
+cells/%.mag: cells/%.tcl cells/draw.tcl
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) $<
+
+# Model sections of the corner names
+corners: corners/corners.spi
+
+corners/corners.spi: corners/names.tcl corners/generate.tcl tcl/weft/corners.tcl
+	tclsh corners/generate.tcl
+
+# Rules for measuring and writing each corner, one cache for corners that share devices
+build/rules.mk: char/weft.tcl corners/names.tcl bin/weft $(EXTRACTED)
+	mkdir -p build
+	bin/weft rules $(CI_CORNERS) > $@.part
+	mv $@.part $@
+
+ifeq ($(filter clean unit views corners,$(MAKECMDGOALS)),)
+include build/rules.mk
+endif
+
+unit:
+	tclsh tests/unit/all.tcl
+
+test:
+	tests/flow.sh
+
+clean:
+	rm -rf build

@@ -1,0 +1,45 @@
+#!/usr/bin/env bash
+# Everything that CI checks
+set -u -o pipefail
+cd "$(dirname "$0")/.."
+jobs=${JOBS:-2}
+failed=()
+times=()
+
+# Run one step and keep its time
+step() {
+    local name=$1
+    shift
+    local start=$SECONDS
+    echo "== $name: $*"
+    "$@"
+    local status=$?
+    local took=$((SECONDS - start))
+    times+=("$(printf '%-22s %5d s  %s' "$name" "$took" "$([ $status -eq 0 ] && echo ok || echo "failed ($status)")")")
+    echo "== $name: $took s, exit $status"
+    [ $status -eq 0 ] || failed+=("$name")
+    return $status
+}
+
+# Print the step times
+summary() {
+    echo
+    echo "Step times (s)"
+    printf '%s\n' "${times[@]}"
+    echo "total ${SECONDS} s"
+}
+
+step tools tests/tools.sh || { summary; exit 1; }
+step unit make unit
+step extract make -j"$jobs" extract || { summary; exit 1; }
+step characterise make -j"$jobs" libs || { summary; exit 1; }
+step signoff-weft signoff run signoff/weft.toml
+step signoff-weft_models signoff run signoff/weft_models.toml
+step pending tclsh tests/pending.tcl
+summary
+
+if [ ${#failed[@]} -gt 0 ]; then
+    echo "failed steps: ${failed[*]}"
+    exit 1
+fi
+echo "every step passed"

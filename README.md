@@ -1,0 +1,87 @@
+# weft-drive
+
+weft-drive characterises a small sky130 standard-cell library for timing and power and writes it as Liberty that OpenSTA and Yosys read. The library is meant for the digital glue of a sensor chip that runs at the low end of the sky130 supply, at 1.7 V, and whose timing is set by long RC routes. Every number in the written Liberty comes from the kit's own ngspice runs on the cells' extracted netlists. No table is copied from a shipped library.
+
+The cells are drawn from `sky130_fd_pr` devices on the `unithd` site, so a placer can mix them with the kit's tap and fill cells.
+
+| Cell | Function | Devices |
+|---|---|---|
+| `weft_inv_1` | `Y = !A` | nfet_01v8 0.55/0.15, pfet_01v8_hvt 0.85/0.15 |
+| `weft_inv_2` | `Y = !A` | two fingers of each |
+| `weft_inv_4` | `Y = !A` | four fingers of each |
+
+## Setting up
+
+You need the tools below on your PATH, and `PDK_ROOT` set to the folder that holds `sky130A`.
+
+| Tool | Used for |
+|---|---|
+| tclsh 8.6 with tcllib | the kit itself and its tests |
+| ngspice 45 | every measurement |
+| Magic and Netgen | drawing, extraction and LVS of the cells |
+| KLayout | the kit's DRC deck |
+| OpenSTA (`sta`) and Yosys | reading the written Liberty |
+| `signoff` | the project's sign-off command |
+
+`signoff` judges what the kit builds. It simulates the extracted cells again and compares them with the written Liberty. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failed only on items of the pending list, `signoff/pending`, and is not signed off.
+
+Two commands do all of the set-up on a fresh machine.
+
+```
+make lib     # characterise the library at GtKttTtVt into build/liberty/
+make test    # everything that CI checks
+```
+
+`make lib` extracts the cells with `signoff extract`, measures them at the typical corner and writes `build/liberty/GtKttTtVt/weft__GtKttTtVt.lib`. `make test` runs the unit tests, extracts the cells, characterises the four CI corners side by side, runs `signoff run` on `signoff/weft.toml` and `signoff/weft_models.toml`, and prints the pending list with the time of each step. It fails when a sign-off fails or when a pending row names an accuracy figure. `.ci/run` installs what is missing and calls `make test` with an empty home folder.
+
+## Corners
+
+A corner name joins one name of each group with no separator, as the reference simulation flow names them (the document titled "Simulation", section "Corner names"). `GtKssThVl` is slow devices with high R and high C, at 125 °C and 1.7 V.
+
+| Group | Names |
+|---|---|
+| General | `Gt` |
+| Process and RC | `Ktt Kss Kff Ksf Kfs Khh Khl Klh Kll`, and `Kttmm` for mismatch |
+| Temperature | `Tl` −40 °C, `Tt` 27 °C, `Tm` 42.4 °C, `Th` 125 °C |
+| Supply | `Vl` 1.7 V, `Vt` 1.8 V, `Vh` 1.9 V |
+
+In `Kss`, `Kff`, `Ksf` and `Kfs` the letters name the devices, and the RC comes with them (high with slow, low with fast, typical with the skewed corners). In `Khh`, `Khl`, `Klh` and `Kll` the devices are typical and the letters name resistance, then capacitance. `corners/names.tcl` holds the table and `corners/generate.tcl` writes `corners/corners.spi` from it and from the PDK's `libs.tech/combined` files, with the same files in the same order as the sign-off command's own headers. Run `make corners` after a PDK update and commit both files.
+
+CI characterises `GtKttTtVt`, `GtKssThVl`, `GtKhlTtVl` and `GtKlhTtVl`. The cell netlists hold plain R and C and no PDK resistor or capacitor, so the RC names change nothing in a cell simulation. The measurement cache in `build/char/` is therefore keyed by devices, temperature and supply, and `GtKhlTtVl` and `GtKlhTtVl` share the runs of `tt_Tt_Vl`. Each Liberty header names the cache and the corner whose run made it.
+
+## Characterising
+
+The library is described in `char/weft.tcl` with `define_template`, `define_cell`, `define_arc` and `define_leakage`. Each corner is measured in one ngspice process, run in pipe mode with `num_threads=1`, and the results go to `build/char/KEY/cache.dict`. `bin/weft lib CORNER` writes the Liberty from the cache alone, in seconds. Each step is a file target of the Makefile, so `make -j8 libs` runs corners side by side, and a scheduler runs them with a prefix:
+
+```
+make -j8 libs LAUNCH="srun -n1"     # Slurm
+make -j8 libs LAUNCH="bsub -I"      # LSF
+```
+
+| Figure | Definition |
+|---|---|
+| input waveform | a straight ramp, whose 20 to 80 % time is the slew index |
+| `cell_rise`, `cell_fall` | 50 % of the input to 50 % of the output |
+| `rise_transition`, `fall_transition` | 20 % to 80 % of the output |
+| `rise_capacitance`, `fall_capacitance` | input charge from the start of the edge to its 50 % crossing, over half the swing, at the template's middle slew and load |
+| `capacitance` | input charge over the full swing, averaged over both edges |
+| `internal_power` | energy from VPWR and VPB over the run, less leakage, and less the load's C·V² on a rising output |
+| `leakage_power` | every listed input state, all supply and input currents, at gmin 1e-15 |
+
+A leakage state fails unless a tenfold smaller gmin moves it by less than 5 %. A measure that finds no crossing, a run that does not converge or settle, and a value outside its physical range stop the corner with the cell, arc and point named. No table entry is filled by default.
+
+After the first pass on the template's grid, every grid cell's centre is simulated and compared with bilinear interpolation in the index values, as OpenSTA interpolates. A centre that misses by more than 2.5 % or 1 ps (the larger) splits its slew or load interval, whichever the simulated edge midpoints show to be the more curved. Splitting repeats until every centre is within that target. An axis holds at most 24 points. An arc that reaches that limit with a centre still beyond 5 % or 2 ps is failed, its cell is left out of that corner's Liberty, and it must stand on the pending list as `weft_models:liberty:CELL/CORNER/present` with its error.
+
+## Layout
+
+| Folder | Contents |
+|---|---|
+| `bin/weft` | the command line |
+| `tcl/weft/` | the Tcl package: corners, library commands, measurement, ngspice session, interpolation, characterisation, Liberty writer |
+| `templates/` | SPICE deck templates |
+| `corners/` | corner names, their generator and the generated `corners.spi` |
+| `cells/` | one folder for each cell: schematic, Magic script, layout, LEF and Verilog model |
+| `char/` | the library description |
+| `signoff/` | sign-off configurations, the locked limits and `pending` |
+| `tests/` | unit tests, the flow script, `cases/` (inputs the project writes) and `fixtures/` (files taken from elsewhere) |
+| `doc/` | the design review table and the measured CI times |
