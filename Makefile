@@ -30,16 +30,17 @@ extract: $(EXTRACTED)
 $(EXTRACTED) &: $(foreach cell,$(CELLS),cells/$(cell)/$(cell).mag cells/$(cell)/$(cell).spice) signoff/weft.toml
 	signoff extract signoff/weft.toml $(CELLS)
 
-# Layout and LEF from each cell's Magic script
-views: $(foreach cell,$(CELLS),cells/$(cell)/$(cell).mag)
+# Layout and LEF from each cell's Magic script, on request only, for the
+# same reason as the corners
+views:
+	for cell in $(CELLS); do \
+		magic -dnull -noconsole -rcfile $(MAGIC_RC) cells/$$cell/$$cell.tcl || exit 1; \
+	done
 
-cells/%.mag: cells/%.tcl cells/draw.tcl
-	magic -dnull -noconsole -rcfile $(MAGIC_RC) $<
-
-# Model sections of the corner names
-corners: corners/corners.spi
-
-corners/corners.spi: corners/names.tcl corners/generate.tcl tcl/weft/corners.tcl
+# Model sections of the corner names, rewritten on request only, because a
+# fresh checkout gives no order of file times. A unit test holds the
+# committed file equal to a fresh generation.
+corners:
 	tclsh corners/generate.tcl
 
 # Rules for measuring and writing each corner, one cache for corners that share devices
@@ -48,7 +49,7 @@ build/rules.mk: char/weft.tcl corners/names.tcl bin/weft $(EXTRACTED)
 	bin/weft rules $(CI_CORNERS) > $@.part
 	mv $@.part $@
 
-ifeq ($(filter clean unit views corners,$(MAKECMDGOALS)),)
+ifeq ($(filter clean unit test views corners,$(MAKECMDGOALS)),)
 include build/rules.mk
 endif
 
