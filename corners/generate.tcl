@@ -7,12 +7,17 @@ package require weft
 
 set kit sky130
 set output [file join $root corners corners.spi]
+set usage "usage: generate.tcl ?-kit KIT? ?-o FILE?"
+if {[llength $argv] % 2 != 0} {
+    puts stderr $usage
+    exit 2
+}
 foreach {option value} $argv {
     switch -- $option {
         -kit {set kit $value}
         -o {set output $value}
         default {
-            puts stderr "usage: generate.tcl ?-kit KIT? ?-o FILE?"
+            puts stderr $usage
             exit 2
         }
     }

@@ -57,8 +57,16 @@ proc ::weft::corners::add_entry {tableName group name args} {
                 error "process $name needs one dictionary of devices, res, cap and extraction"
             }
             set value [dict merge {mismatch 0} [lindex $args 0]]
-            if {[lsort [dict keys $value]] ne {cap devices extraction mismatch res}} {
-                error "process $name: the keys are devices, res, cap, extraction and mismatch"
+            set keys {devices res cap extraction mismatch}
+            foreach key [dict keys $value] {
+                if {$key ni $keys} {
+                    error "process $name: unknown key $key (the keys are [join $keys {, }])"
+                }
+            }
+            foreach key $keys {
+                if {![dict exists $value $key]} {
+                    error "process $name: no $key"
+                }
             }
             if {[dict get $value devices] ni {tt ss ff sf fs}} {
                 error "process $name: devices [dict get $value devices] is not one of tt ss ff sf fs"
@@ -80,8 +88,9 @@ proc ::weft::corners::add_entry {tableName group name args} {
         }
         temperature - supply {
             set pattern [expr {$group eq "temperature" ? {^T[a-z]$} : {^V[a-z]$}}]
-            if {[llength $args] != 1 || ![string is double -strict [lindex $args 0]]} {
-                error "$group $name needs one number"
+            # Take plain decimals only, since string is double also takes NaN, Inf and hex
+            if {[llength $args] != 1 || ![regexp {^[-+]?[0-9]+(\.[0-9]*)?([eE][-+]?[0-9]+)?$} [lindex $args 0]]} {
+                error "$group $name needs one decimal number, not [lrange $args 0 end]"
             }
             set value [lindex $args 0]
         }
@@ -191,6 +200,10 @@ proc ::weft::corners::section_cards {path section} {
             }
             {^\.} {
                 lappend cards [list card $line]
+            }
+            {^$} - {^\*} {}
+            default {
+                error "model library $path, section $section: cannot read the line '$line'"
             }
         }
     }

@@ -54,16 +54,25 @@ proc ::weft::interp::miss {simulated interpolated percent floor} {
 
 # Midpoint of two index values, rounded to keep Liberty indices short
 proc ::weft::interp::midpoint {low high} {
-    return [format %.6g [expr {($low + $high) / 2.0}]]
+    set middle [format %.6g [expr {($low + $high) / 2.0}]]
+    if {!($low < $middle && $middle < $high)} {
+        error "the interval $low to $high is too short to split at six digits"
+    }
+    return $middle
 }
 
 # Insert midpoints of the marked intervals into an axis
 proc ::weft::interp::split_axis {axis intervals} {
     set result {}
     set marked [lsort -integer -unique $intervals]
+    foreach i $marked {
+        if {$i < 0 || $i + 1 >= [llength $axis]} {
+            error "interval $i is not an interval of the axis $axis"
+        }
+    }
     for {set i 0} {$i < [llength $axis]} {incr i} {
         lappend result [lindex $axis $i]
-        if {$i in $marked && $i + 1 < [llength $axis]} {
+        if {$i in $marked} {
             lappend result [midpoint [lindex $axis $i] [lindex $axis $i+1]]
         }
     }

@@ -88,7 +88,14 @@ proc ::weft::lib::define_cell {args} {
         foreach input [dict get $settings input] {
             dict set levels $input 0
         }
-        evaluate $expression $levels
+        if {[catch {evaluate $expression $levels} message]} {
+            error "define_cell $name: $message"
+        }
+    }
+    foreach pin [dict get $settings output] {
+        if {![dict exists [dict get $settings function] $pin]} {
+            error "define_cell $name: output $pin has no function"
+        }
     }
     if {[dict exists $cells $name]} {
         error "define_cell $name: defined twice"
@@ -120,7 +127,9 @@ proc ::weft::lib::define_arc {args} {
         dict set settings when ""
     }
     # Sense from the function under the side state
-    set levels [side_levels [dict get $cell input] [dict get $settings related_pin] [dict get $settings when]]
+    if {[catch {side_levels [dict get $cell input] [dict get $settings related_pin] [dict get $settings when]} levels]} {
+        error "define_arc $name: $levels"
+    }
     set function [dict get [dict get $cell function] [dict get $settings pin]]
     set low [evaluate $function [dict replace $levels [dict get $settings related_pin] 0]]
     set high [evaluate $function [dict replace $levels [dict get $settings related_pin] 1]]
@@ -142,7 +151,9 @@ proc ::weft::lib::define_leakage {args} {
         error "define_leakage: no cell $name"
     }
     set inputs [dict get $cells $name input]
-    set levels [condition [dict get $settings when] $inputs]
+    if {[catch {condition [dict get $settings when] $inputs} levels]} {
+        error "define_leakage $name: $levels"
+    }
     if {[dict size $levels] != [llength $inputs]} {
         error "define_leakage $name: when [dict get $settings when] must give every input a level"
     }
@@ -175,6 +186,9 @@ proc ::weft::lib::condition {when inputs} {
     foreach term [split [string map {" " ""} $when] &] {
         if {![regexp {^(!?)([A-Za-z_][A-Za-z0-9_]*)$} $term -> negated pin] || $pin ni $inputs} {
             error "when '$when': '$term' is not an input or its negation"
+        }
+        if {[dict exists $levels $pin]} {
+            error "when '$when' names $pin twice"
         }
         dict set levels $pin [expr {$negated eq "" ? 1 : 0}]
     }
