@@ -15,4 +15,10 @@
 * Cell and loads
 xdut @PORTS@ @CELL@
 @LOADS@
+
+* Charge meters: the current of each supply and input into a capacitor that
+* the simulator integrates as it does the cell's own charge, from zero at the
+* start of a transient. The 1e12 ohm only gives an operating point a path to
+* ground.
+@METERS@
 .end

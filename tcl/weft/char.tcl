@@ -86,7 +86,7 @@ proc ::weft::char::char_corner {corner args} {
         temp [dict get $parts temp] vdd [dict get $parts vdd] cells {}]
     try {
         foreach cell $cells {
-            dict set cache cells $cell [char_cell $cell $parts $run]
+            dict set cache cells $cell [char_cell $cell $parts]
         }
     } finally {
         dict set cache commands [dict get $session commands]
@@ -98,7 +98,7 @@ proc ::weft::char::char_corner {corner args} {
 }
 
 # One cell: receivers, arcs and leakage
-proc ::weft::char::char_cell {cell parts run} {
+proc ::weft::char::char_cell {cell parts} {
     variable session
     variable gmin
     variable gmin_change
@@ -106,11 +106,6 @@ proc ::weft::char::char_cell {cell parts run} {
     set inputs [dict get $settings input]
     set outputs [dict get $settings output]
     set bench [weft::measure::bench $cell $inputs $outputs [netlist $cell $settings] $parts]
-    set deck [file join $run $cell.sp]
-    set channel [open $deck w]
-    puts -nonewline $channel [weft::measure::deck $bench]
-    close $channel
-    weft::ngspice::send session [list "source [file normalize $deck]"]
 
     set template [dict get $weft::lib::templates [dict get $settings delay]]
     set slews [dict get $template index_1]
@@ -149,9 +144,9 @@ proc ::weft::char::char_cell {cell parts run} {
     # Arcs, each output edge refined on its own grid
     foreach arc [dict get $settings arcs] {
         foreach edge {rise fall} {
-            set input_edge [expr {([dict get $arc sense] eq "negative_unate") == ($edge eq "rise") ? "fall" : "rise"}]
+            set input_edge [input_edge [dict get $arc sense] $edge]
             set measured [dict create related [dict get $arc related_pin] pin [dict get $arc pin] \
-                edge $edge input_edge $input_edge levels [dict get $arc levels]]
+                when [dict get $arc when] edge $edge input_edge $input_edge levels [dict get $arc levels]]
             set table [refine [list ::weft::char::arc_point $bench $measured] $slews $loads]
             set name "[dict get $arc related_pin]->[dict get $arc pin] when '[dict get $arc when]' $edge"
             dict set result arcs [list [dict get $arc related_pin] [dict get $arc pin] [dict get $arc when] $edge] $table
@@ -172,16 +167,24 @@ proc ::weft::char::char_cell {cell parts run} {
             [dict get $powers power] [dict get $powers power_finer]]
         dict set result leakage [dict get $state when] [dict replace $powers change $change]
     }
-    weft::ngspice::send session {remcirc}
+    weft::measure::unload session
     return $result
+}
+
+# Input edge that makes an output edge through an arc of a sense
+proc ::weft::char::input_edge {sense edge} {
+    if {$sense ni {positive_unate negative_unate} || $edge ni {rise fall}} {
+        error "no input edge for a $sense arc and a $edge output"
+    }
+    if {($sense eq "negative_unate") == ($edge eq "rise")} {
+        return fall
+    }
+    return rise
 }
 
 # Grid of one arc edge, refined until every cell centre interpolates within the target
 proc ::weft::char::refine {simulator slews loads} {
-    variable target
-    variable limit
     variable axis_limit
-    variable quantities
     set slews [lmap value $slews {format %.6g $value}]
     set loads [lmap value $loads {format %.6g $value}]
     set known [dict create]
@@ -204,7 +207,7 @@ proc ::weft::char::refine {simulator slews loads} {
                 set centre [centre_error $known $tables $slews $loads $s $l]
                 lappend centres $centre
                 if {[dict get $centre target] > 1} {
-                    lappend failing [list $i $j]
+                    lappend failing [list $i $j [dict get $centre target]]
                 }
             }
         }
@@ -213,10 +216,9 @@ proc ::weft::char::refine {simulator slews loads} {
         }
 
         # Axis of each failing cell, from its edge midpoints
-        set split_slews {}
-        set split_loads {}
+        set wanted [dict create slew {} load {}]
         foreach cell $failing {
-            lassign $cell i j
+            lassign $cell i j miss
             lassign [lrange $slews $i $i+1] s1 s2
             lassign [lrange $loads $j $j+1] l1 l2
             set s [weft::interp::midpoint $s1 $s2]
@@ -231,19 +233,32 @@ proc ::weft::char::refine {simulator slews loads} {
                 simulate known runs {*}$point
                 set load_miss [expr {max($load_miss, [edge_error $known $point $ends])}]
             }
-            foreach axis [weft::interp::split_choice $slew_miss $load_miss] {
-                if {$axis eq "slew"} {
-                    lappend split_slews $i
-                } else {
-                    lappend split_loads $j
+            # Keep to axes with room, and take either where neither edge explains the miss
+            set open {}
+            if {[llength $slews] < $axis_limit && [splittable $s1 $s2]} {
+                lappend open slew
+            }
+            if {[llength $loads] < $axis_limit && [splittable $l1 $l2]} {
+                lappend open load
+            }
+            set axes [lmap axis [weft::interp::split_choice $slew_miss $load_miss] {
+                expr {$axis in $open ? $axis : [continue]}
+            }]
+            if {[llength $axes] == 0 && max($slew_miss, $load_miss) < 0.5} {
+                set axes $open
+            }
+            foreach axis $axes {
+                set interval [expr {$axis eq "slew" ? $i : $j}]
+                if {![dict exists $wanted $axis $interval] || [dict get $wanted $axis $interval] < $miss} {
+                    dict set wanted $axis $interval $miss
                 }
             }
         }
-        set split_slews [lsort -integer -unique $split_slews]
-        set split_loads [lsort -integer -unique $split_loads]
-        set room_slews [expr {$axis_limit - [llength $slews]}]
-        set room_loads [expr {$axis_limit - [llength $loads]}]
-        if {[llength $split_slews] > $room_slews || [llength $split_loads] > $room_loads} {
+
+        # Split the worst-missing intervals that fit under the axis limit
+        set split_slews [worst_intervals [dict get $wanted slew] [expr {$axis_limit - [llength $slews]}]]
+        set split_loads [worst_intervals [dict get $wanted load] [expr {$axis_limit - [llength $loads]}]]
+        if {[llength $split_slews] == 0 && [llength $split_loads] == 0} {
             # At the axis limit, judge the centres against the hard limit
             break
         }
@@ -251,15 +266,20 @@ proc ::weft::char::refine {simulator slews loads} {
         set loads [weft::interp::split_axis $loads $split_loads]
     }
 
+    # Worst centre, and the worst one beyond the limit
     set worst 0
-    set status ok
+    set beyond {}
     foreach centre $centres {
         set worst [expr {max($worst, [dict get $centre target])}]
-        if {[dict get $centre limit] > 1 && $status eq "ok"} {
-            set status [format "a centre misses interpolation by %.3g ps (%.3g %%) at slew %s ns, load %s pF, with %d and %d points" \
-                [expr {[dict get $centre error] * 1000}] [dict get $centre percent] \
-                [dict get $centre slew] [dict get $centre load] [llength $slews] [llength $loads]]
+        if {[dict get $centre limit] > 1 && ($beyond eq "" || [dict get $centre limit] > [dict get $beyond limit])} {
+            set beyond $centre
         }
+    }
+    set status ok
+    if {$beyond ne ""} {
+        set status [format "a centre misses interpolation by %.3g ps (%.3g %%) at slew %s ns, load %s pF, with %d and %d points" \
+            [expr {[dict get $beyond error] * 1000}] [dict get $beyond percent] \
+            [dict get $beyond slew] [dict get $beyond load] [llength $slews] [llength $loads]]
     }
     set result [tables $known $slews $loads]
     dict set result index_1 $slews
@@ -269,6 +289,24 @@ proc ::weft::char::refine {simulator slews loads} {
     dict set result runs $runs
     dict set result status $status
     return $result
+}
+
+# Intervals to split, worst miss first, as many as there is room for
+proc ::weft::char::worst_intervals {misses room} {
+    set ranked [lsort -real -decreasing -stride 2 -index 1 [lsort -integer -stride 2 -index 0 $misses]]
+    set chosen {}
+    foreach {interval miss} [lrange $ranked 0 [expr {2 * max(0, $room) - 1}]] {
+        lappend chosen $interval
+    }
+    return [lsort -integer $chosen]
+}
+
+# Whether an interval splits into halves that have midpoints at six digits
+proc ::weft::char::splittable {low high} {
+    if {[catch {weft::interp::midpoint $low $high} middle]} {
+        return 0
+    }
+    return [expr {![catch {weft::interp::midpoint $low $middle}] && ![catch {weft::interp::midpoint $middle $high}]}]
 }
 
 # Simulate a point once
@@ -287,27 +325,41 @@ proc ::weft::char::simulate {knownName runsName slew load} {
 # One arc point in the corner's session
 proc ::weft::char::arc_point {bench arc slew load known} {
     variable session
-    # Stop time from the nearest load already run, scaled up for a heavier load
-    set after 1e-9
+    return [weft::measure::arc_point session $bench $arc [expr {$slew * 1e-9}] [expr {$load * 1e-12}] \
+        [settle_time $slew $load $known]]
+}
+
+# Time to run after the input ramp, from the nearest point already run
+#
+# The estimate is the delay and ten output transitions of that point, scaled
+# up for a heavier load. It is not taken from that point's own run time,
+# because a padded run time grows with every column, and the step limit of a
+# run grows with its length.
+proc ::weft::char::settle_time {slew load known} {
     set best {}
     dict for {other values} $known {
-        set other_load [lindex $other 1]
-        if {$best eq "" || abs($other_load - $load) < abs([lindex $best 0] - $load)} {
-            set best [list $other_load [dict get $values after]]
+        lassign $other other_slew other_load
+        set distance [list [expr {abs($other_load - $load)}] [expr {abs($other_slew - $slew)}]]
+        if {$best eq "" || [lindex $distance 0] < [lindex $best 0 0]
+            || ([lindex $distance 0] == [lindex $best 0 0] && [lindex $distance 1] < [lindex $best 0 1])} {
+            set best [list $distance $other_load $values]
         }
     }
-    if {$best ne ""} {
-        lassign $best other_load other_after
-        set after [expr {max(2e-10, 1.5 * $other_after * max(1.0, double($load) / $other_load))}]
+    if {$best eq ""} {
+        return 1e-9
     }
-    return [weft::measure::arc_point session $bench $arc [expr {$slew * 1e-9}] [expr {$load * 1e-12}] $after]
+    lassign $best distance other_load values
+    set settle [expr {1e-9 * (max(0.0, [dict get $values delay]) + 10 * [dict get $values transition])}]
+    return [expr {max(2e-10, $settle * max(1.0, double($load) / $other_load))}]
 }
 
 # Change of a leakage power at a tenfold smaller gmin, in percent
 proc ::weft::char::gmin_change {where power finer} {
     variable gmin
     variable gmin_change
-    if {![string is double -strict $power] || ![string is double -strict $finer] || $power <= 0 || $finer <= 0} {
+    # Compare so that NaN fails too, since string is double takes it
+    if {![string is double -strict $power] || ![string is double -strict $finer]
+        || !($power > 0 && $power < Inf) || !($finer > 0 && $finer < Inf)} {
         error "$where: leakage [list $power] and [list $finer] nW are not physical"
     }
     set change [expr {100.0 * abs($finer - $power) / $power}]

@@ -2,8 +2,10 @@
 
 namespace eval ::weft::measure {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+    variable models [file join $root corners corners.spi]
     variable power_pins {VPWR vdd VPB vdd VGND 0 VNB 0}
     variable options ".option method=gear reltol=1e-3 trtol=0.15 chgtol=1e-16 klu"
+    variable meter 1e-12
     variable t0 50e-12
     variable settle_tries 4
 }
@@ -11,7 +13,7 @@ namespace eval ::weft::measure {
 # Ports of a subcircuit in a netlist
 proc ::weft::measure::subckt_ports {netlist cell} {
     if {![file readable $netlist]} {
-        error "$cell: cannot read netlist $netlist"
+        error "cannot read the netlist $netlist"
     }
     set channel [open $netlist]
     set text [read $channel]
@@ -31,52 +33,108 @@ proc ::weft::measure::subckt_ports {netlist cell} {
             return $ports
         }
     }
-    error "$cell: netlist $netlist holds no .subckt $cell"
+    error "the netlist $netlist holds no .subckt $cell"
 }
 
-# Model cards of a process name, from corners.spi, with whole include paths
+# Model cards of a process name, from the corners file, with whole include paths
 proc ::weft::measure::model_cards {process {kit sky130}} {
-    variable root
-    set path [file join $root corners corners.spi]
-    if {![file readable $path]} {
-        error "cannot read $path"
+    variable models
+    if {![file readable $models]} {
+        error "cannot read the model sections $models"
     }
     set folder [weft::corners::model_folder $kit]
     set cards {}
-    foreach card [weft::corners::section_cards $path $process] {
+    foreach card [weft::corners::section_cards $models $process] {
         lassign $card kind text
         if {$kind eq "include"} {
-            set relative [string range $text [string length [file dirname $path]]+1 end]
-            set text ".include [file join $folder $relative]"
+            set relative [string range $text [string length [file dirname $models]]+1 end]
+            set text [file join $folder $relative]
+            if {![file readable $text]} {
+                error "section $process of $models includes $text, which cannot be read"
+            }
+            set text ".include $text"
         }
         lappend cards $text
     }
     return $cards
 }
 
-# Bench description of a cell at a corner
+# Bench description of a cell at a corner, read when it is first run
 proc ::weft::measure::bench {cell inputs outputs netlist corner} {
+    return [dict create cell $cell inputs $inputs outputs $outputs \
+        netlist [file normalize $netlist] corner $corner vdd [dict get $corner vdd]]
+}
+
+# Ports of a bench's netlist, checked against its pins and supplies
+proc ::weft::measure::ports {bench} {
     variable power_pins
+    set cell [dict get $bench cell]
+    set netlist [dict get $bench netlist]
+    set inputs [dict get $bench inputs]
+    set outputs [dict get $bench outputs]
     set ports [subckt_ports $netlist $cell]
     foreach pin [concat $inputs $outputs [dict keys $power_pins]] {
         if {$pin ni $ports} {
-            error "$cell: pin $pin is not a port of the netlist $netlist ($ports)"
+            error "pin $pin is not a port of the netlist $netlist ($ports)"
         }
     }
     foreach port $ports {
         if {$port ni $inputs && $port ni $outputs && ![dict exists $power_pins $port]} {
-            error "$cell: netlist port $port is neither a pin nor a supply"
+            error "netlist port $port is neither a pin nor a supply"
         }
     }
-    return [dict create cell $cell inputs $inputs outputs $outputs ports $ports \
-        netlist [file normalize $netlist] corner $corner vdd [dict get $corner vdd]]
+    return $ports
+}
+
+# Load a bench's deck into the session, unless it is loaded already
+proc ::weft::measure::prepare {sessionName bench where} {
+    upvar 1 $sessionName session
+    variable models
+    set identity [list [dict get $bench cell] [dict get $bench netlist] [dict get $bench corner] $models]
+    if {[dict exists $session bench] && [dict get $session bench] eq $identity} {
+        return
+    }
+    try {
+        unload session
+        set text [deck $bench [ports $bench]]
+        set path [file join [dict get $session folder] [dict get $bench cell].sp]
+        set channel [open $path w]
+        puts -nonewline $channel $text
+        close $channel
+        set output [weft::ngspice::send session [list "source [file normalize $path]"]]
+        if {[lsearch -glob $output "Circuit: \\* weft bench for [dict get $bench cell] *"] < 0} {
+            error "ngspice loaded no circuit from $path: [join [lrange $output end-5 end] {; }]"
+        }
+    } on error {message} {
+        error "$where: $message"
+    }
+    dict set session bench $identity
+}
+
+# Remove the loaded deck from the session
+proc ::weft::measure::unload {sessionName} {
+    upvar 1 $sessionName session
+    if {[dict exists $session bench]} {
+        dict unset session bench
+        weft::ngspice::send session [list remcirc]
+    }
+}
+
+# Send commands, naming the point on an error
+proc ::weft::measure::run {sessionName commands where} {
+    upvar 1 $sessionName session
+    if {[catch {weft::ngspice::send session $commands} output]} {
+        error "$where: $output"
+    }
+    return $output
 }
 
 # Deck text of a bench, from the template
-proc ::weft::measure::deck {bench} {
+proc ::weft::measure::deck {bench ports} {
     variable root
     variable power_pins
     variable options
+    variable meter
     variable t0
     set channel [open [file join $root templates bench.sp]]
     set template [read $channel]
@@ -97,8 +155,17 @@ proc ::weft::measure::deck {bench} {
         lappend loads "c_$name $pin 0 {cl_$name}"
     }
     set supplies {}
+    set metered [lmap pin [dict get $bench inputs] {string tolower $pin}]
     dict for {pin level} $power_pins {
         lappend supplies "v_[string tolower $pin] $pin 0 [expr {$level eq "vdd" ? "{vdd}" : 0}]"
+        if {$level eq "vdd"} {
+            lappend metered [string tolower $pin]
+        }
+    }
+    set meters {}
+    foreach name $metered {
+        lappend meters "f_q_$name 0 q_$name v_$name 1" "c_q_$name q_$name 0 $meter" \
+            "r_q_$name q_$name 0 1e12" ".ic v(q_$name)=0"
     }
     lappend params $options
     return [string map [list \
@@ -113,8 +180,9 @@ proc ::weft::measure::deck {bench} {
         @NETLIST@ [dict get $bench netlist] \
         @SUPPLIES@ [join $supplies \n] \
         @INPUTS@ [join $inputs \n] \
-        @PORTS@ [dict get $bench ports] \
-        @LOADS@ [join $loads \n]] $template]
+        @PORTS@ $ports \
+        @LOADS@ [join $loads \n] \
+        @METERS@ [join $meters \n]] $template]
 }
 
 # Number as ngspice prints it, checked
@@ -130,7 +198,7 @@ proc ::weft::measure::number {values name where} {
 }
 
 # Parameters of one transient: input levels, slew and loads
-proc ::weft::measure::setup {bench levels edges slew loads} {
+proc ::weft::measure::setup {bench levels edges slew loads where} {
     set vdd [dict get $bench vdd]
     set commands {}
     foreach pin [dict get $bench inputs] {
@@ -141,7 +209,7 @@ proc ::weft::measure::setup {bench levels edges slew loads} {
         } elseif {[dict exists $levels $pin]} {
             set low [set high [expr {[dict get $levels $pin] ? $vdd : 0}]]
         } else {
-            error "[dict get $bench cell]: input $pin has no level"
+            error "$where: input $pin has no level"
         }
         set name [string tolower $pin]
         lappend commands "alterparam lo_$name=$low" "alterparam hi_$name=$high"
@@ -152,6 +220,16 @@ proc ::weft::measure::setup {bench levels edges slew loads} {
     }
     lappend commands reset
     return $commands
+}
+
+# Charge through a metered source from the start of the run to a time, or to its end
+proc ::weft::measure::charge_commands {name source {time ""}} {
+    variable meter
+    if {$time eq ""} {
+        set at "v(q_$source)\[length(v(q_$source))-1\]"
+        return [list "let $name = $meter*($at-v(q_$source)\[0\])"]
+    }
+    return [list "meas tran ${name}_at find v(q_$source) at=$time" "let $name = $meter*(${name}_at-v(q_$source)\[0\])"]
 }
 
 # Run a transient until every listed node has settled at its rail
@@ -170,7 +248,7 @@ proc ::weft::measure::transient {sessionName bench finals after where} {
         dict for {node level} $finals {
             lappend commands "let end_$node = v($node)\[length(v($node))-1\]" "echo \"@R end_$node \$&end_$node\""
         }
-        set values [weft::ngspice::results [weft::ngspice::send session $commands]]
+        set values [weft::ngspice::results [run session $commands $where]]
         set settled 1
         dict for {node level} $finals {
             set end [number $values end_$node $where]
@@ -181,28 +259,47 @@ proc ::weft::measure::transient {sessionName bench finals after where} {
         if {$settled} {
             return $stop
         }
-        weft::ngspice::send session {destroy all}
+        run session [list "destroy all"] $where
         set after [expr {$after * 4}]
     }
     error "$where: the outputs had not settled at [format %.4g [expr {$stop * 1e9}]] ns after $settle_tries longer runs"
 }
 
+# Values printed by commands that end in echo lines of the names
+proc ::weft::measure::values {sessionName commands names where} {
+    upvar 1 $sessionName session
+    foreach name $names {
+        lappend commands "echo \"@R $name \$&$name\""
+    }
+    lappend commands "destroy all"
+    set values [weft::ngspice::results [run session $commands $where]]
+    set result [dict create]
+    foreach name $names {
+        dict set result $name [number $values $name $where]
+    }
+    return $result
+}
+
 # One arc point: delay, transition and internal energy
 proc ::weft::measure::arc_point {sessionName bench arc slew load {after 1e-9}} {
     upvar 1 $sessionName session
+    variable t0
     set vdd [dict get $bench vdd]
     set related [dict get $arc related]
     set pin [dict get $arc pin]
     set edge [dict get $arc edge]
     set input_edge [dict get $arc input_edge]
-    set where "[dict get $bench cell] $related->$pin $edge at slew [format %.4g [expr {$slew * 1e9}]] ns, load [format %.4g [expr {$load * 1e12}]] pF"
+    set when [expr {[dict exists $arc when] && [dict get $arc when] ne "" ? " when '[dict get $arc when]'" : ""}]
+    set where [format "%s %s->%s%s %s at slew %.4g ns, load %.4g pF" [dict get $bench cell] $related $pin $when $edge \
+        [expr {$slew * 1e9}] [expr {$load * 1e12}]]
+    prepare session $bench $where
 
     set loads [dict create]
     foreach output [dict get $bench outputs] {
         dict set loads $output [expr {$output eq $pin ? $load : 1e-15}]
     }
     dict set bench slew $slew
-    weft::ngspice::send session [setup $bench [dict get $arc levels] [dict create $related $input_edge] $slew $loads]
+    run session [setup $bench [dict get $arc levels] [dict create $related $input_edge] $slew $loads $where] $where
     set final [expr {$edge eq "rise"}]
     set stop [transient session $bench [dict create [string tolower $pin] $final] $after $where]
 
@@ -215,71 +312,56 @@ proc ::weft::measure::arc_point {sessionName bench arc slew load {after 1e-9}} {
         "meas tran t_in when v($in)=$half $input_edge=1" \
         "meas tran t_out when v($out)=$half $edge=1" \
         "meas tran t_low when v($out)=$low $edge=1" \
-        "meas tran t_high when v($out)=$high $edge=1" \
-        "meas tran q_vpwr integ i(v_vpwr) from=0 to=$stop" \
-        "meas tran q_vpb integ i(v_vpb) from=0 to=$stop" \
-        "meas tran i_start find i(v_vpwr) at=0" \
-        "let i_end = i(v_vpwr)\[length(i(v_vpwr))-1\]"]
-    foreach name {t_in t_out t_low t_high q_vpwr q_vpb i_start i_end} {
-        lappend commands "echo \"@R $name \$&$name\""
+        "meas tran t_high when v($out)=$high $edge=1"]
+    set currents {}
+    foreach supply {vpwr vpb} {
+        lappend commands {*}[charge_commands q_$supply $supply] \
+            "let i_start_$supply = i(v_$supply)\[0\]" \
+            "let i_end_$supply = i(v_$supply)\[length(i(v_$supply))-1\]"
+        lappend currents q_$supply i_start_$supply i_end_$supply
     }
-    lappend commands "destroy all"
-    if {[catch {weft::ngspice::results [weft::ngspice::send session $commands]} values]} {
-        error "$where: $values"
-    }
-    foreach name {t_in t_out t_low t_high q_vpwr q_vpb i_start i_end} {
-        set $name [number $values $name $where]
-    }
+    set measured [values session $commands [concat {t_in t_out t_low t_high} $currents] $where]
+    dict with measured {}
 
     set delay [expr {$t_out - $t_in}]
     set transition [expr {abs($t_high - $t_low)}]
     # Energy from the supplies less leakage, and less the load's CV2 on a rising output
     set supplied [expr {-$vdd * ($q_vpwr + $q_vpb)}]
-    set leakage [expr {-$vdd * 0.5 * ($i_start + $i_end) * $stop}]
+    set leakage [expr {-$vdd * 0.5 * ($i_start_vpwr + $i_end_vpwr + $i_start_vpb + $i_end_vpb) * $stop}]
     set energy [expr {$supplied - $leakage - ($edge eq "rise" ? $load * $vdd * $vdd : 0)}]
 
     if {$transition <= 0 || $delay <= -$slew / 0.6 || $delay > $stop} {
         error "$where: delay [format %.4g $delay] s and transition [format %.4g $transition] s are not physical"
     }
     return [dict create delay [expr {$delay * 1e9}] transition [expr {$transition * 1e9}] \
-        energy [expr {$energy * 1e12}] after [expr {$stop - $slew / 0.6 - $::weft::measure::t0}]]
+        energy [expr {$energy * 1e12}] after [expr {$stop - $slew / 0.6 - $t0}]]
 }
 
 # Input charge to and from the delay threshold, and over the full swing
 proc ::weft::measure::receiver {sessionName bench pin edge levels slew loads {after 1e-9}} {
     upvar 1 $sessionName session
     set vdd [dict get $bench vdd]
-    set where "[dict get $bench cell] pin $pin $edge at slew [format %.4g [expr {$slew * 1e9}]] ns"
+    set load [tcl::mathfunc::max 0 {*}[dict values $loads]]
+    set where [format "%s pin %s %s at slew %.4g ns, load %.4g pF" [dict get $bench cell] $pin $edge \
+        [expr {$slew * 1e9}] [expr {$load * 1e12}]]
+    prepare session $bench $where
     dict set bench slew $slew
-    weft::ngspice::send session [setup $bench $levels [dict create $pin $edge] $slew $loads]
+    run session [setup $bench $levels [dict create $pin $edge] $slew $loads $where] $where
     set finals [dict create [string tolower $pin] [expr {$edge eq "rise"}]]
-    set stop [transient session $bench $finals $after $where]
+    transient session $bench $finals $after $where
 
     set node [string tolower $pin]
     set half [expr {0.5 * $vdd}]
-    set commands [list "meas tran t_half when v($node)=$half $edge=1" "echo \"@R t_half \$&t_half\""]
-    if {[catch {weft::ngspice::results [weft::ngspice::send session $commands]} values]} {
-        error "$where: $values"
-    }
-    set t_half [number $values t_half $where]
-    set commands [list \
-        "meas tran q_first integ i(v_$node) from=0 to=$t_half" \
-        "meas tran q_second integ i(v_$node) from=$t_half to=$stop"]
-    foreach name {q_first q_second} {
-        lappend commands "echo \"@R $name \$&$name\""
-    }
-    lappend commands "destroy all"
-    if {[catch {weft::ngspice::results [weft::ngspice::send session $commands]} values]} {
-        error "$where: $values"
-    }
-    foreach name {q_first q_second} {
-        set $name [number $values $name $where]
-    }
+    set commands [list "meas tran t_half when v($node)=$half $edge=1"]
+    lappend commands {*}[charge_commands q_first $node {$&t_half}] {*}[charge_commands q_full $node]
+    set measured [values session $commands {t_half q_first q_full} $where]
+    dict with measured {}
+
     # Charge into the pin over the change of its voltage
     set swing [expr {$edge eq "rise" ? $vdd : -$vdd}]
     set first [expr {-$q_first / (0.5 * $swing)}]
-    set second [expr {-$q_second / (0.5 * $swing)}]
-    set full [expr {-($q_first + $q_second) / $swing}]
+    set second [expr {-($q_full - $q_first) / (0.5 * $swing)}]
+    set full [expr {-$q_full / $swing}]
     foreach name {first second full} {
         if {[set $name] <= 0} {
             error "$where: input capacitance [format %.4g [set $name]] F is not physical"
@@ -293,12 +375,13 @@ proc ::weft::measure::leakage {sessionName bench levels gmin} {
     upvar 1 $sessionName session
     variable power_pins
     set vdd [dict get $bench vdd]
-    set where "[dict get $bench cell] leakage when [weft::measure::state_text $levels]"
+    set where "[dict get $bench cell] leakage when [state_text $levels]"
+    prepare session $bench $where
     set loads [dict create]
     foreach output [dict get $bench outputs] {
         dict set loads $output 1e-15
     }
-    weft::ngspice::send session [setup $bench $levels {} 1e-10 $loads]
+    run session [setup $bench $levels {} 1e-10 $loads $where] $where
 
     set terms {}
     dict for {pin level} $power_pins {
@@ -313,11 +396,8 @@ proc ::weft::measure::leakage {sessionName bench levels gmin} {
     }
     set result {}
     foreach {name value} [list power $gmin power_finer [expr {$gmin / 10}]] {
-        set commands [list "option gmin=$value" op "let $name = -([join $terms +])" "echo \"@R $name \$&$name\"" "destroy all"]
-        if {[catch {weft::ngspice::results [weft::ngspice::send session $commands]} values]} {
-            error "$where: $values"
-        }
-        dict set result $name [expr {[number $values $name $where] * 1e9}]
+        set commands [list "option gmin=$value" op "let $name = -([join $terms +])"]
+        dict set result $name [expr {[dict get [values session $commands $name $where] $name] * 1e9}]
     }
     return $result
 }

@@ -2,7 +2,7 @@
 
 namespace eval ::weft::ngspice {
     variable serial 0
-    variable error_pattern {(?i)^\s*(error\b|error:|fatal\b)|simulation interrupted|aborted|timestep too small|no such command|undefined parameter|unable to open|could not find|unknown subckt|run spice anyway|singular matrix|gmin stepping failed|source stepping failed}
+    variable error_pattern {(?i)^\s*(error\b|error:|fatal\b)|simulation interrupted|aborted|timestep too small|no such command|undefined parameter|unable to open|could not find|unknown subckt|run spice anyway|singular matrix|gmin stepping failed|source stepping failed|event not found}
 }
 
 # Start ngspice in pipe mode in a run folder
