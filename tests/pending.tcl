@@ -2,6 +2,13 @@
 # Pending list: print it and hold it to its rules
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+if {$argc > 1} {
+    puts stderr "usage: tclsh tests/pending.tcl ?ROOT?"
+    exit 2
+}
+if {$argc == 1} {
+    set root [file normalize [lindex $argv 0]]
+}
 set path [file join $root signoff pending]
 set configurations [lmap file [glob -nocomplain -directory [file join $root signoff] *.toml] {
     expr {[string match *.limits.toml $file] ? [continue] : [file rootname [file tail $file]]}
@@ -17,12 +24,16 @@ proc accuracy {name check item} {
             return 1
         }
         spec {
-            return [expr {$item eq "" || [regexp {_(sta|receiver|pi)_delay|path_delay|\*} $item]}]
+            return [expr {$item eq "" || [regexp {_(delay|slew)$|\*} $item]}]
         }
     }
     return 0
 }
 
+if {[llength $configurations] == 0} {
+    puts "pending: no sign-off configuration in [file join $root signoff]"
+    exit 1
+}
 if {![file readable $path]} {
     puts "pending: no $path"
     exit 1
@@ -41,47 +52,47 @@ foreach line $lines {
     puts "  $line"
     set key [lindex [regexp -inline {^\S+} $line] 0]
     set reason [string trim [string range $line [string length $key] end]]
-    lassign [split $key :] name check
-    set item [join [lrange [split $key :] 2 end] :]
+    if {![regexp {^([A-Za-z0-9_]+):([A-Za-z0-9_]+)(?::(\S+))?$} $key -> name check item]} {
+        lappend problems "[string trim $line]: a row starts with NAME:CHECK or NAME:CHECK:ITEM"
+        continue
+    }
     if {[llength [regexp -all -inline {\S+} $reason]] < 3} {
         lappend problems "$key: the reason needs three words or more"
     }
-    set ours 0
-    foreach configuration $configurations {
-        if {[string match $name $configuration]} {
-            set ours 1
-        }
-    }
-    if {$ours && [accuracy $name $check $item]} {
+    if {$name in $configurations && [accuracy $name $check $item]} {
         lappend problems "$key: an accuracy figure can't stand on the pending list"
     }
-    lappend rows $key
+    lappend rows [list $name $check $item]
 }
 puts "[llength $rows] rows"
 
 # Every cell left out of a written library stands on the list by name
-foreach list [glob -nocomplain [file join $root build liberty * left_out.txt]] {
+foreach list [lsort [glob -nocomplain [file join $root build liberty * left_out.txt]]] {
+    set folder [file tail [file dirname $list]]
     set channel [open $list]
-    foreach line [split [read $channel] \n] {
-        if {![regexp {^(\S+)/(\S+): (.*)$} $line -> cell corner problem]} {
-            if {[string trim $line] ne ""} {
-                lappend problems "$list: cannot read '$line'"
-            }
+    set text [read $channel]
+    close $channel
+    foreach line [split $text \n] {
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {![regexp {^([A-Za-z0-9_]+)/([A-Za-z0-9]+): (\S.*)$} $line -> cell corner problem] || $corner ne $folder} {
+            lappend problems "$list: cannot read '$line'"
             continue
         }
         set found 0
-        foreach key $rows {
-            lassign [split $key :] name check
-            set item [join [lrange [split $key :] 2 end] :]
-            if {$check eq "liberty" && [string match $item $cell/$corner/present]} {
+        foreach row $rows {
+            lassign $row name check item
+            if {$name in $configurations && $check eq "liberty" && $item eq "$cell/$corner/present"} {
                 set found 1
             }
         }
-        if {!$found} {
+        if {$found} {
+            puts "left out $cell at $corner, on the list: $problem"
+        } else {
             lappend problems "$cell is left out of the library at $corner ($problem) but has no pending row NAME:liberty:$cell/$corner/present"
         }
     }
-    close $channel
 }
 
 foreach problem $problems {

@@ -20,15 +20,69 @@ proc ::weft::liberty::lef_area {cell} {
     return [format %.6g [expr {$width * $height}]]
 }
 
-# Numbers as a quoted Liberty list
-proc ::weft::liberty::quoted {numbers} {
-    return "\"[join [lmap value $numbers {format %.6g $value}] {, }]\""
+# Value stored in a cache, or an error that names it
+proc ::weft::liberty::lookup {measured what args} {
+    if {![dict exists $measured {*}$args]} {
+        error "$what: the cache holds no [join $args /]"
+    }
+    return [dict get $measured {*}$args]
 }
 
-# Table group lines
-proc ::weft::liberty::table {indent group template index_1 index_2 rows} {
+# One finite number as Liberty writes it
+proc ::weft::liberty::number {value what} {
+    if {![string is double -strict $value] || [catch {format %.6g $value} text] || [string match -nocase *inf* $text]} {
+        error "$what: [list $value] is not a finite number"
+    }
+    return $text
+}
+
+# Numbers as a quoted Liberty list
+proc ::weft::liberty::quoted {numbers {what numbers}} {
+    return "\"[join [lmap value $numbers {number $value $what}] {, }]\""
+}
+
+# Template of a table's shape, named with its size
+proc ::weft::liberty::shape_template {shapesName template type index_1 index_2} {
+    upvar 1 $shapesName shapes
+    set name "${template}_[llength $index_1]x[llength $index_2]"
+    if {![dict exists $shapes $name]} {
+        dict set shapes $name [dict create type $type index_1 $index_1 index_2 $index_2]
+    }
+    return $name
+}
+
+# Table group lines, on the template of its shape
+proc ::weft::liberty::table {shapesName indent group template measured quantity what} {
+    upvar 1 $shapesName shapes
+    set settings [dict get $weft::lib::templates $template]
+    set index_1 [lookup $measured $what index_1]
+    set index_2 [lookup $measured $what index_2]
+    set rows [lookup $measured $what $quantity]
+
+    # Check the axes against the template and the rows against the axes
+    foreach axis {index_1 index_2} {
+        set values [set $axis]
+        weft::lib::check_axis "$what $axis" $values
+        set ends [dict get $settings $axis]
+        if {[lindex $values 0] != [lindex $ends 0] || [lindex $values end] != [lindex $ends end]} {
+            error "$what: $axis runs from [lindex $values 0] to [lindex $values end], not over the $template axis from [lindex $ends 0] to [lindex $ends end]"
+        }
+    }
+    if {[llength $rows] != [llength $index_1]} {
+        error "$what: $quantity has [llength $rows] rows for [llength $index_1] slews"
+    }
+    foreach row $rows slew $index_1 {
+        if {[llength $row] != [llength $index_2]} {
+            error "$what: $quantity at slew $slew ns has [llength $row] values for [llength $index_2] loads"
+        }
+        foreach value $row load $index_2 {
+            number $value "$what: $quantity at slew $slew ns, load $load pF"
+        }
+    }
+
+    set name [shape_template shapes $template [dict get $settings type] $index_1 $index_2]
     set pad [string repeat " " $indent]
-    set lines [list "$pad$group ($template) \{"]
+    set lines [list "$pad$group ($name) \{"]
     lappend lines "$pad  index_1 ([quoted $index_1]);"
     lappend lines "$pad  index_2 ([quoted $index_2]);"
     set quoted_rows [lmap row $rows {quoted $row}]
@@ -42,13 +96,43 @@ proc ::weft::liberty::write_library {path corner cache {commit ""}} {
     set parts [weft::corners::parse $corner]
     set vdd [dict get $parts vdd]
     set temp [dict get $parts temp]
-    if {[dict get $cache vdd] != $vdd || [dict get $cache temp] != $temp} {
-        error "cache [dict get $cache key] was measured at [dict get $cache vdd] V, [dict get $cache temp] C, not at $corner"
+    foreach field {key corner section temp vdd cells} {
+        if {![dict exists $cache $field]} {
+            error "the measurement cache for $corner holds no $field"
+        }
     }
+
+    # Check the cache's devices, temperature and supply against the corner
+    set key [dict get $cache key]
+    set expected [weft::corners::key $corner [regexp {_r[a-z]+_c[a-z]+$} $key]]
+    if {$key ne $expected} {
+        error "cache $key was measured for other devices, temperature or supply than $corner, whose cache is $expected"
+    }
+    if {[dict get $cache vdd] != $vdd || [dict get $cache temp] != $temp} {
+        error "cache $key was measured at [dict get $cache vdd] V, [dict get $cache temp] C, not at $corner"
+    }
+
+    # Cells, each table on a template of its own shape
+    set shapes [dict create]
+    set left_out [dict create]
+    set cell_lines {}
+    foreach cell [weft::lib::selected] {
+        if {![dict exists $cache cells $cell]} {
+            error "cache $key holds no measurement of $cell"
+        }
+        set measured [dict get $cache cells $cell]
+        set problems [failures $cell [dict get $weft::lib::cells $cell] $measured]
+        if {[llength $problems] > 0} {
+            dict set left_out $cell $problems
+            continue
+        }
+        lappend cell_lines {*}[cell_lines shapes $cell [dict get $weft::lib::cells $cell] $measured]
+    }
+
+    # Header and units
     set name "weft__$corner"
-    set left_out {}
     set lines {}
-    lappend lines "/* Written by bin/weft from the measurement cache [dict get $cache key], run at corner [dict get $cache corner] (section [dict get $cache section])[expr {$commit eq "" ? "" : ", commit $commit"}]. */"
+    lappend lines "/* Written by bin/weft from the measurement cache $key, run at corner [dict get $cache corner] (section [dict get $cache section])[expr {$commit eq "" ? "" : ", commit $commit"}]. */"
     lappend lines "library ($name) \{"
     foreach line {
         "technology (cmos);"
@@ -83,7 +167,10 @@ proc ::weft::liberty::write_library {path corner cache {commit ""}} {
     lappend lines "  default_operating_conditions : $corner;"
     lappend lines "  voltage_map (VDD, $vdd);" "  voltage_map (VSS, 0);"
 
-    dict for {template settings} $weft::lib::templates {
+    # Templates of the table shapes in use
+    # ABC's read_lib asserts that a table has its template's size, so each
+    # shape that refinement made gets a template of its own.
+    dict for {template settings} $shapes {
         if {[dict get $settings type] eq "delay"} {
             lappend lines "  lu_table_template ($template) \{" \
                 "    variable_1 : input_net_transition;" "    variable_2 : total_output_net_capacitance;"
@@ -94,19 +181,7 @@ proc ::weft::liberty::write_library {path corner cache {commit ""}} {
         lappend lines "    index_1 ([quoted [dict get $settings index_1]]);" \
             "    index_2 ([quoted [dict get $settings index_2]]);" "  \}"
     }
-
-    foreach cell [weft::lib::selected] {
-        if {![dict exists $cache cells $cell]} {
-            error "cache [dict get $cache key] holds no measurement of $cell"
-        }
-        set measured [dict get $cache cells $cell]
-        if {[dict get $measured status] ne "ok"} {
-            dict set left_out $cell [dict get $measured problems]
-            continue
-        }
-        lappend lines {*}[cell_lines $cell [dict get $weft::lib::cells $cell] $measured]
-    }
-    lappend lines "\}"
+    lappend lines {*}$cell_lines "\}"
 
     file mkdir [file dirname $path]
     set channel [open $path.part w]
@@ -116,23 +191,49 @@ proc ::weft::liberty::write_library {path corner cache {commit ""}} {
     return $left_out
 }
 
+# Problems that leave a cell out: its own and those of its arcs
+proc ::weft::liberty::failures {cell settings measured} {
+    set status [lookup $measured $cell status]
+    set problems [expr {[dict exists $measured problems] ? [dict get $measured problems] : {}}]
+    foreach arc [dict get $settings arcs] {
+        foreach edge {rise fall} {
+            set arc_key [list [dict get $arc related_pin] [dict get $arc pin] [dict get $arc when] $edge]
+            if {![dict exists $measured arcs $arc_key status]} {
+                continue
+            }
+            set arc_status [dict get $measured arcs $arc_key status]
+            set name "[dict get $arc related_pin]->[dict get $arc pin] when '[dict get $arc when]' $edge"
+            if {$arc_status ne "ok" && "$name: $arc_status" ni $problems} {
+                lappend problems "$name: $arc_status"
+            }
+        }
+    }
+    if {$status ne "ok" && [llength $problems] == 0} {
+        lappend problems "status $status"
+    }
+    return $problems
+}
+
 # Lines of one cell
-proc ::weft::liberty::cell_lines {cell settings measured} {
+proc ::weft::liberty::cell_lines {shapesName cell settings measured} {
+    upvar 1 $shapesName shapes
     set lines [list "  cell ($cell) \{"]
     set area [expr {[dict exists $settings area] ? [dict get $settings area] : [lef_area $cell]}]
-    lappend lines "    area : $area;"
+    lappend lines "    area : [number $area "$cell area"];"
 
-    # Leakage
-    set powers {}
-    dict for {when values} [dict get $measured leakage] {
-        lappend powers [dict get $values power]
+    # Leakage of each listed state, and their mean
+    set states {}
+    foreach state [dict get $settings leakage] {
+        set when [dict get $state when]
+        lappend states $when [number [lookup $measured "$cell leakage when '$when'" leakage $when power] \
+            "$cell leakage when '$when'"]
     }
-    if {[llength $powers] > 0} {
-        set mean [expr {[tcl::mathop::+ {*}$powers] / [llength $powers]}]
-        lappend lines "    cell_leakage_power : [format %.6g $mean];"
-        dict for {when values} [dict get $measured leakage] {
-            lappend lines "    leakage_power () \{" "      when : \"$when\";" \
-                "      value : [format %.6g [dict get $values power]];" "    \}"
+    if {[llength $states] > 0} {
+        set powers [dict values $states]
+        set mean [expr {[tcl::mathop::+ {*}$powers] / double([llength $powers])}]
+        lappend lines "    cell_leakage_power : [number $mean "$cell leakage"];"
+        dict for {when power} $states {
+            lappend lines "    leakage_power () \{" "      when : \"$when\";" "      value : $power;" "    \}"
         }
     }
 
@@ -144,42 +245,52 @@ proc ::weft::liberty::cell_lines {cell settings measured} {
 
     # Inputs
     foreach pin [dict get $settings input] {
-        set rise [dict get $measured pins $pin rise]
-        set fall [dict get $measured pins $pin fall]
-        set full [expr {0.5 * ([dict get $rise full] + [dict get $fall full])}]
+        set what "$cell pin $pin"
+        set charges [dict create]
+        foreach edge {rise fall} {
+            foreach part {first full} {
+                dict set charges $edge $part [number [lookup $measured $what pins $pin $edge $part] "$what $edge $part"]
+            }
+        }
+        set full [expr {0.5 * ([dict get $charges rise full] + [dict get $charges fall full])}]
         lappend lines "    pin ($pin) \{" "      direction : input;" \
             "      related_power_pin : VPWR;" "      related_ground_pin : VGND;" \
-            "      capacitance : [format %.6g $full];" \
-            "      rise_capacitance : [format %.6g [dict get $rise first]];" \
-            "      fall_capacitance : [format %.6g [dict get $fall first]];" "    \}"
+            "      capacitance : [number $full $what];" \
+            "      rise_capacitance : [dict get $charges rise first];" \
+            "      fall_capacitance : [dict get $charges fall first];" "    \}"
     }
 
     # Outputs
     set delay_template [dict get $settings delay]
     set power_template [dict get $settings power]
+    foreach {template type} [list $delay_template delay $power_template power] {
+        if {[dict get $weft::lib::templates $template type] ne $type} {
+            error "$cell: template $template is not a $type template"
+        }
+    }
     foreach pin [dict get $settings output] {
         set template [dict get $weft::lib::templates $delay_template]
         lappend lines "    pin ($pin) \{" "      direction : output;" \
             "      function : \"[dict get $settings function $pin]\";" \
             "      related_power_pin : VPWR;" "      related_ground_pin : VGND;" \
-            "      max_capacitance : [format %.6g [lindex [dict get $template index_2] end]];"
+            "      max_capacitance : [number [lindex [dict get $template index_2] end] "$cell $delay_template"];"
         foreach arc [dict get $settings arcs] {
             if {[dict get $arc pin] ne $pin} {
                 continue
             }
             set related [dict get $arc related_pin]
             set when [dict get $arc when]
-            set rise [dict get $measured arcs [list $related $pin $when rise]]
-            set fall [dict get $measured arcs [list $related $pin $when fall]]
+            set name "$cell $related->$pin when '$when'"
+            foreach edge {rise fall} {
+                set $edge [lookup $measured "$name $edge" arcs [list $related $pin $when $edge]]
+            }
             lappend lines "      timing () \{" "        related_pin : \"$related\";"
             if {$when ne ""} {
                 lappend lines "        when : \"$when\";"
             }
             lappend lines "        timing_sense : [dict get $arc sense];" "        timing_type : combinational;"
             foreach {group edge quantity} {cell_rise rise delay rise_transition rise transition cell_fall fall delay fall_transition fall transition} {
-                set measured_edge [set $edge]
-                lappend lines {*}[table 8 $group $delay_template [dict get $measured_edge index_1] \
-                    [dict get $measured_edge index_2] [dict get $measured_edge $quantity]]
+                lappend lines {*}[table shapes 8 $group $delay_template [set $edge] $quantity "$name $edge"]
             }
             lappend lines "      \}"
             lappend lines "      internal_power () \{" "        related_pin : \"$related\";"
@@ -187,9 +298,7 @@ proc ::weft::liberty::cell_lines {cell settings measured} {
                 lappend lines "        when : \"$when\";"
             }
             foreach {group edge} {rise_power rise fall_power fall} {
-                set measured_edge [set $edge]
-                lappend lines {*}[table 8 $group $power_template [dict get $measured_edge index_1] \
-                    [dict get $measured_edge index_2] [dict get $measured_edge energy]]
+                lappend lines {*}[table shapes 8 $group $power_template [set $edge] energy "$name $edge"]
             }
             lappend lines "      \}"
         }
@@ -197,4 +306,62 @@ proc ::weft::liberty::cell_lines {cell settings measured} {
     }
     lappend lines "  \}"
     return $lines
+}
+
+# Worst refinement centre of a cache, as a line
+proc ::weft::liberty::worst_centre {cache} {
+    set worst {}
+    dict for {cell measured} [dict get $cache cells] {
+        if {![dict exists $measured arcs]} {
+            continue
+        }
+        dict for {arc table} [dict get $measured arcs] {
+            if {![dict exists $table centres]} {
+                continue
+            }
+            foreach centre [dict get $table centres] {
+                if {$worst eq "" || [dict get $centre target] > [dict get $worst target]} {
+                    set worst [dict replace $centre cell $cell arc $arc]
+                }
+            }
+        }
+    }
+    if {$worst eq ""} {
+        return "no refinement centre in cache [dict get $cache key]"
+    }
+    lassign [dict get $worst arc] related pin when edge
+    lassign $weft::char::target percent ns
+    return [format "worst refinement centre of cache %s: %s %s->%s%s %s %s at slew %s ns, load %s pF, %+.3f ps (%+.2f %%), %.2f of the %s %% or %s ps target" \
+        [dict get $cache key] [dict get $worst cell] $related $pin [expr {$when eq "" ? "" : " when '$when'"}] \
+        $edge [dict get $worst quantity] [dict get $worst slew] [dict get $worst load] \
+        [expr {[dict get $worst error] * 1000}] [dict get $worst percent] [dict get $worst target] \
+        [format %g $percent] [format %g [expr {$ns * 1000}]]]
+}
+
+# Read a written library with ABC's Liberty reader, which Yosys maps with
+#
+# ABC stops on an assertion when a table's index lengths differ from its
+# template's, and skips cells it can't read, so the count of cells it
+# reports must equal the file's.
+proc ::weft::liberty::abc_check {path} {
+    if {![file readable $path]} {
+        error "no Liberty file $path"
+    }
+    if {[auto_execok yosys-abc] eq ""} {
+        error "yosys-abc is not on PATH"
+    }
+    set channel [open $path]
+    set cells [regexp -all -line {^\s*cell\s*\(} [read $channel]]
+    close $channel
+    set status [catch {exec yosys-abc -c "read_lib -w $path" 2>@1} output]
+    if {$status || [regexp -nocase {assert|error|abort} $output]} {
+        error "ABC fails to read $path: [lindex [split [string trim $output] \n] end]"
+    }
+    if {![regexp {has (\d+) cells \((\d+) skipped} $output -> read skipped]} {
+        error "ABC reports no cells for $path"
+    }
+    if {$read != $cells || $skipped != 0} {
+        error "ABC reads $read cells of $path and skips $skipped, but the file holds $cells"
+    }
+    return $cells
 }

@@ -1,0 +1,190 @@
+# Command line tests
+
+namespace eval ::weft_test {
+    variable folder [file join $::root build unit weft]
+    variable command [file join $::root bin weft]
+    variable cases [file join $::root tests cases cells]
+    variable capin [file join $cases capin.tcl]
+    file delete -force $folder
+    file mkdir $folder
+}
+
+# Run bin/weft and give its exit code and output
+proc ::weft_test::run {args} {
+    variable command
+    set code [catch {exec [info nameofexecutable] $command {*}$args 2>@1} output options]
+    if {$code != 0} {
+        if {[lindex [dict get $options -errorcode] 0] ne "CHILDSTATUS"} {
+            error "weft $args: $output"
+        }
+        set code [lindex [dict get $options -errorcode] 2]
+        regsub {\n?child process exited abnormally$} $output "" output
+    }
+    return [list $code $output]
+}
+
+# Write a file under the scratch folder
+proc ::weft_test::write {name text} {
+    variable folder
+    set path [file join $folder $name]
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+# Library description of one capin-like cell on a given netlist
+proc ::weft_test::library {name netlist} {
+    variable cases
+    return [write $name.tcl [string map [list NETLIST [list $netlist] CASES [list $cases]] {
+source [file join CASES capin.tcl]
+define_cell -input {A} -output {Y} -pinlist {A Y VPWR VGND VPB VNB} -function {Y "!A"} \
+    -delay delay_test -power power_test -area 1.5 -netlist NETLIST capin_b
+define_arc -type combinational -related_pin A -pin Y capin_b
+define_leakage -when "!A" capin_b
+define_leakage -when "A" capin_b
+}]]
+}
+
+# Measurements of a capin-like cell on the template's grid
+proc ::weft_test::cell {status problems target} {
+    set slews {0.01 0.05 0.2}
+    set loads {0.001 0.004 0.012}
+    set arcs [dict create]
+    foreach edge {rise fall} base {0.1 0.2} {
+        set table [dict create index_1 $slews index_2 $loads]
+        foreach quantity {delay transition energy} offset {0 0.3 0.6} {
+            dict set table $quantity [lmap slew $slews {
+                lmap load $loads {expr {$base + $offset + $slew + $load}}
+            }]
+        }
+        dict set table centres [list [dict create target $target limit [expr {$target / 2}] \
+            slew 0.03 load 0.0025 error 0.0004 percent 0.9 quantity delay]]
+        dict set table worst $target
+        dict set table runs 17
+        dict set table status ok
+        dict set arcs [list A Y {} $edge] $table
+    }
+    return [dict create status $status problems $problems \
+        pins {A {rise {first 0.0025 second 0.0017 full 0.0021} fall {first 0.0018 second 0.0026 full 0.0023}}} \
+        arcs $arcs leakage {!A {power 0.25 power_finer 0.2501 change 0.04} A {power 0.41 power_finer 0.4102 change 0.05}}]
+}
+
+# Usage
+
+tcltest::test weft-1 {no arguments: exit 2 with the usage} -body {
+    puts "  bin/weft with no arguments"
+    lassign [weft_test::run] code output
+    list $code [regexp {^usage: weft char CORNER} $output] [regexp {weft rules CORNER} $output]
+} -result {2 1 1}
+
+tcltest::test weft-2 {an unknown command: exit 2 with the usage} -body {
+    puts "  bin/weft with an unknown command"
+    lassign [weft_test::run measure GtKttTtVt] code output
+    list $code [regexp {^usage: weft char CORNER} $output]
+} -result {2 1}
+
+tcltest::test weft-3 {an option without its value: exit 2 with the usage} -body {
+    lassign [weft_test::run key GtKttTtVt -library] code output
+    list $code [regexp {^usage: weft char CORNER} $output]
+} -result {2 1}
+
+tcltest::test weft-4 {an unknown option: exit 2 with the usage} -body {
+    lassign [weft_test::run key GtKttTtVt -cells capin] code output
+    list $code [regexp {^usage: weft char CORNER} $output]
+} -result {2 1}
+
+# Cache keys
+
+tcltest::test weft-5 {GtKhlTtVl and GtKlhTtVl share the key tt_Tt_Vl} -body {
+    puts "  cache keys of the RC corners"
+    list [weft_test::run key GtKhlTtVl -library $weft_test::capin] [weft_test::run key GtKlhTtVl -library $weft_test::capin]
+} -result {{0 tt_Tt_Vl} {0 tt_Tt_Vl}}
+
+tcltest::test weft-6 {a netlist with a PDK resistor puts the RC names into the key} -body {
+    set netlist [weft_test::write passive.spice "* capin with a PDK resistor\n.subckt capin_b A Y VPWR VGND VPB VNB\nr_in A B sky130_fd_pr__res_generic_po w=0.33 l=1\n.ends capin_b\n"]
+    set library [weft_test::library passive $netlist]
+    list [weft_test::run key GtKhlTtVl -library $library] [weft_test::run key GtKlhTtVl -library $library]
+} -result {{0 tt_Tt_Vl_rhigh_clow} {0 tt_Tt_Vl_rlow_chigh}}
+
+tcltest::test weft-7 {a missing netlist fails the key and names it} -body {
+    set netlist [file join $weft_test::folder absent.spice]
+    set library [weft_test::library absent $netlist]
+    lassign [weft_test::run key GtKttTtVt -library $library] code output
+    list $code [string match "weft key: capin_b: no netlist $netlist *" $output]
+} -result {1 1}
+
+tcltest::test weft-8 {a garbled corner name exits 1 and names it} -body {
+    puts "  garbled corner names"
+    list [weft_test::run key GtKttTtV -library $weft_test::capin] [weft_test::run key GtKttTtVx -library $weft_test::capin]
+} -result {{1 {weft key: corner GtKttTtV is not a name of the form GtKttTtVt}} {1 {weft key: corner GtKttTtVx: Vx is not a supply name}}}
+
+# Make rules
+
+tcltest::test weft-9 {rules: one cache rule for each key, a Liberty rule for each corner} -body {
+    puts "  make rules of three corners"
+    lassign [weft_test::run rules GtKttTtVt GtKhlTtVl GtKlhTtVl -library $weft_test::capin] code output
+    set targets [lmap line [split $output \n] {
+        expr {[regexp {^(\S+):(.*)$} $line -> target prerequisites] ? [list $target [lindex $prerequisites 0]] : [continue]}
+    }]
+    list $code $targets [llength [lsearch -all [split $output \n] "\t\$(LAUNCH) bin/weft char *"]] \
+        [llength [lsearch -all [split $output \n] "\tbin/weft lib *"]]
+} -result {0 {{build/char/tt_Tt_Vt/cache.dict {$(EXTRACTED)}} {build/liberty/GtKttTtVt/weft__GtKttTtVt.lib build/char/tt_Tt_Vt/cache.dict} {build/char/tt_Tt_Vl/cache.dict {$(EXTRACTED)}} {build/liberty/GtKhlTtVl/weft__GtKhlTtVl.lib build/char/tt_Tt_Vl/cache.dict} {build/liberty/GtKlhTtVl/weft__GtKlhTtVl.lib build/char/tt_Tt_Vl/cache.dict}} 2 3}
+
+tcltest::test weft-10 {rules pass a library other than the default on to each recipe} -body {
+    lassign [weft_test::run rules GtKhlTtVl -library $weft_test::capin] code output
+    list $code [lsearch -all -inline [split $output \n] "\t*"]
+} -result [list 0 [list "\t\$(LAUNCH) bin/weft char GtKhlTtVl -library $weft_test::capin" \
+    "\tbin/weft lib GtKhlTtVl -library $weft_test::capin"]]
+
+tcltest::test weft-11 {rules with a garbled corner exit 1 and print no partial rule} -body {
+    lassign [weft_test::run rules GtKttTtVt GtKtlTtVl -library $weft_test::capin] code output
+    list $code $output
+} -result {1 {weft rules: corner GtKtlTtVl: Ktl is not a process name}}
+
+tcltest::test weft-12 {rules without a corner: exit 2 with the usage} -body {
+    lassign [weft_test::run rules -library $weft_test::capin] code output
+    list $code [regexp {^usage: weft char CORNER} $output]
+} -result {2 1}
+
+# Liberty from a cache
+
+tcltest::test weft-13 {lib on a corner whose cache is missing exits 1 and names the cache} -body {
+    puts "  bin/weft lib without a cache"
+    set caches [file join $weft_test::folder empty]
+    lassign [weft_test::run lib GtKffTlVh -library $weft_test::capin -folder $caches \
+        -o [file join $weft_test::folder empty_lib weft__GtKffTlVh.lib]] code output
+    list $code [string match "*[file join $caches ff_Tl_Vh cache.dict]*" $output] \
+        [file exists [file join $weft_test::folder empty_lib]]
+} -result {1 1 0}
+
+tcltest::test weft-14 {lib writes the Liberty, the left-out list and the worst centre} -body {
+    puts "  bin/weft lib from a written cache"
+    set netlist [file join $weft_test::cases capin.spice]
+    set library [weft_test::library two $netlist]
+    set caches [file join $weft_test::folder char]
+    set problem {A->Y when '' fall: a centre misses interpolation by 2.5 ps (6.1 %) at slew 0.125 ns, load 0.008 pF, with 24 and 9 points}
+    set cache [dict create key tt_Tt_Vt corner GtKttTtVt section Ktt temp 27 vdd 1.8 commands 4 cells [dict create \
+        capin [weft_test::cell failed [list $problem] 1.7] capin_b [weft_test::cell ok {} 0.6]]]
+    weft::char::write_cache [file join $caches tt_Tt_Vt cache.dict] $cache
+    set output_path [file join $weft_test::folder lib GtKttTtVt weft__GtKttTtVt.lib]
+    lassign [weft_test::run lib GtKttTtVt -library $library -folder $caches -o $output_path] code output
+    set channel [open [file join [file dirname $output_path] left_out.txt]]
+    set left_out_text [read $channel]
+    close $channel
+    set channel [open $output_path]
+    set text [read $channel]
+    close $channel
+    list $code [split $output \n] $left_out_text [regexp {cell \(capin\)} $text] [regexp {cell \(capin_b\)} $text]
+} -result [list 0 [list \
+    {worst refinement centre of cache tt_Tt_Vt: capin A->Y rise delay at slew 0.03 ns, load 0.0025 pF, +0.400 ps (+0.90 %), 1.70 of the 2.5 % or 1 ps target} \
+    {left out capin at GtKttTtVt: A->Y when '' fall: a centre misses interpolation by 2.5 ps (6.1 %) at slew 0.125 ns, load 0.008 pF, with 24 and 9 points} \
+    "wrote [file join $weft_test::folder lib GtKttTtVt weft__GtKttTtVt.lib]"] \
+    "capin/GtKttTtVt: A->Y when '' fall: a centre misses interpolation by 2.5 ps (6.1 %) at slew 0.125 ns, load 0.008 pF, with 24 and 9 points\n" \
+    0 1]
+
+tcltest::test weft-15 {lib with a garbled corner exits 1} -body {
+    lassign [weft_test::run lib GtKttTtvt -library $weft_test::capin -folder [file join $weft_test::folder char]] code output
+    list $code $output
+} -result {1 {weft lib: corner GtKttTtvt is not a name of the form GtKttTtVt}}
