@@ -1,0 +1,281 @@
+Design review
+=============
+
+The plan was reviewed twice before the parts below were built, and each
+finding was fixed in the plan. This table follows each finding into the
+kit. A row gives the failing case, its severity, the fix, and the test or
+run that covers it. Where the part is not built yet, the row names its line
+in ``signoff/pending``, and the finding stays open until that line goes.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - OpenSTA's CCS calculators ignore ``receiver_capacitance1/2``, so a
+       fault that exchanges their rise and fall values times a net exactly
+       as before and could never fail a net.
+     - serious
+     - The nets bench plays the receiver model back in ngspice against the
+       transistor receivers, and the fault is aimed at
+       ``bus_enable_receiver_delay``. Pin rise and fall capacitance come
+       from the same receiver measurement.
+     - Not built: ``plan:bench:nets``, ``plan:faults:receiver_exchanged``.
+       The receiver run already stores both halves of each edge.
+   * - R2
+     - On the kit's ``ebufn_1`` ``TE_B`` the full-swing rise and fall
+       charges differ by little more than 1 %, so exchanging them moves
+       ``bus_enable`` by a seventh of the allowance. The charges to 50 %
+       differ by about 45 %.
+     - serious
+     - Pin rise and fall capacitance are the charge to the delay threshold.
+       A fault entry is added only after the clean numbers show a shift of
+       at least twice the allowance.
+     - The charge to 50 % is measured for every input, and
+       ``tests/unit/measure.test`` holds it to a plain 2 fF capacitor on
+       both edges. ``tests/unit/liberty.test`` checks that
+       ``rise_capacitance`` and ``fall_capacitance`` carry the charges to
+       the threshold of their own edge. The buffer and the fault:
+       ``plan:cell:weft_ebufn_1``, ``plan:faults:receiver_exchanged``.
+   * - R3
+     - With eight ``TE_B`` loads no single pin capacitance gives both the
+       delay and the load-pin slew. The full-swing value makes the delay
+       11 % long, and the charge to 50 % makes the slew 15 to 17 % short.
+     - serious
+     - Rise and fall capacitance are the charge to 50 %, so the delay is
+       right. The full-swing charge stays in ``capacitance``. Load-pin slew
+       is reported, and the stage and path bounds hold its effect.
+     - Not built: ``plan:bench:nets``, ``plan:bench:two_stage``,
+       ``plan:path:timed``.
+   * - R4
+     - Outside a CCS table's axes ``prima`` falls back to NLDM with no
+       message, and ``sta::set_debug prima`` prints nothing, so an empty
+       trace read as no fallback.
+     - serious
+     - The bench requires a ``ccs_dcalc`` trace line for every timed driver
+       arc and edge, with slew and load inside the axes.
+     - Not built: ``plan:bench:nets``.
+   * - R5
+     - OpenSTA adds an enabled three-state driver's own ``Z`` capacitance to
+       its load, so tables indexed by external load alone are 60 % slow on
+       ``bus``.
+     - serious
+     - ``Z`` tables are indexed by total net capacitance and simulated at
+       the index less ``C_Z``. A ``tool:`` row and an own replay stand if the
+       sign-off arcs check loads the index itself.
+     - Not built: ``plan:cell:weft_ebufn_1``.
+   * - R6
+     - A kind ``cells`` run checks one grid point per table, so the own
+       cells' error between points had no check, and disable arcs are not
+       simulated at all.
+     - serious
+     - ``signoff/weft_models.toml`` (kind ``models``, the extracted
+       netlists) runs in CI beside ``signoff/weft.toml``.
+     - ``signoff run signoff/weft_models.toml`` in ``make test``, whose
+       ``between`` items carry ``table_ps`` for every arc. The disable-arc
+       replay: ``plan:cell:weft_ebufn_1``.
+   * - R7
+     - At ``GtKssThVl`` an inverter's fall delay needs more than 12 points
+       an axis, and the old 12-point cap stopped refinement without failing
+       the arc.
+     - serious
+     - Refinement runs until every centre is within 2.5 % or 1 ps of
+       bilinear interpolation in index values. An axis may hold 24 points,
+       and an arc that reaches 24 with a centre beyond 5 % or 2 ps fails,
+       is left out of the library and is listed.
+     - ``tests/unit/refine.test`` (a centre just past the target is split,
+       one just inside is not, a planted 6 % centre at the 24-point limit
+       fails, 4.9 % passes), ``tests/unit/interp.test``, and the worst
+       centre of every arc printed by ``bin/weft char`` at each CI corner.
+   * - R8
+     - With measurement and Liberty writing in one recipe, both fault builds
+       re-characterised four corners, and refinement cost twice the planned
+       runs, so CI ran 66 to 77 minutes against 60.
+     - serious
+     - Results are cached in ``build/char/`` and the Liberty writer is a
+       target of its own. Corners that differ only in RC share one
+       measurement cache, so the four CI corners need three.
+     - The Makefile rules from ``bin/weft rules`` (``tests/unit/weft.test``),
+       the cache keys in ``tests/unit/corners.test``, and the timed run on
+       two cores in ``doc/ci_times.md``. The fault builds:
+       ``plan:faults:rc_exchanged``.
+   * - R9
+     - A reduced SPEF net is read with no pin capacitance, so a pi model of
+       the wire alone makes ``bus_enable`` 66 % fast.
+     - moderate
+     - The reduction adds each load pin's capacitance for the edge, and a
+       reduced SPEF is written for each corner and edge.
+     - Not built: ``plan:net:reduction``.
+   * - R10
+     - A Liberty with ``voltage_map (VPWR, 1.7)`` reads silently, but
+       ``prima`` and ``ccs_ceff`` stop with "VDD not defined in library".
+     - moderate
+     - The Liberty names its supplies ``VDD`` and ``VSS``, with VPWR and VPB
+       on ``VDD`` and VGND and VNB on ``VSS``.
+     - ``tests/unit/liberty.test`` (the written maps and pg_pins, and
+       OpenSTA reading the file with no warning). Timing a net with
+       ``prima`` on the written file needs the CCS tables:
+       ``plan:ccs:output_current``.
+   * - R11
+     - ``write_sdf`` rounds to 1 ps by default.
+     - moderate
+     - SDF is written with ``-digits 6`` and read back within 0.01 ps.
+     - Not built: ``plan:sdf:round_trip``.
+   * - R12
+     - Inverter leakage at the default gmin of 1e-12 is more than ten times
+       the value at 1e-15, and the sign-off factor of 1.35 would not notice.
+     - moderate
+     - Leakage is measured at gmin 1e-15, and a state fails unless a tenfold
+       smaller gmin moves it by less than 5 %.
+     - ``tests/unit/leakage.test`` (4.9 % passes and 5.1 % fails, with the
+       finer value above and below, and a resistor cell's leakage against
+       V²/R), and the change stored for each state in the cache.
+   * - R13
+     - The release budget was below the first pass alone and left out the
+       108-corner sign-off.
+     - moderate
+     - The release budget counts 60 device corners and the sign-off, and is
+       replaced by the measured time of one corner.
+     - The measured time of each CI step in ``doc/ci_times.md``. The
+       release run: ``plan:release:all_corners``.
+
+Second review
+-------------
+
+The second review read the plan again after the first inverter library
+landed. R14 to R18 are the cases of the open issue "Cases from a second
+review of the plan" (cases 1 to 5 in that order). R14 was shown with the
+kit's metal resistor model, and the others hold for the plan as it stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R14
+     - Wire resistance ignores temperature. A met1 wire of the kit's model
+       measures 122.8 Ω at 27 °C, 161.4 Ω at 125 °C and 96.8 Ω at −40 °C
+       (``tests/cases/wires/metal1_temperature.sp``), so the hot corner's
+       RC delay on ``sense_long`` is about 30 % short, in the SPEF and in
+       the reference run alike.
+     - serious
+     - Each wire resistor is scaled to the corner's temperature with the
+       kit's coefficients of its layer, in the SPEF and in the reference
+       run, and one wire at 125 °C is compared with the kit's resistor
+       model.
+     - Not built: ``plan:glue:wire_temperature``.
+   * - R15
+     - ``Z`` arcs store the current into the external capacitor, index less
+       ``C_Z``, but a CCS reader integrates it on the whole index, so a
+       lightly loaded three-state net never crosses 50 %.
+     - serious
+     - The stored current is scaled by index over index less ``C_Z``, and a
+       test holds each vector's charge to the index times the swing.
+     - Not built: ``plan:ccs:three_state_charge``.
+   * - R16
+     - Run 2 is judged only by its delay to 50 %, which
+       ``receiver_capacitance2`` can't change, so half of the receiver
+       model has no check.
+     - serious
+     - ``NET_receiver_slew`` compares the load-pin transition of run 2, and
+       a planted fault doubles ``receiver_capacitance2``.
+     - Not built: ``plan:bench:receiver_slew``,
+       ``plan:faults:receiver2_doubled``.
+   * - R17
+     - A reduced SPEF of an enabled ``weft_ebufn_1`` is looked up at the
+       external load alone, because OpenSTA adds no pin capacitance to a
+       reduced net, and no row bounds reduced timing.
+     - serious
+     - The reduced SPEF adds the enabled driver's ``C_Z`` to C2, run 3's pi
+       leaves it out, and ``bus_reduced_delay`` bounds the reduced timing.
+     - Not built: ``plan:net:reduced_three_state``.
+   * - R18
+     - On a 1.5 ns path the 10 % bound is about 150 ps, which hides a wrong
+       buffer stage after ``bus_enable``, and no row bounds OpenSTA's
+       load-pin slew.
+     - serious
+     - ``NET_stage_delay`` holds OpenSTA from each driver's input to each
+       load cell's output within 10 % of that two-stage delay.
+     - Not built: ``plan:bench:two_stage``.
+   * - R19
+     - Refined tables carry 11 to 17 points under 8-point templates, and
+       ``yosys-abc`` stops on the assertion
+       ``Vec_FltSize(vIndex1) == Vec_FltSize(vInd1)``. ABC also refuses a
+       library with one cell class.
+     - serious
+     - One template for each table shape, named with its size. Mapping
+       starts once the NAND2 and NOR2 stand beside the inverters.
+     - ``tests/unit/liberty.test`` (a library whose rise and fall tables
+       differ in shape gets a template for each, and ABC reads it),
+       ``tests/unit/abc.test`` (a table longer than its template fails), and
+       ABC's ``read_lib`` on every Liberty that CI writes, step ``abc`` of
+       ``make test``. Mapping: ``plan:yosys:mapping``.
+   * - R20
+     - The unit test runner found no test file, printed
+       ``0 passed, 0 failed`` and exited 0, so a CI run executed no test
+       and passed.
+     - serious
+     - The runner fails when it finds no test file, when a file defines no
+       test, when a test is skipped, and when fewer tests pass than ran
+       (listed misses apart).
+     - ``tests/unit/runner.test`` (no test file, an empty test file, a
+       failing, a skipped and an erroring file, and a listed miss that now
+       passes, each of which must fail).
+   * - R21
+     - OpenSTA's SPEF reader stores an ``*R_NET`` pi under the rising output
+       only, so a falling output is timed on pin capacitance alone with no
+       warning.
+     - serious
+     - ``sta/read_reduced.tcl`` loads the reduced models with
+       ``sta::set_pi_model`` and ``sta::set_elmore`` in one session for each
+       edge, and fails when ``report_net`` still shows a range.
+     - Not built: ``plan:sta:read_reduced``.
+   * - R22
+     - A ``TE_B`` edge that disables the buffers leaves every ``Z``
+       floating, so stage and path runs find no output crossing on a clean
+       design, and the evidence rule fails the disable arc too.
+     - serious
+     - Stage and path figures through ``TE_B`` are taken on the enabling
+       edge, with each ``Z`` set opposite its ``A``. The disabling edge is
+       held by the disable replay and is exempt from the evidence rule by
+       name.
+     - Not built: ``plan:bench:enable_edge``.
+   * - R23
+     - Under ``ccs_ceff`` the trace names the cell and edge but no pin
+       node, so the evidence rule could never pass the reduced net, and
+       ``report_dcalc`` under ``ccs_ceff`` crashed OpenSTA 3.1.0.
+     - moderate
+     - For the reduced model the level-2 ``load`` lines must name exactly
+       the net's own load pins, and figures come from ``report_checks``.
+     - Not built: ``plan:bench:reduced_trace``.
+   * - R24
+     - Both receiver faults patched the stored measurement, but their
+       builds rewrite Liberty from the clean cache, so the patch would never
+       run.
+     - moderate
+     - Both patches touch the Liberty writer where it emits the receiver
+       values, and the budget counts three fault builds that rewrite only
+       Liberty or SPEF.
+     - Not built: ``plan:faults:receiver_exchanged``,
+       ``plan:faults:receiver2_doubled``.
+   * - R25
+     - A CCS sample of ``weft_inv_1`` alone can't be mapped by ABC, and a
+       corner library without ``weft_ebufn_1`` can't map the three-state
+       bus, so a listed miss would fail CI.
+     - moderate
+     - The CCS sample holds ``weft_inv_1``, ``weft_nand2_1`` and
+       ``weft_ebufn_1``. A library whose missing cell stands on the pending
+       list by name has its mapping listed with it.
+     - Not built: ``plan:samples:liberty``, ``plan:yosys:mapping``.

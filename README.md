@@ -25,6 +25,8 @@ You need the tools below on your PATH, and `PDK_ROOT` set to the folder that hol
 
 `signoff` judges what the kit builds. It simulates the extracted cells again and compares them with the written Liberty. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failed only on items of the pending list, `signoff/pending`, and is not signed off.
 
+`signoff/pending` holds one row for every part of the plan that is not built yet and every figure that is not met yet, each with its reason, and CI prints it. An accuracy figure (an arcs delay or slew, the kit reference, the net proof or a timed path) can't stand there, and a row that names one fails CI. No release is made while the list holds a row.
+
 Two commands do all of the set-up on a fresh machine.
 
 ```
@@ -33,6 +35,10 @@ make test    # everything that CI checks
 ```
 
 `make lib` extracts the cells with `signoff extract`, measures them at the typical corner and writes `build/liberty/GtKttTtVt/weft__GtKttTtVt.lib`. `make test` runs the unit tests, extracts the cells, characterises the four CI corners side by side, runs `signoff run` on `signoff/weft.toml` and `signoff/weft_models.toml`, and prints the pending list with the time of each step. It fails when a sign-off fails or when a pending row names an accuracy figure. `.ci/run` installs what is missing and calls `make test` with an empty home folder.
+
+## Tests
+
+`make unit` runs the unit tests in `tests/unit/` and ends with the line `N passed, N failed`. The tests cover the corner names and model sections, the library commands, interpolation and refinement, the measurements, the Liberty writer, the command line and the pending list. The measurements are compared with hand calculations on the test cells of `tests/cases/cells/` (a plain 2 fF input capacitor, an ideal inverter and an inverter of switches), whose answers are known exactly. The runner fails when it finds no test file, when a file defines no test, when a test is skipped, and when a test fails. A failing case that can't be mended yet stays in and is named in `tests/unit/misses.txt` with its reason, where it is printed as a listed miss and does not fail the run.
 
 ## Corners
 
@@ -84,4 +90,4 @@ After the first pass on the template's grid, every grid cell's centre is simulat
 | `char/` | the library description |
 | `signoff/` | sign-off configurations, the locked limits and `pending` |
 | `tests/` | unit tests, the flow script, `cases/` (inputs the project writes) and `fixtures/` (files taken from elsewhere) |
-| `doc/` | the design review table and the measured CI times |
+| `doc/` | the design review table (`design_review.rst`) and the measured CI step times (`ci_times.md`) |
