@@ -1,11 +1,12 @@
 Design review
 =============
 
-The plan was reviewed twice before the parts below were built, and each
-finding was fixed in the plan. This table follows each finding into the
-kit. A row gives the failing case, its severity, the fix, and the test or
-run that covers it. Where the part is not built yet, the row names its line
-in ``signoff/pending``, and the finding stays open until that line goes.
+The plan went through two design reviews, the first before any part was
+built and the second after the first inverter library had landed. Each
+finding was fixed in the plan, and this table follows it into the kit.
+A row gives the failing case, its severity, the fix, and the test or run
+that covers it. Where the part is not built yet, the row names its line in
+``signoff/pending``, and the finding stays open until that line goes.
 
 First review
 ------------
