@@ -30,6 +30,16 @@ proc accuracy {name check item} {
     return 0
 }
 
+# Whether a row's name, which may hold *, covers a configuration or one of its variants
+proc ours {name configurations} {
+    foreach configuration $configurations {
+        if {[string match $name $configuration] || [string match $configuration-* $name]} {
+            return 1
+        }
+    }
+    return 0
+}
+
 if {[llength $configurations] == 0} {
     puts "pending: no sign-off configuration in [file join $root signoff]"
     exit 1
@@ -52,14 +62,14 @@ foreach line $lines {
     puts "  $line"
     set key [lindex [regexp -inline {^\S+} $line] 0]
     set reason [string trim [string range $line [string length $key] end]]
-    if {![regexp {^([A-Za-z0-9_]+):([A-Za-z0-9_]+)(?::(\S+))?$} $key -> name check item]} {
+    if {![regexp {^([A-Za-z0-9_*-]+):([A-Za-z0-9_]+)(?::(\S+))?$} $key -> name check item]} {
         lappend problems "[string trim $line]: a row starts with NAME:CHECK or NAME:CHECK:ITEM"
         continue
     }
     if {[llength [regexp -all -inline {\S+} $reason]] < 3} {
         lappend problems "$key: the reason needs three words or more"
     }
-    if {$name in $configurations && [accuracy $name $check $item]} {
+    if {[ours $name $configurations] && [accuracy $name $check $item]} {
         lappend problems "$key: an accuracy figure can't stand on the pending list"
     }
     lappend rows [list $name $check $item]

@@ -198,3 +198,18 @@ tcltest::test pending-27 {a signoff folder without a configuration fails} -body 
     }
     pending_test::run $copy
 } -result [list 1 "pending: no sign-off configuration in [file join $pending_test::folder no_configuration signoff]"]
+
+# Names with a wildcard or a variant
+
+tcltest::test pending-28 {an accuracy row under a wildcard name that covers a configuration fails} -body {
+    puts "  wildcard and variant names"
+    pending_test::check wildcard_name "weft*:spec:path_delay  the timed path is not met yet\n"
+} -result {1 {{weft*:spec:path_delay: an accuracy figure can't stand on the pending list}}}
+
+tcltest::test pending-29 {an accuracy row under a configuration's variant fails} -body {
+    pending_test::check variant_name "weft_models-dense:arcs:weft_inv_1/GtKttTtVt/delay  the figure is not met yet\n"
+} -result {1 {{weft_models-dense:arcs:weft_inv_1/GtKttTtVt/delay: an accuracy figure can't stand on the pending list}}}
+
+tcltest::test pending-30 {a wildcard name that covers no configuration passes} -body {
+    pending_test::check other_wildcard "kit*:routed  no block is placed for the kit cells\n"
+} -result {0 {}}
