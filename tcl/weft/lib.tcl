@@ -58,8 +58,17 @@ proc ::weft::lib::define_template {args} {
     if {[dict get $settings type] ni {delay power}} {
         error "define_template $name: -type is delay or power"
     }
-    check_axis "define_template $name -index_1" [dict get $settings index_1]
-    check_axis "define_template $name -index_2" [dict get $settings index_2]
+    foreach axis {index_1 index_2} {
+        set values [dict get $settings $axis]
+        check_axis "define_template $name -$axis" $values
+
+        # Refinement takes the centre of every interval at six digits
+        foreach low [lrange $values 0 end-1] high [lrange $values 1 end] {
+            if {[catch {weft::interp::midpoint $low $high}]} {
+                error "define_template $name -$axis: the interval $low to $high is too short to split at six digits"
+            }
+        }
+    }
     dict set templates $name $settings
     return $name
 }

@@ -56,6 +56,14 @@ tcltest::test lib-9 {define_template fails on an axis that starts at zero} -body
     define_template -type delay -index_1 {0.01 0.1} -index_2 {0 0.01} bad_t
 } -returnCodes error -result {define_template bad_t -index_2 must rise through positive numbers: 0 0.01}
 
+tcltest::test lib-9b {define_template fails on an interval too short to split at six digits} -body {
+    define_template -type delay -index_1 {0.01 0.1} -index_2 {0.001 0.00100001 0.01} bad_t
+} -returnCodes error -result {define_template bad_t -index_2: the interval 0.001 to 0.00100001 is too short to split at six digits}
+
+tcltest::test lib-9c {define_template takes an interval just long enough to split at six digits} -body {
+    define_template -type delay -index_1 {0.01 0.1} -index_2 {0.001 0.00100002 0.01} good_t
+} -result good_t
+
 tcltest::test lib-10 {define_template fails on an axis of one value} -body {
     define_template -type delay -index_1 {0.01} -index_2 {0.001 0.01} bad_t
 } -returnCodes error -result {define_template bad_t -index_1 needs two values at least}
