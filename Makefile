@@ -15,6 +15,10 @@ LIBS := $(foreach corner,$(CI_CORNERS),build/liberty/$(corner)/weft__$(corner).l
 
 .PHONY: all lib libs extract views corners unit test clean
 
+# Remove a target whose recipe fails, so a half-written Liberty or cache is
+# never taken as up to date
+.DELETE_ON_ERROR:
+
 all: libs
 
 # Typical library

@@ -76,6 +76,13 @@ foreach line $lines {
 }
 puts "[llength $rows] rows"
 
+# Every written library has its list of left-out cells
+foreach library [lsort [glob -nocomplain [file join $root build liberty * *.lib]]] {
+    if {![file exists [file join [file dirname $library] left_out.txt]]} {
+        lappend problems "$library has no left_out.txt beside it"
+    }
+}
+
 # Every cell left out of a written library stands on the list by name
 foreach list [lsort [glob -nocomplain [file join $root build liberty * left_out.txt]]] {
     set folder [file tail [file dirname $list]]

@@ -78,7 +78,15 @@ proc ::runner::main {argv} {
     foreach file $files {
         puts "== [file tail $file]"
         set before $tcltest::numTests(Total)
-        if {[catch {uplevel #0 [list source $file]} message]} {
+        # Turn an exit in a test file into an error, since it would end the run with its own status
+        rename ::exit ::runner::exit
+        proc ::exit {{status 0}} {
+            error "the test file called exit $status"
+        }
+        set code [catch {uplevel #0 [list source $file]} message]
+        rename ::exit {}
+        rename ::runner::exit ::exit
+        if {$code} {
             puts "error in [file tail $file]: $message"
             lappend ::runner::failed "[file tail $file] (file)"
         }

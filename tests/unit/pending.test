@@ -213,3 +213,13 @@ tcltest::test pending-29 {an accuracy row under a configuration's variant fails}
 tcltest::test pending-30 {a wildcard name that covers no configuration passes} -body {
     pending_test::check other_wildcard "kit*:routed  no block is placed for the kit cells\n"
 } -result {0 {}}
+
+tcltest::test pending-31 {a written library without its left_out.txt fails} -body {
+    puts "  a library without its list of left-out cells"
+    set copy [pending_test::project no_left_out $pending_test::clean {GtKttTtVt ""}]
+    set library [file join $copy build liberty GtKssThVl weft__GtKssThVl.lib]
+    file mkdir [file dirname $library]
+    close [open $library w]
+    lassign [pending_test::run $copy] code output
+    list $code [lmap line [split $output \n] {expr {[string match "pending: *" $line] ? [string range $line 9 end] : [continue]}}]
+} -result [list 1 [list "[file join $pending_test::folder no_left_out build liberty GtKssThVl weft__GtKssThVl.lib] has no left_out.txt beside it"]]

@@ -115,6 +115,12 @@ tcltest::test runner-15 {two passing files pass and count every test} -body {
         {{3 passed, 0 failed}}
 } -result {0 1}
 
+tcltest::test runner-16 {a file that calls exit 0 after a passing test fails, and the next file still runs} -body {
+    runner_check [runner_folder exits [list a.test "$runner_pass\nexit 0\n" \
+        b.test "tcltest::test two-1 {adds} -body {expr {2 + 2}} -result 4\n"]] \
+        {{error in a.test: the test file called exit 0} {== b.test: 1 tests} {2 passed, 1 failed}}
+} -result {1 1 1 1}
+
 rename runner_folder {}
 rename runner_run {}
 rename runner_check {}
