@@ -13,7 +13,7 @@ CHAR_SOURCES := char/weft.tcl corners/corners.spi templates/bench.sp \
 LIB_SOURCES := tcl/weft/liberty.tcl $(foreach cell,$(CELLS),cells/$(cell)/$(cell).lef)
 LIBS := $(foreach corner,$(CI_CORNERS),build/liberty/$(corner)/weft__$(corner).lib)
 
-.PHONY: all lib libs extract views corners unit test clean
+.PHONY: all lib libs extract views corners verilog unit test clean
 
 # Remove a target whose recipe fails, so a half-written Liberty or cache is
 # never taken as up to date
@@ -46,6 +46,11 @@ views:
 # committed file equal to a fresh generation.
 corners:
 	tclsh corners/generate.tcl
+
+# Verilog models with the typical delays, rewritten on request only, since
+# they are committed. CI holds each specify delay within 1 ps of its table.
+verilog: build/liberty/GtKttTtVt/weft__GtKttTtVt.lib
+	bin/weft verilog GtKttTtVt
 
 # Rules for measuring and writing each corner, one cache for corners that share devices
 build/rules.mk: char/weft.tcl corners/names.tcl bin/weft $(EXTRACTED)

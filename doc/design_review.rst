@@ -280,3 +280,36 @@ kit's metal resistor model, and the others hold for the plan as it stands.
        ``weft_ebufn_1``. A library whose missing cell stands on the pending
        list by name has its mapping listed with it.
      - Not built: ``plan:samples:liberty``, ``plan:yosys:mapping``.
+
+Found in use
+------------
+
+Running the first inverter library as a new user would, on a clean clone,
+found three faults that neither review named. The first two are R19 and
+R20 above. The third is U1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - The ``specify`` delays of each cell's Verilog model were typed in
+       from the ``GtKttTtVt`` tables, with no check, so a change of the
+       decks or the cell leaves a simulation with stale delays. The
+       ``inv_2`` and ``inv_4`` comments named 12 and 24 fF, the issue 6 fF.
+     - moderate
+     - ``bin/weft verilog`` writes each model from the typical Liberty:
+       the gate primitive from the cell's function and each path's
+       ``cell_rise`` and ``cell_fall`` interpolated at 0.06 ns and
+       0.006 pF. Each file says what wrote it.
+     - ``tests/unit/verilog.test`` (the delays of a table with four unequal
+       corners against their hand-computed mean, rise first; delays 0.9 ps
+       off pass and 1.1 ps off fail on either edge; exchanged, garbled and
+       missing delays fail), and step ``verilog`` of ``make test``, which
+       holds every committed delay within 1 ps of the Liberty that CI
+       writes.

@@ -33,6 +33,7 @@ step tools tests/tools.sh || { summary; exit 1; }
 step unit make unit
 step extract make -j"$jobs" extract || { summary; exit 1; }
 step characterise make -j"$jobs" libs || { summary; exit 1; }
+step verilog bin/weft check-verilog GtKttTtVt
 step abc tclsh tests/abc_read.tcl build/liberty/*/*.lib
 step signoff-weft signoff run signoff/weft.toml
 step signoff-weft_models signoff run signoff/weft_models.toml

@@ -1,4 +1,6 @@
-// Inverter, drive 1
+// weft_inv_1 functional model with the delays of GtKttTtVt
+// Written by bin/weft verilog from build/liberty/GtKttTtVt/weft__GtKttTtVt.lib
+// (make verilog writes it again after a change of the cell or its tables)
 
 `timescale 1ns / 1ps
 `celldefine
@@ -16,9 +18,9 @@ module weft_inv_1 (Y, A
     inout VNB;
 `endif
 
-    not inverter (Y, A);
+    not gate_y (Y, A);
 
-    // Delays of the GtKttTtVt tables at 0.06 ns slew and 6 fF load
+    // cell_rise and cell_fall at 0.06 ns input slew and 0.006 pF load
     specify
         (A => Y) = (0.102, 0.059);
     endspecify

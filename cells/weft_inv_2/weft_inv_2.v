@@ -1,4 +1,6 @@
-// Inverter, drive 2
+// weft_inv_2 functional model with the delays of GtKttTtVt
+// Written by bin/weft verilog from build/liberty/GtKttTtVt/weft__GtKttTtVt.lib
+// (make verilog writes it again after a change of the cell or its tables)
 
 `timescale 1ns / 1ps
 `celldefine
@@ -16,11 +18,11 @@ module weft_inv_2 (Y, A
     inout VNB;
 `endif
 
-    not inverter (Y, A);
+    not gate_y (Y, A);
 
-    // Delays of the GtKttTtVt tables at 0.06 ns slew and 12 fF load
+    // cell_rise and cell_fall at 0.06 ns input slew and 0.006 pF load
     specify
-        (A => Y) = (0.100, 0.058);
+        (A => Y) = (0.071, 0.044);
     endspecify
 endmodule
 `endcelldefine

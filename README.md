@@ -38,7 +38,7 @@ make test    # everything that CI checks
 
 ## Tests
 
-`make unit` runs the unit tests in `tests/unit/` and ends with the line `N passed, N failed`. The tests cover the corner names and model sections, the library commands, interpolation and refinement, the measurements, the Liberty writer, the command line and the pending list. The measurements are compared with hand calculations on the test cells of `tests/cases/cells/` (a plain 2 fF input capacitor, an ideal inverter and an inverter of switches), whose answers are known exactly. The runner fails when it finds no test file, when a file defines no test, when a test is skipped, and when a test fails. A failing case that can't be mended yet stays in and is named in `tests/unit/misses.txt` with its reason, where it is printed as a listed miss and does not fail the run.
+`make unit` runs the unit tests in `tests/unit/` and ends with the line `N passed, N failed`. The tests cover the corner names and model sections, the library commands, interpolation and refinement, the measurements, the Liberty writer and reader, the Verilog models, the command line and the pending list. The measurements are compared with hand calculations on the test cells of `tests/cases/cells/` (a plain 2 fF input capacitor, an ideal inverter and an inverter of switches), whose answers are known exactly. The runner fails when it finds no test file, when a file defines no test, when a test is skipped, and when a test fails. A failing case that can't be mended yet stays in and is named in `tests/unit/misses.txt` with its reason, where it is printed as a listed miss and does not fail the run.
 
 ## Corners
 
@@ -78,12 +78,16 @@ A leakage state fails unless a tenfold smaller gmin moves it by less than 5 %. A
 
 After the first pass on the template's grid, every grid cell's centre is simulated and compared with bilinear interpolation in the index values, as OpenSTA interpolates. A centre that misses by more than 2.5 % or 1 ps (the larger) splits its slew or load interval, whichever the simulated edge midpoints show to be the more curved. Splitting repeats until every centre is within that target. An axis holds at most 24 points. An arc that reaches that limit with a centre still beyond 5 % or 2 ps is failed, its cell is left out of that corner's Liberty, and it must stand on the pending list as `weft_models:liberty:CELL/CORNER/present` with its error.
 
+## Verilog models
+
+Each cell's Verilog model, `cells/CELL/CELL.v`, is written by `make verilog` from the typical Liberty. The logic is the gate primitive whose truth table is the cell's function, and each `specify` path holds the path's `cell_rise` and `cell_fall` interpolated at 0.06 ns input slew and 0.006 pF load. Run `make verilog` after a change of a cell or of the decks and commit the files. Step `verilog` of `make test` fails when a committed delay lies more than 1 ps from the Liberty that CI has just written, or when any other line differs from a fresh model.
+
 ## Layout
 
 | Folder | Contents |
 |---|---|
 | `bin/weft` | the command line |
-| `tcl/weft/` | the Tcl package: corners, library commands, measurement, ngspice session, interpolation, characterisation, Liberty writer |
+| `tcl/weft/` | the Tcl package: corners, library commands, measurement, ngspice session, interpolation, characterisation, Liberty writer and reader, Verilog models |
 | `templates/` | SPICE deck templates |
 | `corners/` | corner names, their generator and the generated `corners.spi` |
 | `cells/` | one folder for each cell: schematic, Magic script, layout, LEF and Verilog model |
