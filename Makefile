@@ -12,8 +12,9 @@ CHAR_SOURCES := char/weft.tcl corners/corners.spi templates/bench.sp \
 	$(addprefix tcl/weft/,char.tcl measure.tcl ngspice.tcl interp.tcl lib.tcl corners.tcl)
 LIB_SOURCES := tcl/weft/liberty.tcl $(foreach cell,$(CELLS),cells/$(cell)/$(cell).lef)
 LIBS := $(foreach corner,$(CI_CORNERS),build/liberty/$(corner)/weft__$(corner).lib)
+SAMPLES := build/samples/weft__GtKttTtVt.lib build/samples/weft_ccs__GtKttTtVt.lib
 
-.PHONY: all lib libs extract views corners verilog unit test clean
+.PHONY: all lib libs samples extract views corners verilog unit test clean
 
 # Remove a target whose recipe fails, so a half-written Liberty or cache is
 # never taken as up to date
@@ -26,6 +27,16 @@ lib: build/liberty/GtKttTtVt/weft__GtKttTtVt.lib
 
 # Libraries of the CI corners, side by side under make -j
 libs: $(LIBS)
+
+# Committed samples, rebuilt for the comparison with liberty/: the NLDM
+# view of the typical corner and the CCS view of weft_inv_1 alone
+samples: $(SAMPLES)
+
+build/samples/weft__GtKttTtVt.lib: build/liberty/GtKttTtVt/weft__GtKttTtVt.lib
+	bin/weft lib GtKttTtVt -o $@
+
+build/samples/weft_ccs__GtKttTtVt.lib: build/liberty/GtKttTtVt/weft__GtKttTtVt.lib
+	bin/weft lib GtKttTtVt -ccs -cells weft_inv_1 -o $@
 
 # Extracted cells, as the sign-off simulates them
 extract: $(EXTRACTED)

@@ -114,7 +114,8 @@ proc ::weft::char::char_cell {cell parts} {
     set middle_load [lindex $loads [expr {[llength $loads] / 2}]]
     set result [dict create status ok problems {} pins {} arcs {} leakage {}]
 
-    # Receivers at the middle slew and load
+    # Receivers at every slew of the template and the middle load, whose
+    # middle slew gives the pin capacitances
     foreach pin $inputs {
         set levels [dict create]
         foreach other $inputs {
@@ -133,8 +134,17 @@ proc ::weft::char::char_cell {cell parts} {
             dict set output_loads $output [expr {$middle_load * 1e-12}]
         }
         foreach edge {rise fall} {
-            dict set result pins $pin $edge [weft::measure::receiver session $bench $pin $edge $levels \
-                [expr {$middle_slew * 1e-9}] $output_loads]
+            set table [dict create index_1 $slews first {} second {} full {}]
+            foreach slew $slews {
+                set charges [weft::measure::receiver session $bench $pin $edge $levels [expr {$slew * 1e-9}] $output_loads]
+                foreach part {first second full} {
+                    dict lappend table $part [dict get $charges $part]
+                }
+                if {$slew == $middle_slew} {
+                    dict set result pins $pin $edge $charges
+                }
+            }
+            dict set result pins $pin $edge receiver $table
         }
         dict set result pins $pin slew $middle_slew
         dict set result pins $pin load $middle_load
@@ -372,7 +382,14 @@ proc ::weft::char::gmin_change {where power finer} {
 # Tables of every quantity on a grid
 proc ::weft::char::tables {known slews loads} {
     set result [dict create]
-    foreach quantity {delay transition energy} {
+    set first [dict get $known [list [lindex $slews 0] [lindex $loads 0]]]
+    set quantities {delay transition energy}
+    foreach quantity {reference wave} {
+        if {[dict exists $first $quantity]} {
+            lappend quantities $quantity
+        }
+    }
+    foreach quantity $quantities {
         set rows {}
         foreach s $slews {
             set row {}

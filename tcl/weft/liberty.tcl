@@ -44,9 +44,15 @@ proc ::weft::liberty::quoted {numbers {what numbers}} {
 # Template of a table's shape, named with its size
 proc ::weft::liberty::shape_template {shapesName template type index_1 index_2} {
     upvar 1 $shapesName shapes
-    set name "${template}_[llength $index_1]x[llength $index_2]"
+    switch -- $type {
+        current {set name $template}
+        receiver {set name "${template}_[llength $index_1]"}
+        default {set name "${template}_[llength $index_1]x[llength $index_2]"}
+    }
     if {![dict exists $shapes $name]} {
         dict set shapes $name [dict create type $type index_1 $index_1 index_2 $index_2]
+    } elseif {[dict get $shapes $name index_1] ne $index_1 || [dict get $shapes $name index_2] ne $index_2} {
+        error "template $name stands for two different axes"
     }
     return $name
 }
@@ -92,7 +98,16 @@ proc ::weft::liberty::table {shapesName indent group template measured quantity 
 }
 
 # Write a corner's Liberty from the measurement cache
-proc ::weft::liberty::write_library {path corner cache {commit ""}} {
+proc ::weft::liberty::write_library {args} {
+    set ccs 0
+    if {[lindex $args 0] eq "-ccs"} {
+        set ccs 1
+        set args [lrange $args 1 end]
+    }
+    if {[llength $args] < 3 || [llength $args] > 4} {
+        error "usage: write_library ?-ccs? PATH CORNER CACHE ?COMMIT?"
+    }
+    lassign $args path corner cache commit
     set parts [weft::corners::parse $corner]
     set vdd [dict get $parts vdd]
     set temp [dict get $parts temp]
@@ -126,13 +141,14 @@ proc ::weft::liberty::write_library {path corner cache {commit ""}} {
             dict set left_out $cell $problems
             continue
         }
-        lappend cell_lines {*}[cell_lines shapes $cell [dict get $weft::lib::cells $cell] $measured]
+        lappend cell_lines {*}[cell_lines shapes $cell [dict get $weft::lib::cells $cell] $measured $ccs]
     }
 
     # Header and units
     set name "weft__$corner"
     set lines {}
-    lappend lines "/* Written by bin/weft from the measurement cache $key, run at corner [dict get $cache corner] (section [dict get $cache section])[expr {$commit eq "" ? "" : ", commit $commit"}]. */"
+    set view [expr {$ccs ? "CCS and NLDM" : "NLDM"}]
+    lappend lines "/* $view view written by bin/weft from the measurement cache $key, run at corner [dict get $cache corner] (section [dict get $cache section])[expr {$commit eq "" ? "" : ", commit $commit"}]. */"
     lappend lines "library ($name) \{"
     foreach line {
         "technology (cmos);"
@@ -171,15 +187,30 @@ proc ::weft::liberty::write_library {path corner cache {commit ""}} {
     # ABC's read_lib asserts that a table has its template's size, so each
     # shape that refinement made gets a template of its own.
     dict for {template settings} $shapes {
-        if {[dict get $settings type] eq "delay"} {
-            lappend lines "  lu_table_template ($template) \{" \
-                "    variable_1 : input_net_transition;" "    variable_2 : total_output_net_capacitance;"
-        } else {
-            lappend lines "  power_lut_template ($template) \{" \
-                "    variable_1 : input_transition_time;" "    variable_2 : total_output_net_capacitance;"
+        switch -- [dict get $settings type] {
+            delay {
+                lappend lines "  lu_table_template ($template) \{" \
+                    "    variable_1 : input_net_transition;" "    variable_2 : total_output_net_capacitance;"
+            }
+            power {
+                lappend lines "  power_lut_template ($template) \{" \
+                    "    variable_1 : input_transition_time;" "    variable_2 : total_output_net_capacitance;"
+            }
+            receiver {
+                lappend lines "  lu_table_template ($template) \{" "    variable_1 : input_net_transition;"
+            }
+            current {
+                lappend lines "  output_current_template ($template) \{" \
+                    "    variable_1 : input_net_transition;" "    variable_2 : total_output_net_capacitance;" \
+                    "    variable_3 : time;" "  \}"
+                continue
+            }
         }
-        lappend lines "    index_1 ([quoted [dict get $settings index_1]]);" \
-            "    index_2 ([quoted [dict get $settings index_2]]);" "  \}"
+        lappend lines "    index_1 ([quoted [dict get $settings index_1]]);"
+        if {[dict get $settings index_2] ne ""} {
+            lappend lines "    index_2 ([quoted [dict get $settings index_2]]);"
+        }
+        lappend lines "  \}"
     }
     lappend lines {*}$cell_lines "\}"
 
@@ -215,7 +246,7 @@ proc ::weft::liberty::failures {cell settings measured} {
 }
 
 # Lines of one cell
-proc ::weft::liberty::cell_lines {shapesName cell settings measured} {
+proc ::weft::liberty::cell_lines {shapesName cell settings measured {ccs 0}} {
     upvar 1 $shapesName shapes
     set lines [list "  cell ($cell) \{"]
     set area [expr {[dict exists $settings area] ? [dict get $settings area] : [lef_area $cell]}]
@@ -257,7 +288,11 @@ proc ::weft::liberty::cell_lines {shapesName cell settings measured} {
             "      related_power_pin : VPWR;" "      related_ground_pin : VGND;" \
             "      capacitance : [number $full $what];" \
             "      rise_capacitance : [dict get $charges rise first];" \
-            "      fall_capacitance : [dict get $charges fall first];" "    \}"
+            "      fall_capacitance : [dict get $charges fall first];"
+        if {$ccs} {
+            lappend lines {*}[receiver_lines shapes [dict get $settings delay] $measured $pin $what]
+        }
+        lappend lines "    \}"
     }
 
     # Outputs
@@ -292,6 +327,11 @@ proc ::weft::liberty::cell_lines {shapesName cell settings measured} {
             foreach {group edge quantity} {cell_rise rise delay rise_transition rise transition cell_fall fall delay fall_transition fall transition} {
                 lappend lines {*}[table shapes 8 $group $delay_template [set $edge] $quantity "$name $edge"]
             }
+            if {$ccs} {
+                foreach edge {rise fall} {
+                    lappend lines {*}[current_lines shapes $delay_template [set $edge] $edge "$name $edge"]
+                }
+            }
             lappend lines "      \}"
             lappend lines "      internal_power () \{" "        related_pin : \"$related\";"
             if {$when ne ""} {
@@ -305,6 +345,67 @@ proc ::weft::liberty::cell_lines {shapesName cell settings measured} {
         lappend lines "    \}"
     }
     lappend lines "  \}"
+    return $lines
+}
+
+# Receiver capacitance tables of an input pin
+#
+# C1 is the charge from the start of the edge to its 50 % crossing, and C2
+# the charge from there to the end, each over half the swing.
+proc ::weft::liberty::receiver_lines {shapesName template measured pin what} {
+    upvar 1 $shapesName shapes
+    set lines [list "      receiver_capacitance () \{"]
+    foreach {part index} {first 1 second 2} {
+        foreach edge {rise fall} {
+            set table [lookup $measured "$what $edge" pins $pin $edge receiver]
+            set slews [lookup $table "$what $edge receiver" index_1]
+            set values [lookup $table "$what $edge receiver" $part]
+            weft::lib::check_axis "$what $edge receiver index_1" $slews
+            if {[llength $values] != [llength $slews]} {
+                error "$what $edge: [llength $values] receiver values for [llength $slews] slews"
+            }
+            foreach value $values slew $slews {
+                if {!([number $value "$what $edge receiver at $slew ns"] > 0)} {
+                    error "$what $edge: receiver capacitance $value pF at $slew ns is not positive"
+                }
+            }
+            set name [shape_template shapes [string map {delay receiver} $template] receiver $slews {}]
+            lappend lines "        receiver_capacitance${index}_$edge ($name) \{" \
+                "          index_1 ([quoted $slews]);" "          values ([quoted $values]);" "        \}"
+        }
+    }
+    lappend lines "      \}"
+    return $lines
+}
+
+# Output current group of an arc edge, one vector for each grid point
+proc ::weft::liberty::current_lines {shapesName template measured edge what} {
+    upvar 1 $shapesName shapes
+    set index_1 [lookup $measured $what index_1]
+    set index_2 [lookup $measured $what index_2]
+    set references [lookup $measured $what reference]
+    set waves [lookup $measured $what wave]
+    set name [shape_template shapes [string map {delay current} $template] current {} {}]
+    set lines [list "        output_current_$edge () \{"]
+    foreach slew $index_1 reference_row $references wave_row $waves {
+        foreach load $index_2 reference $reference_row wave $wave_row {
+            set point "$what output current at slew $slew ns, load $load pF"
+            if {[llength $wave] != 2} {
+                error "$point: the cache holds no waveform"
+            }
+            lassign $wave times currents
+            if {[llength $times] != [llength $currents] || [llength $times] < 2} {
+                error "$point: [llength $times] times for [llength $currents] currents"
+            }
+            weft::measure::wave_check $times $currents $edge $point
+            lappend lines "          vector ($name) \{" \
+                "            reference_time : [number $reference $point];" \
+                "            index_1 (\"[number $slew $point]\");" "            index_2 (\"[number $load $point]\");" \
+                "            index_3 ([quoted $times $point]);" "            values ([quoted $currents $point]);" \
+                "          \}"
+        }
+    }
+    lappend lines "        \}"
     return $lines
 }
 

@@ -8,6 +8,12 @@ namespace eval ::weft::measure {
     variable meter 1e-12
     variable t0 50e-12
     variable settle_tries 4
+    # Output levels, as shares of the swing, where the load current is
+    # sampled, and the most samples a waveform may hold with the ones added
+    # in its long gaps
+    variable wave_points 40
+    variable wave_levels {0.01 0.02 0.035 0.05 0.075 0.1 0.15 0.2 0.25 0.3 0.35 0.4 0.45 0.5
+        0.55 0.6 0.65 0.7 0.75 0.8 0.85 0.9 0.925 0.95 0.965 0.98 0.99}
 }
 
 # Ports of a subcircuit in a netlist
@@ -152,7 +158,7 @@ proc ::weft::measure::deck {bench ports} {
     foreach pin [dict get $bench outputs] {
         set name [string tolower $pin]
         lappend params ".param cl_$name=1f"
-        lappend loads "c_$name $pin 0 {cl_$name}"
+        lappend loads "c_$name $pin il_$name {cl_$name}" "v_il_$name il_$name 0 0"
     }
     set supplies {}
     set metered [lmap pin [dict get $bench inputs] {string tolower $pin}]
@@ -313,6 +319,10 @@ proc ::weft::measure::arc_point {sessionName bench arc slew load {after 1e-9}} {
         "meas tran t_out when v($out)=$half $edge=1" \
         "meas tran t_low when v($out)=$low $edge=1" \
         "meas tran t_high when v($out)=$high $edge=1"]
+    variable wave_levels
+    set wave_file [file join [dict get $session folder] wave.data]
+    file delete $wave_file
+    lappend commands "wrdata $wave_file v($out) i(v_il_$out)"
     set currents {}
     foreach supply {vpwr vpb} {
         lappend commands {*}[charge_commands q_$supply $supply] \
@@ -322,6 +332,12 @@ proc ::weft::measure::arc_point {sessionName bench arc slew load {after 1e-9}} {
     }
     set measured [values session $commands [concat {t_in t_out t_low t_high} $currents] $where]
     dict with measured {}
+
+    # Load current from 1 to 99 % of the swing, in ns and mA
+    lassign [sample_wave $wave_file $wave_levels $edge $vdd $where] times amperes
+    set times [lmap time $times {expr {$time * 1e9}}]
+    set amperes [lmap current $amperes {expr {$current * 1e3}}]
+    wave_check $times $amperes $edge $where
 
     set delay [expr {$t_out - $t_in}]
     set transition [expr {abs($t_high - $t_low)}]
@@ -334,7 +350,132 @@ proc ::weft::measure::arc_point {sessionName bench arc slew load {after 1e-9}} {
         error "$where: delay [format %.4g $delay] s and transition [format %.4g $transition] s are not physical"
     }
     return [dict create delay [expr {$delay * 1e9}] transition [expr {$transition * 1e9}] \
-        energy [expr {$energy * 1e12}] after [expr {$stop - $slew / 0.6 - $t0}]]
+        energy [expr {$energy * 1e12}] after [expr {$stop - $slew / 0.6 - $t0}] \
+        reference [expr {$t_in * 1e9}] wave [list $times $amperes]]
+}
+
+# Load current of an edge from its level crossings, with the long gaps filled
+proc ::weft::measure::sample_wave {path shares edge vdd where} {
+    return [fill_gaps {*}[level_crossings $path $shares $edge $vdd $where]]
+}
+
+# Times and currents where an output first reaches each level of its swing,
+# and the points simulated between the first and last crossing
+#
+# The file holds time, output voltage and load current in columns, as
+# wrdata writes them with one scale. Both values are interpolated linearly
+# between the two points around a crossing, as meas does.
+proc ::weft::measure::level_crossings {path shares edge vdd where} {
+    if {![file readable $path]} {
+        error "$where: ngspice wrote no waveform file $path"
+    }
+    set channel [open $path]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    set sign [expr {$edge eq "rise" ? 1.0 : -1.0}]
+    set start [expr {$edge eq "rise" ? 0.0 : $vdd}]
+    set levels [lmap share $shares {expr {$start + $sign * $share * $vdd}}]
+    set times {}
+    set currents {}
+    set next 0
+    set previous {}
+    set samples {}
+    foreach line $lines {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != 3 || ![string is double -strict [lindex $fields 0]]} {
+            if {$previous eq "" && [llength $times] == 0 && [string match -nocase *time* $line]} {
+                continue
+            }
+            error "$where: unreadable waveform line '$line' in $path"
+        }
+        foreach field $fields {
+            if {![string is double -strict $field] || [regexp -nocase {nan|inf} $field]} {
+                error "$where: unreadable waveform line '$line' in $path"
+            }
+        }
+        lassign $fields time voltage current
+        if {$previous ne ""} {
+            lassign $previous time0 voltage0 current0
+            while {$next < [llength $levels]} {
+                set level [lindex $levels $next]
+                if {!($sign * ($voltage0 - $level) < 0 && $sign * ($voltage - $level) >= 0)} {
+                    break
+                }
+                set share [expr {($level - $voltage0) / ($voltage - $voltage0)}]
+                lappend times [expr {$time0 + $share * ($time - $time0)}]
+                lappend currents [expr {$current0 + $share * ($current - $current0)}]
+                incr next
+            }
+        }
+        set previous [list $time $voltage $current]
+        if {$next > 0 && $next < [llength $levels]} {
+            lappend samples $time $current
+        }
+    }
+    if {$next < [llength $levels]} {
+        error "$where: the output never reaches [format %.4g [lindex $shares $next]] of its swing in $path"
+    }
+    return [list $times $currents $samples]
+}
+
+# Add samples in the long gaps between level crossings
+#
+# Where the input ramp ends as the output nears the rail, the current
+# falls steeply and then levels off between two crossings, and trapezoids
+# on the crossings alone miss the charge by about 1 %. Each gap longer than
+# a twelfth of the waveform is split evenly, and the split is coarsened
+# until the waveform holds no more than wave_points samples.
+proc ::weft::measure::fill_gaps {times currents samples} {
+    variable wave_points
+    set span [expr {[lindex $times end] - [lindex $times 0]}]
+    set limit [expr {$span / 12.0}]
+    while {1} {
+        set added 0
+        foreach t0 [lrange $times 0 end-1] t1 [lrange $times 1 end] {
+            incr added [expr {max(0, int(ceil(($t1 - $t0) / $limit)) - 1)}]
+        }
+        if {[llength $times] + $added <= $wave_points} {
+            break
+        }
+        set limit [expr {$limit * 1.25}]
+    }
+    set samples [concat [list [lindex $times 0] [lindex $currents 0]] $samples \
+        [list [lindex $times end] [lindex $currents end]]]
+    set result_times [list [lindex $times 0]]
+    set result_currents [list [lindex $currents 0]]
+    set position 0
+    foreach t0 [lrange $times 0 end-1] t1 [lrange $times 1 end] i1 [lrange $currents 1 end] {
+        set parts [expr {max(1, int(ceil(($t1 - $t0) / $limit)))}]
+        for {set k 1} {$k < $parts} {incr k} {
+            set time [expr {$t0 + $k * ($t1 - $t0) / $parts}]
+            while {$position + 3 < [llength $samples] && [lindex $samples $position+2] < $time} {
+                incr position 2
+            }
+            lassign [lrange $samples $position $position+3] ta ia tb ib
+            set share [expr {$tb > $ta ? ($time - $ta) / ($tb - $ta) : 0.0}]
+            lappend result_times $time
+            lappend result_currents [expr {$ia + $share * ($ib - $ia)}]
+        }
+        lappend result_times $t1
+        lappend result_currents $i1
+    }
+    return [list $result_times $result_currents]
+}
+
+# Check a sampled load current: rising times, and a current that charges
+# the load towards the final rail at every sample
+proc ::weft::measure::wave_check {times currents edge where} {
+    set sign [expr {$edge eq "rise" ? 1 : -1}]
+    set last -Inf
+    foreach time $times current $currents {
+        if {$time <= $last} {
+            error "$where: the output current samples are not in time order ($times)"
+        }
+        if {$sign * $current <= 0} {
+            error "$where: the load current [format %.4g $current] mA at [format %.4g $time] ns does not drive the $edge"
+        }
+        set last $time
+    }
 }
 
 # Input charge to and from the delay threshold, and over the full swing

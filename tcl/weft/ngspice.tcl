@@ -15,6 +15,8 @@ proc ::weft::ngspice::open_session {folder {log ""}} {
     puts $channel "set norefvalue"
     puts $channel "set numdgt=10"
     puts $channel "set ngbehavior=hsa"
+    puts $channel "set wr_singlescale"
+    puts $channel "set wr_vecnames"
     close $channel
 
     if {[auto_execok ngspice] eq ""} {

@@ -281,7 +281,7 @@ tcltest::test liberty-12 {the header names the cache, its run and the commit} -b
     set line [gets $channel]
     close $channel
     set line
-} -result {/* Written by bin/weft from the measurement cache tt_Tt_Vt, run at corner GtKttTtVt (section Ktt), commit 0123456789ab. */}
+} -result {/* NLDM view written by bin/weft from the measurement cache tt_Tt_Vt, run at corner GtKttTtVt (section Ktt), commit 0123456789ab. */}
 
 # Caches that do not fit the corner or the library
 

@@ -136,7 +136,7 @@ tcltest::test weft-10 {rules pass a library other than the default on to each re
     lassign [weft_test::run rules GtKhlTtVl -library $weft_test::capin] code output
     list $code [lsearch -all -inline [split $output \n] "\t*"]
 } -result [list 0 [list "\t\$(LAUNCH) bin/weft char GtKhlTtVl -library $weft_test::capin" \
-    "\tbin/weft lib GtKhlTtVl -library $weft_test::capin"]]
+    "\tbin/weft lib GtKhlTtVl -ccs -library $weft_test::capin"]]
 
 tcltest::test weft-11 {rules with a garbled corner exit 1 and print no partial rule} -body {
     lassign [weft_test::run rules GtKttTtVt GtKtlTtVl -library $weft_test::capin] code output
@@ -188,3 +188,12 @@ tcltest::test weft-15 {lib with a garbled corner exits 1} -body {
     lassign [weft_test::run lib GtKttTtvt -library $weft_test::capin -folder [file join $weft_test::folder char]] code output
     list $code $output
 } -result {1 {weft lib: corner GtKttTtvt is not a name of the form GtKttTtVt}}
+
+tcltest::test weft-16 {lib with an option that lacks its value exits 2 with the usage} -body {
+    lassign [weft_test::run lib GtKttTtVt -ccs -cells] code output
+    list $code [string match "usage: weft char*" $output]
+} -result {2 1}
+
+tcltest::test weft-17 {lib with a cell that is not defined exits 1 and names it} -body {
+    weft_test::run lib GtKttTtVt -ccs -cells weft_inv_9
+} -result {1 {weft lib: no cell weft_inv_9 is defined}}

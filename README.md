@@ -69,7 +69,10 @@ make -j8 libs LAUNCH="bsub -I"      # LSF
 | input waveform | a straight ramp, whose 20 to 80 % time is the slew index |
 | `cell_rise`, `cell_fall` | 50 % of the input to 50 % of the output |
 | `rise_transition`, `fall_transition` | 20 % to 80 % of the output |
-| `rise_capacitance`, `fall_capacitance` | input charge from the start of the edge to its 50 % crossing, over half the swing, at the template's middle slew and load |
+| `output_current_rise`, `output_current_fall` | current into the load capacitor of each grid point's run, sampled where the output crosses 27 levels from 1 to 99 % of its swing, with samples added in gaps longer than a twelfth of the waveform (40 at most); `reference_time` is the input's 50 % crossing |
+| `receiver_capacitance1_rise`, `_fall` | input charge from the start of the edge to its 50 % crossing, over half the swing, at each slew of the template and its middle load |
+| `receiver_capacitance2_rise`, `_fall` | input charge from the 50 % crossing to the end of the edge, over half the swing |
+| `rise_capacitance`, `fall_capacitance` | `receiver_capacitance1` of the same run at the template's middle slew |
 | `capacitance` | input charge over the full swing, averaged over both edges |
 | `internal_power` | energy from VPWR and VPB over the run, less leakage, and less the load's C·V² on a rising output |
 | `leakage_power` | every listed input state, all supply and input currents, at gmin 1e-15 |
@@ -77,6 +80,21 @@ make -j8 libs LAUNCH="bsub -I"      # LSF
 A leakage state fails unless a tenfold smaller gmin moves it by less than 5 %. A measure that finds no crossing, a run that does not converge or settle, and a value outside its physical range stop the corner with the cell, arc and point named. No table entry is filled by default.
 
 After the first pass on the template's grid, every grid cell's centre is simulated and compared with bilinear interpolation in the index values, as OpenSTA interpolates. A centre that misses by more than 2.5 % or 1 ps (the larger) splits its slew or load interval, whichever the simulated edge midpoints show to be the more curved. Splitting repeats until every centre is within that target. An axis holds at most 24 points. An arc that reaches that limit with a centre still beyond 5 % or 2 ps is failed, its cell is left out of that corner's Liberty, and it must stand on the pending list as `weft_models:liberty:CELL/CORNER/present` with its error.
+
+## CCS view
+
+`bin/weft lib CORNER -ccs` writes the current-source groups beside the NLDM tables, and the CI libraries are written so. Without `-ccs` the NLDM view alone is written. The output current comes from the same runs as the NLDM tables of each arc, and the receiver tables and pin capacitances come from one receiver run at each slew, so an error in either reaches both views. The current vectors are written on templates `current_x1`, `current_x2` and `current_x4`, and the receiver tables on `receiver_x1_8` and its kind, with the slews of the drive strength's template.
+
+OpenSTA's `prima` and `ccs_ceff` read the output current and ignore the receiver tables, which only the kit's own receiver playback uses. Step `ccs` of `make test` checks every CI library with `tests/ccs_check.tcl`:
+
+| Check | Bound |
+|---|---|
+| the charge of each vector, by trapezoids, against its load index times 98 % of the swing | 1 % |
+| the 50 % crossing of each vector integrated into its lumped load, from 1 % of the swing at the first sample, against `cell_rise` or `cell_fall` of the same grid point | 2 % or 1 ps, the larger |
+| `rise_capacitance` and `fall_capacitance` against `receiver_capacitance1` at the middle slew | 0.01 % |
+| the mean over both edges of (C1 + C2) / 2 at the middle slew against `capacitance` | 0.01 % |
+
+`liberty/` holds two samples written by the kit at `GtKttTtVt`: the NLDM view of every cell (`weft__GtKttTtVt.lib`) and the CCS view of `weft_inv_1` alone (`weft_ccs__GtKttTtVt.lib`). `make samples` writes them again into `build/samples/`, and the `[[rebuilt]]` entry of `signoff/weft.toml` compares the two. Full CCS libraries are never committed. SIZES
 
 ## Verilog models
 
@@ -93,5 +111,6 @@ Each cell's Verilog model, `cells/CELL/CELL.v`, is written by `make verilog` fro
 | `cells/` | one folder for each cell: schematic, Magic script, layout, LEF and Verilog model |
 | `char/` | the library description |
 | `signoff/` | sign-off configurations, the locked limits and `pending` |
+| `liberty/` | the committed Liberty samples |
 | `tests/` | unit tests, the flow script, `cases/` (inputs the project writes) and `fixtures/` (files taken from elsewhere) |
 | `doc/` | the design review table (`design_review.rst`) and the measured CI step times (`ci_times.md`) |
