@@ -94,7 +94,7 @@ OpenSTA's `prima` and `ccs_ceff` read the output current and ignore the receiver
 | `rise_capacitance` and `fall_capacitance` against `receiver_capacitance1` at the middle slew | 0.01 % |
 | the mean over both edges of (C1 + C2) / 2 at the middle slew against `capacitance` | 0.01 % |
 
-`liberty/` holds two samples written by the kit at `GtKttTtVt`: the NLDM view of every cell (`weft__GtKttTtVt.lib`) and the CCS view of `weft_inv_1` alone (`weft_ccs__GtKttTtVt.lib`). `make samples` writes them again into `build/samples/`, and the `[[rebuilt]]` entry of `signoff/weft.toml` compares the two. Full CCS libraries are never committed. SIZES
+`liberty/` holds two samples written by the kit at `GtKttTtVt`: the NLDM view of every cell (`weft__GtKttTtVt.lib`) and the CCS view of `weft_inv_1` alone (`weft_ccs__GtKttTtVt.lib`). `make samples` writes them again into `build/samples/`, and the `[[rebuilt]]` entry of `signoff/weft.toml` compares the two. Full CCS libraries are never committed: the CCS library of the three inverters at `GtKttTtVt` is 1,096,384 bytes, against 60,280 bytes for its NLDM view, and the CCS sample of `weft_inv_1` is 369,238 bytes (`make libs samples` at commit adb0a36).
 
 ## Verilog models
 
