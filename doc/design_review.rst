@@ -29,8 +29,13 @@ First review
        transistor receivers, and the fault is aimed at
        ``bus_enable_receiver_delay``. Pin rise and fall capacitance come
        from the same receiver measurement.
-     - Not built: ``plan:bench:nets``, ``plan:faults:receiver_exchanged``.
-       The receiver run already stores both halves of each edge.
+     - ``tcl/weft/proof.tcl`` plays the receiver tables back on the ladder
+       net of ``tests/cases/nets/ladder`` at every CI corner, step
+       ``ladder`` of ``make test``. ``tests/unit/proof.test`` holds
+       playback with C1 equal to C2 to a plain capacitor run (proof-62,
+       63) and shows that exchanging the tables moves the ladder by about
+       three allowances (proof-68, 69). The routed nets and the fault:
+       ``plan:bench:nets``, ``plan:faults:receiver_exchanged``.
    * - R2
      - On the kit's ``ebufn_1`` ``TE_B`` the full-swing rise and fall
        charges differ by little more than 1 %, so exchanging them moves
@@ -42,10 +47,14 @@ First review
        at least twice the allowance.
      - The charge to 50 % is measured for every input, and
        ``tests/unit/measure.test`` holds it to a plain 2 fF capacitor on
-       both edges. ``tests/unit/liberty.test`` checks that
-       ``rise_capacitance`` and ``fall_capacitance`` carry the charges to
-       the threshold of their own edge. The buffer and the fault:
-       ``plan:cell:weft_ebufn_1``, ``plan:faults:receiver_exchanged``.
+       both edges. ``rise_capacitance`` and ``fall_capacitance`` are
+       ``receiver_capacitance1`` of the same run at the middle slew, which
+       step ``ccs`` checks on every CI library and ``tests/unit/ccs.test``
+       fails when the receiver tables of the two edges are exchanged
+       (ccs-20). On the ladder net an exchange moves the playback delay by
+       1.5 to 1.7 %, a third of the allowance, so the fault needs
+       ``bus_enable``. The buffer and the fault: ``plan:cell:weft_ebufn_1``,
+       ``plan:faults:receiver_exchanged``.
    * - R3
      - With eight ``TE_B`` loads no single pin capacitance gives both the
        delay and the load-pin slew. The full-swing value makes the delay
@@ -54,8 +63,10 @@ First review
      - Rise and fall capacitance are the charge to 50 %, so the delay is
        right. The full-swing charge stays in ``capacitance``. Load-pin slew
        is reported, and the stage and path bounds hold its effect.
-     - Not built: ``plan:bench:nets``, ``plan:bench:two_stage``,
-       ``plan:path:timed``.
+     - Step ``ladder`` bounds OpenSTA's delay to the load pin and prints
+       its load-pin slew, which misses by up to 6 % on the ladder net. The
+       eight ``TE_B`` loads, the stage bound and the path:
+       ``plan:bench:nets``, ``plan:bench:two_stage``, ``plan:path:timed``.
    * - R4
      - Outside a CCS table's axes ``prima`` falls back to NLDM with no
        message, and ``sta::set_debug prima`` prints nothing, so an empty
@@ -63,7 +74,13 @@ First review
      - serious
      - The bench requires a ``ccs_dcalc`` trace line for every timed driver
        arc and edge, with slew and load inside the axes.
-     - Not built: ``plan:bench:nets``.
+     - ``weft::sta::evidence`` in ``tcl/weft/sta.tcl``, run by every
+       ``prima`` timing of ``sta/time_net.tcl``. ``tests/unit/sta.test``
+       runs OpenSTA: input slew and load 2 % past the last index fail
+       (sta-2, sta-3), 0.5 % inside pass (sta-4, sta-5), values below the
+       first index fail (sta-6, sta-7), and an empty log, a garbled trace
+       line and a missing edge fail (sta-8 to sta-12). The routed nets:
+       ``plan:bench:nets``.
    * - R5
      - OpenSTA adds an enabled three-state driver's own ``Z`` capacitance to
        its load, so tables indexed by external load alone are 60 % slow on
@@ -286,7 +303,8 @@ Found in use
 
 Running the first inverter library as a new user would, on a clean clone,
 found three faults that neither review named. The first two are R19 and
-R20 above. The third is U1.
+R20 above, and the third is U1. U2 was found while the CCS models were
+proven on OpenSTA 3.1.0.
 
 .. list-table::
    :header-rows: 1
@@ -313,3 +331,13 @@ R20 above. The third is U1.
        missing delays fail), and step ``verilog`` of ``make test``, which
        holds every committed delay within 1 ps of the Liberty that CI
        writes.
+   * - U2
+     - Under ``prima`` a load pin that is not a node of the SPEF network
+       gets no pin capacitance, so a net written as capacitance alone,
+       with no resistor to the pin, drops the 2 fF pin of a test net and
+       runs 8 % early with no message.
+     - moderate
+     - Every SPEF that the kit writes joins each load pin to the net by a
+       resistor, as the ladder net does.
+     - ``tests/unit/sta.test`` sta-25, a listed miss that shows the
+       OpenSTA behaviour. The SPEF writer: ``plan:net:reduction``.

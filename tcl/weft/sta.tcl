@@ -1,0 +1,353 @@
+# OpenSTA runs
+
+namespace eval ::weft::sta {
+    variable script [file normalize [file join [file dirname [info script]] .. .. sta time_net.tcl]]
+    variable settings {-liberty LIBERTY -verilog VERILOG -top TOP -spef SPEF -input INPUT
+        -slew SLEW -loads LOADS -calculator CALCULATOR}
+    variable edge_names {^ rise v fall}
+    # Floats in OpenSTA are single precision, so a value read back from the
+    # log may sit a few parts in 10^8 past an axis end it equals
+    variable tolerance 1e-6
+}
+
+# Time the nets of one input with OpenSTA and return arrivals, slews and loads
+proc ::weft::sta::time_net {args} {
+    variable script
+    variable settings
+    if {[llength $args] % 2} {
+        error "option [lindex $args end] has no value"
+    }
+    set options [dict create -spef "" -loads "" -calculator prima]
+    foreach {name value} $args {
+        if {![dict exists $settings $name] && $name ne "-log"} {
+            error "unknown option $name, expected one of [join [dict keys $settings] {, }] or -log"
+        }
+        dict set options $name $value
+    }
+    foreach name {-liberty -verilog -top -input -slew -log} {
+        if {![dict exists $options $name] || [dict get $options $name] eq ""} {
+            error "time_net needs $name"
+        }
+    }
+    if {[auto_execok sta] eq ""} {
+        error "sta is not on PATH"
+    }
+    set log [dict get $options -log]
+    file mkdir [file dirname $log]
+
+    # Run OpenSTA with the settings in its environment, and put the old ones back
+    global env
+    set saved [array get env WEFT_*]
+    array unset env WEFT_*
+    foreach {name variable} $settings {
+        set value [dict get $options $name]
+        if {$name in {-liberty -verilog -spef}} {
+            set value [lmap path $value {file normalize $path}]
+        }
+        set env(WEFT_$variable) $value
+    }
+    try {
+        set code [catch {exec sta -no_init -no_splash -exit $script >& $log} message]
+    } finally {
+        array unset env WEFT_*
+        array set env $saved
+    }
+    if {$code} {
+        lassign $::errorCode kind pid status
+        if {$kind eq "CHILDSTATUS"} {
+            error "OpenSTA exited with status $status, see $log"
+        } elseif {$kind eq "CHILDKILLED"} {
+            error "OpenSTA was killed by $status, see $log"
+        }
+        error "OpenSTA did not run: $message"
+    }
+
+    # Read the log, then the evidence of CCS under prima
+    set text [slurp $log]
+    set problems [problems $text]
+    if {[llength $problems] > 0} {
+        error "OpenSTA reported [llength $problems] problems in $log, the first: [lindex $problems 0]"
+    }
+    set result [results $text $log]
+    if {[dict get $options -calculator] eq "prima"} {
+        evidence $log [dict get $options -liberty] [dict get $result arcs]
+    }
+    return $result
+}
+
+# Text of a file
+proc ::weft::sta::slurp {path} {
+    if {![file readable $path]} {
+        error "cannot read $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Warning and Error lines of OpenSTA
+proc ::weft::sta::problems {text} {
+    set found {}
+    foreach line [split $text \n] {
+        if {[regexp {^\s*(Warning|Error)\M} $line]} {
+            lappend found [string trim $line]
+        }
+    }
+    return $found
+}
+
+# Result lines of the time_net script, checked for completeness
+proc ::weft::sta::results {text {where log}} {
+    set number 0
+    set count 0
+    set done -1
+    set arrival [dict create]
+    set slew [dict create]
+    set load [dict create]
+    set arcs {}
+    foreach line [split $text \n] {
+        incr number
+        if {![regexp {^weft:} $line]} {
+            continue
+        }
+        if {$done >= 0} {
+            error "$where line $number follows the done line: $line"
+        }
+        set value ""
+        if {[regexp {^weft: (arrival|slew) (\S+) (rise|fall) (\S+)$} $line -> kind pin edge value]} {
+            dict set $kind $pin $edge $value
+        } elseif {[regexp {^weft: load (\S+) (\S+) (\S+)$} $line -> pin net value]} {
+            dict set load $pin $value
+        } elseif {[regexp {^weft: arc (\S+) (\S+) (\S+) (\S+) (rise|fall) (rise|fall) (\S+) (\S+)$} $line \
+                       -> pin cell related output input_edge edge input_slew value]} {
+            if {![string is double -strict $input_slew] || [regexp -nocase {nan|inf} $input_slew]} {
+                error "$where line $number holds no number: $line"
+            }
+            if {[list $cell $related $output $edge $pin] ni $arcs} {
+                lappend arcs [list $cell $related $output $edge $pin]
+            }
+        } elseif {[regexp {^weft: done (\d+)$} $line -> done]} {
+            continue
+        } else {
+            error "$where line $number is not a result line: $line"
+        }
+        if {$value ne "" && (![string is double -strict $value] || [regexp -nocase {nan|inf} $value])} {
+            error "$where line $number holds no number: $line"
+        }
+        incr count
+    }
+
+    # Check that every line arrived
+    if {$done < 0} {
+        error "$where holds no done line, so its results are cut short"
+    }
+    if {$done != $count} {
+        error "$where holds $count result lines, but its done line counts $done"
+    }
+    if {[dict size $arrival] == 0} {
+        error "$where holds no arrival"
+    }
+    foreach pin [lsort -unique [concat [dict keys $arrival] [dict keys $slew]]] {
+        foreach kind {arrival slew} {
+            foreach edge {rise fall} {
+                if {![dict exists [set $kind] $pin $edge]} {
+                    error "$where holds no $edge $kind of $pin"
+                }
+            }
+        }
+    }
+    foreach arc $arcs {
+        if {![dict exists $load [lindex $arc 4]]} {
+            error "$where holds no load of the driver [lindex $arc 4]"
+        }
+    }
+    return [dict create arrival $arrival slew $slew load $load arcs $arcs]
+}
+
+# Blocks of the ccs_dcalc trace of prima in OpenSTA 3.1.0
+#
+# Level 1 prints the driver cell and edge, then a line for each pin of the
+# net's network and the time step. Level 2 adds the gate delay of the driver
+# and the delay of each load. Any other ccs_dcalc line is garbled.
+proc ::weft::sta::trace {text where} {
+    variable edge_names
+    set blocks {}
+    set block {}
+    set number 0
+    set number_pattern {-?[0-9]+(?:\.[0-9]+)?(?:e[-+]?[0-9]+)?}
+    foreach line [split $text \n] {
+        incr number
+        if {![regexp {^ccs_dcalc:} $line]} {
+            continue
+        }
+        if {[regexp {^ccs_dcalc: (\S+) ([v^])$} $line -> cell symbol]} {
+            if {[dict size $block] > 0} {
+                lappend blocks $block
+            }
+            set block [dict create cell $cell edge [dict get $edge_names $symbol] pins {} complete 0]
+            continue
+        }
+        if {[dict size $block] == 0} {
+            error "$where line $number comes before any driver line of the trace: $line"
+        }
+        if {[regexp {^ccs_dcalc: pin (\S+) node ([0-9]+)$} $line -> pin node]} {
+            if {[dict get $block complete]} {
+                error "$where line $number names a pin after the time step: $line"
+            }
+            dict lappend block pins $pin
+        } elseif {[regexp "^ccs_dcalc: time step ($number_pattern)\$" $line]} {
+            dict set block complete 1
+        } elseif {[regexp "^ccs_dcalc: \\S+ gate delay $number_pattern slew $number_pattern\$" $line]
+                  || [regexp "^ccs_dcalc: load \\S+ \[v^\] delay $number_pattern slew $number_pattern\$" $line]} {
+            if {![dict get $block complete]} {
+                error "$where line $number gives a delay before the time step: $line"
+            }
+        } else {
+            error "$where line $number is garbled: $line"
+        }
+    }
+    if {[dict size $block] > 0} {
+        lappend blocks $block
+    }
+    return $blocks
+}
+
+# Slew and load axes of an arc's output_current tables
+proc ::weft::sta::ccs_axes {libraries cell related pin edge} {
+    set found {}
+    foreach library $libraries {
+        set found [weft::libread::groups $library cell $cell]
+        if {[llength $found] > 0} {
+            break
+        }
+    }
+    if {[llength $found] != 1} {
+        error "the Liberty files hold [llength $found] cells $cell, not one"
+    }
+    set output [weft::libread::group [lindex $found 0] pin $pin]
+    set timings {}
+    foreach timing [weft::libread::groups $output timing] {
+        if {[weft::libread::has $timing related_pin]
+            && $related in [split [weft::libread::attribute $timing related_pin]]} {
+            lappend timings $timing
+        }
+    }
+    if {[llength $timings] == 0} {
+        error "$cell $related->$pin has no timing group in the Liberty files"
+    }
+
+    # Gather every vector, since any may be picked for a slew and load
+    set slews {}
+    set loads {}
+    foreach timing $timings {
+        set currents [weft::libread::groups $timing output_current_$edge]
+        if {[llength $currents] != 1} {
+            error "$cell $related->$pin $edge has [llength $currents] output_current_$edge groups, not one"
+        }
+        set vectors [weft::libread::groups [lindex $currents 0] vector]
+        if {[llength $vectors] == 0} {
+            error "$cell $related->$pin $edge has no output_current_$edge vector"
+        }
+        foreach vector $vectors {
+            set table [weft::libread::table $vector]
+            foreach axis {index_1 index_2 index_3} {
+                if {![dict exists $table $axis]} {
+                    error "$cell $related->$pin $edge has a vector without $axis"
+                }
+            }
+            set slew [dict get $table index_1]
+            set load [dict get $table index_2]
+            set times [dict get $table index_3]
+            set values [dict get $table values]
+            if {[llength $slew] != 1 || [llength $load] != 1 || [llength $values] != 1
+                || [llength [lindex $values 0]] != [llength $times]} {
+                error "$cell $related->$pin $edge has a vector of the wrong shape at slew $slew load $load"
+            }
+
+            # Require a current at the rail, because prima in OpenSTA 3.1.0
+            # starts the node from the current at the rail voltage, and a vector
+            # that begins at zero never leaves it
+            set first [lindex $values 0 0]
+            if {($edge eq "rise" && $first <= 0.0) || ($edge eq "fall" && $first >= 0.0)} {
+                error "$cell $related->$pin $edge vector at slew $slew load $load begins at current $first,\
+                    so prima cannot start the edge"
+            }
+            lappend slews $slew
+            lappend loads $load
+        }
+    }
+    set slews [lsort -real -unique $slews]
+    set loads [lsort -real -unique $loads]
+    return [dict create slew [list [lindex $slews 0] [lindex $slews end]] load [list [lindex $loads 0] [lindex $loads end]]]
+}
+
+# Check that a value lies within an axis, naming the arc and the end it passes
+proc ::weft::sta::within {value axis what arc unit} {
+    variable tolerance
+    lassign $axis first last
+    if {$value < $first * (1.0 - $tolerance)} {
+        error "$arc: $what $value $unit lies below the first index $first $unit of its output_current tables"
+    }
+    if {$value > $last * (1.0 + $tolerance)} {
+        error "$arc: $what $value $unit lies above the last index $last $unit of its output_current tables"
+    }
+}
+
+# Check that prima timed each arc and edge on its CCS tables
+#
+# An arc is a list of cell, related pin, pin, output edge and driver pin.
+proc ::weft::sta::evidence {log liberties arcs} {
+    set text [slurp $log]
+    if {[string trim $text] eq ""} {
+        error "the log $log is empty"
+    }
+    if {[llength $arcs] == 0} {
+        error "no arc to check in $log"
+    }
+    set blocks [trace $text $log]
+    set libraries [lmap path $liberties {weft::libread::read $path}]
+
+    # Input slews and loads of the arcs that the run printed
+    set inputs [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^weft: arc (\S+) (\S+) (\S+) (\S+) (rise|fall) (rise|fall) (\S+) (\S+)$} $line \
+                 -> driver cell related pin input_edge edge slew load]} {
+            dict lappend inputs [list $cell $related $pin $edge $driver] [list $input_edge $slew $load]
+        }
+    }
+
+    foreach arc $arcs {
+        if {[llength $arc] != 5} {
+            error "an arc is a cell, related pin, pin, edge and driver pin, not '$arc'"
+        }
+        lassign $arc cell related pin edge driver
+        set name "$cell $related->$pin $edge at $driver"
+        set axes [ccs_axes $libraries $cell $related $pin $edge]
+
+        # Check the slew and load of each input edge that drives this one
+        if {![dict exists $inputs $arc]} {
+            error "$name: $log holds no slew and load of this arc"
+        }
+        foreach item [dict get $inputs $arc] {
+            lassign $item input_edge slew load
+            within $slew [dict get $axes slew] "$input_edge input slew" $name ns
+            within $load [dict get $axes load] load $name pF
+        }
+
+        # Find the trace of the driver and edge
+        set traced 0
+        foreach block $blocks {
+            if {[dict get $block cell] eq $cell && [dict get $block edge] eq $edge
+                && [dict get $block complete] && $driver in [dict get $block pins]} {
+                set traced 1
+                break
+            }
+        }
+        if {!$traced} {
+            error "$name: the ccs_dcalc trace in $log names no $cell [string map {rise ^ fall v} $edge]\
+                with the pin node of $driver, so prima did not time it on CCS"
+        }
+    }
+    return [llength $arcs]
+}

@@ -34,11 +34,11 @@ make lib     # characterise the library at GtKttTtVt into build/liberty/
 make test    # everything that CI checks
 ```
 
-`make lib` extracts the cells with `signoff extract`, measures them at the typical corner and writes `build/liberty/GtKttTtVt/weft__GtKttTtVt.lib`. `make test` runs the unit tests, extracts the cells, characterises the four CI corners side by side, runs `signoff run` on `signoff/weft.toml` and `signoff/weft_models.toml`, and prints the pending list with the time of each step. It fails when a sign-off fails or when a pending row names an accuracy figure. `.ci/run` installs what is missing and calls `make test` with an empty home folder.
+`make lib` extracts the cells with `signoff extract`, measures them at the typical corner and writes `build/liberty/GtKttTtVt/weft__GtKttTtVt.lib`. `make test` runs the unit tests, extracts the cells, characterises the four CI corners side by side, checks the CCS groups, proves the ladder net, checks the Verilog delays and ABC's reading of each library, runs `signoff run` on `signoff/weft.toml` and `signoff/weft_models.toml`, and prints the pending list with the time of each step. It fails when any step fails, when a sign-off fails, or when a pending row names an accuracy figure. `.ci/run` installs what is missing and calls `make test` with an empty home folder.
 
 ## Tests
 
-`make unit` runs the unit tests in `tests/unit/` and ends with the line `N passed, N failed`. The tests cover the corner names and model sections, the library commands, interpolation and refinement, the measurements, the Liberty writer and reader, the Verilog models, the command line and the pending list. The measurements are compared with hand calculations on the test cells of `tests/cases/cells/` (a plain 2 fF input capacitor, an ideal inverter and an inverter of switches), whose answers are known exactly. The runner fails when it finds no test file, when a file defines no test, when a test is skipped, and when a test fails. A failing case that can't be mended yet stays in and is named in `tests/unit/misses.txt` with its reason, where it is printed as a listed miss and does not fail the run.
+`make unit` runs the unit tests in `tests/unit/` and ends with the line `N passed, N failed`. The tests cover the corner names and model sections, the library commands, interpolation and refinement, the measurements, the Liberty writer and reader, the CCS groups and their checks, the OpenSTA timing and its CCS evidence, the net proof decks, the Verilog models, the command line and the pending list. The measurements are compared with hand calculations on the test cells of `tests/cases/cells/` (a plain 2 fF input capacitor, an ideal inverter and an inverter of switches), whose answers are known exactly. The runner fails when it finds no test file, when a file defines no test, when a test is skipped, and when a test fails. A failing case that can't be mended yet stays in and is named in `tests/unit/misses.txt` with its reason, where it is printed as a listed miss and does not fail the run.
 
 ## Corners
 
@@ -96,6 +96,18 @@ OpenSTA's `prima` and `ccs_ceff` read the output current and ignore the receiver
 
 `liberty/` holds two samples written by the kit at `GtKttTtVt`: the NLDM view of every cell (`weft__GtKttTtVt.lib`) and the CCS view of `weft_inv_1` alone (`weft_ccs__GtKttTtVt.lib`). `make samples` writes them again into `build/samples/`, and the `[[rebuilt]]` entry of `signoff/weft.toml` compares the two. Full CCS libraries are never committed: the CCS library of the three inverters at `GtKttTtVt` is 1,096,384 bytes, against 60,280 bytes for its NLDM view, and the CCS sample of `weft_inv_1` is 369,238 bytes (`make libs samples` at commit adb0a36).
 
+## Net proof
+
+A CCS model is proven on a net, never assumed. `tests/cases/nets/ladder/` holds a net written by the project: `weft_inv_1` drives `weft_inv_4` through three sections of 200 Ω and 15 fF, given as Verilog, as a detailed SPEF and as a SPICE subcircuit with the same values. Step `ladder` of `make test` (`tests/ladder.tcl`) runs at every CI corner and for both input edges, with a 0.1 ns input slew:
+
+| Run | What is compared with the reference run | Bound |
+|---|---|---|
+| ngspice on the extracted `weft_inv_1` and `weft_inv_4` with the RC (the reference) | | |
+| ngspice with `weft_inv_4`'s input replaced by its receiver model, C1 below the 50 % crossing and C2 above, at the slew that the reference saw | delay to `u2/A` and its 20 to 80 % slew | 5 % or 2 ps |
+| OpenSTA under `set_delay_calculator prima` on the corner's CCS Liberty and the SPEF (`sta/time_net.tcl`) | delay to `u2/A`, and to `out` through `weft_inv_4` | 5 % or 2 ps |
+
+OpenSTA's slew at `u2/A` is printed and not bounded, because one pin capacitance for each edge can't give both the delay and the load-pin slew of a receiver. OpenSTA falls back to the NLDM tables with no message when a slew or load lies outside a CCS table's axes, so every `prima` run reads the `ccs_dcalc` debug trace (`weft::sta::evidence`). Each timed driver arc and edge must have a trace line that names the cell and edge with its pin node, and the slew and load of the arc, read from `report_dcalc`, must lie within the axes of its output current vectors. A missing line, a garbled line or a value outside the axes fails the run.
+
 ## Verilog models
 
 Each cell's Verilog model, `cells/CELL/CELL.v`, is written by `make verilog` from the typical Liberty. The logic is the gate primitive whose truth table is the cell's function, and each `specify` path holds the path's `cell_rise` and `cell_fall` interpolated at 0.06 ns input slew and 0.006 pF load. Run `make verilog` after a change of a cell or of the decks and commit the files. Step `verilog` of `make test` fails when a committed delay lies more than 1 ps from the Liberty that CI has just written, or when any other line differs from a fresh model.
@@ -110,7 +122,8 @@ Each cell's Verilog model, `cells/CELL/CELL.v`, is written by `make verilog` fro
 | `corners/` | corner names, their generator and the generated `corners.spi` |
 | `cells/` | one folder for each cell: schematic, Magic script, layout, LEF and Verilog model |
 | `char/` | the library description |
+| `sta/` | OpenSTA scripts |
 | `signoff/` | sign-off configurations, the locked limits and `pending` |
 | `liberty/` | the committed Liberty samples |
-| `tests/` | unit tests, the flow script, `cases/` (inputs the project writes) and `fixtures/` (files taken from elsewhere) |
+| `tests/` | unit tests, the flow script and its checks (`ccs_check.tcl`, `ladder.tcl`, `abc_read.tcl`, `pending.tcl`), `cases/` (inputs the project writes) and `fixtures/` (files taken from elsewhere) |
 | `doc/` | the design review table (`design_review.rst`) and the measured CI step times (`ci_times.md`) |
