@@ -1,24 +1,27 @@
 # CI step times
 
-These times come from one `.ci/run` on a clean clone of commit 3bc949a, pinned to two cores with `taskset -c 0,1`, with an empty home folder. The library holds the three inverters, and the four CI corners need three measurement caches (`tt_Tt_Vt`, `ss_Th_Vl` and `tt_Tt_Vl`, which `GtKhlTtVl` and `GtKlhTtVl` share).
+These times come from one `.ci/run` on a clean clone of commit 529937e, pinned to two cores with `taskset -c 0,1`, with an empty home folder. The library holds the three inverters with their CCS groups, and the four CI corners need three measurement caches (`tt_Tt_Vt`, `ss_Th_Vl` and `tt_Tt_Vl`, which `GtKhlTtVl` and `GtKlhTtVl` share).
 
 | Step | Command | Time (s) |
 |---|---|---|
 | tools | `tests/tools.sh` | 0 |
-| unit | `make unit`, 297 tests | 8 |
+| unit | `make unit`, 468 tests | 19 |
 | extract | `make -j2 extract` | 3 |
-| characterise | `make -j2 libs`, three caches and four Liberty files | 185 |
-| abc | `tests/abc_read.tcl` on the four Liberty files | 0 |
-| signoff-weft | `signoff run signoff/weft.toml` | 15 |
-| signoff-weft_models | `signoff run signoff/weft_models.toml` | 8 |
+| characterise | `make -j2 libs samples`, three caches, four Liberty files and two samples | 212 |
+| ccs | `tests/ccs_check.tcl` on the four libraries and the CCS sample | 2 |
+| ladder | `tests/ladder.tcl`, the ladder net at four corners | 6 |
+| verilog | `bin/weft check-verilog GtKttTtVt` | 1 |
+| abc | `tests/abc_read.tcl` on the four libraries and two samples | 0 |
+| signoff-weft | `signoff run signoff/weft.toml` | 16 |
+| signoff-weft_models | `signoff run signoff/weft_models.toml` | 9 |
 | pending | `tests/pending.tcl` | 0 |
-| total | | 219 |
+| total | | 268 |
 
-The whole run took 3 min 39 s of wall time, 5 min 1 s of user time and 52 s of system time. The plan's budget of about 48 minutes on two cores is for the whole library with the routed block, the net proof and the kit reference, none of which is built yet, so these times can't replace it yet.
+The whole run took 4 min 28 s of wall time, 6 min 11 s of user time and 58 s of system time. The CCS waveforms added about 15 % to the characterisation (185 s at commit 3bc949a without them). The plan's budget of about 48 minutes on two cores is for the whole library with the routed block, the net proof and the kit reference, most of which is not built yet, so these times can't replace it yet.
 
 ## Accuracy in the same run
 
-The worst refinement centre of each cache is printed by `bin/weft lib`. A centre's error is bilinear interpolation against the simulated centre, over the target of 2.5 % or 1 ps, whichever is larger.
+The refinement and arcs figures below come from the earlier run at commit 3bc949a, whose tables are the same apart from the CCS groups. The worst refinement centre of each cache is printed by `bin/weft lib`. A centre's error is bilinear interpolation against the simulated centre, over the target of 2.5 % or 1 ps, whichever is larger.
 
 | Cache | Worst centre | Error | Share of target |
 |---|---|---|---|
