@@ -4,7 +4,7 @@ SHELL := /bin/bash
 LAUNCH ?=
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-CELLS := weft_inv_1 weft_inv_2 weft_inv_4
+CELLS := weft_inv_1 weft_inv_2 weft_inv_4 weft_nand2_1 weft_nor2_1 weft_ebufn_1
 CI_CORNERS := GtKttTtVt GtKssThVl GtKhlTtVl GtKlhTtVl
 
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)

@@ -11,6 +11,11 @@ foreach {strength loads} {
     define_template -type power -index_1 $slews -index_2 $loads power_x$strength
 }
 
+# Three-state buffer: its load index is the total net capacitance, Z's own
+# included, so the smallest index leaves room for Z and 0.5 fF outside it
+define_template -type delay -index_1 $slews -index_2 {0.004 0.008 0.015 0.03 0.06 0.15 0.3 0.6} delay_x1z
+define_template -type power -index_1 $slews -index_2 {0.004 0.008 0.015 0.03 0.06 0.15 0.3 0.6} power_x1z
+
 # Inverters
 foreach strength {1 2 4} {
     set cell weft_inv_$strength
@@ -19,4 +24,31 @@ foreach strength {1 2 4} {
     define_arc -type combinational -related_pin A -pin Y $cell
     define_leakage -when "!A" $cell
     define_leakage -when "A" $cell
+}
+
+# Two-input NAND and NOR, each arc at the one side state that sensitises it
+define_cell -input {A B} -output {Y} -pinlist {A B Y VPWR VGND VPB VNB} -function {Y "!(A&B)"} \
+    -delay delay_x1 -power power_x1 weft_nand2_1
+define_arc -type combinational -related_pin A -pin Y -when "B" weft_nand2_1
+define_arc -type combinational -related_pin B -pin Y -when "A" weft_nand2_1
+
+define_cell -input {A B} -output {Y} -pinlist {A B Y VPWR VGND VPB VNB} -function {Y "!(A|B)"} \
+    -delay delay_x1 -power power_x1 weft_nor2_1
+define_arc -type combinational -related_pin A -pin Y -when "!B" weft_nor2_1
+define_arc -type combinational -related_pin B -pin Y -when "!A" weft_nor2_1
+
+foreach cell {weft_nand2_1 weft_nor2_1} {
+    foreach state {"!A&!B" "!A&B" "A&!B" "A&B"} {
+        define_leakage -when $state $cell
+    }
+}
+
+# Three-state buffer, enabled while TE_B is low
+define_cell -input {A TE_B} -output {Z} -pinlist {A TE_B Z VPWR VGND VPB VNB} -function {Z "A"} \
+    -three_state {Z "TE_B"} -delay delay_x1z -power power_x1z weft_ebufn_1
+define_arc -type combinational -related_pin A -pin Z weft_ebufn_1
+define_arc -type three_state_enable -related_pin TE_B -pin Z weft_ebufn_1
+define_arc -type three_state_disable -related_pin TE_B -pin Z weft_ebufn_1
+foreach state {"!A&!TE_B" "!A&TE_B" "A&!TE_B" "A&TE_B"} {
+    define_leakage -when $state weft_ebufn_1
 }

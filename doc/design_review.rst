@@ -89,7 +89,18 @@ First review
      - ``Z`` tables are indexed by total net capacitance and simulated at
        the index less ``C_Z``. A ``tool:`` row and an own replay stand if the
        sign-off arcs check loads the index itself.
-     - Not built: ``plan:cell:weft_ebufn_1``.
+     - ``weft_ebufn_1``'s ``Z`` tables, ``delay_x1z`` starting at 4 fF
+       against ``C_Z`` of 1.31 to 1.41 fF. ``tests/unit/three_state.test``
+       holds a switch buffer's enable delay and scaled current to hand
+       calculations at 10 fF outside an 11 fF index. A run showed that the
+       sign-off arcs check loads the index itself: ``A`` to ``Z`` fall slew
+       at ``GtKhlTtVl``, 0.15 ns and 4 fF, is 51.57 ps with 2.68 fF outside
+       and 62.51 ps with 4 fF, and the check simulated 62.51 ps. The
+       ``tool:`` rows ``weft:arcs:weft_ebufn_1/*`` and
+       ``weft_models:arcs:weft_ebufn_1/*`` stand, and step ``z_replay``
+       (``tests/z_replay.tcl``) replays every data and enable arc of ``Z``
+       at the first load index and the centre of the first interval. The
+       lumped 20 fF net: ``tests/nets.tcl``.
    * - R6
      - A kind ``cells`` run checks one grid point per table, so the own
        cells' error between points had no check, and disable arcs are not
@@ -98,8 +109,11 @@ First review
      - ``signoff/weft_models.toml`` (kind ``models``, the extracted
        netlists) runs in CI beside ``signoff/weft.toml``.
      - ``signoff run signoff/weft_models.toml`` in ``make test``, whose
-       ``between`` items carry ``table_ps`` for every arc. The disable-arc
-       replay: ``plan:cell:weft_ebufn_1``.
+       ``between`` items carry ``table_ps`` for every arc. Step ``disable``
+       (``tests/disable_replay.tcl``) simulates every
+       ``three_state_disable`` table again at one grid point and one point
+       between, and ``tests/unit/replay.test`` fails a planted entry 6 %
+       off and passes one 4 % off, on either edge.
    * - R7
      - At ``GtKssThVl`` an inverter's fall delay needs more than 12 points
        an axis, and the old 12-point cap stopped refinement without failing
@@ -151,8 +165,11 @@ First review
      - Inverter leakage at the default gmin of 1e-12 is more than ten times
        the value at 1e-15, and the sign-off factor of 1.35 would not notice.
      - moderate
-     - Leakage is measured at gmin 1e-15, and a state fails unless a tenfold
-       smaller gmin moves it by less than 5 %.
+     - Leakage is measured at a small gmin, and a state fails unless a
+       tenfold smaller gmin moves it by less than 5 %. The plan's 1e-15 is
+       now 1e-16: the three-state buffer's state ``!A&!TE_B`` at
+       ``GtKttTtVt`` measured 0.279 pW at 1e-15 and 0.265 pW at 1e-16, a
+       change of 5.3 %, and 0.260 pW at 1e-17, a change of 1.8 %.
      - ``tests/unit/leakage.test`` (4.9 % passes and 5.1 % fails, with the
        finer value above and below, and a resistor cell's leakage against
        V²/R), and the change stored for each state in the cache.
@@ -201,7 +218,10 @@ kit's metal resistor model, and the others hold for the plan as it stands.
      - serious
      - The stored current is scaled by index over index less ``C_Z``, and a
        test holds each vector's charge to the index times the swing.
-     - Not built: ``plan:ccs:three_state_charge``.
+     - Step ``ccs`` holds every vector's charge, ``Z``'s included, to the
+       index times 98 % of the swing within 1 %, and
+       ``tests/unit/three_state.test`` holds the scaled current at 50 % of
+       the swing to VDD / 2R of a switch buffer at 11, 3 and 1.001 fF.
    * - R16
      - Run 2 is judged only by its delay to 50 %, which
        ``receiver_capacitance2`` can't change, so half of the receiver
@@ -304,7 +324,8 @@ Found in use
 Running the first inverter library as a new user would, on a clean clone,
 found three faults that neither review named. The first two are R19 and
 R20 above, and the third is U1. U2 was found while the CCS models were
-proven on OpenSTA 3.1.0.
+proven on OpenSTA 3.1.0, and U3 to U5 while the NAND2, NOR2 and three-state
+buffer were characterised.
 
 .. list-table::
    :header-rows: 1
@@ -341,3 +362,40 @@ proven on OpenSTA 3.1.0.
        resistor, as the ladder net does.
      - ``tests/unit/sta.test`` sta-25, a listed miss that shows the
        OpenSTA behaviour. The SPEF writer: ``plan:net:reduction``.
+   * - U3
+     - Templates were named by table size alone, so two cells on one
+       template whose refined tables had the same size and other axes
+       would share a template that holds one cell's axes. The NAND2 and the
+       inverter at ``GtKssThVl`` both reached 11 by 12 on ``delay_x1``.
+     - serious
+     - A table of a size already taken on other axes gets a number after
+       the size (``delay_x1_11x12_2``), and equal axes share one template.
+     - ``tests/unit/liberty.test`` liberty-40.
+   * - U4
+     - A fast input couples into the three-state buffer's output before the
+       cell switches: ``Z`` bumps above 1 % of the swing and dips below the
+       rail on an ``A`` rise, and dips by a tenth of the swing as ``TE_B``
+       falls. Samples at the first crossing of each level then carried a
+       current of the wrong sign, and trapezoids on the level crossings
+       missed the load's charge by up to 14 %.
+     - serious
+     - The vector starts at the first 1 % crossing, so it carries the
+       load's charge from 1 to 99 %, samples the last crossing of each
+       level, and adds simulated points where a segment's trapezoid misses
+       the charge by more than 0.1 % of the whole, up to 40 samples.
+     - ``tests/unit/ccs.test`` ccs-2a (a bump and a dip before an RC rise,
+       against the hand-computed crossings) and ccs-4a (a bump's charge
+       kept), and step ``ccs`` (worst 0.54 % of the load's charge over
+       every vector of the four CI libraries).
+   * - U5
+     - The disable arcs need a pull resistor weak beside the driver, or
+       the level the driver holds sags towards the pulled rail: at 5 kΩ
+       the buffer's 4 kΩ pull-down held ``Z`` near mid-rail and no 10 %
+       change was left to measure.
+     - moderate
+     - The pull is 100 kΩ, the 10 % change is taken from the level the
+       driver held, and a run whose held level leaves no room fails. The
+       0 to Z tables then follow the pull's RC.
+     - ``tests/unit/three_state.test`` (the disable delay against
+       ``Rpull C ln((VDD - v0)/(0.9 VDD - v0))`` plus the switch-off time,
+       and a 100 Ω pull that fails), and step ``disable``.

@@ -38,8 +38,8 @@ proc arc_inputs {from_pin to_pin} {
     sta::with_output_to_variable text [list report_dcalc -from $from_pin -to $to_pin -digits 8]
     set key ""
     foreach line [split $text \n] {
-        if {[regexp {^(\S+) ([v^]) -> (\S+) ([v^])$} $line -> from from_edge to to_edge]} {
-            set key "$from [string map {^ rise v fall} $from_edge] $to [string map {^ rise v fall} $to_edge]"
+        if {[regexp {^(\S+) ([v^]) -> (\S+) ([v^]|Z1|Z0)$} $line -> from from_edge to to_edge]} {
+            set key "$from [string map {^ rise v fall} $from_edge] $to [string map {^ rise v fall Z1 rise Z0 fall} $to_edge]"
             set slew ""
         } elseif {$key ne "" && ![dict exists $inputs $key]} {
             if {[regexp {input_net_transition = (\S+)$} $line -> value]} {
@@ -123,7 +123,7 @@ while {[llength $drivers] > 0} {
         set instance [$load_pin instance]
         set cell [[$instance liberty_cell] name]
         foreach edge [get_timing_edges -from $load_pin] {
-            if {[$edge role] ne "combinational"} {
+            if {[$edge role] ni {combinational "tristate enable"}} {
                 continue
             }
             set output_pin [$edge to_pin]

@@ -15,7 +15,8 @@ foreach path $argv {
         puts "abc_read: $result"
         incr failed
     } else {
-        puts "abc_read: $path: ABC reads all $result cells"
+        lassign $result read three_state
+        puts "abc_read: $path: ABC reads all $read cells and skips the $three_state three-state cells, which it can't map"
     }
 }
 exit [expr {$failed > 0}]

@@ -30,6 +30,26 @@ proc accuracy {name check item} {
     return 0
 }
 
+# Whether a row on an accuracy figure is the sign-off command's own fault,
+# with a check of the project's standing in: its reason starts with tool:
+# and names a stand-in script that the flow runs
+proc stand_in {reason root} {
+    if {![string match "tool:*" $reason] || ![regexp {stand-in: (tests/[A-Za-z0-9_./-]+\.tcl)} $reason -> script]} {
+        return ""
+    }
+    set flow [file join $root tests flow.sh]
+    if {![file readable [file join $root $script]] || ![file readable $flow]} {
+        return "$script is not in the project"
+    }
+    set channel [open $flow]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line "^step \\S+ tclsh [string map {. \\.} $script]( |$)" $text]} {
+        return "$script is not a step of tests/flow.sh"
+    }
+    return ok
+}
+
 # Whether a row's name, which may hold *, covers a configuration or one of its variants
 proc ours {name configurations} {
     foreach configuration $configurations {
@@ -70,7 +90,12 @@ foreach line $lines {
         lappend problems "$key: the reason needs three words or more"
     }
     if {[ours $name $configurations] && [accuracy $name $check $item]} {
-        lappend problems "$key: an accuracy figure can't stand on the pending list"
+        set stand_in [stand_in $reason $root]
+        if {$stand_in eq ""} {
+            lappend problems "$key: an accuracy figure can't stand on the pending list, unless the sign-off command is at fault (tool:) and a stand-in check of the flow is named"
+        } elseif {$stand_in ne "ok"} {
+            lappend problems "$key: $stand_in"
+        }
     }
     lappend rows [list $name $check $item]
 }

@@ -27,12 +27,15 @@ proc ::weft::ccs::crossing_time {times currents load vdd share} {
     variable first_share
     set moved [expr {$first_share * $vdd}]
     set target [expr {$share * $vdd}]
+    # Take the edge's sense from the charge, since a coupled bump may carry
+    # current the other way for a while
+    set sign [expr {[charge $times $currents] < 0 ? -1.0 : 1.0}]
     foreach t0 [lrange $times 0 end-1] t1 [lrange $times 1 end] i0 [lrange $currents 0 end-1] i1 [lrange $currents 1 end] {
-        set step [expr {abs(0.5 * ($i0 + $i1) * ($t1 - $t0)) / $load}]
-        if {$moved + $step >= $target} {
+        set step [expr {$sign * 0.5 * ($i0 + $i1) * ($t1 - $t0) / $load}]
+        if {$step > 0 && $moved + $step >= $target} {
             # Solve the trapezoid with a linear current for the time of the target
-            set i0 [expr {abs($i0)}]
-            set i1 [expr {abs($i1)}]
+            set i0 [expr {$sign * $i0}]
+            set i1 [expr {$sign * $i1}]
             set need [expr {($target - $moved) * $load}]
             set slope [expr {($i1 - $i0) / ($t1 - $t0)}]
             if {abs($slope) < 1e-12} {

@@ -6,9 +6,15 @@ namespace eval ::weft::char {
     variable target {2.5 0.001}
     variable limit {5.0 0.002}
     variable axis_limit 24
-    variable gmin 1e-15
+    variable gmin 1e-16
     variable gmin_change 5.0
     variable quantities {delay transition}
+    # Pull resistor of a disabled three-state output (ohm), and the least
+    # load outside a three-state pin at the smallest index (pF). The pull
+    # must be weak beside the drivers, whose stacks measure 4 and 24 kohm in
+    # the three-state buffer, or the driven level sags towards its rail.
+    variable pull 100e3
+    variable smallest_outside 0.0005
     variable session {}
 }
 
@@ -102,10 +108,12 @@ proc ::weft::char::char_cell {cell parts} {
     variable session
     variable gmin
     variable gmin_change
+    variable smallest_outside
     set settings [dict get $weft::lib::cells $cell]
     set inputs [dict get $settings input]
     set outputs [dict get $settings output]
-    set bench [weft::measure::bench $cell $inputs $outputs [netlist $cell $settings] $parts]
+    set three_state [dict get $settings three_state]
+    set bench [weft::measure::bench $cell $inputs $outputs [netlist $cell $settings] $parts [dict keys $three_state]]
 
     set template [dict get $weft::lib::templates [dict get $settings delay]]
     set slews [dict get $template index_1]
@@ -151,15 +159,54 @@ proc ::weft::char::char_cell {cell parts} {
         puts "  $cell $pin: rise [format %.4g [dict get $result pins $pin rise first]] pF, fall [format %.4g [dict get $result pins $pin fall first]] pF to the threshold"
     }
 
+    # Capacitance of each three-state output with its driver disabled, as
+    # charge over swing from a ramp on the pin
+    dict set result outputs {}
+    foreach {pin expression} $three_state {
+        set levels [disabled_levels $cell $inputs $expression]
+        set others [lmap output $outputs {expr {$output eq $pin ? [continue] : $output}}]
+        set pin_bench [weft::measure::bench $cell [concat $inputs $pin] $others [netlist $cell $settings] $parts]
+        set charges [dict create]
+        foreach edge {rise fall} {
+            dict set charges $edge [weft::measure::receiver session $pin_bench $pin $edge $levels \
+                [expr {$middle_slew * 1e-9}] [dict create]]
+        }
+        set capacitance [expr {0.5 * ([dict get $charges rise full] + [dict get $charges fall full])}]
+        dict set result outputs $pin [dict merge $charges [dict create capacitance $capacitance levels $levels]]
+        puts "  $cell $pin: [format %.4g $capacitance] pF with the driver disabled"
+
+        # The smallest total load must leave room for a load outside the pin
+        if {[lindex $loads 0] < $capacitance + $smallest_outside} {
+            dict set result status failed
+            dict lappend result problems [format "the smallest load index %s pF of %s is less than %s's own %.4g pF and %.4g pF outside it" \
+                [lindex $loads 0] [dict get $settings delay] $pin $capacitance $smallest_outside]
+        }
+    }
+    if {[dict get $result status] ne "ok"} {
+        weft::measure::unload session
+        return $result
+    }
+
     # Arcs, each output edge refined on its own grid
+    variable pull
     foreach arc [dict get $settings arcs] {
         foreach edge {rise fall} {
-            set input_edge [input_edge [dict get $arc sense] $edge]
-            set measured [dict create related [dict get $arc related_pin] pin [dict get $arc pin] \
-                when [dict get $arc when] edge $edge input_edge $input_edge levels [dict get $arc levels]]
-            set table [refine [list ::weft::char::arc_point $bench $measured] $slews $loads]
-            set name "[dict get $arc related_pin]->[dict get $arc pin] when '[dict get $arc when]' $edge"
-            dict set result arcs [list [dict get $arc related_pin] [dict get $arc pin] [dict get $arc when] $edge] $table
+            set pin [dict get $arc pin]
+            set type [dict get $arc type]
+            set measured [dict create related [dict get $arc related_pin] pin $pin type $type \
+                when [dict get $arc when] edge $edge input_edge [dict get $arc edges $edge input_edge] \
+                levels [dict get $arc edges $edge levels]]
+            if {[dict exists $result outputs $pin]} {
+                dict set measured offset [expr {[dict get $result outputs $pin capacitance] * 1e-12}]
+            }
+            set quantities $::weft::char::quantities
+            if {$type eq "three_state_disable"} {
+                dict set measured pull $pull
+                set quantities {delay}
+            }
+            set table [refine [list ::weft::char::arc_point $bench $measured] $slews $loads $quantities]
+            set name [weft::lib::arc_name $arc $edge]
+            dict set result arcs [weft::lib::arc_key $arc $edge] $table
             puts [format "  %s %s: %dx%d points, %d runs, worst centre %.2f of the target" $cell $name \
                 [llength [dict get $table index_1]] [llength [dict get $table index_2]] \
                 [dict get $table runs] [dict get $table worst]]
@@ -181,20 +228,26 @@ proc ::weft::char::char_cell {cell parts} {
     return $result
 }
 
-# Input edge that makes an output edge through an arc of a sense
-proc ::weft::char::input_edge {sense edge} {
-    if {$sense ni {positive_unate negative_unate} || $edge ni {rise fall}} {
-        error "no input edge for a $sense arc and a $edge output"
+# Input levels at which an output is disabled, the first in counting order
+proc ::weft::char::disabled_levels {cell inputs expression} {
+    for {set code 0} {$code < (1 << [llength $inputs])} {incr code} {
+        set levels [dict create]
+        for {set index 0} {$index < [llength $inputs]} {incr index} {
+            dict set levels [lindex $inputs $index] [expr {($code >> $index) & 1}]
+        }
+        if {[weft::lib::evaluate $expression $levels]} {
+            return $levels
+        }
     }
-    if {($sense eq "negative_unate") == ($edge eq "rise")} {
-        return fall
-    }
-    return rise
+    error "$cell: no input state disables the output ($expression)"
 }
 
 # Grid of one arc edge, refined until every cell centre interpolates within the target
-proc ::weft::char::refine {simulator slews loads} {
+proc ::weft::char::refine {simulator slews loads {quantities ""}} {
     variable axis_limit
+    if {$quantities eq ""} {
+        set quantities $::weft::char::quantities
+    }
     set slews [lmap value $slews {format %.6g $value}]
     set loads [lmap value $loads {format %.6g $value}]
     set known [dict create]
@@ -214,7 +267,7 @@ proc ::weft::char::refine {simulator slews loads} {
                 set s [weft::interp::midpoint [lindex $slews $i] [lindex $slews $i+1]]
                 set l [weft::interp::midpoint [lindex $loads $j] [lindex $loads $j+1]]
                 simulate known runs $s $l
-                set centre [centre_error $known $tables $slews $loads $s $l]
+                set centre [centre_error $known $tables $slews $loads $s $l $quantities]
                 lappend centres $centre
                 if {[dict get $centre target] > 1} {
                     lappend failing [list $i $j [dict get $centre target]]
@@ -237,11 +290,11 @@ proc ::weft::char::refine {simulator slews loads} {
             set load_miss 0
             foreach {point ends} [list [list $s $l1] [list $s1 $l1 $s2 $l1] [list $s $l2] [list $s1 $l2 $s2 $l2]] {
                 simulate known runs {*}$point
-                set slew_miss [expr {max($slew_miss, [edge_error $known $point $ends])}]
+                set slew_miss [expr {max($slew_miss, [edge_error $known $point $ends $quantities])}]
             }
             foreach {point ends} [list [list $s1 $l] [list $s1 $l1 $s1 $l2] [list $s2 $l] [list $s2 $l1 $s2 $l2]] {
                 simulate known runs {*}$point
-                set load_miss [expr {max($load_miss, [edge_error $known $point $ends])}]
+                set load_miss [expr {max($load_miss, [edge_error $known $point $ends $quantities])}]
             }
             # Keep to axes with room, and take either where neither edge explains the miss
             set open {}
@@ -359,7 +412,8 @@ proc ::weft::char::settle_time {slew load known} {
         return 1e-9
     }
     lassign $best distance other_load values
-    set settle [expr {1e-9 * (max(0.0, [dict get $values delay]) + 10 * [dict get $values transition])}]
+    set transition [expr {[dict exists $values transition] ? [dict get $values transition] : [dict get $values delay]}]
+    set settle [expr {1e-9 * (max(0.0, [dict get $values delay]) + 10 * $transition)}]
     return [expr {max(2e-10, $settle * max(1.0, double($load) / $other_load))}]
 }
 
@@ -383,8 +437,8 @@ proc ::weft::char::gmin_change {where power finer} {
 proc ::weft::char::tables {known slews loads} {
     set result [dict create]
     set first [dict get $known [list [lindex $slews 0] [lindex $loads 0]]]
-    set quantities {delay transition energy}
-    foreach quantity {reference wave} {
+    set quantities {}
+    foreach quantity {delay transition energy reference wave} {
         if {[dict exists $first $quantity]} {
             lappend quantities $quantity
         }
@@ -404,10 +458,9 @@ proc ::weft::char::tables {known slews loads} {
 }
 
 # Worst interpolation error at a centre, against the target and the limit
-proc ::weft::char::centre_error {known tables slews loads s l} {
+proc ::weft::char::centre_error {known tables slews loads s l quantities} {
     variable target
     variable limit
-    variable quantities
     set worst [dict create target 0 limit 0 slew $s load $l error 0 percent 0 quantity delay]
     foreach quantity $quantities {
         set simulated [dict get $known [list $s $l] $quantity]
@@ -424,9 +477,8 @@ proc ::weft::char::centre_error {known tables slews loads s l} {
 }
 
 # Error of linear interpolation along one edge, over the target
-proc ::weft::char::edge_error {known point ends} {
+proc ::weft::char::edge_error {known point ends quantities} {
     variable target
-    variable quantities
     lassign $ends s1 l1 s2 l2
     lassign $point s l
     set share [expr {$s1 == $s2 ? double($l - $l1) / ($l2 - $l1) : double($s - $s1) / ($s2 - $s1)}]

@@ -77,7 +77,7 @@ proc ::weft::lib::define_cell {args} {
     variable templates
     variable cells
     variable order
-    lassign [options define_cell $args {input output pinlist delay power function netlist area} \
+    lassign [options define_cell $args {input output pinlist delay power function three_state netlist area} \
         {input output pinlist delay power function}] name settings
     foreach key {delay power} {
         if {![dict exists $templates [dict get $settings $key]]} {
@@ -106,6 +106,21 @@ proc ::weft::lib::define_cell {args} {
             error "define_cell $name: output $pin has no function"
         }
     }
+    if {![dict exists $settings three_state]} {
+        dict set settings three_state {}
+    }
+    foreach {pin expression} [dict get $settings three_state] {
+        if {$pin ni [dict get $settings output]} {
+            error "define_cell $name: three_state of $pin, which is not an output"
+        }
+        set levels [dict create]
+        foreach input [dict get $settings input] {
+            dict set levels $input 0
+        }
+        if {[catch {evaluate $expression $levels} message]} {
+            error "define_cell $name: three_state of $pin: $message"
+        }
+    }
     if {[dict exists $cells $name]} {
         error "define_cell $name: defined twice"
     }
@@ -123,34 +138,141 @@ proc ::weft::lib::define_arc {args} {
         error "define_arc: no cell $name"
     }
     set cell [dict get $cells $name]
-    if {[dict get $settings type] ne "combinational"} {
-        error "define_arc $name: arc type [dict get $settings type] is not built yet"
+    set type [dict get $settings type]
+    if {$type ni {combinational three_state_enable three_state_disable}} {
+        error "define_arc $name: arc type $type is not built yet"
     }
-    if {[dict get $settings related_pin] ni [dict get $cell input]} {
-        error "define_arc $name: related pin [dict get $settings related_pin] is not an input"
+    set related [dict get $settings related_pin]
+    set pin [dict get $settings pin]
+    if {$related ni [dict get $cell input]} {
+        error "define_arc $name: related pin $related is not an input"
     }
-    if {[dict get $settings pin] ni [dict get $cell output]} {
-        error "define_arc $name: pin [dict get $settings pin] is not an output"
+    if {$pin ni [dict get $cell output]} {
+        error "define_arc $name: pin $pin is not an output"
     }
     if {![dict exists $settings when]} {
         dict set settings when ""
     }
-    # Sense from the function under the side state
-    if {[catch {side_levels [dict get $cell input] [dict get $settings related_pin] [dict get $settings when]} levels]} {
-        error "define_arc $name: $levels"
+    set when [dict get $settings when]
+    set function [dict get [dict get $cell function] $pin]
+    set three_state [expr {[dict exists [dict get $cell three_state] $pin] ? [dict get [dict get $cell three_state] $pin] : ""}]
+    if {$type ne "combinational" && $three_state eq ""} {
+        error "define_arc $name: $type arc to $pin, which has no three_state"
     }
-    set function [dict get [dict get $cell function] [dict get $settings pin]]
-    set low [evaluate $function [dict replace $levels [dict get $settings related_pin] 0]]
-    set high [evaluate $function [dict replace $levels [dict get $settings related_pin] 1]]
-    if {$low == $high} {
-        error "define_arc $name: [dict get $settings pin] does not follow [dict get $settings related_pin] when [dict get $settings when]"
+
+    # Side states that the when condition allows
+    if {[catch {side_states [dict get $cell input] $related $when} states]} {
+        error "define_arc $name: $states"
     }
-    dict set settings sense [expr {$high ? "positive_unate" : "negative_unate"}]
-    dict set settings levels $levels
+
+    # Input edge and side state of each output edge
+    set edges [dict create]
+    foreach edge {rise fall} {
+        set found {}
+        foreach levels $states {
+            set low [dict replace $levels $related 0]
+            set high [dict replace $levels $related 1]
+            if {$type eq "combinational"} {
+                # The output follows the related pin, enabled at both of its levels
+                if {$three_state ne "" && ([evaluate $three_state $low] || [evaluate $three_state $high])} {
+                    continue
+                }
+                set at_low [evaluate $function $low]
+                set at_high [evaluate $function $high]
+                if {$at_low == $at_high} {
+                    continue
+                }
+                set input_edge [expr {($at_high == 1) == ($edge eq "rise") ? "rise" : "fall"}]
+                set sense [expr {$at_high ? "positive_unate" : "negative_unate"}]
+            } else {
+                # The related pin switches the output between driven and high impedance
+                set off_low [evaluate $three_state $low]
+                set off_high [evaluate $three_state $high]
+                if {$off_low == $off_high} {
+                    continue
+                }
+                set driven [expr {$off_high ? $low : $high}]
+                set level [evaluate $function $driven]
+                # An enabled output rises to 1; a disabled one leaves 0 on its rise
+                if {$level != (($type eq "three_state_enable") == ($edge eq "rise"))} {
+                    continue
+                }
+                set enabling [expr {$off_high ? "fall" : "rise"}]
+                set input_edge [expr {$type eq "three_state_enable" ? $enabling : [opposite $enabling]}]
+                set sense [expr {$input_edge eq "rise" ? "positive_unate" : "negative_unate"}]
+            }
+            lappend found [dict create input_edge $input_edge levels $levels sense $sense]
+        }
+        if {[llength $found] == 0} {
+            error "define_arc $name: $pin does not make a $type $edge from $related when '$when'"
+        }
+        if {[llength $found] > 1} {
+            error "define_arc $name: when '$when' allows [llength $found] side states for the $edge of $pin from $related; name one, since taking the slowest of several is not built yet"
+        }
+        dict set edges $edge [lindex $found 0]
+    }
+    set senses [lsort -unique [lmap edge {rise fall} {dict get $edges $edge sense}]]
+    if {[llength $senses] != 1} {
+        error "define_arc $name: $pin is not unate in $related when '$when'"
+    }
+    dict set settings sense [lindex $senses 0]
+    dict set settings edges $edges
+    dict set settings levels [dict get $edges rise levels]
+    foreach arc [dict get $cell arcs] {
+        if {[dict get $arc related_pin] eq $related && [dict get $arc pin] eq $pin && [dict get $arc type] eq $type
+                && [dict get $arc edges] eq $edges} {
+            error "define_arc $name: the $type arc from $related to $pin when '$when' is defined twice (as when '[dict get $arc when]')"
+        }
+    }
     dict with cells $name {
         lappend arcs $settings
     }
     return $name
+}
+
+# Key of an arc edge in the measurement cache; a combinational arc keeps
+# the four words that the first caches used
+proc ::weft::lib::arc_key {arc edge} {
+    set key [list [dict get $arc related_pin] [dict get $arc pin] [dict get $arc when] $edge]
+    if {[dict get $arc type] ne "combinational"} {
+        lappend key [dict get $arc type]
+    }
+    return $key
+}
+
+# Name of an arc edge for messages
+proc ::weft::lib::arc_name {arc edge} {
+    set type [expr {[dict get $arc type] eq "combinational" ? "" : " [dict get $arc type]"}]
+    return "[dict get $arc related_pin]->[dict get $arc pin]$type when '[dict get $arc when]' $edge"
+}
+
+proc ::weft::lib::opposite {edge} {
+    return [dict get {rise fall fall rise} $edge]
+}
+
+# Every state of the inputs other than the related pin that a when allows
+proc ::weft::lib::side_states {inputs related when} {
+    set levels [condition $when $inputs]
+    if {[dict exists $levels $related]} {
+        error "when $when names the related pin $related"
+    }
+    set open [lmap input $inputs {expr {$input ne $related && ![dict exists $levels $input] ? $input : [continue]}}]
+    set states {}
+    for {set code 0} {$code < (1 << [llength $open])} {incr code} {
+        set state $levels
+        for {set index 0} {$index < [llength $open]} {incr index} {
+            dict set state [lindex $open $index] [expr {($code >> $index) & 1}]
+        }
+        # Keep the inputs in the cell's order
+        set ordered [dict create]
+        foreach input $inputs {
+            if {$input ne $related} {
+                dict set ordered $input [dict get $state $input]
+            }
+        }
+        lappend states $ordered
+    }
+    return $states
 }
 
 proc ::weft::lib::define_leakage {args} {
@@ -170,20 +292,6 @@ proc ::weft::lib::define_leakage {args} {
         lappend leakage [list when [dict get $settings when] levels $levels]
     }
     return $name
-}
-
-# Levels of the inputs other than the related pin, from a when condition
-proc ::weft::lib::side_levels {inputs related when} {
-    set levels [condition $when $inputs]
-    if {[dict exists $levels $related]} {
-        error "when $when names the related pin $related"
-    }
-    foreach input $inputs {
-        if {$input ne $related && ![dict exists $levels $input]} {
-            error "when '$when' leaves input $input without a level"
-        }
-    }
-    return $levels
 }
 
 # Levels named by a condition of the form A&!B

@@ -49,11 +49,16 @@ proc ::weft::liberty::shape_template {shapesName template type index_1 index_2} 
         receiver {set name "${template}_[llength $index_1]"}
         default {set name "${template}_[llength $index_1]x[llength $index_2]"}
     }
-    if {![dict exists $shapes $name]} {
-        dict set shapes $name [dict create type $type index_1 $index_1 index_2 $index_2]
-    } elseif {[dict get $shapes $name index_1] ne $index_1 || [dict get $shapes $name index_2] ne $index_2} {
-        error "template $name stands for two different axes"
+    # Tables of one size on other axes get a number after the size
+    set base $name
+    set count 1
+    while {[dict exists $shapes $name]} {
+        if {[dict get $shapes $name index_1] eq $index_1 && [dict get $shapes $name index_2] eq $index_2} {
+            return $name
+        }
+        set name "${base}_[incr count]"
     }
+    dict set shapes $name [dict create type $type index_1 $index_1 index_2 $index_2]
     return $name
 }
 
@@ -228,12 +233,12 @@ proc ::weft::liberty::failures {cell settings measured} {
     set problems [expr {[dict exists $measured problems] ? [dict get $measured problems] : {}}]
     foreach arc [dict get $settings arcs] {
         foreach edge {rise fall} {
-            set arc_key [list [dict get $arc related_pin] [dict get $arc pin] [dict get $arc when] $edge]
+            set arc_key [weft::lib::arc_key $arc $edge]
             if {![dict exists $measured arcs $arc_key status]} {
                 continue
             }
             set arc_status [dict get $measured arcs $arc_key status]
-            set name "[dict get $arc related_pin]->[dict get $arc pin] when '[dict get $arc when]' $edge"
+            set name [weft::lib::arc_name $arc $edge]
             if {$arc_status ne "ok" && "$name: $arc_status" ni $problems} {
                 lappend problems "$name: $arc_status"
             }
@@ -306,8 +311,15 @@ proc ::weft::liberty::cell_lines {shapesName cell settings measured {ccs 0}} {
     foreach pin [dict get $settings output] {
         set template [dict get $weft::lib::templates $delay_template]
         lappend lines "    pin ($pin) \{" "      direction : output;" \
-            "      function : \"[dict get $settings function $pin]\";" \
-            "      related_power_pin : VPWR;" "      related_ground_pin : VGND;" \
+            "      function : \"[dict get $settings function $pin]\";"
+
+        # A three-state output names its enable and carries its own capacitance
+        if {[dict exists $settings three_state $pin]} {
+            set capacitance [lookup $measured "$cell pin $pin" outputs $pin capacitance]
+            lappend lines "      three_state : \"[dict get $settings three_state $pin]\";" \
+                "      capacitance : [number $capacitance "$cell pin $pin capacitance"];"
+        }
+        lappend lines "      related_power_pin : VPWR;" "      related_ground_pin : VGND;" \
             "      max_capacitance : [number [lindex [dict get $template index_2] end] "$cell $delay_template"];"
         foreach arc [dict get $settings arcs] {
             if {[dict get $arc pin] ne $pin} {
@@ -315,15 +327,31 @@ proc ::weft::liberty::cell_lines {shapesName cell settings measured {ccs 0}} {
             }
             set related [dict get $arc related_pin]
             set when [dict get $arc when]
-            set name "$cell $related->$pin when '$when'"
+            set type [dict get $arc type]
+            set name "$cell [weft::lib::arc_name $arc {}]"
+            set name [string trimright $name]
             foreach edge {rise fall} {
-                set $edge [lookup $measured "$name $edge" arcs [list $related $pin $when $edge]]
+                set $edge [lookup $measured "$name $edge" arcs [weft::lib::arc_key $arc $edge]]
             }
             lappend lines "      timing () \{" "        related_pin : \"$related\";"
             if {$when ne ""} {
                 lappend lines "        when : \"$when\";"
             }
-            lappend lines "        timing_sense : [dict get $arc sense];" "        timing_type : combinational;"
+            lappend lines "        timing_sense : [dict get $arc sense];" "        timing_type : $type;"
+
+            # A disable arc has delays and no output waveform. A disabled
+            # output makes no transition, which Liberty writes as a scalar 0
+            # and OpenSTA requires.
+            if {$type eq "three_state_disable"} {
+                foreach {group edge} {cell_rise rise cell_fall fall} {
+                    lappend lines {*}[table shapes 8 $group $delay_template [set $edge] delay "$name $edge"]
+                }
+                foreach group {rise_transition fall_transition} {
+                    lappend lines "        $group (scalar) \{" "          values (\"0\");" "        \}"
+                }
+                lappend lines "      \}"
+                continue
+            }
             foreach {group edge quantity} {cell_rise rise delay rise_transition rise transition cell_fall fall delay fall_transition fall transition} {
                 lappend lines {*}[table shapes 8 $group $delay_template [set $edge] $quantity "$name $edge"]
             }
@@ -430,10 +458,11 @@ proc ::weft::liberty::worst_centre {cache} {
     if {$worst eq ""} {
         return "no refinement centre in cache [dict get $cache key]"
     }
-    lassign [dict get $worst arc] related pin when edge
+    lassign [dict get $worst arc] related pin when edge type
     lassign $weft::char::target percent ns
-    return [format "worst refinement centre of cache %s: %s %s->%s%s %s %s at slew %s ns, load %s pF, %+.3f ps (%+.2f %%), %.2f of the %s %% or %s ps target" \
-        [dict get $cache key] [dict get $worst cell] $related $pin [expr {$when eq "" ? "" : " when '$when'"}] \
+    return [format "worst refinement centre of cache %s: %s %s->%s%s%s %s %s at slew %s ns, load %s pF, %+.3f ps (%+.2f %%), %.2f of the %s %% or %s ps target" \
+        [dict get $cache key] [dict get $worst cell] $related $pin [expr {$type eq "" ? "" : " $type"}] \
+        [expr {$when eq "" ? "" : " when '$when'"}] \
         $edge [dict get $worst quantity] [dict get $worst slew] [dict get $worst load] \
         [expr {[dict get $worst error] * 1000}] [dict get $worst percent] [dict get $worst target] \
         [format %g $percent] [format %g [expr {$ns * 1000}]]]
@@ -451,18 +480,31 @@ proc ::weft::liberty::abc_check {path} {
     if {[auto_execok yosys-abc] eq ""} {
         error "yosys-abc is not on PATH"
     }
-    set channel [open $path]
-    set cells [regexp -all -line {^\s*cell\s*\(} [read $channel]]
-    close $channel
+    set library [weft::libread::read $path]
+    set cells [llength [weft::libread::groups $library cell]]
+
+    # ABC maps no three-state cell, so it must skip those and no other
+    set three_state {}
+    foreach cell [weft::libread::groups $library cell] {
+        foreach pin [weft::libread::groups $cell pin] {
+            if {[weft::libread::has $pin three_state]} {
+                lappend three_state [lindex [dict get $cell args] 0]
+                break
+            }
+        }
+    }
     set status [catch {exec yosys-abc -c "read_lib -w $path" 2>@1} output]
     if {$status || [regexp -nocase {assert|error|abort} $output]} {
         error "ABC fails to read $path: [lindex [split [string trim $output] \n] end]"
     }
-    if {![regexp {has (\d+) cells \((\d+) skipped} $output -> read skipped]} {
+    if {![regexp {has (\d+) cells \((\d+) skipped: \d+ seq; (\d+) tri-state} $output -> read skipped tristate]} {
         error "ABC reports no cells for $path"
     }
-    if {$read != $cells || $skipped != 0} {
-        error "ABC reads $read cells of $path and skips $skipped, but the file holds $cells"
+    set skipped_names [lsort [regexp -all -inline {skipped three-state cell "[^"]+"} $output]]
+    set skipped_names [lsort [lmap item $skipped_names {lindex [split $item \"] 1}]]
+    if {$read != $cells - [llength $three_state] || $skipped != [llength $three_state]
+            || $tristate != [llength $three_state] || $skipped_names ne [lsort $three_state]} {
+        error "ABC reads $read cells of $path and skips $skipped ($skipped_names), but the file holds $cells, of which [llength $three_state] are three-state ([join $three_state {, }])"
     }
-    return $cells
+    return [list $read [llength $three_state]]
 }

@@ -9,9 +9,11 @@ namespace eval ::weft::measure {
     variable t0 50e-12
     variable settle_tries 4
     # Output levels, as shares of the swing, where the load current is
-    # sampled, and the most samples a waveform may hold with the ones added
-    # in its long gaps
+    # sampled, the most samples a waveform may hold with the simulated
+    # points added between them, and the share of the charge that a
+    # segment may miss before a point is added
     variable wave_points 40
+    variable wave_tolerance 1e-3
     variable wave_levels {0.01 0.02 0.035 0.05 0.075 0.1 0.15 0.2 0.25 0.3 0.35 0.4 0.45 0.5
         0.55 0.6 0.65 0.7 0.75 0.8 0.85 0.9 0.925 0.95 0.965 0.98 0.99}
 }
@@ -66,8 +68,16 @@ proc ::weft::measure::model_cards {process {kit sky130}} {
 }
 
 # Bench description of a cell at a corner, read when it is first run
-proc ::weft::measure::bench {cell inputs outputs netlist corner} {
-    return [dict create cell $cell inputs $inputs outputs $outputs \
+#
+# A three-state output gets a precharge switch and a pull resistor, both
+# off unless a run sets them.
+proc ::weft::measure::bench {cell inputs outputs netlist corner {three_state {}}} {
+    foreach pin $three_state {
+        if {$pin ni $outputs} {
+            error "three-state pin $pin is not an output of the bench for $cell"
+        }
+    }
+    return [dict create cell $cell inputs $inputs outputs $outputs three_state $three_state \
         netlist [file normalize $netlist] corner $corner vdd [dict get $corner vdd]]
 }
 
@@ -96,7 +106,8 @@ proc ::weft::measure::ports {bench} {
 proc ::weft::measure::prepare {sessionName bench where} {
     upvar 1 $sessionName session
     variable models
-    set identity [list [dict get $bench cell] [dict get $bench netlist] [dict get $bench corner] $models]
+    set identity [list [dict get $bench cell] [dict get $bench inputs] [dict get $bench outputs] \
+        [dict get $bench three_state] [dict get $bench netlist] [dict get $bench corner] $models]
     if {[dict exists $session bench] && [dict get $session bench] eq $identity} {
         return
     }
@@ -160,6 +171,20 @@ proc ::weft::measure::deck {bench ports} {
         lappend params ".param cl_$name=1f"
         lappend loads "c_$name $pin il_$name {cl_$name}" "v_il_$name il_$name 0 0"
     }
+
+    # Precharge and pull of three-state outputs
+    # The precharge switch holds the output at a rail until shortly before
+    # the input edge, so an enabled output starts at the other rail.
+    foreach pin [dict get $bench three_state] {
+        set name [string tolower $pin]
+        lappend params ".param pre_$name=0 prev_$name=0 rpull_$name=1e15 vpull_$name=0"
+        lappend loads "v_prectl_$name prectl_$name 0 pwl(0 {pre_$name} {t0*0.5} {pre_$name} {t0*0.6} 0)" \
+            "s_pre_$name $pin prev_$name prectl_$name 0 sw_weft_precharge" "v_prev_$name prev_$name 0 {prev_$name}" \
+            "r_pull_$name $pin pull_$name {rpull_$name}" "v_pull_$name pull_$name 0 {vpull_$name}"
+    }
+    if {[llength [dict get $bench three_state]] > 0} {
+        lappend loads ".model sw_weft_precharge sw vt=0.5 vh=0.1 ron=10 roff=1e15"
+    }
     set supplies {}
     set metered [lmap pin [dict get $bench inputs] {string tolower $pin}]
     dict for {pin level} $power_pins {
@@ -204,7 +229,7 @@ proc ::weft::measure::number {values name where} {
 }
 
 # Parameters of one transient: input levels, slew and loads
-proc ::weft::measure::setup {bench levels edges slew loads where} {
+proc ::weft::measure::setup {bench levels edges slew loads where {outputs {}}} {
     set vdd [dict get $bench vdd]
     set commands {}
     foreach pin [dict get $bench inputs] {
@@ -223,6 +248,16 @@ proc ::weft::measure::setup {bench levels edges slew loads where} {
     lappend commands "alterparam slew=$slew"
     foreach pin [dict get $bench outputs] {
         lappend commands "alterparam cl_[string tolower $pin]=[dict get $loads $pin]"
+    }
+    foreach pin [dict get $bench three_state] {
+        set name [string tolower $pin]
+        set values [dict create pre 0 prev 0 rpull 1e15 vpull 0]
+        if {[dict exists $outputs $pin]} {
+            set values [dict merge $values [dict get $outputs $pin]]
+        }
+        dict for {param value} $values {
+            lappend commands "alterparam ${param}_$name=$value"
+        }
     }
     lappend commands reset
     return $commands
@@ -295,23 +330,66 @@ proc ::weft::measure::arc_point {sessionName bench arc slew load {after 1e-9}} {
     set pin [dict get $arc pin]
     set edge [dict get $arc edge]
     set input_edge [dict get $arc input_edge]
+    set type [expr {[dict exists $arc type] ? [dict get $arc type] : "combinational"}]
+    set offset [expr {[dict exists $arc offset] ? [dict get $arc offset] : 0.0}]
     set when [expr {[dict exists $arc when] && [dict get $arc when] ne "" ? " when '[dict get $arc when]'" : ""}]
-    set where [format "%s %s->%s%s %s at slew %.4g ns, load %.4g pF" [dict get $bench cell] $related $pin $when $edge \
+    set kind [expr {$type eq "combinational" ? "" : " $type"}]
+    set where [format "%s %s->%s%s%s %s at slew %.4g ns, load %.4g pF" [dict get $bench cell] $related $pin $kind $when $edge \
         [expr {$slew * 1e9}] [expr {$load * 1e12}]]
     prepare session $bench $where
 
+    # Load outside the pin: a three-state output's index includes its own capacitance
+    set external [expr {$load - $offset}]
+    if {$external <= 0} {
+        error "$where: the load index lies below the pin's own [format %.4g [expr {$offset * 1e12}]] pF"
+    }
     set loads [dict create]
     foreach output [dict get $bench outputs] {
-        dict set loads $output [expr {$output eq $pin ? $load : 1e-15}]
+        dict set loads $output [expr {$output eq $pin ? $external : 1e-15}]
+    }
+
+    # Precharge an enabled output at the other rail, or pull a disabled one towards it
+    set final [expr {$edge eq "rise"}]
+    set outputs [dict create]
+    set finals [dict create [string tolower $pin] $final]
+    switch -- $type {
+        three_state_enable {
+            dict set outputs $pin [dict create pre 1 prev [expr {$final ? 0 : $vdd}]]
+        }
+        three_state_disable {
+            set pull [dict get $arc pull]
+            dict set outputs $pin [dict create rpull $pull vpull [expr {$final ? $vdd : 0}]]
+            set finals [dict create]
+            set after [expr {max($after, 1e-9 + 3 * $pull * $load)}]
+        }
     }
     dict set bench slew $slew
-    run session [setup $bench [dict get $arc levels] [dict create $related $input_edge] $slew $loads $where] $where
-    set final [expr {$edge eq "rise"}]
-    set stop [transient session $bench [dict create [string tolower $pin] $final] $after $where]
+    run session [setup $bench [dict get $arc levels] [dict create $related $input_edge] $slew $loads $where $outputs] $where
+    set stop [transient session $bench $finals $after $where]
 
     set in [string tolower $related]
     set out [string tolower $pin]
     set half [expr {0.5 * $vdd}]
+
+    # Disable: from the input's 50 % to a tenth of the swing away from the
+    # level that the driver held against the pull resistor
+    if {$type eq "three_state_disable"} {
+        set start [weft::ngspice::results [run session [list "let z_start = v($out)\[0\]" "echo \"@R z_start \$&z_start\""] $where]]
+        set driven [number $start z_start $where]
+        set level [expr {$driven + ($final ? 0.1 : -0.1) * $vdd}]
+        if {$level <= 0 || $level >= $vdd} {
+            run session [list "destroy all"] $where
+            error "$where: the driver holds the output at [format %.4g $driven] V against the pull, too near the rail it is pulled to"
+        }
+        set commands [list "meas tran t_in when v($in)=$half $input_edge=1" "meas tran t_out when v($out)=$level $edge=1"]
+        set measured [values session $commands {t_in t_out} $where]
+        set delay [expr {[dict get $measured t_out] - [dict get $measured t_in]}]
+        if {$delay <= -$slew / 0.6 || $delay > $stop} {
+            error "$where: disable delay [format %.4g $delay] s is not physical"
+        }
+        return [dict create delay [expr {$delay * 1e9}] after [expr {$stop - $slew / 0.6 - $t0}]]
+    }
+
     set low [expr {0.2 * $vdd}]
     set high [expr {0.8 * $vdd}]
     set commands [list \
@@ -334,17 +412,22 @@ proc ::weft::measure::arc_point {sessionName bench arc slew load {after 1e-9}} {
     dict with measured {}
 
     # Load current from 1 to 99 % of the swing, in ns and mA
+    # A three-state output's current is scaled to the whole index, because a
+    # CCS reader integrates it on the index and the pin's own capacitance
+    # is charged inside the cell.
     lassign [sample_wave $wave_file $wave_levels $edge $vdd $where] times amperes
+    set scale [expr {$load / $external}]
     set times [lmap time $times {expr {$time * 1e9}}]
-    set amperes [lmap current $amperes {expr {$current * 1e3}}]
+    set amperes [lmap current $amperes {expr {$current * 1e3 * $scale}}]
     wave_check $times $amperes $edge $where
 
     set delay [expr {$t_out - $t_in}]
     set transition [expr {abs($t_high - $t_low)}]
-    # Energy from the supplies less leakage, and less the load's CV2 on a rising output
+    # Energy from the supplies less leakage, and less the external load's
+    # CV2 on a rising output
     set supplied [expr {-$vdd * ($q_vpwr + $q_vpb)}]
     set leakage [expr {-$vdd * 0.5 * ($i_start_vpwr + $i_end_vpwr + $i_start_vpb + $i_end_vpb) * $stop}]
-    set energy [expr {$supplied - $leakage - ($edge eq "rise" ? $load * $vdd * $vdd : 0)}]
+    set energy [expr {$supplied - $leakage - ($edge eq "rise" ? $external * $vdd * $vdd : 0)}]
 
     if {$transition <= 0 || $delay <= -$slew / 0.6 || $delay > $stop} {
         error "$where: delay [format %.4g $delay] s and transition [format %.4g $transition] s are not physical"
@@ -359,12 +442,19 @@ proc ::weft::measure::sample_wave {path shares edge vdd where} {
     return [fill_gaps {*}[level_crossings $path $shares $edge $vdd $where]]
 }
 
-# Times and currents where an output first reaches each level of its swing,
-# and the points simulated between the first and last crossing
+# Sample times and currents of an output edge, and the points simulated
+# between the first and last sample
 #
-# The file holds time, output voltage and load current in columns, as
-# wrdata writes them with one scale. Both values are interpolated linearly
-# between the two points around a crossing, as meas does.
+# The samples are the first crossing of the lowest level and the last
+# crossing of every level on the way to the final rail. A fast input
+# couples into the output before the cell switches: the three-state
+# buffer's output dips by a tenth of the swing as TE_B falls, and bumps and
+# dips before it rises. The first crossing keeps that part of the current,
+# so the vector still carries the load's charge from 1 to 99 % of the
+# swing, and the last crossings sample the edge itself. The file holds
+# time, output voltage and load current in columns, as wrdata writes them
+# with one scale. Both values are interpolated linearly between the two
+# points around a crossing, as meas does.
 proc ::weft::measure::level_crossings {path shares edge vdd where} {
     if {![file readable $path]} {
         error "$where: ngspice wrote no waveform file $path"
@@ -374,16 +464,13 @@ proc ::weft::measure::level_crossings {path shares edge vdd where} {
     close $channel
     set sign [expr {$edge eq "rise" ? 1.0 : -1.0}]
     set start [expr {$edge eq "rise" ? 0.0 : $vdd}]
-    set levels [lmap share $shares {expr {$start + $sign * $share * $vdd}}]
-    set times {}
-    set currents {}
-    set next 0
+    set crossings [dict create]
+    set points {}
     set previous {}
-    set samples {}
     foreach line $lines {
         set fields [regexp -all -inline {\S+} $line]
         if {[llength $fields] != 3 || ![string is double -strict [lindex $fields 0]]} {
-            if {$previous eq "" && [llength $times] == 0 && [string match -nocase *time* $line]} {
+            if {$previous eq "" && [string match -nocase *time* $line]} {
                 continue
             }
             error "$where: unreadable waveform line '$line' in $path"
@@ -394,87 +481,164 @@ proc ::weft::measure::level_crossings {path shares edge vdd where} {
             }
         }
         lassign $fields time voltage current
+        lappend points $time $current
+
+        # Levels passed towards the final rail in this step
         if {$previous ne ""} {
             lassign $previous time0 voltage0 current0
-            while {$next < [llength $levels]} {
-                set level [lindex $levels $next]
-                if {!($sign * ($voltage0 - $level) < 0 && $sign * ($voltage - $level) >= 0)} {
-                    break
+            set share0 [expr {$sign * ($voltage0 - $start) / $vdd}]
+            set share1 [expr {$sign * ($voltage - $start) / $vdd}]
+            if {$share1 > $share0} {
+                set index [expr {[lsearch -sorted -real -bisect $shares $share0] + 1}]
+                while {$index < [llength $shares] && [lindex $shares $index] <= $share1} {
+                    if {[lindex $shares $index] > $share0} {
+                        set part [expr {([lindex $shares $index] - $share0) / ($share1 - $share0)}]
+                        set crossing [list [expr {$time0 + $part * ($time - $time0)}] \
+                            [expr {$current0 + $part * ($current - $current0)}]]
+                        if {$index == 0 && ![info exists first]} {
+                            set first $crossing
+                        }
+                        dict set crossings $index $crossing
+                    }
+                    incr index
                 }
-                set share [expr {($level - $voltage0) / ($voltage - $voltage0)}]
-                lappend times [expr {$time0 + $share * ($time - $time0)}]
-                lappend currents [expr {$current0 + $share * ($current - $current0)}]
-                incr next
             }
         }
         set previous [list $time $voltage $current]
-        if {$next > 0 && $next < [llength $levels]} {
+    }
+    set times {}
+    set currents {}
+    for {set index 0} {$index < [llength $shares]} {incr index} {
+        if {![dict exists $crossings $index]} {
+            error "$where: the output never reaches [format %.4g [lindex $shares $index]] of its swing in $path"
+        }
+        lassign [dict get $crossings $index] time current
+        if {$index == 0 && [lindex $first 0] < $time} {
+            lappend times [lindex $first 0]
+            lappend currents [lindex $first 1]
+        }
+        # A level crossed last before a lower one lies in a bump, and the
+        # fill between the crossings samples it
+        if {[llength $times] > 0 && $time <= [lindex $times end]} {
+            continue
+        }
+        lappend times $time
+        lappend currents $current
+    }
+
+    # Points simulated between the first and last crossing
+    set samples {}
+    foreach {time current} $points {
+        if {$time > [lindex $times 0] && $time < [lindex $times end]} {
             lappend samples $time $current
         }
-    }
-    if {$next < [llength $levels]} {
-        error "$where: the output never reaches [format %.4g [lindex $shares $next]] of its swing in $path"
     }
     return [list $times $currents $samples]
 }
 
-# Add samples in the long gaps between level crossings
+# Add simulated points between the level crossings where trapezoids on
+# the crossings alone miss the charge
 #
-# Where the input ramp ends as the output nears the rail, the current
-# falls steeply and then levels off between two crossings, and trapezoids
-# on the crossings alone miss the charge by about 1 %. Each gap longer than
-# a twelfth of the waveform is split evenly, and the split is coarsened
-# until the waveform holds no more than wave_points samples.
+# Where the input ramp ends as the output nears the rail, the current falls
+# steeply and then levels off between two crossings, and a coupled bump
+# before the edge swings the current both ways between the first two
+# samples. Either misses the load's charge by 1 to 14 %. The segment whose
+# trapezoid misses the charge of the simulated points most is split at the
+# point farthest from its straight line, until every segment is within
+# wave_tolerance of the whole charge or the waveform holds wave_points.
 proc ::weft::measure::fill_gaps {times currents samples} {
     variable wave_points
-    set span [expr {[lindex $times end] - [lindex $times 0]}]
-    set limit [expr {$span / 12.0}]
-    while {1} {
-        set added 0
-        foreach t0 [lrange $times 0 end-1] t1 [lrange $times 1 end] {
-            incr added [expr {max(0, int(ceil(($t1 - $t0) / $limit)) - 1)}]
+    variable wave_tolerance
+
+    # Join the crossings and the simulated points into one line
+    set points {}
+    foreach time $times current $currents {
+        lappend points [list $time $current 1]
+    }
+    foreach {time current} $samples {
+        lappend points [list $time $current 0]
+    }
+    set points [lsort -real -index 0 $points]
+    set line_times [lmap point $points {lindex $point 0}]
+    set line_currents [lmap point $points {lindex $point 1}]
+    set chosen {}
+    set index 0
+    foreach point $points {
+        if {[lindex $point 2]} {
+            lappend chosen $index
         }
-        if {[llength $times] + $added <= $wave_points} {
+        incr index
+    }
+    set total [expr {abs([segment_charge $line_times $line_currents 0 [expr {[llength $points] - 1}]])}]
+
+    while {[llength $chosen] < $wave_points} {
+        # Find the segment that misses most
+        set worst 0
+        set split -1
+        foreach a [lrange $chosen 0 end-1] b [lrange $chosen 1 end] {
+            if {$b - $a < 2} {
+                continue
+            }
+            set ta [lindex $line_times $a]
+            set tb [lindex $line_times $b]
+            set ia [lindex $line_currents $a]
+            set ib [lindex $line_currents $b]
+            set miss [expr {abs([segment_charge $line_times $line_currents $a $b] - 0.5 * ($ia + $ib) * ($tb - $ta))}]
+            if {$miss > $worst} {
+                set worst $miss
+                set farthest 0
+                for {set k [expr {$a + 1}]} {$k < $b} {incr k} {
+                    set on_line [expr {$ia + ($ib - $ia) * ([lindex $line_times $k] - $ta) / ($tb - $ta)}]
+                    set distance [expr {abs([lindex $line_currents $k] - $on_line)}]
+                    if {$distance >= $farthest} {
+                        set farthest $distance
+                        set split $k
+                    }
+                }
+            }
+        }
+        if {$split < 0 || $worst <= $wave_tolerance * $total} {
             break
         }
-        set limit [expr {$limit * 1.25}]
+        set chosen [lsort -integer [concat $chosen $split]]
     }
-    set samples [concat [list [lindex $times 0] [lindex $currents 0]] $samples \
-        [list [lindex $times end] [lindex $currents end]]]
-    set result_times [list [lindex $times 0]]
-    set result_currents [list [lindex $currents 0]]
-    set position 0
-    foreach t0 [lrange $times 0 end-1] t1 [lrange $times 1 end] i1 [lrange $currents 1 end] {
-        set parts [expr {max(1, int(ceil(($t1 - $t0) / $limit)))}]
-        for {set k 1} {$k < $parts} {incr k} {
-            set time [expr {$t0 + $k * ($t1 - $t0) / $parts}]
-            while {$position + 3 < [llength $samples] && [lindex $samples $position+2] < $time} {
-                incr position 2
-            }
-            lassign [lrange $samples $position $position+3] ta ia tb ib
-            set share [expr {$tb > $ta ? ($time - $ta) / ($tb - $ta) : 0.0}]
-            lappend result_times $time
-            lappend result_currents [expr {$ia + $share * ($ib - $ia)}]
-        }
-        lappend result_times $t1
-        lappend result_currents $i1
-    }
-    return [list $result_times $result_currents]
+    return [list [lmap k $chosen {lindex $line_times $k}] [lmap k $chosen {lindex $line_currents $k}]]
 }
 
-# Check a sampled load current: rising times, and a current that charges
-# the load towards the final rail at every sample
+# Charge of the points a to b of a line, by trapezoids
+proc ::weft::measure::segment_charge {times currents a b} {
+    set charge 0.0
+    for {set k $a} {$k < $b} {incr k} {
+        set charge [expr {$charge + 0.5 * ([lindex $currents $k] + [lindex $currents $k+1]) * ([lindex $times $k+1] - [lindex $times $k])}]
+    }
+    return $charge
+}
+
+# Check a sampled load current: rising times, a first and last sample that
+# drive the edge, and a charge that moves the load towards the final rail
+#
+# Samples between may carry the current of a coupled bump.
 proc ::weft::measure::wave_check {times currents edge where} {
     set sign [expr {$edge eq "rise" ? 1 : -1}]
     set last -Inf
-    foreach time $times current $currents {
+    foreach time $times {
         if {$time <= $last} {
             error "$where: the output current samples are not in time order ($times)"
         }
-        if {$sign * $current <= 0} {
-            error "$where: the load current [format %.4g $current] mA at [format %.4g $time] ns does not drive the $edge"
-        }
         set last $time
+    }
+    foreach index {0 end} {
+        set current [lindex $currents $index]
+        if {$sign * $current <= 0} {
+            error "$where: the load current [format %.4g $current] mA at [format %.4g [lindex $times $index]] ns does not drive the $edge"
+        }
+    }
+    set charge 0.0
+    foreach t0 [lrange $times 0 end-1] t1 [lrange $times 1 end] i0 [lrange $currents 0 end-1] i1 [lrange $currents 1 end] {
+        set charge [expr {$charge + 0.5 * ($i0 + $i1) * ($t1 - $t0)}]
+    }
+    if {$sign * $charge <= 0} {
+        error "$where: the load current carries [format %.4g $charge] pC, which does not drive the $edge"
     }
 }
 

@@ -20,10 +20,10 @@ namespace eval ::weft::proof {
 # Net description, with the cells' extracted netlists unless others are given
 proc ::weft::proof::net_case {name args} {
     variable root
-    set net [dict create name $name input in output out out_load 5e-15 slew 1e-10 \
-        driver {instance u1 cell weft_inv_1 input A output Y} \
-        load {instance u2 cell weft_inv_4 input A output Y}]
-    set keys {spef spice subckt input output out_load slew driver load}
+    set net [dict create name $name input in output out out_load 5e-15 slew 1e-10 port "" precharge 0 \
+        driver {instance u1 cell weft_inv_1 input A output Y ties {} edges {rise fall fall rise}} \
+        load {instance u2 cell weft_inv_4 input A output Y ties {}}]
+    set keys {spef spice subckt input output out_load slew driver load port precharge}
     if {[llength $args] % 2 != 0} {
         error "net $name: options come in pairs"
     }
@@ -46,6 +46,40 @@ proc ::weft::proof::net_case {name args} {
         set value [dict get $net $key]
         if {![string is double -strict $value] || !($value >= 0) || ($key eq "slew" && $value == 0)} {
             error "net $name: -$key $value is not a positive number"
+        }
+    }
+    if {![string is boolean -strict [dict get $net precharge]]} {
+        error "net $name: -precharge [dict get $net precharge] is not a boolean"
+    }
+    if {[llength [dict get $net port]] > 1} {
+        error "net $name: -port [dict get $net port] is not one port name"
+    }
+
+    # Ties of side inputs to supplies
+    foreach side {driver load} {
+        set ties [dict get $net $side ties]
+        if {[llength $ties] % 2 != 0} {
+            error "net $name: the $side ties '$ties' do not come in pin and supply pairs"
+        }
+        foreach {pin supply} $ties {
+            if {$pin in [list [dict get $net $side input] [dict get $net $side output]]} {
+                error "net $name: the $side pin $pin is on the net and cannot be tied"
+            }
+            if {![dict exists $weft::measure::power_pins $supply]} {
+                error "net $name: the $side pin $pin is tied to $supply, which is not a supply\
+                    ([join [dict keys $weft::measure::power_pins] {, }])"
+            }
+        }
+    }
+
+    # Output edge of each input edge
+    set edges [dict get $net driver edges]
+    if {[llength $edges] % 2 != 0 || [llength $edges] == 0} {
+        error "net $name: the driver edges '$edges' do not map input edges to output edges"
+    }
+    foreach {in out} $edges {
+        if {$in ni {rise fall} || $out ni {rise fall} || [dict size $edges] * 2 != [llength $edges]} {
+            error "net $name: the driver edges '$edges' do not map input edges to output edges"
         }
     }
     foreach side {driver load} {
@@ -138,7 +172,7 @@ proc ::weft::proof::read_spef {path name} {
                         error "$where: net $current is given twice"
                     }
                     set total [expr {[positive [lindex $words 2] $where 1] * [dict get $scales *C_UNIT]}]
-                    dict set nets $current [dict create total $total conns {} caps {} resistors {}]
+                    dict set nets $current [dict create total $total conns {} ports {} caps {} resistors {}]
                     set section ""
                 }
                 default {
@@ -169,6 +203,11 @@ proc ::weft::proof::read_spef {path name} {
                     error "$where: cannot read the connection '[string trim $line]'"
                 }
                 dict set nets $current conns [lindex $words 1] [lindex $words 2]
+                if {$keyword eq "*P"} {
+                    dict with nets $current {
+                        lappend ports [lindex $words 1]
+                    }
+                }
             }
             *CAP {
                 if {[llength $words] == 4} {
@@ -208,6 +247,9 @@ proc ::weft::proof::read_spef {path name} {
 }
 
 # Check a SPEF net: total, node names, one driver, every node reached
+#
+# A port drives the net when it is an input of the design, and an instance
+# pin when it is an output of its cell.
 proc ::weft::proof::check_spef_net {net where name delimiter} {
     set sum 0.0
     foreach value [dict values [dict get $net caps]] {
@@ -218,7 +260,10 @@ proc ::weft::proof::check_spef_net {net where name delimiter} {
     }
 
     set conns [dict get $net conns]
-    set drivers [lmap {pin direction} $conns {expr {$direction eq "O" ? $pin : [continue]}}]
+    set ports [expr {[dict exists $net ports] ? [dict get $net ports] : {}}]
+    set drivers [lmap {pin direction} $conns {
+        expr {$direction eq ($pin in $ports ? "I" : "O") ? $pin : [continue]}
+    }]
     if {[llength $drivers] != 1} {
         error "$where: [llength $drivers] driving connections, not one"
     }
@@ -349,11 +394,20 @@ proc ::weft::proof::check_wire {net} {
     set delimiter [dict get $spef delimiter]
     set differ "the SPEF $spef_path and the SPICE $spice_path differ"
 
-    # Ports: the driver pin, then the load pin
+    # Ports: the driver pin, then the load pin or the design's output port
     set pins {}
+    set port [dict get $net port]
     foreach {side pin direction} {driver output O load input I} {
+        if {$side eq "load" && $port ne ""} {
+            if {$port ni [dict get $spef ports] || [dict get $spef conns $port] ne "O"} {
+                error "$spef_path, net $name: no *CONN of the port $port with direction O"
+            }
+            lappend pins [node $port $delimiter]
+            continue
+        }
         set spef_pin [dict get $net $side instance]$delimiter[dict get $net $side $pin]
-        if {![dict exists $spef conns $spef_pin] || [dict get $spef conns $spef_pin] ne $direction} {
+        if {![dict exists $spef conns $spef_pin] || [dict get $spef conns $spef_pin] ne $direction
+            || $spef_pin in [dict get $spef ports]} {
             error "$spef_path, net $name: no *CONN of $spef_pin with direction $direction"
         }
         lappend pins [node $spef_pin $delimiter]
@@ -390,12 +444,19 @@ proc ::weft::proof::check_wire {net} {
     return [dict create near [lindex $pins 0] far [lindex $pins 1] spef $spef wire $wire]
 }
 
-# Instance card of a cell, each port on a node of the net or a supply
+# Instance card of a cell, each port on a node of the net, a tie or a supply
 proc ::weft::proof::instance {side net nodes} {
     set settings [dict get $net $side]
     set cell [dict get $settings cell]
     set netlist [dict get $settings netlist]
     set ports [weft::measure::subckt_ports $netlist $cell]
+    set ties [expr {[dict exists $settings ties] ? [dict get $settings ties] : {}}]
+    foreach {pin supply} $ties {
+        if {$pin ni $ports} {
+            error "tied pin $pin is not a port of $cell in $netlist ($ports)"
+        }
+        dict set nodes $pin [dict get $weft::measure::power_pins $supply]
+    }
     foreach pin [dict keys $nodes] {
         if {$pin ni $ports} {
             error "pin $pin is not a port of $cell in $netlist ($ports)"
@@ -414,9 +475,12 @@ proc ::weft::proof::instance {side net nodes} {
     return "x_[dict get $settings instance] [join $cards] $cell"
 }
 
-# Edge at the load pin, behind an inverting driver
-proc ::weft::proof::pin_edge {edge} {
-    return [dict get {rise fall fall rise} $edge]
+# Edge at the load pin, behind the driver of a net or an inverting one
+proc ::weft::proof::pin_edge {edge {net {}}} {
+    if {$net eq ""} {
+        return [dict get {rise fall fall rise} $edge]
+    }
+    return [dict get $net driver edges $edge]
 }
 
 # Charge card of a receiver model: C1 from the starting rail to the 50 %
@@ -446,18 +510,26 @@ proc ::weft::proof::deck {net corner parts edge run values stop cards} {
     set input [dict get $net input]
     set output [dict get $net output]
     lassign [expr {$edge eq "rise" ? [list 0 $vdd] : [list $vdd 0]}] lo hi
-    set pin [pin_edge $edge]
+    set pin [pin_edge $edge $net]
+    set port [expr {[dict get $net port] ne ""}]
 
     set includes [list ".include [file normalize [dict get $net driver netlist]]" \
         ".include [file normalize [dict get $net spice]]"]
     set driver [instance driver $net [dict create [dict get $net driver input] $input [dict get $net driver output] $near]]
     switch -- $run {
         reference {
-            lappend includes ".include [file normalize [dict get $net load netlist]]"
-            set load [list [instance load $net [dict create [dict get $net load input] $far [dict get $net load output] $output]] \
-                "c_out $output 0 [format %.10g [dict get $net out_load]]"]
+            if {$port} {
+                set load [list "c_out $far 0 [format %.10g [dict get $net out_load]]"]
+            } else {
+                lappend includes ".include [file normalize [dict get $net load netlist]]"
+                set load [list [instance load $net [dict create [dict get $net load input] $far [dict get $net load output] $output]] \
+                    "c_out $output 0 [format %.10g [dict get $net out_load]]"]
+            }
         }
         playback {
+            if {$port} {
+                error "the net ends at the port [dict get $net port], so it has no receiver to play back"
+            }
             set load [list [receiver_card $far $pin [dict get $values c1] [dict get $values c2] $vdd]]
         }
         capacitor {
@@ -468,13 +540,22 @@ proc ::weft::proof::deck {net corner parts edge run values stop cards} {
         }
     }
 
+    # Hold a three-state output at the other rail until shortly before the
+    # edge, so that the enabled driver has a full swing to make
+    if {[dict get $net precharge]} {
+        lappend load "v_precharge_control precharge_control 0 pwl(0 1 {t0*0.5} 1 {t0*0.6} 0)" \
+            "s_precharge $near precharge_level precharge_control 0 sw_weft_precharge" \
+            "v_precharge_level precharge_level 0 [expr {$pin eq "rise" ? 0 : $vdd}]" \
+            ".model sw_weft_precharge sw vt=0.5 vh=0.1 ron=10 roff=1e15"
+    }
+
     set half [expr {0.5 * $vdd}]
     set measures [list ".meas tran t_in when v($input)=$half $edge=1"]
     # Read the final levels just inside the stop time, because ngspice finds
     # no point at the stop time itself
     set watched [list pin $far $pin]
-    if {$run eq "reference"} {
-        lappend watched out $output $edge
+    if {$run eq "reference" && !$port} {
+        lappend watched out $output [pin_edge $pin]
     }
     foreach {name node node_edge} $watched {
         foreach {suffix share} {{} 0.5 _low 0.2 _high 0.8} {
@@ -602,19 +683,24 @@ proc ::weft::proof::simulate {net corner folder edge run {values {}} {kit sky130
         if {$edge ni {rise fall}} {
             error "edge $edge is not rise or fall"
         }
+        if {![dict exists $net driver edges $edge]} {
+            error "the driver takes no $edge input edge, only [join [dict keys [dict get $net driver edges]] { and }]"
+        }
+        set port [expr {[dict get $net port] ne ""}]
         set parts [weft::corners::parse $corner]
         set cards [weft::measure::model_cards [dict get $parts process] $kit]
         set vdd [dict get $parts vdd]
         set slew [dict get $net slew]
         set waiting $after
         set input [dict get $net input]
-        set far [dict get $net load instance]_[dict get $net load input]
+        set far [expr {$port ? [dict get $net port] : "[dict get $net load instance]_[dict get $net load input]"}]
         set crossings [dict create t_in [list $input 50]]
-        set finals [dict create pin [expr {[pin_edge $edge] eq "rise" ? $vdd : 0}]]
+        set pin [pin_edge $edge $net]
+        set finals [dict create pin [expr {$pin eq "rise" ? $vdd : 0}]]
         set watched [list t_pin $far]
-        if {$run eq "reference"} {
+        if {$run eq "reference" && !$port} {
             lappend watched t_out [dict get $net output]
-            dict set finals out [expr {$edge eq "rise" ? $vdd : 0}]
+            dict set finals out [expr {[pin_edge $pin] eq "rise" ? $vdd : 0}]
         }
         foreach {name node} $watched {
             foreach {suffix share} {{} 50 _low 20 _high 80} {
@@ -667,7 +753,7 @@ proc ::weft::proof::simulate {net corner folder edge run {values {}} {kit sky130
 
     dict with measured {}
     set result [dict create delay [expr {$t_pin - $t_in}] transition [expr {abs($t_pin_high - $t_pin_low)}] stop $stop]
-    if {$run eq "reference"} {
+    if {$run eq "reference" && !$port} {
         dict set result out_delay [expr {$t_out - $t_in}]
         dict set result out_transition [expr {abs($t_out_high - $t_out_low)}]
     }
@@ -752,14 +838,20 @@ proc ::weft::proof::receiver_values {liberty cell pin edge slew} {
     return $result
 }
 
-# Reference and receiver playback of both input edges in one run folder
+# Reference and receiver playback of each input edge in one run folder
+#
+# A net that ends at a port has no receiver, so it has the reference alone.
 proc ::weft::proof::prove {net corner folder liberty {kit sky130}} {
     set run [file join $folder $corner]
     file mkdir $run
     set result [dict create]
-    foreach edge {rise fall} {
+    foreach edge [dict keys [dict get $net driver edges]] {
         set reference [simulate $net $corner $run $edge reference {} $kit]
-        set pin [pin_edge $edge]
+        set pin [pin_edge $edge $net]
+        if {[dict get $net port] ne ""} {
+            dict set result $edge [dict create pin_edge $pin reference $reference receiver {} playback {}]
+            continue
+        }
         try {
             set values [receiver_values $liberty [dict get $net load cell] [dict get $net load input] $pin [dict get $reference transition]]
         } on error {message} {

@@ -229,7 +229,9 @@ proc ::weft::sta::ccs_axes {libraries cell related pin edge} {
     set timings {}
     foreach timing [weft::libread::groups $output timing] {
         if {[weft::libread::has $timing related_pin]
-            && $related in [split [weft::libread::attribute $timing related_pin]]} {
+            && $related in [split [weft::libread::attribute $timing related_pin]]
+            && !([weft::libread::has $timing timing_type]
+                 && [weft::libread::attribute $timing timing_type] eq "three_state_disable")} {
             lappend timings $timing
         }
     }

@@ -52,6 +52,22 @@ proc ::weft::verilog::primitive {function inputs} {
     error "no Verilog gate primitive has the function '$function' of inputs $inputs"
 }
 
+# Three-state gate primitive of a buffer or inverter with a one-pin enable
+proc ::weft::verilog::three_state_gate {function expression pin inputs} {
+    if {![regexp {^\s*(!?)\s*\(?\s*([A-Za-z_][A-Za-z0-9_]*)\s*\)?\s*$} $expression -> negated enable] || $enable ni $inputs} {
+        error "no Verilog primitive has the three_state '$expression' of $pin"
+    }
+    set data [lmap input $inputs {expr {$input eq $enable ? [continue] : $input}}]
+    set gate [primitive $function $data]
+    if {$gate ni {buf not}} {
+        error "no Verilog three-state primitive has the function '$function' of $pin"
+    }
+    # The pin floats while the expression is true, so the gate drives on its opposite
+    set control [expr {$negated eq "" ? 0 : 1}]
+    set name [expr {$gate eq "buf" ? "bufif$control" : "notif$control"}]
+    return "$name gate_[string tolower $pin] ($pin, [lindex $data 0], $enable);"
+}
+
 # Delay table of an arc edge in a Liberty cell
 proc ::weft::verilog::arc_table {cell arc quantity} {
     set pin [weft::libread::group $cell pin [dict get $arc pin]]
@@ -60,12 +76,16 @@ proc ::weft::verilog::arc_table {cell arc quantity} {
         if {[weft::libread::attribute $timing related_pin] ne [dict get $arc related_pin]} {
             continue
         }
+        set type [expr {[weft::libread::has $timing timing_type] ? [weft::libread::attribute $timing timing_type] : "combinational"}]
+        if {$type ne [dict get $arc type]} {
+            continue
+        }
         set when [expr {[weft::libread::has $timing when] ? [weft::libread::attribute $timing when] : ""}]
         if {$when eq [dict get $arc when]} {
             lappend found $timing
         }
     }
-    set name "[lindex [dict get $cell args] 0] [dict get $arc related_pin]->[dict get $arc pin] when '[dict get $arc when]'"
+    set name "[lindex [dict get $cell args] 0] [string trimright [weft::lib::arc_name $arc {}]]"
     if {[llength $found] != 1} {
         error "$name: the Liberty holds [llength $found] timing groups, not one"
     }
@@ -131,6 +151,10 @@ proc ::weft::verilog::model {cell corner library liberty_name} {
     lappend lines ""
     foreach pin $outputs {
         set function [dict get [dict get $settings function] $pin]
+        if {[dict exists $settings three_state $pin]} {
+            lappend lines "    [three_state_gate $function [dict get $settings three_state $pin] $pin $inputs]"
+            continue
+        }
         set gate [primitive $function $inputs]
         lappend lines "    $gate gate_[string tolower $pin] ([join [concat $pin $inputs] {, }]);"
     }
@@ -138,20 +162,38 @@ proc ::weft::verilog::model {cell corner library liberty_name} {
     # Path delays at the operating point
     set values {}
     lappend lines "" "    // cell_rise and cell_fall at $slew ns input slew and $load pF load" "    specify"
+    set three_state_paths [dict create]
     foreach arc [dict get $settings arcs] {
         set delays {}
         foreach quantity {cell_rise cell_fall} {
-            set where "$liberty_name $cell [dict get $arc related_pin]->[dict get $arc pin] $quantity"
+            set where "$liberty_name $cell [weft::lib::arc_name $arc {}]$quantity"
             set value [table_value [arc_table $liberty_cell $arc $quantity] $where]
             if {!($value > 0)} {
                 error "$where: the delay $value ns at the operating point can't stand in a specify block"
             }
             lappend delays $value
-            lappend values $value
         }
+        set path "[dict get $arc related_pin] => [dict get $arc pin]"
+        if {[dict get $arc type] ne "combinational"} {
+            dict set three_state_paths $path [dict get $arc type] $delays
+            continue
+        }
+        lappend values {*}$delays
         set condition [expr {[dict get $arc when] eq "" ? "" : "if ([condition [dict get $arc when]]) "}]
-        lappend lines [format "        %s(%s => %s) = (%.3f, %.3f);" $condition \
-            [dict get $arc related_pin] [dict get $arc pin] {*}$delays]
+        lappend lines [format "        %s(%s) = (%.3f, %.3f);" $condition $path {*}$delays]
+    }
+
+    # Enable and disable of a three-state output in one path of six delays:
+    # 0->1 and 1->0 take the enable's, 0->Z and 1->Z the disable's
+    dict for {path types} $three_state_paths {
+        if {![dict exists $types three_state_enable] || ![dict exists $types three_state_disable]} {
+            error "$cell: the three-state path ($path) needs both an enable and a disable arc"
+        }
+        lassign [dict get $types three_state_enable] to_one to_zero
+        lassign [dict get $types three_state_disable] from_zero from_one
+        set delays [list $to_one $to_zero $from_zero $to_one $from_one $to_zero]
+        lappend values {*}$delays
+        lappend lines [format "        (%s) = (%.3f, %.3f, %.3f, %.3f, %.3f, %.3f);" $path {*}$delays]
     }
     lappend lines "    endspecify" "endmodule" "`endcelldefine"
     return [list "[join $lines \n]\n" $values]
@@ -233,12 +275,13 @@ proc ::weft::verilog::compare {path committed fresh values tolerance} {
                 lappend problems "$where: [llength $found] delays, expected $count"
                 continue
             }
-            foreach value $found table $wanted edge {rise fall} {
+            set labels [expr {$count == 2 ? {rise fall} : {0->1 1->0 0->Z Z->1 1->Z Z->0}}]
+            foreach value $found table $wanted label $labels {
                 if {![string is double -strict $value]} {
-                    lappend problems "$where: the $edge delay '$value' is not a number"
+                    lappend problems "$where: the $label delay '$value' is not a number"
                 } elseif {abs($value - $table) > $tolerance} {
                     lappend problems [format "%s: the %s delay %s ns is %.2f ps from the table's %.5f ns" \
-                        $where $edge $value [expr {1000 * ($value - $table)}] $table]
+                        $where $label $value [expr {1000 * ($value - $table)}] $table]
                 }
             }
         } elseif {$line ne $expected} {

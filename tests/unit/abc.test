@@ -10,7 +10,7 @@ namespace eval ::abc_test {
 tcltest::test abc-1 {a library whose tables have their own templates is read whole} -body {
     puts "  ABC reads tests/cases/liberty/shapes.lib"
     weft::liberty::abc_check [file join $abc_test::cases shapes.lib]
-} -result 2
+} -result {2 0}
 
 tcltest::test abc-2 {a table longer than its template stops ABC and fails} -body {
     puts "  ABC reads a 3x2 table under a 2x2 template"
@@ -27,7 +27,7 @@ tcltest::test abc-4 {a garbled file fails} -body {
     puts $channel "library (garbled) \{\n  cell (inv) \{\n    pin (A) \{ direction : input"
     close $channel
     weft::liberty::abc_check $path
-} -returnCodes error -match glob -result {ABC*}
+} -returnCodes error -match glob -result {*group pin (A) is not closed}
 
 tcltest::test abc-5 {a cell that ABC skips fails} -body {
     puts "  ABC reads a library with a cell that has no function"
@@ -39,7 +39,7 @@ tcltest::test abc-5 {a cell that ABC skips fails} -body {
     puts -nonewline $channel [string map [list {function : "!(A&B)";} {}] $text]
     close $channel
     weft::liberty::abc_check $path
-} -returnCodes error -match glob -result {ABC reads 1 cells of * and skips 1, but the file holds 2}
+} -returnCodes error -match glob -result {ABC reads 1 cells of * and skips 1 (), but the file holds 2, of which 0 are three-state ()}
 
 tcltest::test abc-6 {a missing yosys-abc fails} -body {
     set saved $::env(PATH)
@@ -59,3 +59,15 @@ tcltest::test abc-7 {the CI script fails with no file and on a refused one} -bod
         [catch {exec tclsh $script [file join $abc_test::cases shapes.lib]}] \
         [catch {exec tclsh $script [file join $abc_test::cases shapes.lib] [file join $abc_test::cases one_template.lib]}]
 } -result {1 0 1}
+
+tcltest::test abc-8 {a three-state cell that ABC skips passes, and is counted} -body {
+    puts "  ABC reads a library with a three-state cell"
+    set channel [open [file join $abc_test::cases shapes.lib]]
+    set text [read $channel]
+    close $channel
+    set path [file join $abc_test::folder three_state.lib]
+    set channel [open $path w]
+    puts -nonewline $channel [string map [list {function : "!(A&B)";} {function : "!(A&B)"; three_state : "A";}] $text]
+    close $channel
+    weft::liberty::abc_check $path
+} -result {1 1}

@@ -59,6 +59,29 @@ tcltest::test ccs-2 {a falling RC edge gives negative currents at the hand-compu
         [expr {[::ccs_test::worst $currents {-1.782e-3 -0.9e-3 -1.8e-5}] < 1e-3}]
 } -result {1 1}
 
+# By hand: an output that first bumps to 2 % of the swing and dips to
+# -50 mV before an RC rise from there crosses share s of the final rise at
+# 50 ps + tau ln(1.85 / (1.8 (1 - s))), with the current 1.8 (1 - s) / R.
+# The first sample is the bump's 1 % crossing, at 5 ps with 5 uA.
+tcltest::test ccs-2a {an output that bumps and dips before it rises is sampled from its first 1 % crossing and on its final rise} -body {
+    set path [file join $::ccs_test::folder bump.data]
+    set channel [open $path w]
+    puts $channel " time v(y) i(v_il_y)"
+    foreach {t v i} {0 0 0 1e-11 0.036 1e-5 3e-11 -0.05 -1e-5 5e-11 -0.05 0} {
+        puts $channel [format "%.10e %.10e %.10e" $t $v $i]
+    }
+    for {set k 1} {$k <= 4000} {incr k} {
+        set t [expr {1e-10 * $k / 400.0}]
+        set decay [expr {exp(-$t / 1e-11)}]
+        puts $channel [format "%.10e %.10e %.10e" [expr {5e-11 + $t}] [expr {1.8 - 1.85 * $decay}] [expr {1.85e-3 * $decay}]]
+    }
+    close $channel
+    lassign [weft::measure::level_crossings $path {0.01 0.5} rise 1.8 test] times currents
+    set expected_times [concat 5e-12 [lmap share {0.01 0.5} {expr {5e-11 + 1e-11 * log(1.85 / (1.8 * (1 - $share)))}}]]
+    list [expr {[::ccs_test::worst $times $expected_times] < 1e-3}] \
+        [expr {[::ccs_test::worst $currents {5e-6 1.782e-3 0.9e-3}] < 1e-3}]
+} -result {1 1}
+
 tcltest::test ccs-3 {the charge of a sampled RC edge is the load's over 98 % of the swing} -body {
     set path [::ccs_test::rc_file charge rise 1000.0 10e-15]
     lassign [weft::measure::sample_wave $path $weft::measure::wave_levels rise 1.8 test] times currents
@@ -67,21 +90,34 @@ tcltest::test ccs-3 {the charge of a sampled RC edge is the load's over 98 % of 
     expr {abs($charge / (0.010 * 0.98 * 1.8) - 1) < 0.005}
 } -result 1
 
-tcltest::test ccs-4 {long gaps are filled, and no more than the allowed samples are written} -body {
+# By hand: an RC edge carries C (0.98 VDD) from 1 to 99 % of its swing
+tcltest::test ccs-4 {points are added between two crossings until the charge is right, within the allowed count} -body {
     set path [::ccs_test::rc_file gaps rise 1000.0 10e-15]
     lassign [weft::measure::sample_wave $path {0.01 0.99} rise 1.8 test] times currents
-    set span [expr {[lindex $times end] - [lindex $times 0]}]
-    set widest 0
-    foreach t0 [lrange $times 0 end-1] t1 [lrange $times 1 end] {
-        set widest [expr {max($widest, $t1 - $t0)}]
-    }
-    # Each filled current lies on the RC curve
+    set charge [weft::ccs::charge [lmap t $times {expr {$t * 1e9}}] [lmap i $currents {expr {$i * 1e3}}]]
+
+    # Each added current lies on the RC curve
     set worst 0
     foreach t $times i $currents {
         set worst [expr {max($worst, abs($i - 1.8e-3 * exp(-$t / 1e-11)) / (1.8e-3 * exp(-$t / 1e-11)))}]
     }
-    list [expr {$widest <= $span / 12 * 1.0001}] [expr {[llength $times] <= $weft::measure::wave_points}] [expr {$worst < 1e-3}]
-} -result {1 1 1}
+    list [expr {[llength $times] > 2}] [expr {[llength $times] <= $weft::measure::wave_points}] \
+        [expr {$worst < 1e-3}] [expr {abs($charge / (0.010 * 0.98 * 1.8) - 1) < 0.005}]
+} -result {1 1 1 1}
+
+# By hand: a bump between the first two crossings swings the current both
+# ways; the points carry 0.8 by trapezoids, and the two crossings alone 1.0
+tcltest::test ccs-4a {a bump between two crossings is sampled, so its charge is kept} -body {
+    set times {0.0 1.0}
+    set currents {1.0 1.0}
+    set samples {}
+    foreach t {0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9} i {1.0 3.0 1.0 -1.0 -1.0 1.0 1.0 1.0 1.0} {
+        lappend samples $t $i
+    }
+    lassign [weft::measure::fill_gaps $times $currents $samples] filled_times filled_currents
+    set expected [weft::measure::segment_charge [concat 0.0 [dict keys $samples] 1.0] [concat 1.0 [dict values $samples] 1.0] 0 10]
+    list [format %.4f $expected] [format %.4f [weft::ccs::charge $filled_times $filled_currents]]
+} -result {0.8000 0.8000}
 
 tcltest::test ccs-5 {an edge that never reaches the last level fails} -body {
     set path [::ccs_test::rc_file short rise 1000.0 10e-15 40]
@@ -110,6 +146,10 @@ tcltest::test ccs-8 {a current that drives the other edge fails, in both senses}
     list [catch {weft::measure::wave_check {0.1 0.2} {0.5 -0.1} rise p} rising] $rising \
         [catch {weft::measure::wave_check {0.1 0.2} {-0.5 0.1} fall p} falling] $falling
 } -result {1 {p: the load current -0.1 mA at 0.2 ns does not drive the rise} 1 {p: the load current 0.1 mA at 0.2 ns does not drive the fall}}
+
+tcltest::test ccs-8a {a current whose charge moves the load away from the final rail fails} -body {
+    weft::measure::wave_check {0.1 0.2 0.3} {0.1 -5.0 0.1} rise p
+} -returnCodes error -result {p: the load current carries -0.49 pC, which does not drive the rise}
 
 tcltest::test ccs-9 {samples out of time order fail} -body {
     weft::measure::wave_check {0.1 0.3 0.2} {0.5 0.4 0.3} rise p

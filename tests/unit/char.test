@@ -36,7 +36,7 @@ proc ::char_test::listed {} {
         set arcs {}
         foreach arc [dict get $settings arcs] {
             foreach edge {rise fall} {
-                lappend arcs [list [dict get $arc related_pin] [dict get $arc pin] [dict get $arc when] $edge]
+                lappend arcs [weft::lib::arc_key $arc $edge]
             }
         }
         lappend result $cell [list [lsort $states] [lsort $arcs]]
@@ -57,13 +57,13 @@ tcltest::test char-1 {GtKttTtVt is cached under tt_Tt_Vt with every listed leaka
     lassign [char_test::corner GtKttTtVt] key cache
     list $key [dict get $cache key] [dict get $cache corner] [dict get $cache vdd] \
         [expr {[char_test::cached $cache] eq [char_test::listed]}] [dict keys [dict get $cache cells]]
-} -result {tt_Tt_Vt tt_Tt_Vt GtKttTtVt 1.8 1 {capin swinv}}
+} -result {tt_Tt_Vt tt_Tt_Vt GtKttTtVt 1.8 1 {capin swinv swtri}}
 
 tcltest::test char-2 {GtKhlTtVl is cached under tt_Tt_Vl with every listed leakage state and arc edge} -body {
     lassign [char_test::corner GtKhlTtVl] key cache
     list $key [dict get $cache key] [dict get $cache corner] [dict get $cache vdd] \
         [expr {[char_test::cached $cache] eq [char_test::listed]}] [dict keys [dict get $cache cells]]
-} -result {tt_Tt_Vl tt_Tt_Vl GtKhlTtVl 1.7 1 {capin swinv}}
+} -result {tt_Tt_Vl tt_Tt_Vl GtKhlTtVl 1.7 1 {capin swinv swtri}}
 
 # Read a cache that char-1 or char-2 wrote
 proc ::char_test::read {corner key} {
@@ -80,8 +80,8 @@ tcltest::test char-3 {the tt_Tt_Vl cache holds capin's 2 fF, its zero delay and 
         [expr {abs([dict get $capin pins A fall full] - 0.002) < 2e-5}] \
         [expr {[tcl::mathfunc::max {*}[lmap delay $delays {expr {abs($delay)}}]] < 0.001}] \
         [expr {abs([dict get $capin leakage !A power] - 2890.0) < 2.89}] \
-        [dict get $capin status] [dict get $cache cells swinv status]
-} -result {1 1 1 1 ok ok}
+        [dict get $capin status] [dict get $cache cells swinv status] [dict get $cache cells swtri status]
+} -result {1 1 1 1 ok ok ok}
 
 tcltest::test char-4 {a cell with a missing netlist fails the corner naming the cell, and no cache is written} -body {
     char_test::library {

@@ -18,11 +18,11 @@ tcltest::test leakage-2 {a finer value 4.9 % below passes} -body {
 
 tcltest::test leakage-3 {a finer value 5.1 % above fails naming the state} -body {
     weft::char::gmin_change "capin leakage when !A" 1000.0 1051.0
-} -returnCodes error -match glob -result {capin leakage when !A: 1000 nW at gmin 1e-15 moves 5.1 % at a tenfold smaller gmin}
+} -returnCodes error -match glob -result {capin leakage when !A: 1000 nW at gmin 1e-16 moves 5.1 % at a tenfold smaller gmin}
 
 tcltest::test leakage-4 {a finer value 5.1 % below fails naming the state} -body {
     weft::char::gmin_change "capin leakage when A" 1000.0 949.0
-} -returnCodes error -match glob -result {capin leakage when A: 1000 nW at gmin 1e-15 moves 5.1 % at a tenfold smaller gmin}
+} -returnCodes error -match glob -result {capin leakage when A: 1000 nW at gmin 1e-16 moves 5.1 % at a tenfold smaller gmin}
 
 tcltest::test leakage-5 {a change of exactly 5 % fails} -body {
     weft::char::gmin_change "capin leakage when A" 1000.0 1050.0
@@ -99,4 +99,4 @@ tcltest::test leakage-16 {a leakage that gmin dominates fails the corner naming 
     puts [format "  gminleak leakage when !A: %.4g nW, %.4g nW at a tenfold smaller gmin, expected 1.8 V times gmin times 1.8 V" \
         [dict get $powers power] [dict get $powers power_finer]]
     weft::char::gmin_change "gminleak leakage when !A" [dict get $powers power] [dict get $powers power_finer]
-} -returnCodes error -match glob -result {gminleak leakage when !A: 3.24e-06 nW at gmin 1e-15 moves 90 % at a tenfold smaller gmin}
+} -returnCodes error -match glob -result {gminleak leakage when !A: 3.24e-07 nW at gmin 1e-16 moves 90 % at a tenfold smaller gmin}

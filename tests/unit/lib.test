@@ -176,13 +176,13 @@ tcltest::test lib-31 {define_arc fails on a -when that names the related pin} -b
     define_arc -type combinational -related_pin A -pin Y -when "A&B" nand2
 } -returnCodes error -result {define_arc nand2: when A&B names the related pin A}
 
-tcltest::test lib-32 {define_arc fails on a side input without a level} -body {
+tcltest::test lib-32 {define_arc without -when takes the one side state that sensitises the arc, which is defined already} -body {
     define_arc -type combinational -related_pin A -pin Y nand2
-} -returnCodes error -result {define_arc nand2: when '' leaves input B without a level}
+} -returnCodes error -result {define_arc nand2: the combinational arc from A to Y when '' is defined twice (as when 'B')}
 
 tcltest::test lib-33 {define_arc fails on an output that does not follow the related pin} -body {
     define_arc -type combinational -related_pin A -pin Y -when "!B" nand2
-} -returnCodes error -result {define_arc nand2: Y does not follow A when !B}
+} -returnCodes error -result {define_arc nand2: Y does not make a combinational rise from A when '!B'}
 
 tcltest::test lib-34 {define_arc fails on a -when that names an unknown pin} -body {
     define_arc -type combinational -related_pin A -pin Y -when "C" nand2
@@ -193,8 +193,12 @@ tcltest::test lib-35 {define_arc fails on a -when that sets a pin twice} -body {
 } -returnCodes error -result {define_arc nand2: when 'B&!B' names B twice}
 
 tcltest::test lib-36 {define_arc fails on an arc type that is not built} -body {
+    define_arc -type setup_rising -related_pin A -pin Y -when "B" nand2
+} -returnCodes error -result {define_arc nand2: arc type setup_rising is not built yet}
+
+tcltest::test lib-36a {define_arc fails on a three-state arc to an output without three_state} -body {
     define_arc -type three_state_disable -related_pin A -pin Y -when "B" nand2
-} -returnCodes error -result {define_arc nand2: arc type three_state_disable is not built yet}
+} -returnCodes error -result {define_arc nand2: three_state_disable arc to Y, which has no three_state}
 
 tcltest::test lib-37 {define_arc fails without -pin} -body {
     define_arc -type combinational -related_pin A nand2
@@ -290,3 +294,69 @@ weft::lib::clear
 rename lib_setup {}
 rename lib_sense {}
 rename lib_truth {}
+
+# Side states and three-state arcs
+proc lib_three_state {} {
+    weft::lib::clear
+    define_template -type delay -index_1 {0.01 0.1} -index_2 {0.004 0.04} delay_z
+    define_template -type power -index_1 {0.01 0.1} -index_2 {0.004 0.04} power_z
+    define_cell -input {A TE_B} -output {Z} -pinlist {A TE_B Z VPWR VGND VPB VNB} -function {Z "A"} \
+        -three_state {Z "TE_B"} -delay delay_z -power power_z ebufn
+    define_cell -input {A B C} -output {Y} -pinlist {A B C Y VPWR VGND VPB VNB} -function {Y "!(A&(B|C))"} \
+        -delay delay_z -power power_z aoi
+}
+
+# Edges of an arc as input edge and side levels
+proc lib_edges {cell index} {
+    set arc [lindex [dict get $weft::lib::cells $cell arcs] $index]
+    set result [list [dict get $arc type] [dict get $arc sense]]
+    foreach edge {rise fall} {
+        lappend result $edge [dict get $arc edges $edge input_edge] [dict get $arc edges $edge levels]
+    }
+    return $result
+}
+
+tcltest::test lib-60 {a three-state buffer's data arc holds the enable low} -body {
+    lib_three_state
+    define_arc -type combinational -related_pin A -pin Z ebufn
+    lib_edges ebufn 0
+} -result {combinational positive_unate rise rise {TE_B 0} fall fall {TE_B 0}}
+
+tcltest::test lib-61 {the enable arc is negative_unate, on the falling TE_B, with A at the level Z goes to} -body {
+    define_arc -type three_state_enable -related_pin TE_B -pin Z ebufn
+    lib_edges ebufn 1
+} -result {three_state_enable negative_unate rise fall {A 1} fall fall {A 0}}
+
+tcltest::test lib-62 {the disable arc is positive_unate, on the rising TE_B, and its rise leaves 0} -body {
+    define_arc -type three_state_disable -related_pin TE_B -pin Z ebufn
+    list [lib_edges ebufn 2] [weft::lib::arc_key [lindex [dict get $weft::lib::cells ebufn arcs] 2] fall]
+} -result {{three_state_disable positive_unate rise rise {A 0} fall rise {A 1}} {TE_B Z {} fall three_state_disable}}
+
+tcltest::test lib-63 {a three-state arc from a pin that does not enable the output fails} -body {
+    define_arc -type three_state_enable -related_pin A -pin Z ebufn
+} -returnCodes error -result {define_arc ebufn: Z does not make a three_state_enable rise from A when ''}
+
+tcltest::test lib-64 {a data arc from the enable pin fails} -body {
+    define_arc -type combinational -related_pin TE_B -pin Z ebufn
+} -returnCodes error -result {define_arc ebufn: Z does not make a combinational rise from TE_B when ''}
+
+tcltest::test lib-65 {a when that leaves several side states open is refused, naming the count} -body {
+    define_arc -type combinational -related_pin A -pin Y aoi
+} -returnCodes error -result {define_arc aoi: when '' allows 3 side states for the rise of Y from A; name one, since taking the slowest of several is not built yet}
+
+tcltest::test lib-66 {a when that names one of several side states is taken, and the same arc again is refused} -body {
+    define_arc -type combinational -related_pin A -pin Y -when "B&!C" aoi
+    set first [lib_edges aoi 0]
+    catch {define_arc -type combinational -related_pin A -pin Y -when "B&!C" aoi} again
+    list $first $again
+} -result {{combinational negative_unate rise fall {B 1 C 0} fall rise {B 1 C 0}} {define_arc aoi: the combinational arc from A to Y when 'B&!C' is defined twice (as when 'B&!C')}}
+
+tcltest::test lib-67 {a three_state on an input is refused} -body {
+    define_cell -input {A TE_B} -output {Z} -pinlist {A TE_B Z VPWR VGND VPB VNB} -function {Z "A"} \
+        -three_state {A "TE_B"} -delay delay_z -power power_z ebufn_bad
+} -returnCodes error -result {define_cell ebufn_bad: three_state of A, which is not an output}
+
+tcltest::test lib-68 {a three_state naming an unknown pin is refused} -body {
+    define_cell -input {A TE_B} -output {Z} -pinlist {A TE_B Z VPWR VGND VPB VNB} -function {Z "A"} \
+        -three_state {Z "EN"} -delay delay_z -power power_z ebufn_bad
+} -returnCodes error -result {define_cell ebufn_bad: three_state of Z: function 'EN' names EN, which has no level}

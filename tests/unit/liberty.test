@@ -425,3 +425,13 @@ tcltest::test liberty-29 {ABC reads tables of two shapes without its template si
     list $code [regexp {Parsing finished successfully} $output] [regexp {has 1 cells} $output] \
         [regexp {(?i)assert|error} $output]
 } -result {0 1 1 0}
+
+tcltest::test liberty-40 {tables of one size on other axes get templates of their own, and equal axes share one} -body {
+    set shapes [dict create]
+    set names [list \
+        [weft::liberty::shape_template shapes delay_x1 delay {0.01 0.1} {0.001 0.01}] \
+        [weft::liberty::shape_template shapes delay_x1 delay {0.01 0.2} {0.001 0.01}] \
+        [weft::liberty::shape_template shapes delay_x1 delay {0.01 0.1} {0.001 0.01}] \
+        [weft::liberty::shape_template shapes delay_x1 delay {0.01 0.1} {0.001 0.02}]]
+    list $names [dict get $shapes delay_x1_2x2_2 index_1] [dict get $shapes delay_x1_2x2_3 index_2]
+} -result {{delay_x1_2x2 delay_x1_2x2_2 delay_x1_2x2 delay_x1_2x2_3} {0.01 0.2} {0.001 0.02}}

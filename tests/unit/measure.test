@@ -100,8 +100,21 @@ foreach {number edge input_edge slew load} {3 fall rise 0.05 0.004 4 rise fall 0
 
 # Edges of an inverting arc, as the characteriser picks them
 tcltest::test measure-6 {a negative unate arc takes a rising input for a falling output and the reverse} -body {
-    list [weft::char::input_edge negative_unate fall] [weft::char::input_edge negative_unate rise] \
-        [weft::char::input_edge positive_unate fall] [weft::char::input_edge positive_unate rise]
+    weft::lib::clear
+    define_template -type delay -index_1 {0.01 0.1} -index_2 {0.001 0.01} delay_edges
+    define_template -type power -index_1 {0.01 0.1} -index_2 {0.001 0.01} power_edges
+    foreach {cell function} {inverter "!A" buffer "A"} {
+        define_cell -input {A} -output {Y} -pinlist {A Y VPWR VGND VPB VNB} -function [list Y $function] \
+            -delay delay_edges -power power_edges $cell
+        define_arc -type combinational -related_pin A -pin Y $cell
+    }
+    set result {}
+    foreach cell {inverter buffer} {
+        set arc [lindex [dict get $weft::lib::cells $cell arcs] 0]
+        lappend result [dict get $arc edges fall input_edge] [dict get $arc edges rise input_edge]
+    }
+    weft::lib::clear
+    set result
 } -result {rise fall fall rise}
 
 tcltest::test measure-7 {a swapped edge on capin fails naming the cell, the arc and the point} -body {

@@ -121,7 +121,7 @@ foreach {number row} {
 } {
     tcltest::test pending-$number "an accuracy figure under a configuration fails: $row" -body [list \
         pending_test::check accuracy_$number "$row  the figure is not met yet\n" \
-    ] -result [list 1 [list "$row: an accuracy figure can't stand on the pending list"]]
+    ] -result [list 1 [list "$row: an accuracy figure can't stand on the pending list, unless the sign-off command is at fault (tool:) and a stand-in check of the flow is named"]]
 }
 
 tcltest::test pending-16 {a capacitance row under a configuration passes} -body {
@@ -204,11 +204,11 @@ tcltest::test pending-27 {a signoff folder without a configuration fails} -body 
 tcltest::test pending-28 {an accuracy row under a wildcard name that covers a configuration fails} -body {
     puts "  wildcard and variant names"
     pending_test::check wildcard_name "weft*:spec:path_delay  the timed path is not met yet\n"
-} -result {1 {{weft*:spec:path_delay: an accuracy figure can't stand on the pending list}}}
+} -result {1 {{weft*:spec:path_delay: an accuracy figure can't stand on the pending list, unless the sign-off command is at fault (tool:) and a stand-in check of the flow is named}}}
 
 tcltest::test pending-29 {an accuracy row under a configuration's variant fails} -body {
     pending_test::check variant_name "weft_models-dense:arcs:weft_inv_1/GtKttTtVt/delay  the figure is not met yet\n"
-} -result {1 {{weft_models-dense:arcs:weft_inv_1/GtKttTtVt/delay: an accuracy figure can't stand on the pending list}}}
+} -result {1 {{weft_models-dense:arcs:weft_inv_1/GtKttTtVt/delay: an accuracy figure can't stand on the pending list, unless the sign-off command is at fault (tool:) and a stand-in check of the flow is named}}}
 
 tcltest::test pending-30 {a wildcard name that covers no configuration passes} -body {
     pending_test::check other_wildcard "kit*:routed  no block is placed for the kit cells\n"
@@ -223,3 +223,42 @@ tcltest::test pending-31 {a written library without its left_out.txt fails} -bod
     lassign [pending_test::run $copy] code output
     list $code [lmap line [split $output \n] {expr {[string match "pending: *" $line] ? [string range $line 9 end] : [continue]}}]
 } -result [list 1 [list "[file join $pending_test::folder no_left_out build liberty GtKssThVl weft__GtKssThVl.lib] has no left_out.txt beside it"]]
+
+# Rows of the sign-off command's own faults, with a stand-in check
+proc ::pending_test::stand_in {name reason {flow "step z tclsh tests/z_replay.tcl build/liberty/*/*.lib\n"} {script 1}} {
+    set root [pending_test::project $name "weft:arcs:weft_ebufn_1/*  $reason\n"]
+    file mkdir [file join $root tests]
+    set channel [open [file join $root tests flow.sh] w]
+    puts -nonewline $channel $flow
+    close $channel
+    if {$script} {
+        set channel [open [file join $root tests z_replay.tcl] w]
+        puts $channel "# stand-in for the pending list tests"
+        close $channel
+    }
+    lassign [pending_test::run $root] code output
+    return [list $code [lmap line [split $output \n] {
+        expr {[string match "pending: *" $line] ? [string range $line 9 end] : [continue]}
+    }]]
+}
+
+tcltest::test pending-40 {a tool row on an accuracy item passes when its stand-in is a step of the flow} -body {
+    pending_test::stand_in tool_ok "tool: the check loads the wrong capacitance; stand-in: tests/z_replay.tcl"
+} -result {0 {}}
+
+tcltest::test pending-41 {a tool row on an accuracy item without a stand-in fails} -body {
+    lindex [pending_test::stand_in tool_bare "tool: the check loads the wrong capacitance"] 0
+} -result 1
+
+tcltest::test pending-42 {a stand-in that is no step of the flow fails} -body {
+    pending_test::stand_in tool_unused "tool: the check loads the wrong capacitance; stand-in: tests/z_replay.tcl" "step unit make unit\n"
+} -result {1 {{weft:arcs:weft_ebufn_1/*: tests/z_replay.tcl is not a step of tests/flow.sh}}}
+
+tcltest::test pending-43 {a stand-in that is not in the project fails} -body {
+    pending_test::stand_in tool_missing "tool: the check loads the wrong capacitance; stand-in: tests/z_replay.tcl" \
+        "step z tclsh tests/z_replay.tcl\n" 0
+} -result {1 {{weft:arcs:weft_ebufn_1/*: tests/z_replay.tcl is not in the project}}}
+
+tcltest::test pending-44 {a stand-in on a row that does not blame the tool fails} -body {
+    lindex [pending_test::stand_in tool_not "the table is off; stand-in: tests/z_replay.tcl"] 0
+} -result 1

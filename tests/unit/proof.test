@@ -1,4 +1,4 @@
-# Net proof tests on the ladder net at GtKttTtVt
+# Net proof tests at GtKttTtVt
 
 
 namespace eval ::proof_test {
@@ -456,10 +456,244 @@ foreach {number options message} {
     89 {-spef a.spef -spice a.spice} {net wire: -subckt is required}
     90 {-spef a.spef -spice a.spice -subckt w -slew 0} {net wire: -slew 0 is not a positive number}
     91 {-spef a.spef -spice a.spice -subckt w -out_load -1e-15} {net wire: -out_load -1e-15 is not a positive number}
-    92 {-spef a.spef -spice a.spice -subckt w -colour red} {net wire: unknown option -colour (takes -spef, -spice, -subckt, -input, -output, -out_load, -slew, -driver, -load)}
+    92 {-spef a.spef -spice a.spice -subckt w -colour red} {net wire: unknown option -colour (takes -spef, -spice, -subckt, -input, -output, -out_load, -slew, -driver, -load, -port, -precharge)}
     93 {-spef a.spef -spice} {net wire: options come in pairs}
 } {
     tcltest::test proof-$number "a net description that cannot be used fails naming the net ($message)" -body {
         weft::proof::net_case wire {*}$options
     } -returnCodes error -result $message
 }
+
+# Ties of side inputs
+#
+# The gated test driver inverts A behind 5 kohm while B is high and holds
+# its output high while B is low, so with B tied high it is the step driver
+# of proof-59 and proof-60, with the same hand values.
+proc ::proof_test::gated_driver {} {
+    variable folder
+    set path [file join $folder gated.spice]
+    set channel [open $path w]
+    puts $channel "* Test driver gated: !(A & B) from ideal sources behind 5 kohm"
+    puts $channel ".subckt gated A B Y VPWR VGND VPB VNB"
+    puts $channel "b_drive drive VGND v = V(B,VGND) > 0.5*V(VPWR,VGND) ? V(VPWR,A) : V(VPWR,VGND)"
+    puts $channel "r_drive drive Y 5k"
+    puts $channel ".ends gated"
+    close $channel
+    return [list cell gated netlist $path]
+}
+
+tcltest::test proof-94 {a tie to a pin the driver lacks fails naming the pin, cell and netlist} -body {
+    proof_test::run [proof_test::net -driver [list netlist [file join $::root cells weft_inv_1 weft_inv_1.spice] ties {B VPWR}]] rise capacitor {c 1e-14}
+} -returnCodes error -match glob -result {net wire at GtKttTtVt, rising input, capacitor run: tied pin B is not a port of weft_inv_1 in */cells/weft_inv_1/weft_inv_1.spice (A Y VPWR VGND VPB VNB)}
+
+tcltest::test proof-95 {a nand2 with B tied low never switches and fails as no crossing} -body {
+    proof_test::run [proof_test::net -driver [list cell weft_nand2_1 netlist [file join $::root cells weft_nand2_1 weft_nand2_1.spice] ties {B VGND}]] \
+        rise reference
+} -returnCodes error -match glob -result {net wire at GtKttTtVt, rising input, reference run: no crossing of u2_A at 50 % in * ns}
+
+tcltest::test proof-96 {a nand2 left with B open fails naming the port} -body {
+    proof_test::run [proof_test::net -driver [list cell weft_nand2_1 netlist [file join $::root cells weft_nand2_1 weft_nand2_1.spice]]] \
+        rise capacitor {c 1e-14}
+} -returnCodes error -match glob -result {net wire at GtKttTtVt, rising input, capacitor run: port B of weft_nand2_1 in */weft_nand2_1.spice is neither a pin of the net nor a supply}
+
+tcltest::test proof-97 {the nand2 card puts B on the supply node of its tie, high then low} -body {
+    set result {}
+    foreach supply {VPWR VGND} {
+        set net [proof_test::net -driver [list cell weft_nand2_1 netlist [file join $::root cells weft_nand2_1 weft_nand2_1.spice] ties [list B $supply]]]
+        lappend result [weft::proof::instance driver $net {A in Y u1_Y}]
+    }
+    set result
+} -result {{x_u1 in vdd u1_Y vdd 0 vdd 0 weft_nand2_1} {x_u1 in 0 u1_Y vdd 0 vdd 0 weft_nand2_1}}
+
+foreach {number edge} {98 rise 99 fall} {
+    tcltest::test proof-$number "gated driver with B tied high, $edge input: the step's delay ln 2 times Elmore within 1.5 %, and with B tied low no crossing" -body {
+        set driver [proof_test::gated_driver]
+        set high [proof_test::run [proof_test::step_net -driver [dict merge $driver {ties {B VPWR}}]] $edge capacitor {c 10e-15}]
+        set low [catch {proof_test::run [proof_test::step_net -driver [dict merge $driver {ties {B VGND}}]] $edge capacitor {c 10e-15}} message]
+        puts "  gated $edge, B high: delay [proof_test::ps [dict get $high delay]] ps against 207.251; B low: $message"
+        list [proof_test::near [dict get $high delay] 207.251e-12 0.015] $low [string match "*no crossing of u2_A at 50 %*" $message]
+    } -result {1 1 1}
+}
+
+foreach {number side ties message} {
+    100 driver {B} {net wire: the driver ties 'B' do not come in pin and supply pairs}
+    101 driver {A VPWR} {net wire: the driver pin A is on the net and cannot be tied}
+    102 driver {Y VGND} {net wire: the driver pin Y is on the net and cannot be tied}
+    103 driver {B VDD} {net wire: the driver pin B is tied to VDD, which is not a supply (VPWR, VPB, VGND, VNB)}
+    104 load {B 1} {net wire: the load pin B is tied to 1, which is not a supply (VPWR, VPB, VGND, VNB)}
+} {
+    tcltest::test proof-$number "a tie that cannot be made fails naming the net ($message)" -body {
+        weft::proof::net_case wire -spef a.spef -spice a.spice -subckt w -$side [list ties $ties]
+    } -returnCodes error -result $message
+}
+
+# Driver edges: a buffer keeps the edge
+#
+# The buffer test driver follows A behind 5 kohm, so it gives the hand
+# values of the step driver with the pin edge equal to the input edge. Taken
+# as an inverter, its pin never makes the edge that is watched.
+proc ::proof_test::buffer_driver {} {
+    variable folder
+    set path [file join $folder buffer.spice]
+    set channel [open $path w]
+    puts $channel "* Test driver buffer: A from an ideal source behind 5 kohm"
+    puts $channel ".subckt buffer A Y VPWR VGND VPB VNB"
+    puts $channel "e_drive drive VGND A VGND 1"
+    puts $channel "r_drive drive Y 5k"
+    puts $channel ".ends buffer"
+    close $channel
+    return [list cell buffer netlist $path]
+}
+
+foreach {number edge} {105 rise 106 fall} {
+    tcltest::test proof-$number "buffer driver with the edges of a buffer, $edge input: pin edge $edge and the step's delay within 1.5 %, and taken as an inverter no crossing" -body {
+        set driver [proof_test::buffer_driver]
+        set net [proof_test::step_net -driver [dict merge $driver {edges {rise rise fall fall}}]]
+        set result [proof_test::run $net $edge capacitor {c 10e-15}]
+        set inverted [catch {proof_test::run [proof_test::step_net -driver $driver] $edge capacitor {c 10e-15}} message]
+        puts "  buffer $edge: pin [weft::proof::pin_edge $edge $net], delay [proof_test::ps [dict get $result delay]] ps against 207.251; as an inverter: $message"
+        list [weft::proof::pin_edge $edge $net] [proof_test::near [dict get $result delay] 207.251e-12 0.015] \
+            $inverted [string match "*no crossing of u2_A at 50 %*" $message]
+    } -result [list $edge 1 1 1]
+}
+
+tcltest::test proof-107 {an input edge that the driver does not take fails naming the edges it takes} -body {
+    proof_test::run [proof_test::step_net -driver {edges {rise fall}}] fall capacitor {c 1e-14}
+} -returnCodes error -result {net wire at GtKttTtVt, falling input, capacitor run: the driver takes no fall input edge, only rise}
+
+foreach {number edges} {108 {} 109 {rise} 110 {rise up} 111 {up fall} 112 {rise fall rise rise}} {
+    tcltest::test proof-$number "driver edges '$edges' fail naming the net" -body {
+        weft::proof::net_case wire -spef a.spef -spice a.spice -subckt w -driver [list edges $edges]
+    } -returnCodes error -result "net wire: the driver edges '$edges' do not map input edges to output edges"
+}
+
+foreach {number option value message} {
+    113 -precharge maybe {net wire: -precharge maybe is not a boolean}
+    114 -port {out other} {net wire: -port out other is not one port name}
+} {
+    tcltest::test proof-$number "a net option that cannot be used fails naming the net ($option $value)" -body {
+        weft::proof::net_case wire -spef a.spef -spice a.spice -subckt w $option $value
+    } -returnCodes error -result $message
+}
+
+# Nets that end at a port
+#
+# The three-state test driver follows A behind 5 kohm through a switch that
+# is on while TE_B is below 0.9 V, half the supply of GtKttTtVt. Into 20 fF on the port, with
+# the 1 milliohm wire of the buffer case, the delay is ln 2 times 100 ps,
+# 69.315 ps, and the transition ln 4 times it, 138.629 ps. The switch sees
+# TE_B through a gain of 100, because ngspice applies a switch's new state
+# over the whole step in which its control crosses, and the gain shrinks
+# that error.
+proc ::proof_test::three_state_driver {} {
+    variable folder
+    set path [file join $folder three_state.spice]
+    set channel [open $path w]
+    puts $channel "* Test driver three_state: A behind 5 kohm, through a switch on while TE_B is low"
+    puts $channel ".subckt three_state A TE_B Z VPWR VGND VPB VNB"
+    puts $channel "e_data data VGND A VGND 1"
+    puts $channel "r_data data drive 5k"
+    puts $channel "e_enable enable VGND VPWR TE_B 100"
+    puts $channel "s_enable drive Z enable VGND sw_three_state"
+    puts $channel ".model sw_three_state sw vt=90 vh=0 ron=1e-3 roff=1e9"
+    puts $channel ".ends three_state"
+    close $channel
+    return [list cell three_state netlist $path output Z]
+}
+
+proc ::proof_test::port_net {args} {
+    set buffer [file join $::root tests cases nets ebufn]
+    set driver [proof_test::three_state_driver]
+    if {[dict exists $args -driver]} {
+        set driver [dict merge $driver [dict get $args -driver]]
+    }
+    set options [dict create -spef [file join $buffer ebufn.spef] -spice [file join $buffer ebufn.spice] \
+        -subckt ebufn_wire -port out -out_load 20e-15 -slew 1e-12]
+    return [weft::proof::net_case out {*}[dict merge $options $args] -driver $driver]
+}
+
+foreach {number edge} {115 rise 116 fall} {
+    tcltest::test proof-$number "three-state driver enabled, $edge input into 20 fF on a port: delay ln 2 and transition ln 4 times 100 ps within 1 %" -body {
+        set net [proof_test::port_net -driver {ties {TE_B VGND} edges {rise rise fall fall}}]
+        set result [proof_test::run $net $edge reference]
+        puts "  three-state $edge: delay [proof_test::ps [dict get $result delay]] ps against 69.315,\
+            transition [proof_test::ps [dict get $result transition]] ps against 138.629"
+        list [proof_test::near [dict get $result delay] 69.315e-12 0.01] [proof_test::near [dict get $result transition] 138.629e-12 0.01] \
+            [dict exists $result out_delay]
+    } -result {1 1 0}
+}
+
+foreach {number level edge} {117 VPWR rise 118 VGND fall} {
+    tcltest::test proof-$number "three-state driver enabled by a falling TE_B with A tied to $level and its output precharged: Z $edge after ln 2 times 100 ps within 1 %" -body {
+        set net [proof_test::port_net -input te_b -precharge 1 -driver [list input TE_B ties [list A $level] edges [list fall $edge]]]
+        set result [proof_test::run $net fall reference]
+        puts "  enable to $edge: delay [proof_test::ps [dict get $result delay]] ps against 69.315"
+        proof_test::near [dict get $result delay] 69.315e-12 0.01
+    } -result 1
+}
+
+# Without the precharge the disabled output sits at A's level through the
+# switch's off resistance, which is the rail it is enabled to
+foreach {number level edge} {119 VPWR rise 120 VGND fall} {
+    tcltest::test proof-$number "three-state driver enabled with A tied to $level and no precharge never makes its $edge edge and fails as no crossing" -body {
+        set net [proof_test::port_net -input te_b -driver [list input TE_B ties [list A $level] edges [list fall $edge]]]
+        proof_test::run $net fall reference
+    } -returnCodes error -match glob -result {net out at GtKttTtVt, falling input, reference run: no crossing of out at 50 % in * ns}
+}
+
+tcltest::test proof-121 {a net that ends at a port is proven on the reference alone, for the input edges of its driver} -body {
+    set net [proof_test::port_net -input te_b -precharge 1 -driver {input TE_B ties {A VPWR} edges {fall rise}}]
+    set proof [weft::proof::prove $net GtKttTtVt [file join $::proof_test::folder port_prove] $::proof_test::library]
+    list [dict keys $proof] [dict get $proof fall pin_edge] [dict get $proof fall receiver] [dict get $proof fall playback] \
+        [proof_test::near [dict get $proof fall reference delay] 69.315e-12 0.01]
+} -result {fall rise {} {} 1}
+
+tcltest::test proof-122 {a playback run on a net that ends at a port fails naming the port} -body {
+    proof_test::run [proof_test::port_net -driver {ties {TE_B VGND} edges {rise rise fall fall}}] rise playback {c1 1e-15 c2 1e-15}
+} -returnCodes error -result {net out at GtKttTtVt, rising input, playback run: the net ends at the port out, so it has no receiver to play back}
+
+tcltest::test proof-123 {a port that the SPEF net does not connect fails naming it} -body {
+    proof_test::run [proof_test::port_net -port other -driver {ties {TE_B VGND} edges {rise rise fall fall}}] rise reference
+} -returnCodes error -match glob -result {net out at GtKttTtVt, rising input, reference run: */ebufn.spef, net out: no *CONN of the port other with direction O}
+
+# SPEF ports: an output port is a load of its net and an input port drives it
+tcltest::test proof-124 {the buffer SPEF net has u1:Z as its one driver and the output port out as a load} -body {
+    set spef [weft::proof::read_spef [file join $::root tests cases nets ebufn ebufn.spef] out]
+    list [dict get $spef conns] [dict get $spef ports] [dict get $spef resistors]
+} -result {{u1:Z O out O} out {{u1:Z out 0.001}}}
+
+tcltest::test proof-125 {the ladder's output net, with u2:Y and the output port out, has one driver} -body {
+    dict get [weft::proof::read_spef [file join $::proof_test::ladder ladder.spef] out] ports
+} -result out
+
+foreach {number name map message} {
+    126 input_port {"*P out O" "*P out I"} {2 driving connections, not one}
+    127 input_pin {"*I u1:Z O" "*I u1:Z I"} {0 driving connections, not one}
+} {
+    tcltest::test proof-$number "a buffer SPEF whose port or pin has the other direction fails ($name)" -body {
+        weft::proof::read_spef [proof_test::copy [file join $::root tests cases nets ebufn ebufn.spef] $name.spef $map] out
+    } -returnCodes error -match glob -result "*/$name.spef, net out: $message"
+}
+
+# Case nets of the gates and the buffer against their SPICE wires
+foreach {number name driver far} {
+    128 nand2/nand2.spef {cell weft_nand2_1 ties {B VPWR}} u2_A
+    129 nor2/nor2.spef {cell weft_nor2_1 ties {B VGND}} u2_A
+} {
+    tcltest::test proof-$number "the $name net holds the ladder's three 200 ohm and 15 fF segments" -body {
+        set net [weft::proof::net_case wire -spef [file join $::root tests cases nets $name] \
+            -spice [file join $::proof_test::ladder ladder.spice] -subckt ladder_wire -driver $driver]
+        set wire [weft::proof::check_wire $net]
+        list [dict get $wire near] [dict get $wire far] [llength [dict get $wire spef resistors]]
+    } -result [list u1_Y $far 3]
+}
+
+tcltest::test proof-130 {the buffer net joins u1:Z to the port out through 1 milliohm in the SPEF and the SPICE} -body {
+    set wire [weft::proof::check_wire [proof_test::port_net]]
+    list [dict get $wire near] [dict get $wire far] [dict get $wire wire resistors] [dict get $wire wire caps]
+} -result {u1_Z out {{u1_Z out 0.001}} {}}
+
+tcltest::test proof-131 {a buffer SPICE wire of 1 ohm differs from the SPEF and fails naming the resistor} -body {
+    weft::proof::check_wire [proof_test::port_net -spice [proof_test::copy [file join $::root tests cases nets ebufn ebufn.spice] \
+        wire_1ohm.spice {"out 0.001" "out 1"}]]
+} -returnCodes error -match glob -result {the SPEF */ebufn.spef and the SPICE */wire_1ohm.spice differ: the resistors from out to u1_Z are '0.001' ohm in the SPEF and '1.0' ohm in the SPICE}
