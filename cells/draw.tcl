@@ -1,4 +1,4 @@
-# Inverter layout procedures
+# Cell and inverter layout procedures
 
 # Coordinates are integer nanometres, and Magic's internal unit is 5 nm
 proc micron {nm} {
@@ -26,6 +26,77 @@ proc pin {name index class use layer x1 y1 x2 y2} {
     port use $use
 }
 
+# Open the cell for drawing
+proc open_cell {cell} {
+    # Keep DRC off while drawing, so no check areas are saved with the cell
+    drc off
+    load $cell
+
+    # Unlock the standard cell devices, which Magic will not paint otherwise
+    tech unlock scnmos
+    tech unlock scpmoshvt
+}
+
+# Draw the n well over the pfet half and the p well under the nfet half
+proc draw_wells {width} {
+    draw nwell -190 1305 [expr {$width + 190}] 2910
+    draw pwell 70 -85 [expr {$width - 70}] 1015
+}
+
+# Draw the supply rails on li1 and metal1 with a via pair on each site
+proc draw_rails {width} {
+    draw locali 0 -85 $width 85
+    draw locali 0 2635 $width 2805
+    draw metal1 0 -240 $width 240
+    draw metal1 0 2480 $width 2960
+    for {set site 0} {$site < $width / 460} {incr site} {
+        set x [expr {145 + 460 * $site}]
+        draw viali $x -85 [expr {$x + 170}] 85
+        draw viali $x 2635 [expr {$x + 170}] 2805
+    }
+}
+
+# Label the supply ports, numbered on from the last signal port
+proc label_supplies {first width} {
+    pin VPWR $first bidirectional power metal1 0 2480 $width 2960
+    port shape abutment
+    pin VGND [expr {$first + 1}] bidirectional ground metal1 0 -240 $width 240
+    port shape abutment
+    pin VPB [expr {$first + 2}] bidirectional power nwell 145 2635 315 2805
+    pin VNB [expr {$first + 3}] bidirectional ground pwell 145 -85 315 85
+}
+
+# Set the boundary and implant bands
+# The implants run edge to edge as in the kit's cells, so no gap under the
+# implant spacing opens beside a neighbour. A cell that needs another p
+# implant passes its rectangles in nanometres. Magic drops mask hints given
+# as one string, so each corner is passed as its own word.
+proc set_boundary {width {psdm {}}} {
+    if {$psdm eq ""} {
+        set psdm [list 0 1355 $width 2910]
+    }
+    units internal
+    property FIXED_BBOX {*}[internal 0 0 $width 2720]
+    property MASKHINTS_NSDM {*}[internal 0 -190 $width 1015]
+    property MASKHINTS_PSDM {*}[internal {*}$psdm]
+    property MASKHINTS_HVTP {*}[internal 0 1250 $width 2720]
+    units lambda
+}
+
+# Cover the row of gate contacts with the nitride poly cut
+proc set_contact_band {width} {
+    units internal
+    property MASKHINTS_NPC {*}[internal 0 975 $width 1345]
+    units lambda
+}
+
+# Set the LEF view
+proc set_lef_view {} {
+    property LEFclass CORE
+    property LEFsite unithd
+    property LEFsymmetry "X Y R90"
+}
+
 # Draw an inverter of parallel fingers on unithd
 # Contact columns alternate between sources (even) and drains (odd), and the
 # input contact is placed between the two diffusions above input_column.
@@ -42,17 +113,9 @@ proc draw_inverter {cell fingers sites input_column} {
 
     puts "drawing $cell: fingers $fingers, sites $sites"
 
-    # Keep DRC off while drawing, so no check areas are saved with the cell
-    drc off
-    load $cell
-
-    # Unlock the standard cell devices, which Magic will not paint otherwise
-    tech unlock scnmos
-    tech unlock scpmoshvt
-
-    # Draw wells
-    draw nwell -190 1305 [expr {$width + 190}] 2910
-    draw pwell 70 -85 [expr {$width - 70}] 1015
+    # Open the cell and draw wells
+    open_cell $cell
+    draw_wells $width
 
     # Draw diffusion and gates
     draw ndiff $left 250 $right 800
@@ -94,43 +157,18 @@ proc draw_inverter {cell fingers sites input_column} {
     }
 
     # Draw rails
-    draw locali 0 -85 $width 85
-    draw locali 0 2635 $width 2805
-    draw metal1 0 -240 $width 240
-    draw metal1 0 2480 $width 2960
-    for {set site 0} {$site < $sites} {incr site} {
-        set x [expr {145 + 460 * $site}]
-        draw viali $x -85 [expr {$x + $contact}] 85
-        draw viali $x 2635 [expr {$x + $contact}] 2805
-    }
+    draw_rails $width
 
     # Label ports in schematic order
     set output [lindex $drains 0]
     pin A 1 input signal locali [expr {$input - 80}] 995 [expr {$input + $contact + 80}] 1245
     pin Y 2 output signal locali $output 995 [expr {$output + $contact}] 1245
-    pin VPWR 3 bidirectional power metal1 0 2480 $width 2960
-    port shape abutment
-    pin VGND 4 bidirectional ground metal1 0 -240 $width 240
-    port shape abutment
-    pin VPB 5 bidirectional power nwell 145 2635 315 2805
-    pin VNB 6 bidirectional ground pwell 145 -85 315 85
+    label_supplies 3 $width
 
-    # Set the boundary and implant bands
-    # The implants run edge to edge as in the kit's cells, so no gap under
-    # the implant spacing opens beside a neighbour. Magic drops mask hints
-    # given as one string, so each corner is passed as its own word.
-    units internal
-    property FIXED_BBOX {*}[internal 0 0 $width 2720]
-    property MASKHINTS_NSDM {*}[internal 0 -190 $width 1015]
-    property MASKHINTS_PSDM {*}[internal 0 1355 $width 2910]
-    property MASKHINTS_HVTP {*}[internal 0 1250 $width 2720]
-    property MASKHINTS_NPC {*}[internal 0 975 $width 1345]
-    units lambda
-
-    # Set the LEF view
-    property LEFclass CORE
-    property LEFsite unithd
-    property LEFsymmetry "X Y R90"
+    # Set the boundary, implant bands and LEF view
+    set_boundary $width
+    set_contact_band $width
+    set_lef_view
 }
 
 # Save and abstract the cell in its own folder, then check it

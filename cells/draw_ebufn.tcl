@@ -82,17 +82,9 @@ proc draw_ebufn {cell sites} {
 
     puts "drawing $cell: sites $sites"
 
-    # Keep DRC off while drawing, so no check areas are saved with the cell
-    drc off
-    load $cell
-
-    # Unlock the standard cell devices, which Magic will not paint otherwise
-    tech unlock scnmos
-    tech unlock scpmoshvt
-
-    # Draw wells
-    draw nwell -190 1305 [expr {$width + 190}] 2910
-    draw pwell 70 -85 [expr {$width - 70}] 1015
+    # Open the cell and draw wells
+    open_cell $cell
+    draw_wells $width
 
     # Draw diffusion of both islands
     draw ndiff $island1 $n_bottom $step $n_small
@@ -152,40 +144,19 @@ proc draw_ebufn {cell sites} {
     draw locali $a_n_column $a_n_row [expr {$a_n_contact + 250}] [expr {$a_n_row + 170}]
 
     # Draw rails
-    draw locali 0 -85 $width 85
-    draw locali 0 2635 $width 2805
-    draw metal1 0 -240 $width 240
-    draw metal1 0 2480 $width 2960
-    for {set site 0} {$site < $sites} {incr site} {
-        set x [expr {145 + 460 * $site}]
-        draw viali $x -85 [expr {$x + 170}] 85
-        draw viali $x 2635 [expr {$x + 170}] 2805
-    }
+    draw_rails $width
 
     # Label ports in schematic order
     pin A 1 input signal locali $a_contact [expr {$pin_row - 80}] [expr {$a_contact + 170}] [expr {$pin_row + 250}]
     pin TE_B 2 input signal locali $te_b_contact [expr {$pin_row - 80}] [expr {$te_b_contact + 170}] [expr {$pin_row + 250}]
     pin Z 3 output signal locali $z_column 1000 [expr {$z_column + 170}] 1400
-    pin VPWR 4 bidirectional power metal1 0 2480 $width 2960
-    port shape abutment
-    pin VGND 5 bidirectional ground metal1 0 -240 $width 240
-    port shape abutment
-    pin VPB 6 bidirectional power nwell 145 2635 315 2805
-    pin VNB 7 bidirectional ground pwell 145 -85 315 85
+    label_supplies 4 $width
 
-    # Set the boundary and implant bands
+    # Set the boundary, implant bands and LEF view
     # The p implant leaves a gap under the poly contacts, which it must keep
     # 110 nm from, and reaches down to the output pfets alone.
-    units internal
-    property FIXED_BBOX {*}[internal 0 0 $width 2720]
-    property MASKHINTS_NSDM {*}[internal 0 -190 $width 1015]
-    property MASKHINTS_PSDM {*}[internal 0 [expr {$p_small - 125}] $width 2910] \
-        {*}[internal [expr {$step - 125}] [expr {$p_large - 125}] [expr {$island1_end + 125}] [expr {$p_small - 125}]]
-    property MASKHINTS_HVTP {*}[internal 0 1250 $width 2720]
-    units lambda
-
-    # Set the LEF view
-    property LEFclass CORE
-    property LEFsite unithd
-    property LEFsymmetry "X Y R90"
+    set psdm [list 0 [expr {$p_small - 125}] $width 2910 \
+        [expr {$step - 125}] [expr {$p_large - 125}] [expr {$island1_end + 125}] [expr {$p_small - 125}]]
+    set_boundary $width $psdm
+    set_lef_view
 }

@@ -73,17 +73,9 @@ proc draw_two_input {cell function nwidth pwidth} {
 
     puts "drawing $cell: $function, nfet $nwidth nm, pfet $pwidth nm, sites $sites"
 
-    # Keep DRC off while drawing, so no check areas are saved with the cell
-    drc off
-    load $cell
-
-    # Unlock the standard cell devices, which Magic will not paint otherwise
-    tech unlock scnmos
-    tech unlock scpmoshvt
-
-    # Draw wells
-    draw nwell -190 1305 [expr {$width + 190}] 2910
-    draw pwell 70 -85 [expr {$width - 70}] 1015
+    # Open the cell and draw wells
+    open_cell $cell
+    draw_wells $width
 
     # Draw diffusion and gates
     draw ndiff $left $nbottom $right $ntop
@@ -131,38 +123,16 @@ proc draw_two_input {cell function nwidth pwidth} {
     draw locali $middle $bar_low [expr {$output + $contact + 80}] $bar_high
 
     # Draw rails
-    draw locali 0 -85 $width 85
-    draw locali 0 2635 $width 2805
-    draw metal1 0 -240 $width 240
-    draw metal1 0 2480 $width 2960
-    for {set site 0} {$site < $sites} {incr site} {
-        set x [expr {145 + 460 * $site}]
-        draw viali $x -85 [expr {$x + $contact}] 85
-        draw viali $x 2635 [expr {$x + $contact}] 2805
-    }
+    draw_rails $width
 
     # Label ports in schematic order
     pin A 1 input signal locali [expr {$input_a - 80}] 1075 [expr {$input_a + $contact + 80}] 1245
     pin B 2 input signal locali [expr {$input_b - 80}] 1075 [expr {$input_b + $contact + 80}] 1245
     pin Y 3 output signal locali $middle $bar_low [expr {$middle + $contact}] $bar_high
-    pin VPWR 4 bidirectional power metal1 0 2480 $width 2960
-    port shape abutment
-    pin VGND 5 bidirectional ground metal1 0 -240 $width 240
-    port shape abutment
-    pin VPB 6 bidirectional power nwell 145 2635 315 2805
-    pin VNB 7 bidirectional ground pwell 145 -85 315 85
+    label_supplies 4 $width
 
-    # Set the boundary and implant bands as the inverters do
-    units internal
-    property FIXED_BBOX {*}[internal 0 0 $width 2720]
-    property MASKHINTS_NSDM {*}[internal 0 -190 $width 1015]
-    property MASKHINTS_PSDM {*}[internal 0 1355 $width 2910]
-    property MASKHINTS_HVTP {*}[internal 0 1250 $width 2720]
-    property MASKHINTS_NPC {*}[internal 0 975 $width 1345]
-    units lambda
-
-    # Set the LEF view
-    property LEFclass CORE
-    property LEFsite unithd
-    property LEFsymmetry "X Y R90"
+    # Set the boundary, implant bands and LEF view
+    set_boundary $width
+    set_contact_band $width
+    set_lef_view
 }

@@ -97,8 +97,8 @@ First review
        at ``GtKhlTtVl``, 0.15 ns and 4 fF, is 51.57 ps with 2.68 fF outside
        and 62.51 ps with 4 fF, and the check simulated 62.51 ps. The
        ``tool:`` rows ``weft:arcs:weft_ebufn_1/*`` and
-       ``weft_models:arcs:weft_ebufn_1/*`` stand, and step ``z_replay``
-       (``tests/z_replay.tcl``) replays every data and enable arc of ``Z``
+       ``weft_models:arcs:weft_ebufn_1/*`` stand, and step ``output_replay``
+       (``tests/replay.tcl output``) replays every data and enable arc of ``Z``
        at the first load index and the centre of the first interval. The
        lumped 20 fF net: ``tests/nets.tcl``.
    * - R6
@@ -110,7 +110,7 @@ First review
        netlists) runs in CI beside ``signoff/weft.toml``.
      - ``signoff run signoff/weft_models.toml`` in ``make test``, whose
        ``between`` items carry ``table_ps`` for every arc. Step ``disable``
-       (``tests/disable_replay.tcl``) simulates every
+       (``tests/replay.tcl disable``) simulates every
        ``three_state_disable`` table again at one grid point and one point
        between, and ``tests/unit/replay.test`` fails a planted entry 6 %
        off and passes one 4 % off, on either edge.

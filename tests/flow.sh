@@ -34,8 +34,8 @@ step unit make unit
 step extract make -j"$jobs" extract || { summary; exit 1; }
 step characterise make -j"$jobs" libs samples || { summary; exit 1; }
 step ccs tclsh tests/ccs_check.tcl build/liberty/*/*.lib build/samples/weft_ccs__GtKttTtVt.lib
-step disable tclsh tests/disable_replay.tcl build/liberty/*/weft__*.lib
-step z_replay tclsh tests/z_replay.tcl build/liberty/*/weft__*.lib
+step disable tclsh tests/replay.tcl disable build/liberty/*/weft__*.lib
+step output_replay tclsh tests/replay.tcl output build/liberty/*/weft__*.lib
 step ladder tclsh tests/ladder.tcl
 step verilog bin/weft check-verilog GtKttTtVt
 step abc tclsh tests/abc_read.tcl build/liberty/*/*.lib build/samples/*.lib

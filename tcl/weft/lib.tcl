@@ -89,36 +89,28 @@ proc ::weft::lib::define_cell {args} {
             error "define_cell $name: pin $pin is not in -pinlist"
         }
     }
-    foreach {pin expression} [dict get $settings function] {
-        if {$pin ni [dict get $settings output]} {
-            error "define_cell $name: function of $pin, which is not an output"
-        }
-        set levels [dict create]
-        foreach input [dict get $settings input] {
-            dict set levels $input 0
-        }
-        if {[catch {evaluate $expression $levels} message]} {
-            error "define_cell $name: $message"
+    if {![dict exists $settings three_state]} {
+        dict set settings three_state {}
+    }
+
+    # Functions and three-state conditions of outputs, over the inputs alone
+    set levels [dict create]
+    foreach input [dict get $settings input] {
+        dict set levels $input 0
+    }
+    foreach {key prefix} {function "" three_state "three_state of PIN: "} {
+        foreach {pin expression} [dict get $settings $key] {
+            if {$pin ni [dict get $settings output]} {
+                error "define_cell $name: $key of $pin, which is not an output"
+            }
+            if {[catch {evaluate $expression $levels} message]} {
+                error "define_cell $name: [string map [list PIN $pin] $prefix]$message"
+            }
         }
     }
     foreach pin [dict get $settings output] {
         if {![dict exists [dict get $settings function] $pin]} {
             error "define_cell $name: output $pin has no function"
-        }
-    }
-    if {![dict exists $settings three_state]} {
-        dict set settings three_state {}
-    }
-    foreach {pin expression} [dict get $settings three_state] {
-        if {$pin ni [dict get $settings output]} {
-            error "define_cell $name: three_state of $pin, which is not an output"
-        }
-        set levels [dict create]
-        foreach input [dict get $settings input] {
-            dict set levels $input 0
-        }
-        if {[catch {evaluate $expression $levels} message]} {
-            error "define_cell $name: three_state of $pin: $message"
         }
     }
     if {[dict exists $cells $name]} {

@@ -279,8 +279,8 @@ tcltest::test replay-29 {the replay leaves the library description of the caller
 
 # The flow script on written libraries
 proc ::replay_test::script {args} {
-    set script [file join $::root tests disable_replay.tcl]
-    set status [catch {exec [info nameofexecutable] $script -library $::replay_test::library \
+    set script [file join $::root tests replay.tcl]
+    set status [catch {exec [info nameofexecutable] $script disable -library $::replay_test::library \
         -folder [file join $::replay_test::folder script] {*}$args 2>@1} output]
     # Drop the line that exec adds for a status other than zero
     set lines [split $output \n]
@@ -300,7 +300,11 @@ tcltest::test replay-30 {the script passes the clean library, fails a planted on
     set none [replay_test::write script_none [string replace $text $start $end-1]]
     list [replay_test::script $clean] [replay_test::script $planted] [lindex [replay_test::script $none] 0] \
         [replay_test::script]
-} -result {{0 {disable_replay: every item within the larger of 5 % and 2 ps}} {1 {disable_replay: FAIL: 1 failures}} 1 {1 {disable_replay: no Liberty file given}}}
+} -result {{0 {replay disable: every item within the larger of 5 % and 2 ps}} {1 {replay disable: FAIL: 1 failures}} 1 {1 {replay disable: no Liberty file given}}}
+
+tcltest::test replay-34 {the script refuses an unknown kind of arc} -body {
+    list [catch {exec [info nameofexecutable] [file join $::root tests replay.tcl] enable x.lib} output] $output
+} -match glob -result {1 {replay: usage: replay.tcl disable|output *}}
 
 # Data and enable arcs of swtri, characterised and written by the kit, then
 # replayed at the first load index and the centre of the first interval

@@ -123,7 +123,7 @@ OpenSTA's slew at the load pin is printed and not bounded, because one pin capac
 
 ## Three-state arcs
 
-The sign-off arcs check simulates a three-state output's arcs with the load index outside the pin, while the tables hold the index less the pin's own capacitance, as OpenSTA times them, so its `weft_ebufn_1` items fail and stand on the pending list as `tool:` rows. Step `z_replay` (`tests/z_replay.tcl`) stands in: it simulates every data and enable arc of a three-state output again at the first load index and at the centre of the first load interval, at the middle slew, and holds delay and transition within 5 % or 2 ps. The sign-off check does not simulate `three_state_disable` arcs, so step `disable` (`tests/disable_replay.tcl`) simulates each again at one grid point and one point between. The disable tables follow the 100 kΩ pull's RC more than the cell, and the level that the driver holds against it sags by up to 12 % of the swing at `GtKssThVl`.
+The sign-off arcs check simulates a three-state output's arcs with the load index outside the pin, while the tables hold the index less the pin's own capacitance, as OpenSTA times them, so its `weft_ebufn_1` items fail and stand on the pending list as `tool:` rows. Step `output_replay` (`tests/replay.tcl output`) stands in: it simulates every data and enable arc of a three-state output again at the first load index and at the centre of the first load interval, at the middle slew, and holds delay and transition within 5 % or 2 ps. The sign-off check does not simulate `three_state_disable` arcs, so step `disable` (`tests/replay.tcl disable`) simulates each again at one grid point and one point between. The disable tables follow the 100 kΩ pull's RC more than the cell, and the level that the driver holds against it sags by up to 12 % of the swing at `GtKssThVl`.
 
 ## Verilog models
 
@@ -142,5 +142,5 @@ Each cell's Verilog model, `cells/CELL/CELL.v`, is written by `make verilog` fro
 | `sta/` | OpenSTA scripts |
 | `signoff/` | sign-off configurations, the locked limits and `pending` |
 | `liberty/` | the committed Liberty samples |
-| `tests/` | unit tests, the flow script and its checks (`ccs_check.tcl`, `disable_replay.tcl`, `z_replay.tcl`, `ladder.tcl`, `abc_read.tcl`, `pending.tcl`), `cases/` (inputs the project writes) and `fixtures/` (files taken from elsewhere) |
+| `tests/` | unit tests, the flow script and its checks (`ccs_check.tcl`, `replay.tcl`, `ladder.tcl`, `abc_read.tcl`, `pending.tcl`), `cases/` (inputs the project writes) and `fixtures/` (files taken from elsewhere) |
 | `doc/` | the design review table (`design_review.rst`) and the measured CI step times (`ci_times.md`) |
