@@ -53,8 +53,12 @@ First review
        fails when the receiver tables of the two edges are exchanged
        (ccs-20). On the ladder net an exchange moves the playback delay by
        1.5 to 1.7 %, a third of the allowance, so the fault needs
-       ``bus_enable``. The buffer and the fault: ``plan:cell:weft_ebufn_1``,
-       ``plan:faults:receiver_exchanged``.
+       ``bus_enable``. ``weft_ebufn_1``'s ``TE_B``, measured with ``A``
+       high at 0.4 ns, charges to 50 % 2.866 fF rising and 2.155 fF falling
+       at ``GtKttTtVt``, 2.761 and 2.177 fF at ``GtKssThVl``, and 2.799
+       and 2.128 fF at ``GtKhlTtVl`` and ``GtKlhTtVl`` (``make libs`` at
+       commit f626f64); with ``A`` low the two differ by about 5 % only.
+       The fault: ``plan:faults:receiver_exchanged``.
    * - R3
      - With eight ``TE_B`` loads no single pin capacitance gives both the
        delay and the load-pin slew. The full-swing value makes the delay

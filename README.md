@@ -75,7 +75,7 @@ make -j8 libs LAUNCH="bsub -I"      # LSF
 | `output_current_rise`, `output_current_fall` | current into the load capacitor of each grid point's run, sampled where the output crosses 27 levels from 1 to 99 % of its swing, with samples added in gaps longer than a twelfth of the waveform (40 at most); `reference_time` is the input's 50 % crossing |
 | `receiver_capacitance1_rise`, `_fall` | input charge from the start of the edge to its 50 % crossing, over half the swing, at each slew of the template and its middle load |
 | `receiver_capacitance2_rise`, `_fall` | input charge from the 50 % crossing to the end of the edge, over half the swing |
-| `rise_capacitance`, `fall_capacitance` | `receiver_capacitance1` of the same run at the template's middle slew |
+| `rise_capacitance`, `fall_capacitance` | `receiver_capacitance1` of the same run at the template's middle slew; the other inputs are held at the side state of the first arc from the pin (for `TE_B`, `A` high) |
 | `capacitance` | input charge over the full swing, averaged over both edges |
 | `three_state_enable` | `TE_B` 50 % to `Z` 50 %, with `Z` held at the opposite rail by a precharge switch that opens before the edge |
 | `three_state_disable` | `TE_B` 50 % to a change of a tenth of the swing on `Z` from the level it was driven at, with `Z` pulled by 100 kΩ to the opposite rail; `cell_rise` is 0 to Z and `cell_fall` 1 to Z |
