@@ -97,19 +97,26 @@ proc set_lef_view {} {
     property LEFsymmetry "X Y R90"
 }
 
-# Draw an inverter of parallel fingers on unithd
-# Contact columns alternate between sources (even) and drains (odd), and the
-# input contact is placed between the two diffusions above input_column.
-proc draw_inverter {cell fingers sites input_column} {
-    set width [expr {460 * $sites}]
+# Device rules and the span of a diffusion of gates in a row, centred in
+# the cell on the 5 nm grid: gate, contact, space, enclosure, pitch, left
+# and right edge
+proc diffusion {width gates} {
     set gate 150
     set contact 170
     set space 55
     set enclosure 40
     set pitch [expr {$gate + $contact + 2 * $space}]
-    set diff_width [expr {2 * ($enclosure + $contact + $space) + $fingers * $gate + ($fingers - 1) * ($contact + 2 * $space)}]
+    set diff_width [expr {2 * ($enclosure + $contact + $space) + $gates * $gate + ($gates - 1) * ($contact + 2 * $space)}]
     set left [expr {($width - $diff_width) / 10 * 5}]
-    set right [expr {$left + $diff_width}]
+    return [list $gate $contact $space $enclosure $pitch $left [expr {$left + $diff_width}]]
+}
+
+# Draw an inverter of parallel fingers on unithd
+# Contact columns alternate between sources (even) and drains (odd), and the
+# input contact is placed between the two diffusions above input_column.
+proc draw_inverter {cell fingers sites input_column} {
+    set width [expr {460 * $sites}]
+    lassign [diffusion $width $fingers] gate contact space enclosure pitch left right
 
     puts "drawing $cell: fingers $fingers, sites $sites"
 

@@ -49,14 +49,7 @@ proc draw_column {role type x bottom top reach} {
 proc draw_two_input {cell function nwidth pwidth} {
     set sites 3
     set width [expr {460 * $sites}]
-    set gate 150
-    set contact 170
-    set space 55
-    set enclosure 40
-    set pitch [expr {$gate + $contact + 2 * $space}]
-    set diff_width [expr {2 * ($enclosure + $contact + $space) + 2 * $gate + $contact + 2 * $space}]
-    set left [expr {($width - $diff_width) / 10 * 5}]
-    set right [expr {$left + $diff_width}]
+    lassign [diffusion $width 2] gate contact space enclosure pitch left right
     set columns {}
     for {set column 0} {$column < 3} {incr column} {
         lappend columns [expr {$left + $enclosure + $pitch * $column}]
