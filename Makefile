@@ -7,14 +7,23 @@ MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS := weft_inv_1 weft_inv_2 weft_inv_4 weft_nand2_1 weft_nor2_1 weft_ebufn_1
 CI_CORNERS := GtKttTtVt GtKssThVl GtKhlTtVl GtKlhTtVl
 
+# The kit's cells, characterised as the own ones to compare with the kit's tables
+KIT_CELLS := $(addprefix sky130_fd_sc_hd__,inv_1 inv_2 inv_4 nand2_1 nor2_1 ebufn_1)
+KIT_CORNER := GtKttTtVt
+KIT_REFERENCE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+KIT_LIBERTY := $(KIT_REFERENCE)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+KIT_SCHEMATIC := $(KIT_REFERENCE)/spice/sky130_fd_sc_hd.spice
+
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
-CHAR_SOURCES := char/weft.tcl corners/corners.spi templates/bench.sp \
+KIT_EXTRACTED := $(KIT_CELLS:%=build/extracted/%.spice)
+CHAR_SOURCES := char/weft.tcl char/grids.tcl corners/corners.spi templates/bench.sp \
 	$(addprefix tcl/weft/,char.tcl measure.tcl ngspice.tcl interp.tcl lib.tcl corners.tcl)
 LIB_SOURCES := tcl/weft/liberty.tcl $(foreach cell,$(CELLS),cells/$(cell)/$(cell).lef)
 LIBS := $(foreach corner,$(CI_CORNERS),build/liberty/$(corner)/weft__$(corner).lib)
+KIT_LIB := build/liberty/kit/$(KIT_CORNER)/kit__$(KIT_CORNER).lib
 SAMPLES := build/samples/weft__GtKttTtVt.lib build/samples/weft_ccs__GtKttTtVt.lib
 
-.PHONY: all lib libs samples extract views corners verilog unit test clean
+.PHONY: all lib libs kit kit-reference samples extract views corners verilog unit test clean
 
 # Remove a target whose recipe fails, so a half-written Liberty or cache is
 # never taken as up to date
@@ -28,6 +37,15 @@ lib: build/liberty/GtKttTtVt/weft__GtKttTtVt.lib
 # Libraries of the CI corners, side by side under make -j
 libs: $(LIBS)
 
+# The kit cells' library, from a cache of its own
+kit: $(KIT_LIB)
+
+# The kit cells against the kit's own tables, from the last run of
+# signoff/kit.toml; REPORT=reports/kit_reference.md rewrites the committed one
+REPORT ?= build/reports/kit_reference.md
+kit-reference: $(KIT_LIB)
+	bin/weft reference $(KIT_CORNER) -kit $(KIT_LIBERTY) -schematic $(KIT_SCHEMATIC) -o $(REPORT)
+
 # Committed samples, rebuilt for the comparison with liberty/: the NLDM
 # view of the typical corner and the CCS view of weft_inv_1 alone
 samples: $(SAMPLES)
@@ -39,11 +57,16 @@ build/samples/weft_ccs__GtKttTtVt.lib: build/liberty/GtKttTtVt/weft__GtKttTtVt.l
 	bin/weft lib GtKttTtVt -ccs -cells weft_inv_1 -o $@
 
 # Extracted cells, as the sign-off simulates them
-extract: $(EXTRACTED)
+extract: $(EXTRACTED) $(KIT_EXTRACTED)
 
-# One signoff call for every cell, because its runs share a build folder
+# One signoff call for every cell of a configuration, because its runs
+# share a build folder
 $(EXTRACTED) &: $(foreach cell,$(CELLS),cells/$(cell)/$(cell).mag cells/$(cell)/$(cell).spice) signoff/weft.toml
 	signoff extract signoff/weft.toml $(CELLS)
+
+# The kit's layouts, extracted with their capacitances
+$(KIT_EXTRACTED) &: signoff/kit.toml signoff/kit.limits.toml
+	signoff extract signoff/kit.toml $(KIT_CELLS)
 
 # Layout and LEF from each cell's Magic script, on request only, for the
 # same reason as the corners
@@ -64,13 +87,18 @@ verilog: build/liberty/GtKttTtVt/weft__GtKttTtVt.lib
 	bin/weft verilog GtKttTtVt
 
 # Rules for measuring and writing each corner, one cache for corners that share devices
-build/rules.mk: char/weft.tcl corners/names.tcl bin/weft $(EXTRACTED)
+build/rules.mk: char/weft.tcl char/grids.tcl corners/names.tcl bin/weft $(EXTRACTED)
 	mkdir -p build
 	bin/weft rules $(CI_CORNERS) > $@.part
 	mv $@.part $@
 
+build/kit_rules.mk: char/kit.tcl char/grids.tcl corners/names.tcl bin/weft $(KIT_EXTRACTED)
+	mkdir -p build
+	bin/weft rules $(KIT_CORNER) -library char/kit.tcl > $@.part
+	mv $@.part $@
+
 ifeq ($(filter clean unit test views corners,$(MAKECMDGOALS)),)
-include build/rules.mk
+include build/rules.mk build/kit_rules.mk
 endif
 
 unit:

@@ -104,7 +104,13 @@ First review
        ``weft_models:arcs:weft_ebufn_1/*`` stand, and step ``output_replay``
        (``tests/replay.tcl output``) replays every data and enable arc of ``Z``
        at the first load index and the centre of the first interval. The
-       lumped 20 fF net: ``tests/nets.tcl``.
+       kit's own ``ebufn_1`` tables take the same index (their first load
+       is 0.0005 pF plus ``Z``'s 0.00226 pF), and the check loads the kit's
+       buffer the same way: at ``GtKttTtVt``, 5 ps and 15 fF its ``A`` to
+       ``Z`` rise delay is 271.4 ps in the table and 314.6 ps in the check.
+       The row ``kit:arcs:sky130_fd_sc_hd__ebufn_1/*`` stands, with steps
+       ``output_replay_kit`` and ``disable_kit``. The lumped 20 fF net:
+       step ``ladder`` (``tests/ladder.tcl``, case ``ebufn_data``).
    * - R6
      - A kind ``cells`` run checks one grid point per table, so the own
        cells' error between points had no check, and disable arcs are not
@@ -328,8 +334,9 @@ Found in use
 Running the first inverter library as a new user would, on a clean clone,
 found three faults that neither review named. The first two are R19 and
 R20 above, and the third is U1. U2 was found while the CCS models were
-proven on OpenSTA 3.1.0, and U3 to U5 while the NAND2, NOR2 and three-state
-buffer were characterised.
+proven on OpenSTA 3.1.0, U3 to U5 while the NAND2, NOR2 and three-state
+buffer were characterised, and U6 while the kit's cells were held against
+the kit's own tables.
 
 .. list-table::
    :header-rows: 1
@@ -403,3 +410,20 @@ buffer were characterised.
      - ``tests/unit/three_state.test`` (the disable delay against
        ``Rpull C ln((VDD - v0)/(0.9 VDD - v0))`` plus the switch-off time,
        and a 100 Ω pull that fails), and step ``disable``.
+   * - U6
+     - The kit median passes with half the bound to spare (5.08 % at
+       ``GtKttTtVt``), yet the rise tables of ``inv_1``, ``inv_2``,
+       ``nand2_1`` and ``nor2_1`` lie 12 to 25 % above the kit's at most
+       points, while ``inv_4`` and the falls agree within a few percent. A
+       median alone would hide a bias of that size in either library.
+     - moderate
+     - The kit reference report gives the median and worst difference of
+       every cell and table, and runs the worst entry of each table beyond
+       10 % again in ngspice: on the extracted cell at that point, and on
+       the extracted cell and the kit's schematic at the kit's nearest grid
+       point. Every such rerun of the project's table agrees within 5 % or
+       2 ps, the kit's entry agrees with neither netlist at most of them,
+       and the report names the kit's own measurement as the likely cause.
+     - Step ``kit_reference`` (``make kit-reference``), which fails when
+       the project's table misses its rerun, and
+       ``tests/unit/reference.test``.

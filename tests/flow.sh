@@ -32,15 +32,19 @@ summary() {
 step tools tests/tools.sh || { summary; exit 1; }
 step unit make unit
 step extract make -j"$jobs" extract || { summary; exit 1; }
-step characterise make -j"$jobs" libs samples || { summary; exit 1; }
-step ccs tclsh tests/ccs_check.tcl build/liberty/*/*.lib build/samples/weft_ccs__GtKttTtVt.lib
+step characterise make -j"$jobs" libs kit samples || { summary; exit 1; }
+step ccs tclsh tests/ccs_check.tcl build/liberty/*/*.lib build/liberty/kit/*/*.lib build/samples/weft_ccs__GtKttTtVt.lib
 step disable tclsh tests/replay.tcl disable build/liberty/*/weft__*.lib
 step output_replay tclsh tests/replay.tcl output build/liberty/*/weft__*.lib
+step disable_kit tclsh tests/replay.tcl disable -library char/kit.tcl build/liberty/kit/*/kit__*.lib
+step output_replay_kit tclsh tests/replay.tcl output -library char/kit.tcl build/liberty/kit/*/kit__*.lib
 step ladder tclsh tests/ladder.tcl
 step verilog bin/weft check-verilog GtKttTtVt
-step abc tclsh tests/abc_read.tcl build/liberty/*/*.lib build/samples/*.lib
+step abc tclsh tests/abc_read.tcl build/liberty/*/*.lib build/liberty/kit/*/*.lib build/samples/*.lib
 step signoff-weft signoff run signoff/weft.toml
 step signoff-weft_models signoff run signoff/weft_models.toml
+step signoff-kit signoff run signoff/kit.toml
+step kit_reference make kit-reference
 step pending tclsh tests/pending.tcl
 summary
 

@@ -34,8 +34,8 @@ proc main {argv} {
     set failed 0
     foreach path $argv {
         # Take the corner from the file name
-        if {![regexp {^weft__(.+)\.lib$} [file tail $path] -> corner]} {
-            puts "replay $kind: $path: FAIL: the file name is not weft__CORNER.lib"
+        if {![regexp {^[a-z][a-z0-9_]*__(.+)\.lib$} [file tail $path] -> corner]} {
+            puts "replay $kind: $path: FAIL: the file name is not LIBRARY__CORNER.lib"
             incr failed
             continue
         }

@@ -1,19 +1,36 @@
 # Library description commands
 
 namespace eval ::weft::lib {
+    variable library weft
     variable templates [dict create]
     variable cells [dict create]
     variable order {}
 }
 
-# Forget every template and cell
+# Forget the library's name, every template and every cell
 proc ::weft::lib::clear {} {
+    variable library
     variable templates
     variable cells
     variable order
+    set library weft
     set templates [dict create]
     set cells [dict create]
     set order {}
+}
+
+# Name of the library, which names its files and caches
+proc ::weft::lib::define_library {name} {
+    variable library
+    variable order
+    if {![regexp {^[a-z][a-z0-9_]*$} $name] || [string match *__* $name]} {
+        error "define_library: the name '$name' is not lower-case letters, digits and single underscores"
+    }
+    if {[llength $order] > 0} {
+        error "define_library $name: name the library before its first cell"
+    }
+    set library $name
+    return $name
 }
 
 # Options of a command, checked against the ones it takes
@@ -77,7 +94,7 @@ proc ::weft::lib::define_cell {args} {
     variable templates
     variable cells
     variable order
-    lassign [options define_cell $args {input output pinlist delay power function three_state netlist area} \
+    lassign [options define_cell $args {input output pinlist delay power function three_state netlist area lef} \
         {input output pinlist delay power function}] name settings
     foreach key {delay power} {
         if {![dict exists $templates [dict get $settings $key]]} {
@@ -331,7 +348,7 @@ proc ::weft::lib::evaluate {function levels} {
 }
 
 # Commands for library scripts
-foreach command {define_template define_cell define_arc define_leakage} {
+foreach command {define_library define_template define_cell define_arc define_leakage} {
     interp alias {} ::$command {} ::weft::lib::$command
 }
 

@@ -4,18 +4,24 @@ namespace eval ::weft::liberty {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 }
 
-# Area of a cell from its LEF
-proc ::weft::liberty::lef_area {cell} {
+# Area of a cell from its macro in a LEF, by default the cell's own LEF
+proc ::weft::liberty::lef_area {cell {path ""}} {
     variable root
-    set path [file join $root cells $cell $cell.lef]
+    if {$path eq ""} {
+        set path [file join $root cells $cell $cell.lef]
+    }
     if {![file readable $path]} {
         error "$cell: no LEF $path to take the area from"
     }
     set channel [open $path]
     set text [read $channel]
     close $channel
-    if {![regexp {SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)} $text -> width height]} {
-        error "$cell: LEF $path gives no SIZE"
+    set pattern [format {^MACRO[ \t]+%s[ \t]*$(.*?)^END[ \t]+%s[ \t]*$} $cell $cell]
+    if {![regexp {^[A-Za-z0-9_]+$} $cell] || ![regexp -lineanchor $pattern $text -> macro]} {
+        error "$cell: LEF $path holds no macro $cell"
+    }
+    if {![regexp {\ySIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;} $macro -> width height]} {
+        error "$cell: macro $cell in LEF $path gives no SIZE"
     }
     return [format %.6g [expr {$width * $height}]]
 }
@@ -150,7 +156,7 @@ proc ::weft::liberty::write_library {args} {
     }
 
     # Header and units
-    set name "weft__$corner"
+    set name "${weft::lib::library}__$corner"
     set lines {}
     set view [expr {$ccs ? "CCS and NLDM" : "NLDM"}]
     lappend lines "/* $view view written by bin/weft from the measurement cache $key, run at corner [dict get $cache corner] (section [dict get $cache section])[expr {$commit eq "" ? "" : ", commit $commit"}]. */"
@@ -254,7 +260,8 @@ proc ::weft::liberty::failures {cell settings measured} {
 proc ::weft::liberty::cell_lines {shapesName cell settings measured {ccs 0}} {
     upvar 1 $shapesName shapes
     set lines [list "  cell ($cell) \{"]
-    set area [expr {[dict exists $settings area] ? [dict get $settings area] : [lef_area $cell]}]
+    set lef [expr {[dict exists $settings lef] ? [dict get $settings lef] : ""}]
+    set area [expr {[dict exists $settings area] ? [dict get $settings area] : [lef_area $cell $lef]}]
     lappend lines "    area : [number $area "$cell area"];"
 
     # Leakage of each listed state, and their mean

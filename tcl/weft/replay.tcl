@@ -39,6 +39,9 @@ proc ::weft::replay::arcs {liberty corner types args} {
 
     # Arcs of the Liberty, checked against the library description
     set described [describe $library]
+    if {[file tail $liberty] ne "[dict get $described library]__$corner.lib"} {
+        error "$liberty is not the file [dict get $described library]__$corner.lib that the description $library writes"
+    }
     set arcs [find_arcs $group [dict get $described cells] $types]
     if {[llength $arcs] == 0} {
         error "$liberty holds no [join $types { or }] arc of a three-state output to replay"
@@ -107,13 +110,13 @@ proc ::weft::replay::describe {path} {
     if {![file readable $path]} {
         error "cannot read the library description $path"
     }
-    set saved [list $weft::lib::templates $weft::lib::cells $weft::lib::order]
+    set saved [list $weft::lib::library $weft::lib::templates $weft::lib::cells $weft::lib::order]
     try {
         weft::lib::clear
         uplevel #0 [list source $path]
-        return [dict create cells $weft::lib::cells]
+        return [dict create library $weft::lib::library cells $weft::lib::cells]
     } finally {
-        lassign $saved weft::lib::templates weft::lib::cells weft::lib::order
+        lassign $saved weft::lib::library weft::lib::templates weft::lib::cells weft::lib::order
     }
 }
 

@@ -289,8 +289,29 @@ tcltest::test lib-54 {selected fails on an empty library} -body {
     weft::lib::selected
 } -returnCodes error -result {no cell is defined}
 
+# Library names
+tcltest::test lib-69 {a library is named weft until define_library names it, and clear names it weft again} -body {
+    weft::lib::clear
+    set first $weft::lib::library
+    define_library kit
+    set named $weft::lib::library
+    weft::lib::clear
+    list $first $named $weft::lib::library
+} -result {weft kit weft}
+
+tcltest::test lib-70 {a library name with capitals or a double underscore is refused} -body {
+    weft::lib::clear
+    list [catch {define_library Kit} first] $first [catch {define_library kit__x} second] $second $weft::lib::library
+} -result {1 {define_library: the name 'Kit' is not lower-case letters, digits and single underscores} 1 {define_library: the name 'kit__x' is not lower-case letters, digits and single underscores} weft}
+
+tcltest::test lib-71 {a library named after its first cell is refused} -body {
+    lib_setup
+    define_library kit
+} -returnCodes error -result {define_library kit: name the library before its first cell}
+
 # Leave an empty library for the next file
 weft::lib::clear
+
 rename lib_setup {}
 rename lib_sense {}
 rename lib_truth {}

@@ -435,3 +435,23 @@ tcltest::test liberty-40 {tables of one size on other axes get templates of thei
         [weft::liberty::shape_template shapes delay_x1 delay {0.01 0.1} {0.001 0.02}]]
     list $names [dict get $shapes delay_x1_2x2_2 index_1] [dict get $shapes delay_x1_2x2_3 index_2]
 } -result {{delay_x1_2x2 delay_x1_2x2_2 delay_x1_2x2 delay_x1_2x2_3} {0.01 0.2} {0.001 0.02}}
+
+# Areas from a library LEF
+tcltest::test liberty-41 {the area comes from the named macro, not from one whose name it begins} -body {
+    set lef [file join $::root tests cases cells two_macros.lef]
+    list [weft::liberty::lef_area capin_1 $lef] [weft::liberty::lef_area capin_12 $lef]
+} -result {3.7536 15.0144}
+
+tcltest::test liberty-42 {a macro missing from the LEF fails and names the cell} -body {
+    weft::liberty::lef_area capin_2 [file join $::root tests cases cells two_macros.lef]
+} -returnCodes error -match glob -result {capin_2: LEF */two_macros.lef holds no macro capin_2}
+
+tcltest::test liberty-43 {a macro without SIZE, or with a garbled one, fails} -body {
+    set lef [file join $::root tests cases cells two_macros.lef]
+    list [catch {weft::liberty::lef_area capin_nosize $lef} first] [string match "capin_nosize: macro capin_nosize in LEF * gives no SIZE" $first] \
+        [catch {weft::liberty::lef_area capin_garbled $lef} second] [string match "capin_garbled: macro capin_garbled in LEF * gives no SIZE" $second]
+} -result {1 1 1 1}
+
+tcltest::test liberty-44 {a missing LEF fails} -body {
+    weft::liberty::lef_area capin_1 [file join $::root tests cases cells absent.lef]
+} -returnCodes error -match glob -result {capin_1: no LEF */absent.lef to take the area from}

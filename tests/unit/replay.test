@@ -356,3 +356,12 @@ tcltest::test replay-32 {an A to Z rise delay 2.2 ps long at the first load fail
 tcltest::test replay-33 {an A to Z rise delay 1.8 ps short at the first load passes} -body {
     ::replay_test::planted_output planted_short -0.0018
 } -result {}
+
+tcltest::test replay-35 {a Liberty file named for another library than the description's fails naming the file it expects} -body {
+    set path [file join $replay_test::folder other_name GtKttTtVt kit__GtKttTtVt.lib]
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts -nonewline $channel [replay_test::text]
+    close $channel
+    replay_test::replay $path
+} -returnCodes error -match glob -result {*/other_name/GtKttTtVt/kit__GtKttTtVt.lib is not the file weft__GtKttTtVt.lib that the description */swtri.tcl writes}

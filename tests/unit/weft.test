@@ -130,7 +130,7 @@ tcltest::test weft-9 {rules: one cache rule for each key, a Liberty rule for eac
     }]
     list $code $targets [llength [lsearch -all [split $output \n] "\t\$(LAUNCH) bin/weft char *"]] \
         [llength [lsearch -all [split $output \n] "\tbin/weft lib *"]]
-} -result {0 {{build/char/tt_Tt_Vt/cache.dict {$(EXTRACTED)}} {build/liberty/GtKttTtVt/weft__GtKttTtVt.lib build/char/tt_Tt_Vt/cache.dict} {build/char/tt_Tt_Vl/cache.dict {$(EXTRACTED)}} {build/liberty/GtKhlTtVl/weft__GtKhlTtVl.lib build/char/tt_Tt_Vl/cache.dict} {build/liberty/GtKlhTtVl/weft__GtKlhTtVl.lib build/char/tt_Tt_Vl/cache.dict}} 2 3}
+} -result {0 {{build/char/tt_Tt_Vt/cache.dict tests/cases/cells/capin.spice} {build/liberty/GtKttTtVt/weft__GtKttTtVt.lib build/char/tt_Tt_Vt/cache.dict} {build/char/tt_Tt_Vl/cache.dict tests/cases/cells/capin.spice} {build/liberty/GtKhlTtVl/weft__GtKhlTtVl.lib build/char/tt_Tt_Vl/cache.dict} {build/liberty/GtKlhTtVl/weft__GtKlhTtVl.lib build/char/tt_Tt_Vl/cache.dict}} 2 3}
 
 tcltest::test weft-10 {rules pass a library other than the default on to each recipe} -body {
     lassign [weft_test::run rules GtKhlTtVl -library $weft_test::capin] code output
@@ -197,3 +197,48 @@ tcltest::test weft-16 {lib with an option that lacks its value exits 2 with the 
 tcltest::test weft-17 {lib with a cell that is not defined exits 1 and names it} -body {
     weft_test::run lib GtKttTtVt -ccs -cells weft_inv_9
 } -result {1 {weft lib: no cell weft_inv_9 is defined}}
+
+# Named libraries
+
+tcltest::test weft-18 {rules of a named library keep its cache and Liberty under its name and hang both on its description} -body {
+    puts "  make rules of a named library"
+    set library [weft_test::write named.tcl "define_library capnamed\nsource [list $weft_test::capin]\n"]
+    lassign [weft_test::run rules GtKttTtVt -library $library] code output
+    list $code [split $output \n]
+} -result [list 0 [list \
+    "build/char/capnamed/tt_Tt_Vt/cache.dict: tests/cases/cells/capin.spice \$(CHAR_SOURCES) [file join $weft_test::folder named.tcl]" \
+    "\t\$(LAUNCH) bin/weft char GtKttTtVt -library [file join $weft_test::folder named.tcl]" \
+    "build/liberty/capnamed/GtKttTtVt/capnamed__GtKttTtVt.lib: build/char/capnamed/tt_Tt_Vt/cache.dict \$(LIB_SOURCES) [file join $weft_test::folder named.tcl]" \
+    "\tbin/weft lib GtKttTtVt -ccs -library [file join $weft_test::folder named.tcl]"]]
+
+tcltest::test weft-19 {lib of a named library names the library group after it} -body {
+    puts "  bin/weft lib of a named library"
+    set library [weft_test::write named_lib.tcl "define_library capnamed\nsource [list $weft_test::capin]\n"]
+    set caches [file join $weft_test::folder named_char]
+    weft::char::write_cache [file join $caches tt_Tt_Vt cache.dict] [dict create key tt_Tt_Vt corner GtKttTtVt \
+        section Ktt temp 27 vdd 1.8 commands 4 cells [dict create capin [weft_test::cell ok {} 0.6]]]
+    set output_path [file join $weft_test::folder named_lib capnamed__GtKttTtVt.lib]
+    lassign [weft_test::run lib GtKttTtVt -library $library -folder $caches -o $output_path] code output
+    set channel [open $output_path]
+    set text [read $channel]
+    close $channel
+    list $code [regexp -all -line {^library \(capnamed__GtKttTtVt\) \{$} $text] [regexp -all {weft__} $text]
+} -result {0 1 0}
+
+tcltest::test weft-20 {a kit cell missing from the extraction stops the kit run with the cell named, before any simulation} -body {
+    puts "  bin/weft char of the kit cells with nand2_1 not extracted"
+    set copy [file join $weft_test::folder kit_root]
+    file delete -force $copy
+    file mkdir $copy [file join $copy build extracted]
+    foreach folder {bin tcl char corners templates} {
+        file copy [file join $::root $folder] [file join $copy $folder]
+    }
+    foreach cell {inv_1 inv_2 inv_4 nor2_1 ebufn_1} {
+        set channel [open [file join $copy build extracted sky130_fd_sc_hd__$cell.spice] w]
+        puts $channel "* stand-in netlist, never simulated\n.subckt sky130_fd_sc_hd__$cell A Y VGND VNB VPB VPWR\n.ends"
+        close $channel
+    }
+    set code [catch {exec [info nameofexecutable] [file join $copy bin weft] char GtKttTtVt \
+        -library [file join $copy char kit.tcl] 2>@1} output]
+    list $code [lindex [split $output \n] 0] [file exists [file join $copy build char]]
+} -result [list 1 "weft char: sky130_fd_sc_hd__nand2_1: no netlist [file join $weft_test::folder kit_root build extracted sky130_fd_sc_hd__nand2_1.spice] (extract the cells first)" 0]

@@ -1,6 +1,6 @@
 # weft-drive
 
-weft-drive characterises a small sky130 standard-cell library for timing and power and writes it as Liberty that OpenSTA and Yosys read. The library is meant for the digital glue of a sensor chip that runs at the low end of the sky130 supply, at 1.7 V, and whose timing is set by long RC routes. Every number in the written Liberty comes from the kit's own ngspice runs on the cells' extracted netlists. No table is copied from a shipped library.
+weft-drive characterises a small sky130 standard-cell library for timing and power and writes it as Liberty that OpenSTA and Yosys read. The library is meant for the digital glue of a sensor chip that runs at the low end of the sky130 supply, at 1.7 V, and whose timing is set by long RC routes. Every number in the written Liberty comes from the project's own ngspice runs on the cells' extracted netlists. No table is copied from a shipped library.
 
 The cells are drawn from `sky130_fd_pr` devices on the `unithd` site, so a placer can mix them with the kit's tap and fill cells.
 
@@ -19,14 +19,14 @@ You need the tools below on your PATH, and `PDK_ROOT` set to the folder that hol
 
 | Tool | Used for |
 |---|---|
-| tclsh 8.6 with tcllib | the kit itself and its tests |
+| tclsh 8.6 with tcllib | weft-drive itself and its tests |
 | ngspice 45 | every measurement |
 | Magic and Netgen | drawing, extraction and LVS of the cells |
-| KLayout | the kit's DRC deck |
+| KLayout | the sky130 DRC deck |
 | OpenSTA (`sta`) and Yosys | reading the written Liberty |
 | `signoff` | the project's sign-off command |
 
-`signoff` judges what the kit builds. It simulates the extracted cells again and compares them with the written Liberty. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failed only on items of the pending list, `signoff/pending`, and is not signed off.
+`signoff` judges what the project builds. It simulates the extracted cells again and compares them with the written Liberty. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failed only on items of the pending list, `signoff/pending`, and is not signed off.
 
 `signoff/pending` holds one row for every part of the plan that is not built yet and every figure that is not met yet, each with its reason, and CI prints it. An accuracy figure (an arcs delay or slew, the kit reference, the net proof or a timed path) can't stand there, and a row that names one fails CI, unless its reason starts with `tool:`, says what was measured against the sign-off command, and names a stand-in script that is a step of `tests/flow.sh`. No release is made while the list holds a row.
 
@@ -37,11 +37,11 @@ make lib     # characterise the library at GtKttTtVt into build/liberty/
 make test    # everything that CI checks
 ```
 
-`make lib` extracts the cells with `signoff extract`, measures them at the typical corner and writes `build/liberty/GtKttTtVt/weft__GtKttTtVt.lib`. `make test` runs the unit tests, extracts the cells, characterises the four CI corners side by side, checks the CCS groups, replays the three-state arcs, proves the nets, checks the Verilog delays and ABC's reading of each library, runs `signoff run` on `signoff/weft.toml` and `signoff/weft_models.toml`, and prints the pending list with the time of each step. It fails when any step fails, when a sign-off fails, or when a pending row names an accuracy figure. `.ci/run` installs what is missing and calls `make test` with an empty home folder.
+`make lib` extracts the cells with `signoff extract`, measures them at the typical corner and writes `build/liberty/GtKttTtVt/weft__GtKttTtVt.lib`. `make test` runs the unit tests, extracts the own cells and the kit's, characterises the four CI corners and the kit cells side by side, checks the CCS groups, replays the three-state arcs, proves the nets, checks the Verilog delays and ABC's reading of each library, runs `signoff run` on `signoff/weft.toml`, `signoff/weft_models.toml` and `signoff/kit.toml`, writes the kit reference report into `build/reports/`, and prints the pending list with the time of each step. It fails when any step fails, when a sign-off fails, or when a pending row names an accuracy figure. `.ci/run` installs what is missing and calls `make test` with an empty home folder.
 
 ## Tests
 
-`make unit` runs the unit tests in `tests/unit/` and ends with the line `N passed, N failed`. The tests cover the corner names and model sections, the library commands, interpolation and refinement, the measurements, the Liberty writer and reader, the CCS groups and their checks, the OpenSTA timing and its CCS evidence, the net proof decks, the Verilog models, the command line and the pending list. The measurements are compared with hand calculations on the test cells of `tests/cases/cells/` (a plain 2 fF input capacitor, an ideal inverter and an inverter of switches), whose answers are known exactly. The runner fails when it finds no test file, when a file defines no test, when a test is skipped, and when a test fails. A failing case that can't be mended yet stays in and is named in `tests/unit/misses.txt` with its reason, where it is printed as a listed miss and does not fail the run.
+`make unit` runs the unit tests in `tests/unit/` and ends with the line `N passed, N failed`. The tests cover the corner names and model sections, the library commands, interpolation and refinement, the measurements, the Liberty writer and reader, the CCS groups and their checks, the OpenSTA timing and its CCS evidence, the net proof decks, the Verilog models, the three-state replay, the kit description and reference report, the command line and the pending list. The measurements are compared with hand calculations on the test cells of `tests/cases/cells/` (a plain 2 fF input capacitor, an ideal inverter and an inverter of switches), whose answers are known exactly. The runner fails when it finds no test file, when a file defines no test, when a test is skipped, and when a test fails. A failing case that can't be mended yet stays in and is named in `tests/unit/misses.txt` with its reason, where it is printed as a listed miss and does not fail the run.
 
 ## Corners
 
@@ -91,7 +91,7 @@ After the first pass on the template's grid, every grid cell's centre is simulat
 
 `bin/weft lib CORNER -ccs` writes the current-source groups beside the NLDM tables, and the CI libraries are written so. Without `-ccs` the NLDM view alone is written. The output current comes from the same runs as the NLDM tables of each arc, and the receiver tables and pin capacitances come from one receiver run at each slew, so an error in either reaches both views. The current vectors are written on templates `current_x1`, `current_x2` and `current_x4`, and the receiver tables on `receiver_x1_8` and its kind, with the slews of the drive strength's template.
 
-OpenSTA's `prima` and `ccs_ceff` read the output current and ignore the receiver tables, which only the kit's own receiver playback uses. Step `ccs` of `make test` checks every CI library with `tests/ccs_check.tcl`:
+OpenSTA's `prima` and `ccs_ceff` read the output current and ignore the receiver tables, which only the project's own receiver playback uses. Step `ccs` of `make test` checks every CI library with `tests/ccs_check.tcl`:
 
 | Check | Bound |
 |---|---|
@@ -100,7 +100,7 @@ OpenSTA's `prima` and `ccs_ceff` read the output current and ignore the receiver
 | `rise_capacitance` and `fall_capacitance` against `receiver_capacitance1` at the middle slew | 0.01 % |
 | the mean over both edges of (C1 + C2) / 2 at the middle slew against `capacitance` | 0.01 % |
 
-`liberty/` holds two samples written by the kit at `GtKttTtVt`: the NLDM view of every cell (`weft__GtKttTtVt.lib`) and the CCS view of `weft_inv_1` alone (`weft_ccs__GtKttTtVt.lib`). `make samples` writes them again into `build/samples/`, and the `[[rebuilt]]` entry of `signoff/weft.toml` compares the two. Full CCS libraries are never committed: the CCS library of the three inverters at `GtKttTtVt` is 1,096,384 bytes, against 60,280 bytes for its NLDM view, and the CCS sample of `weft_inv_1` is 369,238 bytes (`make libs samples` at commit adb0a36).
+`liberty/` holds two samples written at `GtKttTtVt`: the NLDM view of every cell (`weft__GtKttTtVt.lib`) and the CCS view of `weft_inv_1` alone (`weft_ccs__GtKttTtVt.lib`). `make samples` writes them again into `build/samples/`, and the `[[rebuilt]]` entry of `signoff/weft.toml` compares the two. Full CCS libraries are never committed: the CCS library of the three inverters at `GtKttTtVt` is 1,096,384 bytes, against 60,280 bytes for its NLDM view, and the CCS sample of `weft_inv_1` is 369,238 bytes (`make libs samples` at commit adb0a36).
 
 ## Net proof
 
@@ -119,11 +119,19 @@ A CCS model is proven on a net, never assumed. `tests/cases/nets/` holds nets wr
 | ngspice with the load's input replaced by its receiver model, C1 below the 50 % crossing and C2 above, at the slew that the reference saw (ladder cases) | delay to the load pin and its 20 to 80 % slew | 5 % or 2 ps |
 | OpenSTA under `set_delay_calculator prima` on the corner's CCS Liberty and the SPEF (`sta/time_net.tcl`) | delay to the load pin, and to `out` | 5 % or 2 ps |
 
-OpenSTA's slew at the load pin is printed and not bounded, because one pin capacitance for each edge can't give both the delay and the load-pin slew of a receiver. OpenSTA falls back to the NLDM tables with no message when a slew or load lies outside a CCS table's axes, so every `prima` run reads the `ccs_dcalc` debug trace (`weft::sta::evidence`). Each timed driver arc and edge, three-state enable arcs included, must have a trace line that names the cell and edge with its pin node, and the slew and load of the arc, read from `report_dcalc`, must lie within the axes of its output current vectors. A missing line, a garbled line or a value outside the axes fails the run. Every load pin of a SPEF that the kit writes is joined to its net by a resistor, because `prima` gives a pin that is no node of the network no capacitance.
+OpenSTA's slew at the load pin is printed and not bounded, because one pin capacitance for each edge can't give both the delay and the load-pin slew of a receiver. OpenSTA falls back to the NLDM tables with no message when a slew or load lies outside a CCS table's axes, so every `prima` run reads the `ccs_dcalc` debug trace (`weft::sta::evidence`). Each timed driver arc and edge, three-state enable arcs included, must have a trace line that names the cell and edge with its pin node, and the slew and load of the arc, read from `report_dcalc`, must lie within the axes of its output current vectors. A missing line, a garbled line or a value outside the axes fails the run. Every load pin of a SPEF that the project writes is joined to its net by a resistor, because `prima` gives a pin that is no node of the network no capacitance.
 
 ## Three-state arcs
 
 The sign-off arcs check simulates a three-state output's arcs with the load index outside the pin, while the tables hold the index less the pin's own capacitance, as OpenSTA times them, so its `weft_ebufn_1` items fail and stand on the pending list as `tool:` rows. Step `output_replay` (`tests/replay.tcl output`) stands in: it simulates every data and enable arc of a three-state output again at the first load index and at the centre of the first load interval, at the middle slew, and holds delay and transition within 5 % or 2 ps. The sign-off check does not simulate `three_state_disable` arcs, so step `disable` (`tests/replay.tcl disable`) simulates each again at one grid point and one point between. The disable tables follow the 100 kΩ pull's RC more than the cell, and the level that the driver holds against it sags by up to 12 % of the swing at `GtKssThVl`.
+
+## Kit reference
+
+The method is measured against the only independent reference on the machine, the kit's own timing. `char/kit.tcl` describes the kit's `sky130_fd_sc_hd__inv_1`, `inv_2`, `inv_4`, `nand2_1`, `nor2_1` and `ebufn_1` with the kit's pin names and functions (those of its Verilog models), the areas of its LEF and the project's own grids, and with the same commands as `char/weft.tcl`. `signoff extract signoff/kit.toml` writes the kit layouts' extraction, with capacitances, to `build/extracted/`, and `make kit` characterises exactly those netlists at `GtKttTtVt` into `build/liberty/kit/GtKttTtVt/kit__GtKttTtVt.lib`, from a cache of its own in `build/char/kit/`. No number is taken from a kit Liberty, and no kit table is copied or edited.
+
+`signoff run signoff/kit.toml` holds the written tables against the kit's `tt_025C_1v80` tables with its `reference` check, whose median error is an accuracy gate of at most 10 %, and runs its arcs check on the kit cells as on the own ones. The kit's buffer has the same `tool:` row as `weft_ebufn_1`, with the three-state replays of the kit library standing in (steps `disable_kit` and `output_replay_kit`).
+
+`make kit-reference` reads that run's `models/reference.GtKttTtVt.csv` and `report.json` and writes `build/reports/kit_reference.md`: the median and worst difference of each cell and table, text histograms, and for each table with entries more than 10 % from the kit's, the worst of them run again in ngspice on the extracted cell at that point, and on the extracted cell and the kit's schematic at the kit's nearest grid point. The run names the likely cause (the kit's grid, its netlist or its own measurement), and it fails when the project's table misses its own fresh run by more than 5 % or 2 ps. `make kit-reference REPORT=reports/kit_reference.md` rewrites the committed report, which names the run that made it.
 
 ## Verilog models
 
@@ -134,13 +142,14 @@ Each cell's Verilog model, `cells/CELL/CELL.v`, is written by `make verilog` fro
 | Folder | Contents |
 |---|---|
 | `bin/weft` | the command line |
-| `tcl/weft/` | the Tcl package: corners, library commands, measurement, ngspice session, interpolation, characterisation, Liberty writer and reader, Verilog models |
+| `tcl/weft/` | the Tcl package: corners, library commands, measurement, ngspice session, interpolation, characterisation, Liberty writer and reader, Verilog models, three-state replay, kit reference report |
 | `templates/` | SPICE deck templates |
 | `corners/` | corner names, their generator and the generated `corners.spi` |
 | `cells/` | one folder for each cell: schematic, Magic script, layout, LEF and Verilog model |
-| `char/` | the library description |
+| `char/` | the library descriptions of the own cells (`weft.tcl`) and of the kit's (`kit.tcl`), and the grids they share (`grids.tcl`) |
 | `sta/` | OpenSTA scripts |
 | `signoff/` | sign-off configurations, the locked limits and `pending` |
 | `liberty/` | the committed Liberty samples |
 | `tests/` | unit tests, the flow script and its checks (`ccs_check.tcl`, `replay.tcl`, `ladder.tcl`, `abc_read.tcl`, `pending.tcl`), `cases/` (inputs the project writes) and `fixtures/` (files taken from elsewhere) |
+| `reports/` | the kit reference report (`kit_reference.md`), written by `make kit-reference` |
 | `doc/` | the design review table (`design_review.rst`) and the measured CI step times (`ci_times.md`) |
