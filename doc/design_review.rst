@@ -412,7 +412,7 @@ the kit's own tables.
        and a 100 Ω pull that fails), and step ``disable``.
    * - U6
      - The kit median passes with half the bound to spare (5.08 % at
-       ``GtKttTtVt``), yet the rise tables of ``inv_1``, ``inv_2``,
+       ``GtKttTtVt``, CI run at commit 34c04bb), yet the rise tables of ``inv_1``, ``inv_2``,
        ``nand2_1`` and ``nor2_1`` lie 12 to 25 % above the kit's at most
        points, while ``inv_4`` and the falls agree within a few percent. A
        median alone would hide a bias of that size in either library.

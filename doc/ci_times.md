@@ -1,27 +1,33 @@
 # CI step times
 
-These times come from one `.ci/run` on a clean clone of commit 529937e, pinned to two cores with `taskset -c 0,1`, with an empty home folder. The library holds the three inverters with their CCS groups, and the four CI corners need three measurement caches (`tt_Tt_Vt`, `ss_Th_Vl` and `tt_Tt_Vl`, which `GtKhlTtVl` and `GtKlhTtVl` share).
+These times come from one `.ci/run` on a clean clone of commit 34c04bb, pinned to two cores with `taskset -c 2,3`, with an empty home folder. The library holds the six own cells with their CCS groups at the four CI corners, in three measurement caches (`tt_Tt_Vt`, `ss_Th_Vl` and `tt_Tt_Vl`, which `GtKhlTtVl` and `GtKlhTtVl` share), and the kit's six cells at `GtKttTtVt` in a fourth cache of their own, all in one `-j2` pool.
 
 | Step | Command | Time (s) |
 |---|---|---|
 | tools | `tests/tools.sh` | 0 |
-| unit | `make unit`, 468 tests | 19 |
-| extract | `make -j2 extract` | 3 |
-| characterise | `make -j2 libs samples`, three caches, four Liberty files and two samples | 212 |
-| ccs | `tests/ccs_check.tcl` on the four libraries and the CCS sample | 2 |
-| ladder | `tests/ladder.tcl`, the ladder net at four corners | 6 |
-| verilog | `bin/weft check-verilog GtKttTtVt` | 1 |
-| abc | `tests/abc_read.tcl` on the four libraries and two samples | 0 |
-| signoff-weft | `signoff run signoff/weft.toml` | 16 |
-| signoff-weft_models | `signoff run signoff/weft_models.toml` | 9 |
+| unit | `make unit`, 662 tests and 3 listed misses | 51 |
+| extract | `make -j2 extract`, the own cells and the kit's | 5 |
+| characterise | `make -j2 libs kit samples`, four caches, five Liberty files and two samples | 881 |
+| ccs | `tests/ccs_check.tcl` on the five libraries and the CCS sample | 3 |
+| disable | `tests/replay.tcl disable` on the own libraries | 5 |
+| output_replay | `tests/replay.tcl output` on the own libraries | 6 |
+| disable_kit | `tests/replay.tcl disable` on the kit library | 1 |
+| output_replay_kit | `tests/replay.tcl output` on the kit library | 1 |
+| ladder | `tests/ladder.tcl`, six net cases at four corners | 31 |
+| verilog | `bin/weft check-verilog GtKttTtVt` | 0 |
+| abc | `tests/abc_read.tcl` on the five libraries and two samples | 2 |
+| signoff-weft | `signoff run signoff/weft.toml` | 25 |
+| signoff-weft_models | `signoff run signoff/weft_models.toml` | 16 |
+| signoff-kit | `signoff run signoff/kit.toml` | 9 |
+| kit_reference | `make kit-reference` | 32 |
 | pending | `tests/pending.tcl` | 0 |
-| total | | 268 |
+| total | | 1068 |
 
-The whole run took 4 min 28 s of wall time, 6 min 11 s of user time and 58 s of system time. The CCS waveforms added about 15 % to the characterisation (185 s at commit 3bc949a without them). The plan's budget of about 48 minutes on two cores is for the whole library with the routed block, the net proof and the kit reference, most of which is not built yet, so these times can't replace it yet.
+The whole run took 17 min 47 s of wall time, 28 min 3 s of user time and 3 min 8 s of system time. The kit cells add 43 s of steps to the run at commit f10d498 (1028 s) and no characterisation time, since their cache, 7 min 46 s on one core when run alone, fits beside the own caches in the `-j2` pool (881 s in both runs). The earlier record, the three inverters at commit 529937e, took 268 s, of which 212 s characterisation. The plan's budget of about 48 minutes on two cores is for the whole library with the routed block, the net proof and the mismatch runs, of which the block and the proof bench are not built yet.
 
-## Accuracy in the same run
+## Accuracy of the three inverters
 
-The refinement and arcs figures below come from the earlier run at commit 3bc949a, whose tables are the same apart from the CCS groups. The worst refinement centre of each cache is printed by `bin/weft lib`. A centre's error is bilinear interpolation against the simulated centre, over the target of 2.5 % or 1 ps, whichever is larger.
+The refinement and arcs figures below come from the run at commit 3bc949a, on the three inverters alone, before the CCS groups. The worst refinement centre of each cache is printed by `bin/weft lib`. A centre's error is bilinear interpolation against the simulated centre, over the target of 2.5 % or 1 ps, whichever is larger.
 
 | Cache | Worst centre | Error | Share of target |
 |---|---|---|---|
