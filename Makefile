@@ -23,7 +23,7 @@ LIBS := $(foreach corner,$(CI_CORNERS),build/liberty/$(corner)/weft__$(corner).l
 KIT_LIB := build/liberty/kit/$(KIT_CORNER)/kit__$(KIT_CORNER).lib
 SAMPLES := build/samples/weft__GtKttTtVt.lib build/samples/weft_ccs__GtKttTtVt.lib
 
-.PHONY: all lib libs kit kit-reference samples extract views corners verilog unit test clean
+.PHONY: all lib libs kit kit-reference samples extract glue views corners verilog unit test clean
 
 # Remove a target whose recipe fails, so a half-written Liberty or cache is
 # never taken as up to date
@@ -64,6 +64,20 @@ extract: $(EXTRACTED) $(KIT_EXTRACTED)
 $(EXTRACTED) &: $(foreach cell,$(CELLS),cells/$(cell)/$(cell).mag cells/$(cell)/$(cell).spice) signoff/weft.toml
 	signoff extract signoff/weft.toml $(CELLS)
 
+# The glue block: placed and routed by OpenROAD, then written as GDS by
+# Magic from the DEF and the cells' layouts. Magic can end a failed script
+# with exit 0, so the GDS is removed first and must exist after.
+GLUE_ROUTED := build/glue/routed.odb build/glue/routed.def build/glue/routed.v build/glue/lengths.txt
+glue: build/glue/glue.gds
+
+$(GLUE_ROUTED) &: nets/glue.v nets/place_route.tcl $(foreach cell,$(CELLS),cells/$(cell)/$(cell).lef)
+	$(LAUNCH) openroad -exit nets/place_route.tcl
+
+build/glue/glue.gds: build/glue/routed.def nets/def2gds.tcl $(foreach cell,$(CELLS),cells/$(cell)/$(cell).mag)
+	rm -f $@
+	$(LAUNCH) magic -dnull -noconsole -rcfile $(MAGIC_RC) nets/def2gds.tcl < /dev/null
+	test -s $@
+
 # The kit's layouts, extracted with their capacitances
 $(KIT_EXTRACTED) &: signoff/kit.toml signoff/kit.limits.toml
 	signoff extract signoff/kit.toml $(KIT_CELLS)
@@ -97,7 +111,7 @@ build/kit_rules.mk: char/kit.tcl char/grids.tcl corners/names.tcl bin/weft $(KIT
 	bin/weft rules $(KIT_CORNER) -library char/kit.tcl > $@.part
 	mv $@.part $@
 
-ifeq ($(filter clean unit test views corners,$(MAKECMDGOALS)),)
+ifeq ($(filter clean unit test views corners glue,$(MAKECMDGOALS)),)
 include build/rules.mk build/kit_rules.mk
 endif
 

@@ -179,12 +179,7 @@ proc ::weft::reference::cell_text {text cell path} {
 
 # Cells of a Liberty file as libread groups, read from their text alone
 proc ::weft::reference::read_cells {path cells} {
-    if {![file readable $path]} {
-        error "cannot read the Liberty file $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
+    set text [weft::proof::slurp $path "Liberty file"]
     set parts [lmap cell $cells {cell_text $text $cell $path}]
     if {[catch {weft::libread::parse "library (cut) \{\n[join $parts \n]\n\}"} library]} {
         error "$path: $library"
@@ -248,12 +243,7 @@ proc ::weft::reference::cause {kit_entry extracted schematic} {
 
 # Subcircuit of a cell from a netlist file, written alone to a file
 proc ::weft::reference::subcircuit {netlist cell path} {
-    if {![file readable $netlist]} {
-        error "cannot read the schematic netlist $netlist"
-    }
-    set channel [open $netlist]
-    set text [read $channel]
-    close $channel
+    set text [weft::proof::slurp $netlist "schematic netlist"]
     set pattern [format {^\.subckt[ \t]+%s[ \t]} $cell]
     if {![regexp {^[A-Za-z0-9_]+$} $cell] || ![regexp -nocase -lineanchor -indices $pattern $text start]} {
         error "the schematic netlist $netlist holds no .subckt $cell"
