@@ -23,7 +23,7 @@ LIBS := $(foreach corner,$(CI_CORNERS),build/liberty/$(corner)/weft__$(corner).l
 KIT_LIB := build/liberty/kit/$(KIT_CORNER)/kit__$(KIT_CORNER).lib
 SAMPLES := build/samples/weft__GtKttTtVt.lib build/samples/weft_ccs__GtKttTtVt.lib
 
-.PHONY: all lib libs kit kit-reference samples extract glue views corners verilog unit test clean
+.PHONY: all lib libs kit kit-reference samples extract glue nets nets-all views corners verilog unit test clean
 
 # Remove a target whose recipe fails, so a half-written Liberty or cache is
 # never taken as up to date
@@ -78,6 +78,26 @@ build/glue/glue.gds: build/glue/routed.def nets/def2gds.tcl $(foreach cell,$(CEL
 	$(LAUNCH) magic -dnull -noconsole -rcfile $(MAGIC_RC) nets/def2gds.tcl < /dev/null
 	test -s $@
 
+# Wire networks of the glue block, one Magic run folder for each RC variant
+# that a corner names, side by side under make -j. CI extracts the variants
+# of its corners.
+VARIANTS := typical hrhc lrlc hrlc lrhc
+CI_VARIANTS := typical hrhc hrlc lrhc
+GLUE_NETS := sense_long sense_tree bus_enable bus logic_short
+GLUE_LEFS := $(KIT_REFERENCE)/techlef/sky130_fd_sc_hd__nom.tlef $(KIT_REFERENCE)/lef/sky130_fd_sc_hd.lef \
+	$(sort $(wildcard cells/*/*.lef))
+nets: $(CI_VARIANTS:%=build/nets/%/glue.res.ext)
+	bin/weft nets $(CI_CORNERS)
+
+nets-all: $(VARIANTS:%=build/nets/%/glue.res.ext)
+
+build/nets/%/glue.res.ext: build/glue/routed.def nets/extract.tcl tcl/weft/net.tcl $(foreach cell,$(CELLS),cells/$(cell)/$(cell).lef)
+	rm -rf build/nets/$*
+	$(LAUNCH) magic -dnull -noconsole -rcfile $(MAGIC_RC) nets/extract.tcl input=build/glue/routed.def top=glue \
+		variant=$* folder=build/nets/$* "lefs=$(GLUE_LEFS)" "nets=$(GLUE_NETS)" < /dev/null > build/nets/$*.log 2>&1 \
+		|| { tail -20 build/nets/$*.log; exit 1; }
+	test -s $@
+
 # The kit's layouts, extracted with their capacitances
 $(KIT_EXTRACTED) &: signoff/kit.toml signoff/kit.limits.toml
 	signoff extract signoff/kit.toml $(KIT_CELLS)
@@ -111,7 +131,7 @@ build/kit_rules.mk: char/kit.tcl char/grids.tcl corners/names.tcl bin/weft $(KIT
 	bin/weft rules $(KIT_CORNER) -library char/kit.tcl > $@.part
 	mv $@.part $@
 
-ifeq ($(filter clean unit test views corners glue,$(MAKECMDGOALS)),)
+ifeq ($(filter clean unit test views corners glue nets nets-all,$(MAKECMDGOALS)),)
 include build/rules.mk build/kit_rules.mk
 endif
 

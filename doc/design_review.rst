@@ -220,7 +220,15 @@ kit's metal resistor model, and the others hold for the plan as it stands.
        kit's coefficients of its layer, in the SPEF and in the reference
        run, and one wire at 125 °C is compared with the kit's resistor
        model.
-     - Not built: ``plan:glue:wire_temperature``.
+     - ``weft::net::at_temperature`` scales every resistor of the glue
+       block's networks with its layer's ``tc1`` and ``tc2`` about the
+       kit's ``tref`` of 30 °C. Step ``wire_temperature`` compares the
+       1493.9 µm met1 wire of ``sense_long`` with the kit's model in a
+       second ngspice run: against each one's 30 °C value within 0.21 % at
+       125 °C and 0.25 % at −40 °C. ``tests/unit/net.test`` net-10 holds
+       the scaling to the hand formula with unequal coefficients. The SPEF
+       and the reference run: ``plan:glue:wire_temperature``. The absolute
+       gap: U7.
    * - R15
      - ``Z`` arcs store the current into the external capacitor, index less
        ``C_Z``, but a CCS reader integrates it on the whole index, so a
@@ -335,8 +343,8 @@ Running the first inverter library as a new user would, on a clean clone,
 found three faults that neither review named. The first two are R19 and
 R20 above, and the third is U1. U2 was found while the CCS models were
 proven on OpenSTA 3.1.0, U3 to U5 while the NAND2, NOR2 and three-state
-buffer were characterised, and U6 while the kit's cells were held against
-the kit's own tables.
+buffer were characterised, U6 while the kit's cells were held against
+the kit's own tables, and U7 while the glue block was extracted.
 
 .. list-table::
    :header-rows: 1
@@ -427,3 +435,17 @@ the kit's own tables.
      - Step ``kit_reference`` (``make kit-reference``), which fails when
        the project's table misses its rerun, and
        ``tests/unit/reference.test``.
+   * - U7
+     - Magic's extraction gives a drawn 0.14 µm met1 wire 125 mΩ per
+       square of its drawn width, while the kit's ``res_generic_m1`` model
+       narrows it by 0.039 µm. On the 1493.9 µm met1 wire of ``sense_long``
+       the extraction lies 27.81 % below the model at 125 °C and 28.15 %
+       below at −40 °C, so every minimum-width route, and the RC delay of
+       the long nets, may be 28 % short in resistance.
+     - serious
+     - Not fixed. The temperature scaling is checked against each one's
+       30 °C value, and the absolute gap stands on the pending list with
+       its measured values.
+     - Step ``wire_temperature``, and ``tests/unit/net.test`` net-15, a
+       listed miss on a wire of a test layout. Open:
+       ``plan:glue:wire_width``.

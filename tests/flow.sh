@@ -33,6 +33,8 @@ step tools tests/tools.sh || { summary; exit 1; }
 step unit make unit
 step extract make -j"$jobs" extract || { summary; exit 1; }
 step glue make glue
+step nets make -j"$jobs" nets
+step wire_temperature tclsh tests/wire_temperature.tcl
 step characterise make -j"$jobs" libs kit samples || { summary; exit 1; }
 step ccs tclsh tests/ccs_check.tcl build/liberty/*/*.lib build/liberty/kit/*/*.lib build/samples/weft_ccs__GtKttTtVt.lib
 step disable tclsh tests/replay.tcl disable build/liberty/*/weft__*.lib

@@ -1,0 +1,1026 @@
+# Routed net networks
+
+namespace eval ::weft::net {
+    # Nets of the glue block, and the driver of the net that several drive
+    variable glue_nets {sense_long sense_tree bus_enable bus logic_short}
+    variable glue_drivers {bus bus_driver/Z}
+    # Magic paint layer and node label prefix of each LEF routing layer
+    variable layers {
+        li1  {paint locali label li}
+        met1 {paint metal1 label m1}
+        met2 {paint metal2 label m2}
+        met3 {paint metal3 label m3}
+        met4 {paint metal4 label m4}
+        met5 {paint metal5 label m5}
+    }
+    # Node label prefix of each Magic paint type
+    variable paints {locali li metal1 m1 metal2 m2 metal3 m3 metal4 m4 metal5 m5}
+    # Routing layers from the bottom up, with a contact between each pair
+    variable stack {li m1 m2 m3 m4 m5}
+    # Kit resistor model of each layer, for its temperature coefficients
+    variable models {
+        li   sky130_fd_pr__res_generic_l1
+        m1   sky130_fd_pr__res_generic_m1
+        m2   sky130_fd_pr__res_generic_m2
+        m3   sky130_fd_pr__res_generic_m3
+        m4   sky130_fd_pr__res_generic_m4
+        m5   sky130_fd_pr__res_generic_m5
+        mcon mrcl1
+        via1 mrcvia
+        via2 mrcvia2
+        via3 mrcvia3
+        via4 mrcvia4
+    }
+    # Contact types of a saved Magic layout, with the layers they join
+    variable contacts {
+        viali {li m1 mcon}
+        mcon  {li m1 mcon}
+        via1  {m1 m2 via1}
+        via2  {m2 m3 via2}
+        via3  {m3 m4 via3}
+        via4  {m4 m5 via4}
+    }
+}
+
+# Pins of the macros in LEF files
+#
+# Returns macro -> pin -> {direction DIR use USE shapes {{layer x1 y1 x2 y2} ...}}
+# in microns. DIRECTION OUTPUT TRISTATE reads as output.
+proc ::weft::net::lef_pins {paths} {
+    set macros {}
+    foreach path $paths {
+        if {![file readable $path]} {
+            error "cannot read the LEF file $path"
+        }
+        set channel [open $path]
+        set text [::read $channel]
+        close $channel
+
+        set macro ""
+        set pin ""
+        set layer ""
+        set skip ""
+        set number 0
+        foreach line [split $text \n] {
+            incr number
+            set words [regexp -all -inline {[^\s;]+} $line]
+            if {[llength $words] == 0 || [string index [lindex $words 0] 0] eq "#"} {
+                continue
+            }
+            set key [string toupper [lindex $words 0]]
+
+            # Skip obstructions and property blocks
+            if {$skip ne ""} {
+                if {$key eq "END" && [llength $words] == 1 && $skip eq "OBS"} {
+                    set skip ""
+                } elseif {$key eq "END" && [lindex $words 1] eq $skip} {
+                    set skip ""
+                }
+                continue
+            }
+            if {$macro eq ""} {
+                if {$key eq "MACRO"} {
+                    set macro [lindex $words 1]
+                    dict set macros $macro {}
+                } elseif {$key in {PROPERTYDEFINITIONS}} {
+                    set skip $key
+                }
+                continue
+            }
+            if {$pin eq ""} {
+                switch -- $key {
+                    ORIGIN {
+                        if {[lindex $words 1] != 0 || [lindex $words 2] != 0} {
+                            error "LEF file $path line $number: macro $macro has ORIGIN [lrange $words 1 2], and its pin shapes are read as placed at 0 0"
+                        }
+                    }
+                    PIN {
+                        set pin [lindex $words 1]
+                        dict set macros $macro $pin [dict create direction "" use signal shapes {}]
+                        set layer ""
+                    }
+                    OBS {
+                        set skip OBS
+                    }
+                    END {
+                        if {[lindex $words 1] eq $macro} {
+                            set macro ""
+                        }
+                    }
+                }
+                continue
+            }
+            switch -- $key {
+                DIRECTION {
+                    dict set macros $macro $pin direction [string tolower [lindex $words 1]]
+                }
+                USE {
+                    dict set macros $macro $pin use [string tolower [lindex $words 1]]
+                }
+                LAYER {
+                    set layer [lindex $words 1]
+                }
+                RECT {
+                    set numbers [lrange $words 1 end]
+                    if {[string toupper [lindex $numbers 0]] eq "MASK"} {
+                        set numbers [lrange $numbers 2 end]
+                    }
+                    if {[llength $numbers] != 4 || [catch {lmap value $numbers {expr {double($value)}}} numbers]} {
+                        error "LEF file $path line $number: macro $macro pin $pin has a RECT that is not four numbers: [string trim $line]"
+                    }
+                    if {$layer eq ""} {
+                        error "LEF file $path line $number: macro $macro pin $pin has a RECT before any LAYER"
+                    }
+                    dict with macros $macro $pin {
+                        lappend shapes [list $layer {*}$numbers]
+                    }
+                }
+                END {
+                    if {[lindex $words 1] eq $pin} {
+                        if {[dict get $macros $macro $pin direction] eq ""} {
+                            error "LEF file $path: macro $macro pin $pin has no DIRECTION"
+                        }
+                        set pin ""
+                    }
+                }
+            }
+        }
+        if {$macro ne ""} {
+            error "LEF file $path ends inside macro $macro"
+        }
+    }
+    return $macros
+}
+
+# Words of an extraction file line, quotes removed
+proc ::weft::net::words {line} {
+    set words {}
+    foreach {-> quoted plain} [regexp -all -inline {"([^"]*)"|(\S+)} $line] {
+        lappend words [expr {$quoted ne "" ? $quoted : $plain}]
+    }
+    return $words
+}
+
+# Checked number of an extraction file
+proc ::weft::net::number {value} {
+    if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+        error "'$value' is not a number"
+    }
+    return [expr {double($value)}]
+}
+
+# Root of a name in the merged-name table
+proc ::weft::net::root {parentsName name} {
+    upvar 1 $parentsName parents
+    set path {}
+    while {[dict exists $parents $name] && [dict get $parents $name] ne $name} {
+        lappend path $name
+        set name [dict get $parents $name]
+    }
+    foreach step $path {
+        dict set parents $step $name
+    }
+    return $name
+}
+
+# Block extraction: instances, names merged into nets, capacitances
+#
+# Reads TOP.ext as Magic writes it. Capacitances are in farads, lengths in
+# microns. Every name that Magic merges into a net maps to the net's root
+# name in the parents table.
+proc ::weft::net::read_ext {path} {
+    if {![file readable $path]} {
+        error "cannot read the extraction $path"
+    }
+    set channel [open $path]
+    set lines [split [::read $channel] \n]
+    close $channel
+
+    set result [dict create unit {} farad {} instances {} ports {} nodes {} merges {} caps {} substrate {} parents {}]
+    set parents {}
+    set number 0
+    foreach line $lines {
+        incr number
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        set words [words $line]
+        set key [lindex $words 0]
+        try {
+            switch -- $key {
+                scale {
+                    lassign [lrange $words 1 3] rscale cscale lscale
+                    # The third number is the length unit in 1e-8 of the
+                    # style's output unit, which is the micron except in
+                    # the si variant
+                    dict set result farad [expr {[number $cscale] * 1e-18}]
+                    dict set result unit [expr {[number $lscale] * 1e-8}]
+                }
+                style {
+                    if {[string match *(si)* [lindex $words 1]]} {
+                        error "style [lindex $words 1] gives lengths in metres, use a micron style"
+                    }
+                }
+                use {
+                    if {[llength $words] != 9} {
+                        error "a use needs a cell, an instance and six transform numbers"
+                    }
+                    dict set result instances [lindex $words 2] [dict create cell [lindex $words 1] \
+                        transform [lmap value [lrange $words 3 8] {number $value}]]
+                }
+                port {
+                    dict lappend result ports [lindex $words 1]
+                }
+                node - substrate {
+                    if {[llength $words] < 6} {
+                        error "a $key needs a name, a resistance, a capacitance and a place"
+                    }
+                    set name [lindex $words 1]
+                    dict set result nodes $name [number [lindex $words 3]]
+                    if {![dict exists $parents $name]} {
+                        dict set parents $name $name
+                    }
+                    if {$key eq "substrate"} {
+                        dict set result substrate $name
+                    }
+                }
+                merge {
+                    if {[llength $words] < 3} {
+                        error "a merge needs two names"
+                    }
+                    lassign $words -> first second delta
+                    foreach name [list $first $second] {
+                        if {![dict exists $parents $name]} {
+                            dict set parents $name $name
+                        }
+                    }
+                    set a [root parents $first]
+                    set b [root parents $second]
+                    if {$a ne $b} {
+                        dict set parents $a $b
+                    }
+                    if {$delta ne ""} {
+                        dict lappend result merges [list $first [number $delta]]
+                    }
+                }
+                cap {
+                    if {[llength $words] != 4} {
+                        error "a cap needs two names and a value"
+                    }
+                    dict lappend result caps [list [lindex $words 1] [lindex $words 2] [number [lindex $words 3]]]
+                }
+                timestamp - version - tech - resistclasses - attr - abstract - parameters - equiv {}
+                default {
+                    error "unknown record $key"
+                }
+            }
+        } on error {message} {
+            error "$path line $number: $message: [string trim $line]"
+        }
+    }
+    if {[dict get $result unit] eq ""} {
+        error "$path has no scale line"
+    }
+
+    # Point every name straight at its net's root
+    foreach name [dict keys $parents] {
+        dict set parents $name [root parents $name]
+    }
+    dict set result parents $parents
+    return $result
+}
+
+# Network file: nodes, resistors and the lines that cannot be read
+#
+# Reads TOP.res.ext as extresist writes it. A node named twice is one node.
+# The node values are kept as weights for sharing out the capacitance.
+proc ::weft::net::read_res {path} {
+    if {![file readable $path]} {
+        error "cannot read the network file $path"
+    }
+    set channel [open $path]
+    set lines [split [::read $channel] \n]
+    close $channel
+
+    set nodes {}
+    set resistors {}
+    set garbled {}
+    set order {}
+    set number 0
+    set block 0
+    set previous ""
+    foreach line $lines {
+        incr number
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        set words [words $line]
+        set fine 0
+        set key [lindex $words 0]
+        if {$key eq "rnode" && $previous ne "rnode"} {
+            incr block
+        }
+        set previous $key
+
+        # Keep a drive point's node apart from those of other networks
+        # Every network names its drive point res:drive@.
+        foreach i {1 2} {
+            if {$key in {rnode resist} && [lindex $words $i] eq "res:drive@"} {
+                lset words $i "res:drive@$block"
+            }
+        }
+        switch -- $key {
+            rnode {
+                if {[llength $words] == 7 && [string is double -strict [lindex $words 3]]
+                        && [string is integer -strict [lindex $words 4]] && [string is integer -strict [lindex $words 5]]} {
+                    lassign $words -> name -> weight x y
+                    if {[dict exists $nodes $name]} {
+                        dict set nodes $name weight [expr {[dict get $nodes $name weight] + $weight}]
+                    } else {
+                        dict set nodes $name [dict create weight [expr {double($weight)}] x $x y $y]
+                    }
+                    lappend order [list $number $name]
+                    set fine 1
+                }
+            }
+            resist {
+                if {[llength $words] == 4 && ![catch {number [lindex $words 3]} ohms] && $ohms >= 0} {
+                    lappend resistors [list [lindex $words 1] [lindex $words 2] $ohms $number]
+                    lappend order [list $number [lindex $words 1]]
+                    set fine 1
+                }
+            }
+            scale - killnode {
+                set fine 1
+            }
+        }
+        if {!$fine} {
+            lappend garbled [list $number [string trim $line]]
+        }
+    }
+    return [dict create nodes $nodes resistors $resistors garbled $garbled order $order]
+}
+
+# Net name that a network node carries, or nothing for a label node
+proc ::weft::net::base_name {node} {
+    if {[regexp {@[0-9]*$} $node]} {
+        return ""
+    }
+    if {[regexp {^(.*)\.[nt][0-9]+$} $node -> base]} {
+        return $base
+    }
+    return $node
+}
+
+# Layer of a label node's name, or nothing
+proc ::weft::net::label_layer {node} {
+    if {[regexp {^(li|m[1-5])_[0-9]+@$} $node -> layer]} {
+        return $layer
+    }
+    return ""
+}
+
+# Resistor layer from the layers of its two ends, or nothing
+proc ::weft::net::resistor_layer {first second} {
+    variable stack
+    if {$first eq $second} {
+        return $first
+    }
+    set i [lsearch -exact $stack $first]
+    set j [lsearch -exact $stack $second]
+    if {$i < 0 || $j < 0 || abs($i - $j) != 1} {
+        return ""
+    }
+    return [lindex {mcon via1 via2 via3 via4} [expr {min($i, $j)}]]
+}
+
+# Networks of named nets from a Magic extraction
+#
+# The folder holds TOP.ext and TOP.res.ext from nets/extract.tcl. The LEF
+# files give each cell's pin directions and shapes. Options:
+#   -drivers {NET INSTANCE/PIN ...}  the driving pin of a net with several outputs
+#   -supplies NAMES                  nets whose coupling counts as ground
+# Returns NET -> {driver PIN loads {PIN ...} ports NAMES nodes {NODE {x X y Y layer L} ...}
+#   resistors {{NODE NODE OHMS LAYER} ...} capacitors {{NODE OTHER FARADS} ...}}
+# where a PIN is {instance I pin P node N direction D} and OTHER is another
+# net's name, or empty for ground.
+proc ::weft::net::networks {folder top lefs nets args} {
+    set options [dict create -drivers {} -supplies {VPWR VGND VPB VNB}]
+    foreach {key value} $args {
+        if {![dict exists $options $key]} {
+            error "unknown option $key (the options are [join [dict keys $options] {, }])"
+        }
+        dict set options $key $value
+    }
+    set ext [read_ext [file join $folder $top.ext]]
+    set network_path [file join $folder $top.res.ext]
+    set network [read_res $network_path]
+    set macros [lef_pins $lefs]
+    set parents [dict get $ext parents]
+    set instances [dict get $ext instances]
+    set unit [dict get $ext unit]
+    set nodes [dict get $network nodes]
+    set resistors [dict get $network resistors]
+
+    # Join the network nodes into parts by their resistors
+    set parts {}
+    dict for {node entry} $nodes {
+        dict set parts $node $node
+    }
+    set bad {}
+    foreach resistor $resistors {
+        lassign $resistor first second ohms line
+        foreach node [list $first $second] {
+            if {![dict exists $nodes $node]} {
+                lappend bad [list $line "resistor on line $line ends at $node, which is no node"]
+            }
+        }
+        if {[dict exists $nodes $first] && [dict exists $nodes $second]} {
+            set a [root parts $first]
+            set b [root parts $second]
+            if {$a ne $b} {
+                dict set parts $a $b
+            }
+        }
+    }
+
+    # Find the net of each part from the names that its nodes carry
+    set part_net {}
+    dict for {node entry} $nodes {
+        set base [base_name $node]
+        if {$base ne "" && [dict exists $parents $base]} {
+            set part [root parts $node]
+            set net [dict get $parents $base]
+            if {[dict exists $part_net $part] && [dict get $part_net $part] ne $net} {
+                error "$network_path joins nets [dict get $part_net $part] and $net in one network"
+            }
+            dict set part_net $part $net
+        }
+    }
+    set node_net {}
+    dict for {node entry} $nodes {
+        set part [root parts $node]
+        dict set node_net $node [expr {[dict exists $part_net $part] ? [dict get $part_net $part] : ""}]
+    }
+
+    # Fail on a line that cannot be read, naming the net around it
+    foreach entry [concat [dict get $network garbled] $bad] {
+        lassign $entry line text
+        set near ""
+        foreach step [dict get $network order] {
+            lassign $step number node
+            if {[dict exists $node_net $node] && [dict get $node_net $node] ne ""} {
+                set near [dict get $node_net $node]
+                if {$number > $line} {
+                    break
+                }
+            }
+        }
+        set name [expr {$near eq "" ? "an unknown net" : "net $near"}]
+        error "$name: $network_path line $line cannot be read: $text"
+    }
+
+    # Gather the names of each net asked for, and the supplies
+    set roots {}
+    foreach net $nets {
+        if {![dict exists $parents $net]} {
+            error "net $net is not in [file join $folder $top.ext]"
+        }
+        dict set roots [dict get $parents $net] $net
+    }
+    set members {}
+    set supplies {}
+    foreach name [dict get $options -supplies] {
+        if {[dict exists $parents $name]} {
+            dict set supplies [dict get $parents $name] 1
+        }
+    }
+    if {[dict get $ext substrate] ne ""} {
+        dict set supplies [dict get $parents [dict get $ext substrate]] 1
+    }
+    set shown {}
+    dict for {name net} $parents {
+        if {[dict exists $roots $net]} {
+            dict lappend members $net $name
+        }
+        if {[dict exists [dict get $ext nodes] $name] && ![dict exists $shown $net]} {
+            dict set shown $net $name
+        }
+        if {[regexp {^([^/]+)/([^/]+)$} $name -> instance pin] && [dict exists $instances $instance]} {
+            set cell [dict get $instances $instance cell]
+            if {[dict exists $macros $cell $pin] && [dict get $macros $cell $pin use] in {power ground}} {
+                dict set supplies $net 1
+            }
+        }
+    }
+
+    set result {}
+    foreach net $nets {
+        set root [dict get $parents $net]
+        set names [dict get $members $root]
+        set own [lmap node [dict keys $nodes] {expr {[dict get $node_net $node] eq $root ? $node : [continue]}}]
+        if {[llength $own] == 0} {
+            error "net $net has no network in $network_path"
+        }
+
+        # Find the pins and ports of the net
+        set pins {}
+        set ports {}
+        foreach name $names {
+            if {$name in [dict get $ext ports]} {
+                if {![dict exists $nodes $name]} {
+                    error "net $net: port $name is missing from the network"
+                }
+                lappend ports $name
+            }
+            if {![regexp {^([^/]+)/([^/]+)$} $name -> instance pin] || ![dict exists $instances $instance]} {
+                continue
+            }
+            set cell [dict get $instances $instance cell]
+            if {![dict exists $macros $cell $pin]} {
+                error "net $net: $cell has no pin $pin in the LEF files"
+            }
+            if {[dict get $macros $cell $pin use] ne "signal"} {
+                continue
+            }
+            lappend pins [dict create instance $instance pin $pin node $name \
+                direction [dict get $macros $cell $pin direction]]
+        }
+        set outputs [lmap pin $pins {expr {[dict get $pin direction] eq "output" ? [dict get $pin node] : [continue]}}]
+        if {[dict exists [dict get $options -drivers] $net]} {
+            set driver [dict get $options -drivers $net]
+            if {$driver ni $outputs} {
+                error "net $net: $driver is not an output pin of the net ([join $outputs {, }])"
+            }
+        } elseif {[llength $outputs] == 1} {
+            set driver [lindex $outputs 0]
+        } elseif {[llength $outputs] == 0} {
+            error "net $net has no output pin to drive it"
+        } else {
+            error "net $net has [llength $outputs] output pins ([join $outputs {, }]), name the driving one with -drivers"
+        }
+        set loads {}
+        foreach pin $pins {
+            set node [dict get $pin node]
+            set role [expr {$node eq $driver ? "driver" : "load pin"}]
+            if {![dict exists $nodes $node] || [dict get $node_net $node] ne $root} {
+                error "net $net: $role $node is missing from the network"
+            }
+            if {$node eq $driver} {
+                set driving $pin
+            } else {
+                lappend loads $pin
+            }
+        }
+        if {[llength $loads] == 0 && [llength $ports] == 0} {
+            error "net $net has no load pin"
+        }
+
+        # Place each node on a layer
+        # A label node names its layer and a pin node has its pin's layer.
+        # Any other node takes the layer that most of its neighbours have,
+        # once at least two have one, since a node beside a contact has only
+        # one neighbour across it. Where that settles no more nodes, one node
+        # whose placed neighbours all share a layer takes it, and the count
+        # starts again. Placing one at a time keeps two nodes on either side
+        # of a missing contact label from each taking a different layer.
+        set layer {}
+        set neighbours {}
+        foreach node $own {
+            dict set neighbours $node {}
+            set known [label_layer $node]
+            if {$known ne ""} {
+                dict set layer $node $known
+            }
+        }
+        foreach pin $pins {
+            set cell [dict get $instances [dict get $pin instance] cell]
+            set shape [lindex [dict get $macros $cell [dict get $pin pin] shapes] 0]
+            dict set layer [dict get $pin node] [dict get $weft::net::layers [lindex $shape 0] label]
+        }
+        set own_resistors {}
+        foreach resistor $resistors {
+            lassign $resistor first second
+            if {[dict get $node_net $first] eq $root} {
+                lappend own_resistors $resistor
+                dict lappend neighbours $first $second
+                dict lappend neighbours $second $first
+            }
+        }
+        foreach node $own {
+            dict set neighbours $node [lsort -unique [dict get $neighbours $node]]
+        }
+        set relaxed 0
+        while {1} {
+            set placed {}
+            foreach node $own {
+                if {[dict exists $layer $node]} {
+                    continue
+                }
+                set counts {}
+                foreach other [dict get $neighbours $node] {
+                    if {[dict exists $layer $other]} {
+                        dict incr counts [dict get $layer $other]
+                    }
+                }
+                lassign [lsort -stride 2 -index 1 -integer -decreasing $counts] best most -> next
+                if {$best eq ""} {
+                    continue
+                }
+                if {$relaxed ? [dict size $counts] == 1 : $most >= 2 && ($next eq "" || $most > $next)} {
+                    lappend placed $node $best
+                    if {$relaxed} {
+                        break
+                    }
+                }
+            }
+            if {[llength $placed] > 0} {
+                dict for {node best} $placed {
+                    dict set layer $node $best
+                }
+                set relaxed 0
+            } elseif {$relaxed} {
+                break
+            } else {
+                set relaxed 1
+            }
+        }
+
+        # Gather the nodes on each pin's shapes into the pin's node
+        # The cell's own netlist holds the pin shape from its port inwards,
+        # so the network ends where the wire reaches the pin. A node within
+        # one unit of the shape joins it, since the labels beside a contact
+        # stand one unit outside it.
+        set merged {}
+        foreach node $own {
+            dict set merged $node $node
+        }
+        foreach pin $pins {
+            set instance [dict get $pin instance]
+            set cell [dict get $instances $instance cell]
+            lassign [dict get $instances $instance transform] a b c d e f
+            foreach shape [dict get $macros $cell [dict get $pin pin] shapes] {
+                lassign $shape shape_layer px1 py1 px2 py2
+                if {![dict exists $weft::net::layers $shape_layer]} {
+                    continue
+                }
+                set label [dict get $weft::net::layers $shape_layer label]
+                set xs [list [expr {($a * $px1 + $b * $py1) / $unit + $c}] [expr {($a * $px2 + $b * $py2) / $unit + $c}]]
+                set ys [list [expr {($d * $px1 + $e * $py1) / $unit + $f}] [expr {($d * $px2 + $e * $py2) / $unit + $f}]]
+                set x1 [tcl::mathfunc::min {*}$xs]
+                set x2 [tcl::mathfunc::max {*}$xs]
+                set y1 [tcl::mathfunc::min {*}$ys]
+                set y2 [tcl::mathfunc::max {*}$ys]
+                foreach node $own {
+                    set x [dict get $nodes $node x]
+                    set y [dict get $nodes $node y]
+                    if {[dict exists $layer $node] && [dict get $layer $node] eq $label
+                            && $x >= $x1 - 1 && $x <= $x2 + 1 && $y >= $y1 - 1 && $y <= $y2 + 1} {
+                        dict set merged $node [dict get $pin node]
+                    }
+                }
+            }
+        }
+
+        # Give each resistor its layer
+        set net_resistors {}
+        foreach resistor $own_resistors {
+            lassign $resistor first second ohms line
+            set ends [list [dict get $merged $first] [dict get $merged $second]]
+            if {[lindex $ends 0] eq [lindex $ends 1]} {
+                continue
+            }
+            foreach node [list $first $second] {
+                if {![dict exists $layer $node]} {
+                    error "net $net: the layer of the resistor between $first and $second (line $line) can't be found, $node has no layer"
+                }
+            }
+            set kind [resistor_layer [dict get $layer $first] [dict get $layer $second]]
+            if {$kind eq ""} {
+                error "net $net: the resistor between $first ([dict get $layer $first]) and $second ([dict get $layer $second]) on line $line joins layers that no contact joins"
+            }
+            lappend net_resistors [list {*}$ends $ohms $kind]
+        }
+
+        # Add up the weights of the nodes left
+        set weights {}
+        set total 0.0
+        foreach node $own {
+            set target [dict get $merged $node]
+            if {![dict exists $weights $target]} {
+                dict set weights $target 0.0
+            }
+            dict set weights $target [expr {[dict get $weights $target] + [dict get $nodes $node weight]}]
+            set total [expr {$total + [dict get $nodes $node weight]}]
+        }
+
+        # Drop label nodes at the ends of branches
+        # A label beside a contact can sit on a pad's margin or on a collar
+        # beyond the pin, a stub that carries no current. Its weight moves to
+        # the node it hangs from.
+        set kept [lsort -unique [dict values $merged]]
+        while {1} {
+            set links {}
+            foreach resistor $net_resistors {
+                lassign $resistor first second
+                dict lappend links $first $second
+                dict lappend links $second $first
+            }
+            set leaf ""
+            foreach node $kept {
+                if {[regexp {@[0-9]*$} $node] && [dict exists $links $node]
+                        && [llength [lsort -unique [dict get $links $node]]] == 1} {
+                    set leaf $node
+                    break
+                }
+            }
+            if {$leaf eq ""} {
+                break
+            }
+            set stem [lindex [dict get $links $leaf] 0]
+            dict set weights $stem [expr {[dict get $weights $stem] + [dict get $weights $leaf]}]
+            dict unset weights $leaf
+            set kept [lsearch -all -inline -exact -not $kept $leaf]
+            set net_resistors [lmap resistor $net_resistors {
+                expr {$leaf in [lrange $resistor 0 1] ? [continue] : $resistor}
+            }]
+        }
+        set net_nodes {}
+        foreach node $kept {
+            dict set net_nodes $node [dict create x [expr {[dict get $nodes $node x] * $unit}] \
+                y [expr {[dict get $nodes $node y] * $unit}] layer [dict get $layer $node]]
+        }
+
+        # Share out the capacitance to ground and to each other net
+        # Magic gives each node a weight in proportion to its area, and
+        # the weights of a net add up to its coupling alone. The totals
+        # therefore come from TOP.ext and the weights only share them out.
+        set ground 0.0
+        set coupling {}
+        set names_set {}
+        foreach name $names {
+            dict set names_set $name 1
+            if {[dict exists [dict get $ext nodes] $name]} {
+                set ground [expr {$ground + [dict get $ext nodes $name]}]
+            }
+        }
+        foreach merge [dict get $ext merges] {
+            lassign $merge name delta
+            if {[dict exists $names_set $name]} {
+                set ground [expr {$ground + $delta}]
+            }
+        }
+        foreach cap [dict get $ext caps] {
+            lassign $cap first second value
+            set a [dict get $parents $first]
+            set b [dict get $parents $second]
+            if {$a eq $b || ($a ne $root && $b ne $root)} {
+                continue
+            }
+            set other [expr {$a eq $root ? $b : $a}]
+            if {[dict exists $supplies $other]} {
+                set ground [expr {$ground + $value}]
+            } else {
+                set shown_name [expr {[dict exists $shown $other] ? [dict get $shown $other] : $other}]
+                if {![dict exists $coupling $shown_name]} {
+                    dict set coupling $shown_name 0.0
+                }
+                dict set coupling $shown_name [expr {[dict get $coupling $shown_name] + $value}]
+            }
+        }
+        if {$total <= 0} {
+            error "net $net: the network's node weights add up to $total, so its capacitance can't be shared out"
+        }
+        set farad [dict get $ext farad]
+        set capacitors {}
+        dict for {node weight} $weights {
+            if {$weight == 0} {
+                continue
+            }
+            set share [expr {$weight / $total}]
+            lappend capacitors [list $node "" [expr {$ground * $share * $farad}]]
+            dict for {other value} $coupling {
+                lappend capacitors [list $node $other [expr {$value * $share * $farad}]]
+            }
+        }
+
+        dict set result $net [dict create driver $driving loads $loads ports $ports nodes $net_nodes \
+            resistors $net_resistors capacitors $capacitors]
+    }
+    return $result
+}
+
+# Temperature coefficients of each layer from the kit's resistor models
+#
+# Reads models_resistors.spice of the kit's combined models at run time.
+# Returns LAYER -> {model NAME tc1 TC1 tc2 TC2 tref TREF}.
+proc ::weft::net::coefficients {{path ""}} {
+    variable models
+    if {$path eq ""} {
+        set path [file join [weft::corners::model_folder] continuous models_resistors.spice]
+    }
+    if {![file readable $path]} {
+        error "cannot read the resistor models $path"
+    }
+    set channel [open $path]
+    set text [::read $channel]
+    close $channel
+    regsub -all {\n\+} $text " " text
+
+    set params {}
+    set cards {}
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {[regexp -nocase {^\.param\s+(.*)$} $line -> rest]} {
+            foreach {-> name value} [regexp -all -inline {([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\{[^\}]*\}|[^\s=]+)} $rest] {
+                dict set params [string tolower $name] $value
+            }
+        } elseif {[regexp -nocase {^\.model\s+(\S+)\s+r\s+(.*)$} $line -> name rest]} {
+            set card {}
+            foreach {-> key value} [regexp -all -inline {([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\{[^\}]*\}|[^\s=]+)} $rest] {
+                dict set card [string tolower $key] $value
+            }
+            dict set cards [string tolower $name] $card
+        }
+    }
+
+    set result {}
+    dict for {layer model} $models {
+        if {![dict exists $cards $model]} {
+            error "$path has no resistor model $model for layer $layer"
+        }
+        set card [dict get $cards $model]
+        set entry [dict create model $model]
+        foreach key {tc1 tc2 tref} {
+            if {![dict exists $card $key]} {
+                error "$path: model $model of layer $layer has no $key"
+            }
+            set value [string trim [dict get $card $key] "{}\" "]
+            if {![string is double -strict $value]} {
+                set name [string tolower $value]
+                if {![dict exists $params $name]} {
+                    error "$path: model $model of layer $layer takes $key from $value, which no .param sets"
+                }
+                set value [string trim [dict get $params $name] "{}\" "]
+            }
+            if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+                error "$path: model $model of layer $layer has $key '$value', which is not a number"
+            }
+            dict set entry $key [expr {double($value)}]
+        }
+        dict set result $layer $entry
+    }
+    return $result
+}
+
+# Factor of a layer's resistance at a temperature in degrees Celsius
+#
+# Magic's sheet and contact resistances are the kit's nominal values, which
+# the kit's model cards state at their tref, so tref is the nominal
+# temperature.
+proc ::weft::net::temperature_factor {coefficients layer celsius} {
+    if {![dict exists $coefficients $layer]} {
+        error "no temperature coefficients for layer $layer"
+    }
+    dict with coefficients $layer {
+        set delta [expr {double($celsius) - $tref}]
+        return [expr {1.0 + $tc1 * $delta + $tc2 * $delta * $delta}]
+    }
+}
+
+# Networks with every resistor scaled to a corner's temperature
+#
+# The temperature is a corner name or degrees Celsius.
+proc ::weft::net::at_temperature {networks temperature coefficients} {
+    if {![string is double -strict $temperature]} {
+        set temperature [dict get [weft::corners::parse $temperature] temp]
+    }
+    dict for {net network} $networks {
+        set scaled {}
+        foreach resistor [dict get $network resistors] {
+            lassign $resistor first second ohms layer
+            if {![dict exists $coefficients $layer]} {
+                error "net $net: no temperature coefficients for layer $layer of the resistor between $first and $second"
+            }
+            lappend scaled [list $first $second [expr {$ohms * [temperature_factor $coefficients $layer $temperature]}] $layer]
+        }
+        dict set networks $net resistors $scaled
+    }
+    return $networks
+}
+
+# Total wire resistance and capacitance of each net, in ohms and farads
+# The capacitance counts coupling to other nets as well as to ground.
+proc ::weft::net::totals {networks} {
+    set result [dict create]
+    dict for {net network} $networks {
+        set ohms 0.0
+        foreach resistor [dict get $network resistors] {
+            set ohms [expr {$ohms + [lindex $resistor 2]}]
+        }
+        set farads 0.0
+        foreach capacitor [dict get $network capacitors] {
+            set farads [expr {$farads + [lindex $capacitor 2]}]
+        }
+        if {[llength [dict get $network resistors]] == 0 && [llength [dict get $network capacitors]] == 0} {
+            error "net $net has neither a resistor nor a capacitor"
+        }
+        dict set result $net [dict create resistance $ohms capacitance $farads \
+            loads [llength [dict get $network loads]] resistors [llength [dict get $network resistors]]]
+    }
+    return $result
+}
+
+# LEF files that the glue block's extraction reads
+proc ::weft::net::glue_lefs {root} {
+    set kit [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd]
+    set lefs [list [file join $kit techlef sky130_fd_sc_hd__nom.tlef] [file join $kit lef sky130_fd_sc_hd.lef]]
+    foreach path [lsort [glob -directory [file join $root cells] */*.lef]] {
+        lappend lefs $path
+    }
+    return $lefs
+}
+
+# Lines of each glue net's totals at a corner, from its variant's extraction
+proc ::weft::net::glue_lines {root corner folder} {
+    variable glue_nets
+    variable glue_drivers
+    set parts [weft::corners::parse $corner]
+    set variant [dict get $parts extraction]
+    set run [file join $folder $variant]
+    if {![file readable [file join $run glue.res.ext]]} {
+        error "$corner: no extraction of variant $variant in $run (make nets)"
+    }
+    set networks [networks $run glue [glue_lefs $root] $glue_nets -drivers $glue_drivers]
+    set totals [totals [at_temperature $networks $corner [coefficients]]]
+    set lines {}
+    foreach net $glue_nets {
+        set driver [dict get $networks $net driver]
+        dict with totals $net {
+            lappend lines [format "%-10s %-8s %4g C  %-12s %-28s %2d loads  R %8.1f ohm in %3d resistors  C %7.2f fF" \
+                $corner $variant [dict get $parts temp] $net "[dict get $driver instance]/[dict get $driver pin]" $loads \
+                $resistance $resistors [expr {$capacitance * 1e15}]]
+        }
+    }
+    return $lines
+}
+
+# Longest resistor of a layer in a network, with its length from its end
+# nodes, which must lie on one straight track
+proc ::weft::net::longest_wire {net network layer} {
+    set found {}
+    foreach resistor [dict get $network resistors] {
+        if {[lindex $resistor 3] eq $layer && ($found eq "" || [lindex $resistor 2] > [lindex $found 2])} {
+            set found $resistor
+        }
+    }
+    if {$found eq ""} {
+        error "net $net has no $layer resistor"
+    }
+    lassign $found first second ohms
+    foreach node [list $first $second] {
+        if {![dict exists $network nodes $node x]} {
+            error "net $net: node $node of its longest $layer resistor has no place"
+        }
+    }
+    set dx [expr {abs([dict get $network nodes $first x] - [dict get $network nodes $second x])}]
+    set dy [expr {abs([dict get $network nodes $first y] - [dict get $network nodes $second y])}]
+    if {min($dx, $dy) > 0.5} {
+        error "net $net: its longest $layer resistor runs from $first to $second off one track ($dx by $dy um)"
+    }
+    return [dict create from $first to $second ohms $ohms length [expr {max($dx, $dy)}]]
+}
+
+# Resistance of a wire of the kit's resistor model at temperatures, in a
+# batch ngspice run of its own in a folder
+proc ::weft::net::kit_wire {run model width length temperatures} {
+    file mkdir $run
+    set channel [open [file join $run .spiceinit] w]
+    puts $channel "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
+    close $channel
+    set lines [list "* Kit wire $model of $width by $length um" {*}[weft::measure::model_cards Ktt] \
+        "rwire a 0 $model w=$width l=$length" "vsense a 0 1" ".control" "foreach celsius $temperatures" \
+        "  option temp = \$celsius" "  op" "  let ohms = -1 / i(vsense)" "  echo \"@R \$celsius \$&ohms\"" \
+        "end" "quit" ".endc" ".end"]
+    set channel [open [file join $run wire.sp] w]
+    puts $channel [join $lines \n]
+    close $channel
+    global env
+    set saved [array get env SPICE_USERINIT_DIR]
+    set env(SPICE_USERINIT_DIR) $run
+    set here [pwd]
+    cd $run
+    try {
+        set output [exec ngspice -b wire.sp 2>@1]
+    } finally {
+        unset env(SPICE_USERINIT_DIR)
+        array set env $saved
+        cd $here
+    }
+    set values [weft::ngspice::results [split $output \n]]
+    set result [dict create]
+    foreach celsius $temperatures {
+        dict set result $celsius [weft::measure::number $values $celsius "kit wire $model"]
+    }
+    return $result
+}

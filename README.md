@@ -24,6 +24,7 @@ You need the tools below on your PATH, and `PDK_ROOT` set to the folder that hol
 | Magic and Netgen | drawing, extraction and LVS of the cells |
 | KLayout | the sky130 DRC deck |
 | OpenSTA (`sta`) and Yosys | reading the written Liberty |
+| OpenROAD | placing and routing the glue block |
 | `signoff` | the project's sign-off command |
 
 `signoff` judges what the project builds. It simulates the extracted cells again and compares them with the written Liberty. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failed only on items of the pending list, `signoff/pending`, and is not signed off.
@@ -121,6 +122,40 @@ A CCS model is proven on a net, never assumed. `tests/cases/nets/` holds nets wr
 
 OpenSTA's slew at the load pin is printed and not bounded, because one pin capacitance for each edge can't give both the delay and the load-pin slew of a receiver. OpenSTA falls back to the NLDM tables with no message when a slew or load lies outside a CCS table's axes, so every `prima` run reads the `ccs_dcalc` debug trace (`weft::sta::evidence`). Each timed driver arc and edge, three-state enable arcs included, must have a trace line that names the cell and edge with its pin node, and the slew and load of the arc, read from `report_dcalc`, must lie within the axes of its output current vectors. A missing line, a garbled line or a value outside the axes fails the run. Every load pin of a SPEF that the project writes is joined to its net by a resistor, because `prima` gives a pin that is no node of the network no capacitance.
 
+## Glue block
+
+The models are proven on routed wires in the block `glue` (`nets/glue.v`), 19 own cells that use every cell of the library:
+
+| Net | Driver | Loads | Routed length (µm) |
+|---|---|---|---|
+| `sense_long` | `sense_driver`, `weft_inv_1` | `sense_repeater`, `weft_inv_4` | 1518.20, met1 1501.20 and met2 17.00 |
+| `sense_tree` | `sense_repeater`, `weft_inv_4` | `enable_driver` and `sense_receiver`, `weft_inv_2`, on two branches | 1960.90, met1 1939.82 and met2 21.08 |
+| `bus_enable` | `enable_driver`, `weft_inv_2` | `TE_B` of eight `weft_ebufn_1` | 32.89 |
+| `bus` | `bus_driver`, `weft_ebufn_1`, enabled by `bus_enable`, and three parked ones whose `TE_B` port `park_enable_b` is held high | `bus_load_1` and `bus_load_2`, `weft_inv_1` | 276.91 |
+| `logic_short` | `logic_nand`, `weft_nand2_1` | `logic_nor`, `weft_nor2_1` | 2.18 |
+
+The timed path runs from port `sense_in` through `sense_long`, `sense_tree`, `bus_enable` (to `TE_B` of `bus_driver`) and `bus` to port `bus_out`. `make glue` runs `nets/place_route.tcl` in OpenROAD: twenty `unithd` rows 2 mm wide, the kit's tap cells every 14 µm, each own cell at a fixed row and site written in the script, the power grid of the sky130hd platform with one `VPWR` and one `VGND` pin, signal pins on met2 at the edges, global and detailed routing on met1 and met2 (the run stops on any detailed route violation), and the kit's fill cells on every empty site. It writes `build/glue/routed.odb`, `routed.def` and `routed.v`, and measures each net's routed length from the database into `build/glue/lengths.txt` (the lengths above, `make glue` at commit bd40bef). `nets/def2gds.tcl` then has Magic read the DEF with the cells' layouts and write `build/glue/glue.gds`, on which the sign-off `routed` check of `signoff/weft.toml` runs DRC and LVS.
+
+### Wire networks
+
+`make nets` extracts the routed block once for each RC variant of the CI corners, each in a run folder of its own (`build/nets/VARIANT/`) side by side under `make -j`, and `make nets-all` extracts all five (`typical`, `hrhc`, `lrlc`, `hrlc`, `lrhc`, Magic's `ngspice()` extraction style and its variants). `nets/extract.tcl` has Magic read the technology LEF, the kit's LEF and the own cells' LEFs, so that each network ends at the pin shapes, since the cells' own extracted netlists hold their insides. It reads the routed DEF, puts a node label on every wire beside each contact, because `extresist` otherwise joins the resistors on either side of a contact into one, and a drive label on one output pin of each net, without which a net of a block with no devices gets no network. It then runs `extract all` and `extresist` on the five nets. Magic ends a failed script with exit status 0, so the script exits 1 on any error, and the make rule also requires the network file.
+
+`tcl/weft/net.tcl` reads `glue.ext` and `glue.res.ext`, not the `ext2spice` netlist, which renames the pin nodes of this hierarchy to the net's name and so shorts them together. Each net comes out with its driver pin, its load pins (from the LEF pin directions; `bus`, with four drivers, names `bus_driver/Z`), its nodes with their places, its resistors and its capacitors to ground or to another net. Nodes on a pin shape are joined into the pin node. A node's capacitance is the node's share of the net's total in `glue.ext`, with coupling to the supplies counted as ground. A net whose driver or a load pin is missing, a line that does not parse and a resistor whose layer can't be found each stop the reader with the net named.
+
+Magic's network does not name a resistor's layer, so the reader finds it from the nodes. A label node's name gives its layer and a pin node takes its pin's LEF layer. Any other node takes the layer that most of its neighbours have, once two have one, and otherwise the layer of neighbours that all agree. A resistor whose ends lie on adjacent layers is that contact (`mcon`, `via1` to `via4`), and any other takes the layer its ends share. On the glue block every contact resistor comes out at the kit's value (`mcon` 9.3 Ω, `via1` 4.5 Ω).
+
+Each resistor is scaled to the corner's temperature with the `tc1` and `tc2` of its layer's resistor model in the kit's `libs.tech/combined` files, read at run time, about the model's `tref` of 30 °C, at which Magic's sheet and contact resistances are taken to hold. `bin/weft nets CORNER ...` prints each net's total resistance and capacitance (coupling included) at the corner's variant and temperature. From `make nets` at the commit that added it:
+
+| Net | `GtKttTtVt` (typical, 27 °C) | `GtKssThVl` (hrhc, 125 °C) | `GtKhlTtVl` (hrlc, 27 °C) | `GtKlhTtVl` (lrhc, 27 °C) |
+|---|---|---|---|---|
+| `sense_long` | 1369.7 Ω, 131.57 fF | 2132.3 Ω, 138.64 fF | 1632.6 Ω, 112.24 fF | 1134.6 Ω, 138.64 fF |
+| `sense_tree` | 1783.7 Ω, 185.89 fF | 2804.0 Ω, 199.45 fF | 2154.4 Ω, 161.42 fF | 1470.9 Ω, 199.45 fF |
+| `bus_enable` | 117.7 Ω, 4.97 fF | 289.8 Ω, 5.86 fF | 265.6 Ω, 4.52 fF | 39.6 Ω, 5.86 fF |
+| `bus` | 321.8 Ω, 39.24 fF | 600.3 Ω, 45.51 fF | 495.0 Ω, 38.29 fF | 224.3 Ω, 45.51 fF |
+| `logic_short` | 20.3 Ω, 0.49 fF | 51.1 Ω, 0.58 fF | 47.9 Ω, 0.42 fF | 4.7 Ω, 0.58 fF |
+
+The short nets are mostly contacts, whose resistance moves most between the variants. Step `wire_temperature` (`tests/wire_temperature.tcl`) takes the longest met1 resistor of `sense_long` in the typical extraction, 1493.9 µm, and compares it at 125 °C and −40 °C with the kit's `sky130_fd_pr__res_generic_m1` of the same length and 0.14 µm width in a second ngspice run. Against each one's 30 °C value the two agree within 0.25 %, and the step fails beyond 1 %. In ohms the extraction lies 28 % below the model at both temperatures, because the kit's model narrows a drawn 0.14 µm wire by 0.039 µm and Magic's sheet resistance does not. That gap is not corrected and stands on the pending list as `plan:glue:wire_width`.
+
 ## Three-state arcs
 
 The sign-off arcs check simulates a three-state output's arcs with the load index outside the pin, while the tables hold the index less the pin's own capacitance, as OpenSTA times them, so its `weft_ebufn_1` items fail and stand on the pending list as `tool:` rows. Step `output_replay` (`tests/replay.tcl output`) stands in: it simulates every data and enable arc of a three-state output again at the first load index and at the centre of the first load interval, at the middle slew, and holds delay and transition within 5 % or 2 ps. The sign-off check does not simulate `three_state_disable` arcs, so step `disable` (`tests/replay.tcl disable`) simulates each again at one grid point and one point between. The disable tables follow the 100 kΩ pull's RC more than the cell, and the level that the driver holds against it sags by up to 12 % of the swing at `GtKssThVl`.
@@ -146,6 +181,7 @@ Each cell's Verilog model, `cells/CELL/CELL.v`, is written by `make verilog` fro
 | `templates/` | SPICE deck templates |
 | `corners/` | corner names, their generator and the generated `corners.spi` |
 | `cells/` | one folder for each cell: schematic, Magic script, layout, LEF and Verilog model |
+| `nets/` | the glue block: netlist, placement and routing, GDS and extraction scripts |
 | `char/` | the library descriptions of the own cells (`weft.tcl`) and of the kit's (`kit.tcl`), and the grids they share (`grids.tcl`) |
 | `sta/` | OpenSTA scripts |
 | `signoff/` | sign-off configurations, the locked limits and `pending` |
