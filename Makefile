@@ -93,9 +93,10 @@ nets-all: $(VARIANTS:%=build/nets/%/glue.res.ext)
 
 build/nets/%/glue.res.ext: build/glue/routed.def nets/extract.tcl tcl/weft/net.tcl $(foreach cell,$(CELLS),cells/$(cell)/$(cell).lef)
 	rm -rf build/nets/$*
+	mkdir -p build/nets/$*
 	$(LAUNCH) magic -dnull -noconsole -rcfile $(MAGIC_RC) nets/extract.tcl input=build/glue/routed.def top=glue \
-		variant=$* folder=build/nets/$* "lefs=$(GLUE_LEFS)" "nets=$(GLUE_NETS)" < /dev/null > build/nets/$*.log 2>&1 \
-		|| { tail -20 build/nets/$*.log; exit 1; }
+		variant=$* folder=build/nets/$* "lefs=$(GLUE_LEFS)" "nets=$(GLUE_NETS)" < /dev/null > build/nets/$*/extract.log 2>&1 \
+		|| { tail -20 build/nets/$*/extract.log; exit 1; }
 	test -s $@
 
 # The kit's layouts, extracted with their capacitances

@@ -144,7 +144,7 @@ The timed path runs from port `sense_in` through `sense_long`, `sense_tree`, `bu
 
 Magic's network does not name a resistor's layer, so the reader finds it from the nodes. A label node's name gives its layer and a pin node takes its pin's LEF layer. Any other node takes the layer that most of its neighbours have, once two have one, and otherwise the layer of neighbours that all agree. A resistor whose ends lie on adjacent layers is that contact (`mcon`, `via1` to `via4`), and any other takes the layer its ends share. On the glue block every contact resistor comes out at the kit's value (`mcon` 9.3 Ω, `via1` 4.5 Ω).
 
-Each resistor is scaled to the corner's temperature with the `tc1` and `tc2` of its layer's resistor model in the kit's `libs.tech/combined` files, read at run time, about the model's `tref` of 30 °C, at which Magic's sheet and contact resistances are taken to hold. `bin/weft nets CORNER ...` prints each net's total resistance and capacitance (coupling included) at the corner's variant and temperature. From `make nets` at the commit that added it:
+Each resistor is scaled to the corner's temperature with the `tc1` and `tc2` of its layer's resistor model in the kit's `libs.tech/combined` files, read at run time, about the model's `tref` of 30 °C, at which Magic's sheet and contact resistances are taken to hold. `bin/weft nets CORNER ...` prints each net's total resistance and capacitance (coupling included) at the corner's variant and temperature. From `make nets` at commit 16db587:
 
 | Net | `GtKttTtVt` (typical, 27 °C) | `GtKssThVl` (hrhc, 125 °C) | `GtKhlTtVl` (hrlc, 27 °C) | `GtKlhTtVl` (lrhc, 27 °C) |
 |---|---|---|---|---|
