@@ -227,7 +227,7 @@ kit's metal resistor model, and the others hold for the plan as it stands.
        second ngspice run: against each one's 30 °C value within 0.21 % at
        125 °C and 0.25 % at −40 °C. ``tests/unit/net.test`` net-10 holds
        the scaling to the hand formula with unequal coefficients. The SPEF
-       and the reference run: ``plan:glue:wire_temperature``. The absolute
+       and the reference run: ``plan:net:wire_temperature``. The absolute
        gap: U7.
    * - R15
      - ``Z`` arcs store the current into the external capacitor, index less
