@@ -23,7 +23,7 @@ LIBS := $(foreach corner,$(CI_CORNERS),build/liberty/$(corner)/weft__$(corner).l
 KIT_LIB := build/liberty/kit/$(KIT_CORNER)/kit__$(KIT_CORNER).lib
 SAMPLES := build/samples/weft__GtKttTtVt.lib build/samples/weft_ccs__GtKttTtVt.lib
 
-.PHONY: all lib libs kit kit-reference samples extract glue nets nets-all views corners verilog unit test clean
+.PHONY: all lib libs kit kit-reference samples extract glue nets nets-all spef views corners verilog unit test clean
 
 # Remove a target whose recipe fails, so a half-written Liberty or cache is
 # never taken as up to date
@@ -99,6 +99,18 @@ build/nets/%/glue.res.ext: build/glue/routed.def nets/extract.tcl tcl/weft/net.t
 		|| { tail -20 build/nets/$*/extract.log; exit 1; }
 	test -s $@
 
+# SPEF of the glue block at each CI corner: the detailed nets, and the
+# reduced ones for each edge at the load pins. They hang on the networks
+# and the corner, and the reduced ones on the measurement cache that gives
+# the receivers, so a change to the Liberty writer remakes none of them.
+SPEF_SOURCES := tcl/weft/net.tcl tcl/weft/reduce.tcl tcl/weft/spef.tcl corners/names.tcl
+spef: $(foreach corner,$(CI_CORNERS),build/spef/$(corner)/glue.spef build/spef/$(corner)/glue_rise.spef)
+
+build/spef_rules.mk: char/weft.tcl char/grids.tcl corners/names.tcl bin/weft $(EXTRACTED)
+	mkdir -p build
+	bin/weft spef-rules $(CI_CORNERS) > $@.part
+	mv $@.part $@
+
 # The kit's layouts, extracted with their capacitances
 $(KIT_EXTRACTED) &: signoff/kit.toml signoff/kit.limits.toml
 	signoff extract signoff/kit.toml $(KIT_CELLS)
@@ -133,7 +145,7 @@ build/kit_rules.mk: char/kit.tcl char/grids.tcl corners/names.tcl bin/weft $(KIT
 	mv $@.part $@
 
 ifeq ($(filter clean unit test views corners glue nets nets-all,$(MAKECMDGOALS)),)
-include build/rules.mk build/kit_rules.mk
+include build/rules.mk build/kit_rules.mk build/spef_rules.mk
 endif
 
 unit:

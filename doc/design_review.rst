@@ -155,7 +155,12 @@ First review
      - moderate
      - The reduction adds each load pin's capacitance for the edge, and a
        reduced SPEF is written for each corner and edge.
-     - Not built: ``plan:net:reduction``.
+     - ``weft::net::load_pins`` adds each load pin's capacitance for the
+       edge, from the measurement cache, and ``bin/weft spef CORNER
+       -reduced`` writes ``glue_rise.spef`` and ``glue_fall.spef``.
+       ``tests/unit/reduce.test`` reduce-8 (a 2 fF pin moves y1 by 2 fF and
+       each Elmore delay by its path resistance times 2 fF) and reduce-16 to
+       reduce-19 (rise and fall values, parked outputs, failures).
    * - R10
      - A Liberty with ``voltage_map (VPWR, 1.7)`` reads silently, but
        ``prima`` and ``ccs_ceff`` stop with "VDD not defined in library".
@@ -256,7 +261,12 @@ kit's metal resistor model, and the others hold for the plan as it stands.
      - serious
      - The reduced SPEF adds the enabled driver's ``C_Z`` to C2, run 3's pi
        leaves it out, and ``bus_reduced_delay`` bounds the reduced timing.
-     - Not built: ``plan:net:reduced_three_state``.
+     - ``weft::net::glue_reductions`` adds ``bus_driver``'s ``C_Z`` from the
+       measurement cache to C2 of ``bus`` (16.92 fF at ``GtKttTtVt``, 1.31 fF
+       of it ``C_Z``, ``make spef`` at commit @SPEF@), ``tests/unit/reduce.test`` reduce-9 and
+       reduce-10 hold ``-c_z`` to C2 alone, and ``tests/pi_check.tcl`` runs
+       the pi without it. The bound on the reduced delay:
+       ``plan:bench:bus_reduced_delay``.
    * - R18
      - On a 1.5 ns path the 10 % bound is about 150 ps, which hides a wrong
        buffer stage after ``bus_enable``, and no row bounds OpenSTA's
@@ -297,7 +307,15 @@ kit's metal resistor model, and the others hold for the plan as it stands.
      - ``sta/read_reduced.tcl`` loads the reduced models with
        ``sta::set_pi_model`` and ``sta::set_elmore`` in one session for each
        edge, and fails when ``report_net`` still shows a range.
-     - Not built: ``plan:sta:read_reduced``.
+     - ``sta/read_reduced.tcl`` reads back the stored pi and every Elmore
+       delay on both edges. A correctly loaded net still shows a range in
+       ``report_net``, since OpenSTA reports the pi less the edge's pin
+       capacitance, so the script fails on a range wider than the pins'
+       own. ``tests/unit/spef.test`` spef-14 (the 12 fF, 0.6 kΩ, 10 fF pi on
+       both edges, arrivals within 0.1 % of the same pi as a detailed net)
+       and spef-15 (plain ``read_spef`` shows 0 to 20 fF, the fall is timed
+       on the 2 fF pin alone, 15.9 ps against 68.7 ps, and the script fails
+       naming the net), and step ``spef_check``.
    * - R22
      - A ``TE_B`` edge that disables the buffers leaves every ``Z``
        floating, so stage and path runs find no output crossing on a clean
@@ -380,7 +398,9 @@ the kit's own tables, and U7 while the glue block was extracted.
      - Every SPEF that the kit writes joins each load pin to the net by a
        resistor, as the ladder net does.
      - ``tests/unit/sta.test`` sta-25, a listed miss that shows the
-       OpenSTA behaviour. The SPEF writer: ``plan:net:reduction``.
+       OpenSTA behaviour. The glue networks join every load pin to its net
+       through a contact resistor, and ``weft::spef::detailed`` writes them
+       so (``tests/unit/spef.test`` spef-1, step ``spef_check``).
    * - U3
      - Templates were named by table size alone, so two cells on one
        template whose refined tables had the same size and other axes

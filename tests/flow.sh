@@ -37,6 +37,9 @@ step nets make -j"$jobs" nets
 step wire_temperature tclsh tests/wire_temperature.tcl
 step characterise make -j"$jobs" libs kit samples || { summary; exit 1; }
 step ccs tclsh tests/ccs_check.tcl build/liberty/*/*.lib build/liberty/kit/*/*.lib build/samples/weft_ccs__GtKttTtVt.lib
+step spef make -j"$jobs" spef
+step spef_check tclsh tests/spef_check.tcl GtKttTtVt GtKssThVl GtKhlTtVl GtKlhTtVl
+step pi_check tclsh tests/pi_check.tcl
 step disable tclsh tests/replay.tcl disable build/liberty/*/weft__*.lib
 step output_replay tclsh tests/replay.tcl output build/liberty/*/weft__*.lib
 step disable_kit tclsh tests/replay.tcl disable -library char/kit.tcl build/liberty/kit/*/kit__*.lib

@@ -543,7 +543,7 @@ proc ::weft::net::networks {folder top lefs nets args} {
             if {[dict get $macros $cell $pin use] ne "signal"} {
                 continue
             }
-            lappend pins [dict create instance $instance pin $pin node $name \
+            lappend pins [dict create instance $instance cell $cell pin $pin node $name \
                 direction [dict get $macros $cell $pin direction]]
         }
         set outputs [lmap pin $pins {expr {[dict get $pin direction] eq "output" ? [dict get $pin node] : [continue]}}]
@@ -791,6 +791,16 @@ proc ::weft::net::networks {folder top lefs nets args} {
         if {$total <= 0} {
             error "net $net: the network's node weights add up to $total, so its capacitance can't be shared out"
         }
+
+        # Drop a coupling whose lines cancel, as Magic writes some in pairs
+        # of opposite sign, and refuse one that adds up below zero
+        dict for {other value} $coupling {
+            if {$value == 0} {
+                dict unset coupling $other
+            } elseif {$value < 0} {
+                error "net $net: its coupling to $other adds up to [expr {$value * [dict get $ext farad]}] F, below zero"
+            }
+        }
         set farad [dict get $ext farad]
         set capacitors {}
         dict for {node weight} $weights {
@@ -944,15 +954,10 @@ proc ::weft::net::glue_lefs {root} {
 # Lines of each glue net's totals at a corner, from its variant's extraction
 proc ::weft::net::glue_lines {root corner folder} {
     variable glue_nets
-    variable glue_drivers
     set parts [weft::corners::parse $corner]
     set variant [dict get $parts extraction]
-    set run [file join $folder $variant]
-    if {![file readable [file join $run glue.res.ext]]} {
-        error "$corner: no extraction of variant $variant in $run (make nets)"
-    }
-    set networks [networks $run glue [glue_lefs $root] $glue_nets -drivers $glue_drivers]
-    set totals [totals [at_temperature $networks $corner [coefficients]]]
+    set networks [glue_networks $root $corner $folder]
+    set totals [totals $networks]
     set lines {}
     foreach net $glue_nets {
         set driver [dict get $networks $net driver]
@@ -1021,6 +1026,38 @@ proc ::weft::net::kit_wire {run model width length temperatures} {
     set result [dict create]
     foreach celsius $temperatures {
         dict set result $celsius [weft::measure::number $values $celsius "kit wire $model"]
+    }
+    return $result
+}
+
+# Glue networks of a corner, at its RC variant and temperature
+proc ::weft::net::glue_networks {root corner folder} {
+    variable glue_nets
+    variable glue_drivers
+    set variant [dict get [weft::corners::parse $corner] extraction]
+    set run [file join $folder $variant]
+    if {![file readable [file join $run glue.res.ext]]} {
+        error "$corner: no extraction of variant $variant in $run (make nets)"
+    }
+    set networks [networks $run glue [glue_lefs $root] $glue_nets -drivers $glue_drivers]
+    return [at_temperature $networks $corner [coefficients]]
+}
+
+# Reductions of networks for the edge at the load pins, with the receivers'
+# capacitance from a measurement cache, and an enabled three-state
+# driver's own capacitance added to C2
+proc ::weft::net::glue_reductions {networks cache edge} {
+    set library [cache_library $cache]
+    set result [dict create]
+    dict for {net network} $networks {
+        set pins [load_pins $net $network $library $edge]
+        set driver [dict get $network driver]
+        set c_z 0.0
+        set cell [dict get $driver cell]
+        if {[dict exists $cache cells $cell outputs [dict get $driver pin] capacitance]} {
+            set c_z [expr {[dict get $cache cells $cell outputs [dict get $driver pin] capacitance] * 1e-12}]
+        }
+        dict set result $net [reduce $net $network $pins -c_z $c_z]
     }
     return $result
 }

@@ -117,7 +117,7 @@ tcltest::test net-1 {ladder: the driver and load pins come from the LEF directio
     puts "net: ladder pins"
     set network [net_test::ladder]
     list [dict get $network driver] [dict get $network loads] [lsort [dict keys [dict get $network nodes]]]
-} -result {{instance u_drv pin Y node u_drv/Y direction output} {{instance u_load pin A node u_load/A direction input}} {m1_2@ m1_5@ u_drv/Y u_load/A wire wire.n0}}
+} -result {{instance u_drv cell weft_inv_1 pin Y node u_drv/Y direction output} {{instance u_load cell weft_inv_1 pin A node u_load/A direction input}} {m1_2@ m1_5@ u_drv/Y u_load/A wire wire.n0}}
 
 tcltest::test net-2 {ladder: driver to load is 10 + 3 x 200 + 10 ohms through two contacts, the pin shapes left out} -body {
     puts "net: ladder resistance"
@@ -319,3 +319,11 @@ tcltest::test net-21 {longest_wire fails on a resistor off one track, and on a n
     list [catch {weft::net::longest_wire w $network m1} first] $first \
         [catch {weft::net::longest_wire w $network m2} second] $second
 } -result {1 {net w: its longest m1 resistor runs from a to b off one track (100 by 0.6 um)} 1 {net w has no m2 resistor}}
+
+tcltest::test net-22 {a coupling whose lines cancel is dropped, and one that adds up below zero fails naming the net and the other} -body {
+    puts "  couplings that cancel and that go below zero"
+    set cancel [net_test::ladder [net_test::ladder_copy {} {"cap \"u_load/A\" \"other\" 1000" "cap \"u_load/A\" \"other\" -2000"}]]
+    set others [lsort -unique [lmap capacitor [dict get $cancel capacitors] {lindex $capacitor 1}]]
+    set below [net_test::ladder_copy {} {"cap \"u_load/A\" \"other\" 1000" "cap \"u_load/A\" \"other\" -2001"}]
+    list $others [catch {net_test::ladder $below} message] [string match "net wire: its coupling to other adds up to -* F, below zero" $message]
+} -result {{{}} 1 1}

@@ -38,7 +38,7 @@ make lib     # characterise the library at GtKttTtVt into build/liberty/
 make test    # everything that CI checks
 ```
 
-`make lib` extracts the cells with `signoff extract`, measures them at the typical corner and writes `build/liberty/GtKttTtVt/weft__GtKttTtVt.lib`. `make test` runs the unit tests, extracts the own cells and the kit's, characterises the four CI corners and the kit cells side by side, checks the CCS groups, replays the three-state arcs, proves the nets, checks the Verilog delays and ABC's reading of each library, runs `signoff run` on `signoff/weft.toml`, `signoff/weft_models.toml` and `signoff/kit.toml`, writes the kit reference report into `build/reports/`, and prints the pending list with the time of each step. It fails when any step fails, when a sign-off fails, or when a pending row names an accuracy figure. `.ci/run` installs what is missing and calls `make test` with an empty home folder.
+`make lib` extracts the cells with `signoff extract`, measures them at the typical corner and writes `build/liberty/GtKttTtVt/weft__GtKttTtVt.lib`. `make test` runs the unit tests, extracts the own cells and the kit's, places, routes and extracts the glue block and prints each net's R and C at each CI corner, checks one wire's temperature scaling, characterises the four CI corners and the kit cells side by side, writes the glue block's SPEF files and has OpenSTA read them, compares a pi model with its net, checks the CCS groups, replays the three-state arcs, proves the nets, checks the Verilog delays and ABC's reading of each library, runs `signoff run` on `signoff/weft.toml`, `signoff/weft_models.toml` and `signoff/kit.toml`, writes the kit reference report into `build/reports/`, and prints the pending list with the time of each step. It fails when any step fails, when a sign-off fails, or when a pending row names an accuracy figure. `.ci/run` installs what is missing and calls `make test` with an empty home folder.
 
 ## Tests
 
@@ -156,6 +156,16 @@ Each resistor is scaled to the corner's temperature with the `tc1` and `tc2` of 
 
 The short nets are mostly contacts, whose resistance moves most between the variants. Step `wire_temperature` (`tests/wire_temperature.tcl`) takes the longest met1 resistor of `sense_long` in the typical extraction, 1493.9 µm, and compares it at 125 °C and −40 °C with the kit's `sky130_fd_pr__res_generic_m1` of the same length and 0.14 µm width in a second ngspice run. Against each one's 30 °C value the two agree within 0.25 %, and the step fails beyond 1 %. In ohms the extraction lies 28 % below the model at both temperatures, because the kit's model narrows a drawn 0.14 µm wire by 0.039 µm and Magic's sheet resistance does not. That gap is not corrected and stands on the pending list as `plan:glue:wire_width`.
 
+### Pi models, Elmore delays and SPEF
+
+`tcl/weft/reduce.tcl` adds each load pin's capacitance for the edge at the load pin to its node, computes the first three moments y1, y2 and y3 of the admittance seen from the driver pin with the tree recursion of O'Brien and Savarino, and reduces the net to their pi model: C1 = y2²/y3 at the far end, R1 = −y3²/y2³, and C2 = y1 − C1 at the driver. A net of capacitance alone has no y2 and y3, and all of it is C2. It also gives the Elmore delay to each load pin. Coupling capacitors count to ground. A loop, a load with no path from the driver, a zero or negative element and a garbled network stop the reduction with the net named.
+
+`make spef` writes, for each CI corner, `build/spef/CORNER/glue.spef` with a `*D_NET` of each net (wires only, at the corner's temperature; OpenSTA adds the pins from Liberty), and `glue_rise.spef` and `glue_fall.spef` with an `*R_NET` of each net for that edge at the load pins: `*C2_R1_C1` with the receivers included and `*RC` Elmore delays. The receivers' capacitance comes from the corner's measurement cache, as the Liberty writer takes it, so the SPEF files hang on the networks, the corner and the cache, and a change to the Liberty writer remakes none of them. `bus`, whose driver is the enabled `bus_driver`, gets that driver's `C_Z` in C2, because its tables are indexed by the whole net and OpenSTA adds no pin capacitance to a reduced net.
+
+OpenSTA's SPEF reader stores an `*R_NET` pi under the rising output only, so a reduced SPEF read with `read_spef` holds for rising outputs only: a falling output is timed on the pin capacitance alone, with no warning. `sta/read_reduced.tcl` reads the project's own reduced SPEF and loads each net with `sta::set_pi_model` and `sta::set_elmore`, which set both edges, then reads the stored pi and every Elmore delay back on both edges. `report_net` gives a reduced net's wire capacitance as the pi less the edge's pin capacitance, so a net loaded in full still shows a range where its pins' rise and fall capacitances differ, and the script fails on a range wider than the pins explain. Step `spef_check` (`tests/spef_check.tcl`) reads each corner's detailed SPEF with `build/glue/routed.v` and the corner's Liberty, with no warning, holds each net's wire capacitance in `report_net` within 0.1 % of its network's, and loads both reduced files with `sta/read_reduced.tcl`.
+
+Step `pi_check` (`tests/pi_check.tcl`) drives `sense_long` at `GtKttTtVt` from the extracted `weft_inv_1`, with a 0.1 ns input, into the full network with the extracted `weft_inv_4` at its end and into its pi model, and prints the delay and slew at the driver pin of both. It is a first look at the proof's `NET_pi_delay` and bounds nothing.
+
 ## Three-state arcs
 
 The sign-off arcs check simulates a three-state output's arcs with the load index outside the pin, while the tables hold the index less the pin's own capacitance, as OpenSTA times them, so its `weft_ebufn_1` items fail and stand on the pending list as `tool:` rows. Step `output_replay` (`tests/replay.tcl output`) stands in: it simulates every data and enable arc of a three-state output again at the first load index and at the centre of the first load interval, at the middle slew, and holds delay and transition within 5 % or 2 ps. The sign-off check does not simulate `three_state_disable` arcs, so step `disable` (`tests/replay.tcl disable`) simulates each again at one grid point and one point between. The disable tables follow the 100 kΩ pull's RC more than the cell, and the level that the driver holds against it sags by up to 12 % of the swing at `GtKssThVl`.
@@ -177,13 +187,13 @@ Each cell's Verilog model, `cells/CELL/CELL.v`, is written by `make verilog` fro
 | Folder | Contents |
 |---|---|
 | `bin/weft` | the command line |
-| `tcl/weft/` | the Tcl package: corners, library commands, measurement, ngspice session, interpolation, characterisation, Liberty writer and reader, Verilog models, three-state replay, kit reference report |
+| `tcl/weft/` | the Tcl package: corners, library commands, measurement, ngspice session, interpolation, characterisation, Liberty writer and reader, Verilog models, three-state replay, kit reference report, wire networks (`net`), their reduction (`reduce`) and SPEF (`spef`) |
 | `templates/` | SPICE deck templates |
 | `corners/` | corner names, their generator and the generated `corners.spi` |
 | `cells/` | one folder for each cell: schematic, Magic script, layout, LEF and Verilog model |
 | `nets/` | the glue block: netlist, placement and routing, GDS and extraction scripts |
 | `char/` | the library descriptions of the own cells (`weft.tcl`) and of the kit's (`kit.tcl`), and the grids they share (`grids.tcl`) |
-| `sta/` | OpenSTA scripts |
+| `sta/` | OpenSTA scripts: `time_net.tcl`, and `read_reduced.tcl`, which loads a reduced SPEF on both edges |
 | `signoff/` | sign-off configurations, the locked limits and `pending` |
 | `liberty/` | the committed Liberty samples |
 | `tests/` | unit tests, the flow script and its checks (`ccs_check.tcl`, `replay.tcl`, `ladder.tcl`, `abc_read.tcl`, `pending.tcl`), `cases/` (inputs the project writes) and `fixtures/` (files taken from elsewhere) |
