@@ -263,7 +263,7 @@ kit's metal resistor model, and the others hold for the plan as it stands.
        leaves it out, and ``bus_reduced_delay`` bounds the reduced timing.
      - ``weft::net::glue_reductions`` adds ``bus_driver``'s ``C_Z`` from the
        measurement cache to C2 of ``bus`` (16.92 fF at ``GtKttTtVt``, 1.31 fF
-       of it ``C_Z``, ``make spef`` at commit @SPEF@), ``tests/unit/reduce.test`` reduce-9 and
+       of it ``C_Z``, ``make spef`` at commit 8d3b613), ``tests/unit/reduce.test`` reduce-9 and
        reduce-10 hold ``-c_z`` to C2 alone, and ``tests/pi_check.tcl`` runs
        the pi without it. The bound on the reduced delay:
        ``plan:bench:bus_reduced_delay``.
