@@ -117,7 +117,7 @@ edge_pin bus_copy      bottom 1496.4
 check_placement -verbose
 
 # Route
-# Signals keep to met1 and met2, as the long nets of the plan run there.
+# Signals keep to met1 and met2, where the long routes are meant to run.
 step "global route"
 set_routing_layers -signal met1-met2
 set_global_routing_layer_adjustment met1-met2 0.2

@@ -387,3 +387,50 @@ tcltest::test reduce-21 {a net whose coupling to another net cancels to nothing 
     set network [dict get [weft::net::networks $target ladder [list $inverter] wire] wire]
     format %.9g [expr {[dict get [weft::net::reduce wire $network {}] y1] * 1e15}]
 } -result 31
+
+# Receivers from a measurement cache
+proc ::reduce_test::cache {} {
+    dict create key tt_Tt_Vt cells {
+        weft_inv_1 {pins {A {rise {first 0.002 full 0.0021} fall {first 0.0015 full 0.0022}}}}
+        weft_ebufn_1 {pins {A {rise {first 0.0017 full 0.0018} fall {first 0.0016 full 0.0017}}
+                            TE_B {rise {first 0.0029 full 0.003} fall {first 0.0022 full 0.0031}}}
+                      outputs {Z {capacitance 0.0013}}}
+    }
+}
+
+tcltest::test reduce-22 {cache_library gives load_pins the charge to the threshold of each edge and a parked output's own capacitance} -body {
+    puts "reduce: load pins from a measurement cache"
+    set library [weft::net::cache_library [reduce_test::cache]]
+    set results {}
+    foreach edge {rise fall} {
+        set pins [weft::net::load_pins ladder [reduce_test::pinned_network] $library $edge -cells $reduce_test::cells]
+        lappend results $edge [dict map {node farads} $pins {format %.9g [expr {$farads * 1e15}]}]
+    }
+    set results
+} -result {rise {n1 2 n2 2.9 n3 1.3} fall {n1 1.5 n2 2.2 n3 1.3}}
+
+tcltest::test reduce-23 {cache_library fails on a pin without an edge's charge, an output without its capacitance, and a cache without cells} -body {
+    set missing [reduce_test::cache]
+    dict unset missing cells weft_inv_1 pins A fall
+    set open [reduce_test::cache]
+    dict unset open cells weft_ebufn_1 outputs Z capacitance
+    list [reduce_test::failure {weft::net::cache_library $missing}] [reduce_test::failure {weft::net::cache_library $open}] \
+        [reduce_test::failure {weft::net::cache_library {key x}}]
+} -result {{cache tt_Tt_Vt: weft_inv_1 pin A holds no fall charge to the threshold} {cache tt_Tt_Vt: weft_ebufn_1 pin Z holds no capacitance} {the measurement cache holds no cells or key}}
+
+tcltest::test reduce-24 {glue_reductions add the three-state driver's C_Z to C2 and leave an inverter's net as reduce gives it} -body {
+    puts "reduce: C_Z of an enabled three-state driver"
+    set cache [reduce_test::cache]
+    set plain [reduce_test::pinned_network]
+    dict set plain driver {instance u0 cell weft_inv_1 pin Y node d direction output}
+    set three_state [dict replace $plain driver {instance u0 cell weft_ebufn_1 pin Z node d direction output}]
+    foreach name {plain three_state} {
+        set network [set $name]
+        dict set network loads [lmap pin [dict get $network loads] {dict replace $pin cell [dict get $reduce_test::cells [dict get $pin instance]]}]
+        set $name $network
+    }
+    set reductions [weft::net::glue_reductions [dict create a $plain b $three_state] $cache rise]
+    list [format %.6g [expr {([dict get $reductions b c2] - [dict get $reductions a c2]) * 1e15}]] \
+        [expr {[dict get $reductions a c1] == [dict get $reductions b c1] && [dict get $reductions a r1] == [dict get $reductions b r1]}] \
+        [format %.6g [expr {[dict get $reductions a c_z] * 1e15}]]
+} -result {1.3 1 0}

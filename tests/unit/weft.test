@@ -242,3 +242,25 @@ tcltest::test weft-20 {a kit cell missing from the extraction stops the kit run 
         -library [file join $copy char kit.tcl] 2>@1} output]
     list $code [lindex [split $output \n] 0] [file exists [file join $copy build char]]
 } -result [list 1 "weft char: sky130_fd_sc_hd__nand2_1: no netlist [file join $weft_test::folder kit_root build extracted sky130_fd_sc_hd__nand2_1.spice] (extract the cells first)" 0]
+
+# SPEF rules
+
+tcltest::test weft-21 {spef-rules: each corner's SPEF hangs on its RC variant's network, and the reduced ones on its cache too} -body {
+    puts "  make rules of the SPEF files"
+    lassign [weft_test::run spef-rules GtKttTtVt GtKhlTtVl -library $weft_test::capin] code output
+    list $code [split $output \n]
+} -result [list 0 [list \
+    {build/spef/GtKttTtVt/glue.spef: build/nets/typical/glue.res.ext $(SPEF_SOURCES)} \
+    "\tbin/weft spef GtKttTtVt -detailed" \
+    {build/spef/GtKttTtVt/glue_rise.spef build/spef/GtKttTtVt/glue_fall.spef &: build/nets/typical/glue.res.ext build/char/tt_Tt_Vt/cache.dict $(SPEF_SOURCES)} \
+    "\tbin/weft spef GtKttTtVt -reduced" \
+    {build/spef/GtKhlTtVl/glue.spef: build/nets/hrlc/glue.res.ext $(SPEF_SOURCES)} \
+    "\tbin/weft spef GtKhlTtVl -detailed" \
+    {build/spef/GtKhlTtVl/glue_rise.spef build/spef/GtKhlTtVl/glue_fall.spef &: build/nets/hrlc/glue.res.ext build/char/tt_Tt_Vl/cache.dict $(SPEF_SOURCES)} \
+    "\tbin/weft spef GtKhlTtVl -reduced"]]
+
+tcltest::test weft-22 {spef needs exactly one of -detailed and -reduced, and nets with no extraction fail naming the corner} -body {
+    set folder [file join $weft_test::folder no_nets]
+    list [lindex [weft_test::run spef GtKttTtVt] 0] [lindex [weft_test::run spef GtKttTtVt -detailed -reduced] 0] \
+        [weft_test::run nets GtKssThVl -folder $folder]
+} -result [list 2 2 [list 1 "weft nets: GtKssThVl: no extraction of variant hrhc in [file join $::weft_test::folder no_nets hrhc] (make nets)"]]
