@@ -1,29 +1,35 @@
 # CI step times
 
-These times come from one `.ci/run` on a clean clone of commit 34c04bb, pinned to two cores with `taskset -c 2,3`, with an empty home folder. The library holds the six own cells with their CCS groups at the four CI corners, in three measurement caches (`tt_Tt_Vt`, `ss_Th_Vl` and `tt_Tt_Vl`, which `GtKhlTtVl` and `GtKlhTtVl` share), and the kit's six cells at `GtKttTtVt` in a fourth cache of their own, all in one `-j2` pool.
+These times come from one `.ci/run` on a clean clone of commit ce84081, pinned to two cores with `taskset -c 2,3`, with an empty home folder. The library holds the six own cells with their CCS groups at the four CI corners, in three measurement caches (`tt_Tt_Vt`, `ss_Th_Vl` and `tt_Tt_Vl`, which `GtKhlTtVl` and `GtKlhTtVl` share), and the kit's six cells at `GtKttTtVt` in a fourth cache of their own, all in one `-j2` pool. The glue block is placed, routed and extracted at the four CI corners' RC variants (`typical`, `hrhc`, `hrlc`, `lrhc`).
 
 | Step | Command | Time (s) |
 |---|---|---|
 | tools | `tests/tools.sh` | 0 |
-| unit | `make unit`, 662 tests and 3 listed misses | 51 |
-| extract | `make -j2 extract`, the own cells and the kit's | 5 |
-| characterise | `make -j2 libs kit samples`, four caches, five Liberty files and two samples | 881 |
+| unit | `make unit`, 725 tests and 4 listed misses | 76 |
+| extract | `make -j2 extract`, the own cells and the kit's | 6 |
+| glue | `make glue`, OpenROAD place and route and Magic's GDS | 18 |
+| nets | `make -j2 nets`, four Magic extractions and the totals | 165 |
+| wire_temperature | `tests/wire_temperature.tcl` | 3 |
+| characterise | `make -j2 libs kit samples`, four caches, five Liberty files and two samples | 906 |
 | ccs | `tests/ccs_check.tcl` on the five libraries and the CCS sample | 3 |
-| disable | `tests/replay.tcl disable` on the own libraries | 5 |
-| output_replay | `tests/replay.tcl output` on the own libraries | 6 |
+| spef | `make -j2 spef`, a detailed and two reduced files at each corner | 8 |
+| spef_check | `tests/spef_check.tcl`, OpenSTA on every SPEF | 11 |
+| pi_check | `tests/pi_check.tcl` | 4 |
+| disable | `tests/replay.tcl disable` on the own libraries | 3 |
+| output_replay | `tests/replay.tcl output` on the own libraries | 7 |
 | disable_kit | `tests/replay.tcl disable` on the kit library | 1 |
 | output_replay_kit | `tests/replay.tcl output` on the kit library | 1 |
 | ladder | `tests/ladder.tcl`, six net cases at four corners | 31 |
 | verilog | `bin/weft check-verilog GtKttTtVt` | 0 |
 | abc | `tests/abc_read.tcl` on the five libraries and two samples | 2 |
-| signoff-weft | `signoff run signoff/weft.toml` | 25 |
-| signoff-weft_models | `signoff run signoff/weft_models.toml` | 16 |
-| signoff-kit | `signoff run signoff/kit.toml` | 9 |
-| kit_reference | `make kit-reference` | 32 |
+| signoff-weft | `signoff run signoff/weft.toml`, with the routed check on the glue block | 85 |
+| signoff-weft_models | `signoff run signoff/weft_models.toml` | 19 |
+| signoff-kit | `signoff run signoff/kit.toml` | 7 |
+| kit_reference | `make kit-reference` | 33 |
 | pending | `tests/pending.tcl` | 0 |
-| total | | 1068 |
+| total | | 1389 |
 
-The whole run took 17 min 47 s of wall time, 28 min 3 s of user time and 3 min 8 s of system time. The kit cells add 43 s of steps to the run at commit f10d498 (1028 s) and no characterisation time, since their cache, 7 min 46 s on one core when run alone, fits beside the own caches in the `-j2` pool (881 s in both runs). The earlier record, the three inverters at commit 529937e, took 268 s, of which 212 s characterisation. The plan's budget of about 48 minutes on two cores is for the whole library with the routed block, the net proof and the mismatch runs, of which the block and the proof bench are not built yet.
+The whole run took 23 min 9 s of wall time, 37 min 41 s of user time and 3 min 22 s of system time. Against the run at commit 34c04bb (1068 s), before the glue block, the block adds 321 s: 18 s to route it, 165 s to extract it, 60 s more in `signoff-weft` for its routed check, 26 s of SPEF steps and 25 s more of unit tests; characterisation took 906 s against 881 s. The run at commit f10d498, before the kit cells, took 1028 s, and the three inverters alone at commit 529937e took 268 s. The plan's budget of about 48 minutes on two cores is for the whole library with the routed block, the net proof and the mismatch runs, of which the proof bench and the mismatch runs are not built yet.
 
 ## Accuracy of the three inverters
 
