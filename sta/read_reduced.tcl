@@ -1,15 +1,6 @@
 # Load reduced nets on both edges
 
-# Read a setting, or its default where one is given
-proc weft_setting {name {default ""}} {
-    if {[info exists ::env(WEFT_$name)] && $::env(WEFT_$name) ne ""} {
-        return $::env(WEFT_$name)
-    }
-    if {$default eq ""} {
-        error "WEFT_$name is not set"
-    }
-    return $default
-}
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 # Number of a reduced SPEF line, or an error naming the line
 proc spef_number {text where} {
@@ -289,17 +280,12 @@ if {$input ne ""} {
     }
     sta::find_timing_cmd 1
     foreach net $nets {
-        foreach {load seconds} [dict get $net loads] {
-            set vertex [lindex [[sta::get_port_pin_error load $load] vertices] 0]
-            foreach edge {rise fall} {
-                set path [sta::vertex_worst_arrival_path_rf $vertex $edge max]
-                if {$path eq "NULL" || $path eq ""} {
-                    error "net [dict get $net net]: $load has no $edge arrival"
-                }
-                lappend lines [format "weft: arrival %s %s %.7g" $load $edge [expr {[$path arrival] * 1e9}]]
-                lappend lines [format "weft: slew %s %s %.7g" $load $edge [expr {[$vertex slew $edge max] * 1e9}]]
-            }
+        set names [dict keys [dict get $net loads]]
+        set pins [lmap load $names {sta::get_port_pin_error load $load}]
+        if {[catch {weft_arrival_lines $pins $names} found]} {
+            error "net [dict get $net net]: $found"
         }
+        lappend lines {*}$found
     }
 }
 foreach line $lines {

@@ -1,15 +1,6 @@
 # Time the nets of one input
 
-# Read a setting, or its default where one is given
-proc weft_setting {name {default ""}} {
-    if {[info exists ::env(WEFT_$name)] && $::env(WEFT_$name) ne ""} {
-        return $::env(WEFT_$name)
-    }
-    if {$default eq ""} {
-        error "WEFT_$name is not set"
-    }
-    return $default
-}
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 # Read the input slew and load of each arc of a cell from report_dcalc
 #
@@ -143,18 +134,7 @@ while {[llength $drivers] > 0} {
 }
 
 # Print the arrival and slew of every load pin and edge
-foreach load_pin $load_pins {
-    set name [get_full_name $load_pin]
-    set vertex [lindex [$load_pin vertices] 0]
-    foreach edge {rise fall} {
-        set path [sta::vertex_worst_arrival_path_rf $vertex $edge max]
-        if {$path eq "NULL" || $path eq ""} {
-            error "$name has no $edge arrival"
-        }
-        lappend lines [format "weft: arrival %s %s %.7g" $name $edge [expr {[$path arrival] * 1e9}]]
-        lappend lines [format "weft: slew %s %s %.7g" $name $edge [expr {[$vertex slew $edge max] * 1e9}]]
-    }
-}
+lappend lines {*}[weft_arrival_lines $load_pins [lmap load_pin $load_pins {get_full_name $load_pin}]]
 foreach line $lines {
     puts $line
 }

@@ -306,12 +306,7 @@ proc ::weft::spef::reduced {path networks reductions design args} {
 
 # Cell of each instance of a flat structural Verilog netlist
 proc ::weft::spef::instance_cells {path} {
-    if {![file readable $path]} {
-        error "cannot read the netlist $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
+    set text [weft::proof::slurp $path netlist]
     regsub -all {//[^\n]*} $text "" text
     regsub -all {/\*.*?\*/} $text "" text
 

@@ -193,7 +193,7 @@ Each cell's Verilog model, `cells/CELL/CELL.v`, is written by `make verilog` fro
 | `cells/` | one folder for each cell: schematic, Magic script, layout, LEF and Verilog model |
 | `nets/` | the glue block: netlist, placement and routing, GDS and extraction scripts |
 | `char/` | the library descriptions of the own cells (`weft.tcl`) and of the kit's (`kit.tcl`), and the grids they share (`grids.tcl`) |
-| `sta/` | OpenSTA scripts: `time_net.tcl`, and `read_reduced.tcl`, which loads a reduced SPEF on both edges |
+| `sta/` | OpenSTA scripts: `time_net.tcl`, `read_reduced.tcl`, which loads a reduced SPEF on both edges, and `common.tcl`, the settings and arrival lines they share |
 | `signoff/` | sign-off configurations, the locked limits and `pending` |
 | `liberty/` | the committed Liberty samples |
 | `tests/` | unit tests, the flow script and its checks (`ccs_check.tcl`, `replay.tcl`, `ladder.tcl`, `abc_read.tcl`, `pending.tcl`), `cases/` (inputs the project writes) and `fixtures/` (files taken from elsewhere) |
