@@ -53,7 +53,12 @@ proc detailed {root corner folder liberty verilog} {
         error "OpenSTA reading $spef: exit $code, [join [lrange [problems $text] 0 2] {; }]"
     }
     set worst 0.0
-    foreach block [lrange [split [regsub -all {weft: net } $text \x01] \x01] 1 end] {
+    set blocks [lrange [split [regsub -all {weft: net } $text \x01] \x01] 1 end]
+    set reported [lmap block $blocks {lindex [split $block \n] 0}]
+    if {$reported ne $weft::net::glue_nets} {
+        error "$corner: OpenSTA reported the nets [list $reported], not [list $weft::net::glue_nets]"
+    }
+    foreach block $blocks {
         set net [lindex [split $block \n] 0]
         if {![regexp -line {^\s*Wire capacitance: (\S+)\s*$} $block -> value]} {
             error "$corner: report_net of $net gives no wire capacitance"
