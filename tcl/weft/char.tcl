@@ -171,7 +171,7 @@ proc ::weft::char::char_cell {cell parts} {
             dict set charges $edge [weft::measure::receiver session $pin_bench $pin $edge $levels \
                 [expr {$middle_slew * 1e-9}] [dict create]]
         }
-        set capacitance [expr {0.5 * ([dict get $charges rise full] + [dict get $charges fall full])}]
+        set capacitance [weft::measure::swing_capacitance $charges "$cell pin $pin"]
         dict set result outputs $pin [dict merge $charges [dict create capacitance $capacitance levels $levels]]
         puts "  $cell $pin: [format %.4g $capacitance] pF with the driver disabled"
 

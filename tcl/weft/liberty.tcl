@@ -295,7 +295,7 @@ proc ::weft::liberty::cell_lines {shapesName cell settings measured {ccs 0}} {
                 dict set charges $edge $part [number [lookup $measured $what pins $pin $edge $part] "$what $edge $part"]
             }
         }
-        set full [expr {0.5 * ([dict get $charges rise full] + [dict get $charges fall full])}]
+        set full [weft::measure::swing_capacitance $charges $what]
         lappend lines "    pin ($pin) \{" "      direction : input;" \
             "      related_power_pin : VPWR;" "      related_ground_pin : VGND;" \
             "      capacitance : [number $full $what];" \

@@ -675,6 +675,22 @@ proc ::weft::measure::receiver {sessionName bench pin edge levels slew loads {af
     return [dict create first [expr {$first * 1e12}] second [expr {$second * 1e12}] full [expr {$full * 1e12}]]
 }
 
+# Capacitance over the full swing, the mean of the rise and fall charges
+proc ::weft::measure::swing_capacitance {charges where} {
+    set values {}
+    foreach edge {rise fall} {
+        if {![dict exists $charges $edge full]} {
+            error "$where: no full-swing charge of the $edge edge"
+        }
+        set value [dict get $charges $edge full]
+        if {![string is double -strict $value] || !($value > 0 && $value < Inf)} {
+            error "$where: the $edge full-swing capacitance [list $value] pF is not physical"
+        }
+        lappend values $value
+    }
+    return [expr {0.5 * ([lindex $values 0] + [lindex $values 1])}]
+}
+
 # Static power of an input state at two values of gmin
 proc ::weft::measure::leakage {sessionName bench levels gmin} {
     upvar 1 $sessionName session

@@ -151,6 +151,27 @@ tcltest::test ccs-8a {a current whose charge moves the load away from the final 
     weft::measure::wave_check {0.1 0.2 0.3} {0.1 -5.0 0.1} rise p
 } -returnCodes error -result {p: the load current carries -0.49 pC, which does not drive the rise}
 
+# Trapezoids of 0.5 (1 - 1) and 0.5 (-1 + 1) over 1 ns give exactly 0 pC,
+# and a middle current of 0.999 mA less leaves 0.001 pC
+tcltest::test ccs-8b {a current whose charge is exactly zero fails on either edge, one just above zero passes} -body {
+    set result {}
+    foreach {edge sign} {rise 1.0 fall -1.0} {
+        lappend result [catch {weft::measure::wave_check {0.0 1.0 2.0} [lmap current {1.0 -1.0 1.0} {expr {$sign * $current}}] $edge p} message] $message
+        lappend result [catch {weft::measure::wave_check {0.0 1.0 2.0} [lmap current {1.0 -0.999 1.0} {expr {$sign * $current}}] $edge p}]
+    }
+    set result
+} -result {1 {p: the load current carries 0 pC, which does not drive the rise} 0 1 {p: the load current carries 0 pC, which does not drive the fall} 0}
+
+tcltest::test ccs-8c {a first or last current of exactly zero fails on either edge} -body {
+    set result {}
+    foreach {edge sign} {rise 1.0 fall -1.0} {
+        foreach currents {{0.0 1.0 1.0} {1.0 1.0 0.0}} {
+            lappend result [catch {weft::measure::wave_check {0.0 1.0 2.0} [lmap current $currents {expr {$sign * $current}}] $edge p}]
+        }
+    }
+    set result
+} -result {1 1 1 1}
+
 tcltest::test ccs-9 {samples out of time order fail} -body {
     weft::measure::wave_check {0.1 0.3 0.2} {0.5 0.4 0.3} rise p
 } -returnCodes error -result {p: the output current samples are not in time order (0.1 0.3 0.2)}

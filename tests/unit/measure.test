@@ -224,3 +224,25 @@ tcltest::test measure-23 {a deck that ngspice does not load fails naming the cel
         weft::measure::arc_point session $bench $arc 5e-11 4e-15
     } [file join $::measure_test::folder history!expanded]
 } -returnCodes error -match glob -result {capin A->Y fall at slew 0.05 ns, load 0.004 pF: ngspice: *event not found*}
+
+# Full-swing capacitance of a pin from both edges: (2.36 + 1.18) / 2 = 1.77 fF
+tcltest::test measure-24 {the full-swing capacitance is the mean of unequal rise and fall charges, as a hand calculation gives} -body {
+    set charges [dict create rise [dict create first 2.51e-3 full 2.36e-3] fall [dict create first 1.73e-3 full 1.18e-3]]
+    format %.6g [weft::measure::swing_capacitance $charges "cell pin Z"]
+} -result 0.00177
+
+tcltest::test measure-25 {the full-swing capacitance is the same with the edges given in the other order} -body {
+    set charges [dict create fall [dict create full 1.18e-3] rise [dict create full 2.36e-3]]
+    format %.6g [weft::measure::swing_capacitance $charges "cell pin Z"]
+} -result 0.00177
+
+tcltest::test measure-26 {a missing edge or a garbled or zero charge fails naming the pin} -body {
+    set result {}
+    foreach charges [list [dict create rise [dict create full 2.36e-3]] \
+        [dict create rise [dict create full 2.36e-3] fall [dict create full abc]] \
+        [dict create rise [dict create full 0.0] fall [dict create full 1.18e-3]]] {
+        catch {weft::measure::swing_capacitance $charges "cell pin Z"} message
+        lappend result $message
+    }
+    set result
+} -result {{cell pin Z: no full-swing charge of the fall edge} {cell pin Z: the fall full-swing capacitance abc pF is not physical} {cell pin Z: the rise full-swing capacitance 0.0 pF is not physical}}
