@@ -362,7 +362,10 @@ found three faults that neither review named. The first two are R19 and
 R20 above, and the third is U1. U2 was found while the CCS models were
 proven on OpenSTA 3.1.0, U3 to U5 while the NAND2, NOR2 and three-state
 buffer were characterised, U6 while the kit's cells were held against
-the kit's own tables, and U7 while the glue block was extracted.
+the kit's own tables, and U7 while the glue block was extracted. U8 to
+U10 were found by a random draw of twelve single-line changes to
+``tcl/weft/*.tcl`` (seed 122301, out of 528 candidates), each applied to a
+copy and run against ``make unit``.
 
 .. list-table::
    :header-rows: 1
@@ -469,3 +472,38 @@ the kit's own tables, and U7 while the glue block was extracted.
      - Step ``wire_temperature``, and ``tests/unit/net.test`` net-15, a
        listed miss on a wire of a test layout. Open:
        ``plan:glue:wire_width``.
+   * - U8
+     - The full-swing ``capacitance`` of a three-state output taken from
+       the fall charge twice, in place of the mean of both edges, passed
+       every unit test, because the test cells' ``Z`` charge is the same
+       on both edges.
+     - moderate
+     - The input pins and the three-state outputs take the mean from one
+       procedure, ``weft::measure::swing_capacitance``, which fails on a
+       missing edge or an unphysical charge.
+     - ``tests/unit/measure.test`` measure-24 (2.36 and 1.18 fF give
+       1.77 fF) and measure-25 (the edges in the other order), both of
+       which fail on a copy that takes the fall charge twice; measure-26.
+   * - U9
+     - An output current whose charge is exactly zero passed the vector
+       check with ``<= 0`` changed to ``< 0``, because no test held a
+       charge of zero.
+     - minor
+     - The check was right and stands; the test was missing.
+     - ``tests/unit/ccs.test`` ccs-8b (a charge of exactly 0 pC fails and
+       0.001 pC passes, on both edges), which fails on the changed copy,
+       and ccs-8c (a first or last current of zero).
+   * - U10
+     - A replay slew divided by 1e-9 where it should be multiplied made
+       ngspice run one deck to 8.7 GB of memory in 6.5 minutes with no
+       end, and the next deck the same. Nothing bounded a deck before it
+       ran.
+     - serious
+     - Every transient is held, before ngspice starts, to a stop time of at
+       most 5000 times its input ramp and RC time and to 4,000,000 time
+       points of 1 ps. A run past either fails with its point named and is
+       never sent.
+     - ``tests/unit/bound.test`` (each limit just inside and just past, a
+       slew and a load in the wrong unit in arc, receiver and net decks,
+       and a grid point just inside each limit that runs). On the changed
+       copy the replay tests fail at once (replay-1 and 18 more).

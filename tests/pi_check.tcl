@@ -6,12 +6,17 @@ lappend auto_path [file join $root tcl]
 package require weft
 
 # Deck of the driver into a load network, given as element lines on the
-# node drv, with the load cell's input on the node load where it is there
-proc deck {parts driver load wire edge} {
+# node drv, with the load cell's input on the node load where it is there,
+# held to the deck bound with the network's RC time
+proc deck {parts driver load wire rc edge} {
+    set t0 50e-12
+    set slew 1e-10
+    set stop 6e-9
+    weft::ngspice::bound $t0 $stop $slew $rc
     set vdd [dict get $parts vdd]
     lassign [expr {$edge eq "rise" ? [list 0 $vdd] : [list $vdd 0]}] low high
     set lines [list "* sense_long driver pin, $edge input" {*}[weft::measure::model_cards [dict get $parts process]] \
-        ".temp [dict get $parts temp]" ".param vdd=$vdd slew=0.1n t0=50p" \
+        ".temp [dict get $parts temp]" ".param vdd=$vdd slew=$slew t0=$t0" \
         ".option method=gear reltol=1e-4" ".include [dict get $driver netlist]"]
     if {$load ne ""} {
         lappend lines ".include [dict get $load netlist]"
@@ -23,7 +28,7 @@ proc deck {parts driver load wire edge} {
     }
     lappend lines {*}$wire
     set out_edge [expr {$edge eq "rise" ? "fall" : "rise"}]
-    lappend lines ".tran 1p 6n" \
+    lappend lines ".tran 1p $stop" \
         ".meas tran t_in when v(in)={vdd/2} $edge=1" \
         ".meas tran t_mid when v(drv)={vdd/2} $out_edge=1" \
         ".meas tran t_20 when v(drv)={[expr {$out_edge eq "rise" ? 0.2 : 0.8}]*vdd} $out_edge=1" \
@@ -104,6 +109,9 @@ proc main {root} {
     set driver [dict create cell weft_inv_1 netlist [file join $root build extracted weft_inv_1.spice]]
     set load [dict create cell weft_inv_4 netlist [file join $root build extracted weft_inv_4.spice]]
     set folder [file join $root build nets pi_check]
+    set resistance [tcl::mathop::+ 0.0 {*}[lmap resistor [dict get $network resistors] {lindex $resistor 2}]]
+    set capacitance [tcl::mathop::+ 0.0 {*}[lmap capacitor [dict get $network capacitors] {lindex $capacitor 2}]]
+    set full_rc [weft::ngspice::rc_time $capacitance $resistance]
     set failed 0
     foreach edge {rise fall} {
         # The receiver's capacitance for the edge at the load pin, which the
@@ -113,8 +121,8 @@ proc main {root} {
         set pi [weft::net::reduce sense_long $network $pins]
         dict with pi {}
         set pi_lines [list "c_2 drv 0 $c2" "r_1 drv far $r1" "c_1 far 0 $c1"]
-        set full [run $folder full_$edge [deck $parts $driver $load [network_lines $network] $edge]]
-        set reduced [run $folder pi_$edge [deck $parts $driver "" $pi_lines $edge]]
+        set full [run $folder full_$edge [deck $parts $driver $load [network_lines $network] $full_rc $edge]]
+        set reduced [run $folder pi_$edge [deck $parts $driver "" $pi_lines [weft::ngspice::rc_time [expr {$c1 + $c2}] $r1] $edge]]
         lassign $full full_delay full_slew
         lassign $reduced pi_delay pi_slew
         puts [format "pi_check: %s sense_long, %s input: pi C2 %.2f fF, R1 %.1f ohm, C1 %.2f fF" \

@@ -276,8 +276,9 @@ proc ::weft::measure::charge_commands {name source {time ""}} {
 # Run a transient until every listed node has settled at its rail
 #
 # The stop time is stretched fourfold up to settle_tries times, because
-# energy and charge are integrated to the end of the run.
-proc ::weft::measure::transient {sessionName bench finals after where} {
+# energy and charge are integrated to the end of the run. Each run is held
+# to the deck bound before it starts, with the RC time of the point's load.
+proc ::weft::measure::transient {sessionName bench finals after rc where} {
     upvar 1 $sessionName session
     variable t0
     variable settle_tries
@@ -285,6 +286,9 @@ proc ::weft::measure::transient {sessionName bench finals after where} {
     set slew [dict get $bench slew]
     for {set try 0} {$try <= $settle_tries} {incr try} {
         set stop [expr {$t0 + $slew / 0.6 + $after}]
+        if {[catch {weft::ngspice::bound $t0 $stop $slew $rc} message]} {
+            error "$where: $message"
+        }
         set commands [list [format "tran %.6g %.6g 0 %.6g" [expr {$stop / 1000}] $stop [expr {$stop / 200}]]]
         dict for {node level} $finals {
             lappend commands "let end_$node = v($node)\[length(v($node))-1\]" "echo \"@R end_$node \$&end_$node\""
@@ -365,7 +369,7 @@ proc ::weft::measure::arc_point {sessionName bench arc slew load {after 1e-9}} {
     }
     dict set bench slew $slew
     run session [setup $bench [dict get $arc levels] [dict create $related $input_edge] $slew $loads $where $outputs] $where
-    set stop [transient session $bench $finals $after $where]
+    set stop [transient session $bench $finals $after [weft::ngspice::rc_time $load] $where]
 
     set in [string tolower $related]
     set out [string tolower $pin]
@@ -653,7 +657,7 @@ proc ::weft::measure::receiver {sessionName bench pin edge levels slew loads {af
     dict set bench slew $slew
     run session [setup $bench $levels [dict create $pin $edge] $slew $loads $where] $where
     set finals [dict create [string tolower $pin] [expr {$edge eq "rise"}]]
-    transient session $bench $finals $after $where
+    transient session $bench $finals $after [weft::ngspice::rc_time $load] $where
 
     set node [string tolower $pin]
     set half [expr {0.5 * $vdd}]

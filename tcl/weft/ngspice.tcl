@@ -3,6 +3,52 @@
 namespace eval ::weft::ngspice {
     variable serial 0
     variable error_pattern {(?i)^\s*(error\b|error:|fatal\b)|simulation interrupted|aborted|timestep too small|no such command|undefined parameter|unable to open|could not find|unknown subckt|run spice anyway|singular matrix|gmin stepping failed|source stepping failed|event not found}
+
+    # Bound of every transient, checked before ngspice runs it. The stop
+    # time may lie at most stop_multiple times the point's input ramp and
+    # RC time past the ramp's start, and the run may take at most
+    # points_limit time points of 1 ps. The RC time counts the load through
+    # 100 kohm, the pull resistor of the disable arcs, which is weaker than
+    # every driver of the library.
+    variable stop_multiple 5000
+    variable points_limit 4000000
+    variable resolution 1e-12
+    variable bound_resistance 100e3
+}
+
+# RC time of a load in F through the bound's resistance and a wire's own in ohm
+proc ::weft::ngspice::rc_time {capacitance {resistance 0}} {
+    variable bound_resistance
+    return [expr {($bound_resistance + $resistance) * $capacitance}]
+}
+
+# Check a transient against the bound, before ngspice runs it
+#
+# The ramp is the input's 0 to 100 % time, the slew over 0.6. A run must
+# last at least the ramp and the RC time, so its time points are counted
+# over the longer of that and its stop time: a load given in F where pF
+# were meant fails here even when its stop time is short. Times in s.
+proc ::weft::ngspice::bound {start stop slew rc} {
+    variable stop_multiple
+    variable points_limit
+    variable resolution
+    foreach {name value} [list start $start "stop time" $stop slew $slew "RC time" $rc] {
+        if {![string is double -strict $value] || !($value >= 0 && $value < Inf)} {
+            error "the deck's $name [list $value] is not a time in s"
+        }
+    }
+    set scale [expr {$slew / 0.6 + $rc}]
+    set longest [expr {$start + $stop_multiple * $scale}]
+    if {$stop > $longest} {
+        error [format "the run would stop at %.4g ns, past %d times the input ramp and RC time of %.4g ns, so it is not run" \
+            [expr {$stop * 1e9}] $stop_multiple [expr {$scale * 1e9}]]
+    }
+    set points [expr {max($stop, $start + $scale) / $resolution}]
+    if {$points > $points_limit} {
+        error [format "the run would take %.4g time points of %g ps, past the bound of %d, so it is not run" \
+            $points [expr {$resolution * 1e12}] $points_limit]
+    }
+    return $points
 }
 
 # Start ngspice in pipe mode in a run folder

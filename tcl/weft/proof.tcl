@@ -549,6 +549,17 @@ proc ::weft::proof::deck {net corner parts edge run values stop cards} {
             ".model sw_weft_precharge sw vt=0.5 vh=0.1 ron=10 roff=1e15"
     }
 
+    # Hold the run to the deck bound, with the RC time of the whole wire
+    # and the loads outside it
+    set wire [dict get $ports wire]
+    set capacitance [tcl::mathop::+ [dict get $net out_load] {*}[dict values [dict get $wire caps]]]
+    switch -- $run {
+        playback {set capacitance [expr {$capacitance + max([dict get $values c1], [dict get $values c2])}]}
+        capacitor {set capacitance [expr {$capacitance + [dict get $values c]}]}
+    }
+    set resistance [tcl::mathop::+ 0.0 {*}[lmap resistor [dict get $wire resistors] {lindex $resistor 2}]]
+    weft::ngspice::bound $t0 $stop [dict get $net slew] [weft::ngspice::rc_time $capacitance $resistance]
+
     set half [expr {0.5 * $vdd}]
     set measures [list ".meas tran t_in when v($input)=$half $edge=1"]
     # Read the final levels just inside the stop time, because ngspice finds

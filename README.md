@@ -42,7 +42,7 @@ make test    # everything that CI checks
 
 ## Tests
 
-`make unit` runs the unit tests in `tests/unit/` and ends with the line `N passed, N failed`. The tests cover the corner names and model sections, the library commands, interpolation and refinement, the measurements, the Liberty writer and reader, the CCS groups and their checks, the OpenSTA timing and its CCS evidence, the net proof decks, the Verilog models, the three-state replay, the kit description and reference report, the command line and the pending list. The measurements are compared with hand calculations on the test cells of `tests/cases/cells/` (a plain 2 fF input capacitor, an ideal inverter and an inverter of switches), whose answers are known exactly. The runner fails when it finds no test file, when a file defines no test, when a test is skipped, and when a test fails. A failing case that can't be mended yet stays in and is named in `tests/unit/misses.txt` with its reason, where it is printed as a listed miss and does not fail the run.
+`make unit` runs the unit tests in `tests/unit/` and ends with the line `N passed, N failed`. The tests cover the corner names and model sections, the library commands, interpolation and refinement, the measurements and the deck bound, the Liberty writer and reader, the CCS groups and their checks, the OpenSTA timing and its CCS evidence, the net proof decks, the Verilog models, the three-state replay, the kit description and reference report, the command line and the pending list. The measurements are compared with hand calculations on the test cells of `tests/cases/cells/` (a plain 2 fF input capacitor, an ideal inverter and an inverter of switches), whose answers are known exactly. The runner fails when it finds no test file, when a file defines no test, when a test is skipped, and when a test fails. A failing case that can't be mended yet stays in and is named in `tests/unit/misses.txt` with its reason, where it is printed as a listed miss and does not fail the run.
 
 ## Corners
 
@@ -87,6 +87,12 @@ make -j8 libs LAUNCH="bsub -I"      # LSF
 An arc's `when` names its side state, and an arc without one takes the only side state that sensitises it; `define_arc` refuses a `when` that leaves several open, because taking the slowest of them is not built yet. The tables of a three-state output are indexed by total output capacitance, its own `capacitance` included, as OpenSTA adds it to the net, so each run puts the index less that capacitance outside the pin, and the written load current is scaled by the index over that external load. The smallest index of `delay_x1z` leaves room for the pin and 0.5 fF outside it. A leakage state fails unless a tenfold smaller gmin moves it by less than 5 %. A measure that finds no crossing, a run that does not converge or settle, and a value outside its physical range stop the corner with the cell, arc and point named. No table entry is filled by default.
 
 After the first pass on the template's grid, every grid cell's centre is simulated and compared with bilinear interpolation in the index values, as OpenSTA interpolates. A centre that misses by more than 2.5 % or 1 ps (the larger) splits its slew or load interval, whichever the simulated edge midpoints show to be the more curved. Splitting repeats until every centre is within that target. An axis holds at most 24 points. An arc that reaches that limit with a centre still beyond 5 % or 2 ps is failed, its cell is left out of that corner's Liberty, and it must stand on the pending list as `weft_models:liberty:CELL/CORNER/present` with its error.
+
+### Deck bound
+
+Every transient that the kit runs is held to a bound before ngspice starts: the arc and receiver points of the characteriser, the replays and the kit reference, and the net decks of the proof and of `pi_check`. A run may stop at most 5000 times its point's time scale after the input ramp starts, where the time scale is the input ramp (the slew over 0.6) plus the RC time of its load, and it may take at most 4,000,000 time points of 1 ps, counted over the longer of its stop time and that time scale. The RC time is the load's capacitance through 100 kΩ, the pull resistor of the disable arcs, which is weaker than any driver of the library, plus the wire's own resistance on a net. A run past the bound fails with the cell, arc and point (or the net, edge and run) named, and is never sent to ngspice. The operating-point decks of leakage and of the kit wire have no time axis.
+
+The multiple leaves room for the settling stretches, because the first run of an arc waits 1 ns after the ramp and four fourfold stretches make 256 ns, 4400 times the 58 ps time scale of the smallest grid point (5 ps and 0.5 fF). The count catches a slew or a load given in the wrong unit. A slew of 0.06 ns divided by 1e-9 where it should be multiplied asks for 1e20 points, and a load of 0.004 pF written in F asks for 4e14. `tests/unit/bound.test` runs a grid point just inside each limit and holds points just past them, which fail before their transient.
 
 ## CCS view
 
