@@ -23,7 +23,8 @@ LIBS := $(foreach corner,$(CI_CORNERS),build/liberty/$(corner)/weft__$(corner).l
 KIT_LIB := build/liberty/kit/$(KIT_CORNER)/kit__$(KIT_CORNER).lib
 SAMPLES := build/samples/weft__GtKttTtVt.lib build/samples/weft_ccs__GtKttTtVt.lib
 
-.PHONY: all lib libs kit kit-reference samples extract glue nets nets-all spef views corners verilog unit test clean
+.PHONY: all lib libs kit kit-reference samples extract glue nets nets-all spef views corners verilog unit test clean \
+	release release-libs
 
 # Remove a target whose recipe fails, so a half-written Liberty or cache is
 # never taken as up to date
@@ -133,10 +134,14 @@ corners:
 verilog: build/liberty/GtKttTtVt/weft__GtKttTtVt.lib
 	bin/weft verilog GtKttTtVt
 
-# Rules for measuring and writing each corner, one cache for corners that share devices
-build/rules.mk: char/weft.tcl char/grids.tcl corners/names.tcl bin/weft $(EXTRACTED)
+# Rules for measuring and writing each corner of the specification, one
+# cache for corners that share devices, and the list of those corners as
+# ALL_CORNERS. The corners are read from the locked limits file and held
+# to corners/names.tcl, so a wrong names file stops every target here.
+build/rules.mk: char/weft.tcl char/grids.tcl corners/names.tcl signoff/weft_all.limits.toml bin/weft $(EXTRACTED)
 	mkdir -p build
-	bin/weft rules $(CI_CORNERS) > $@.part
+	corners=$$(bin/weft corners signoff/weft_all.limits.toml) && \
+	{ echo "ALL_CORNERS := $$corners"; bin/weft rules $$corners; } > $@.part
 	mv $@.part $@
 
 build/kit_rules.mk: char/kit.tcl char/grids.tcl corners/names.tcl bin/weft $(KIT_EXTRACTED)
@@ -156,3 +161,26 @@ test:
 
 clean:
 	rm -rf build
+
+# The release: every corner of the specification. Each distinct device
+# corner is one cache target, so make -jN runs N ngspice processes side by
+# side, one run folder each, and a stopped run goes on where it stopped.
+# The 108 libraries are written from the caches, and both release
+# configurations are run whole; CORNERS_REPORT=reports/corners.md rewrites
+# the committed report from their report.json files. On a cluster, give the
+# launcher as LAUNCH (LAUNCH="srun -n1"); it prefixes each cache's run.
+# These rules follow the include, which gives ALL_CORNERS.
+CORNERS_REPORT ?= build/reports/corners.md
+RELEASE_LIBS = $(foreach corner,$(ALL_CORNERS),build/liberty/$(corner)/weft__$(corner).lib)
+
+release-libs: $(RELEASE_LIBS)
+
+release: release-libs samples glue $(EXTRACTED)
+	status=0; \
+	for config in weft_all weft_models_all; do \
+		signoff run signoff/$$config.toml > build/signoff_$$config.log 2>&1 || status=1; \
+		echo "signoff/$$config.toml: $$(tail -1 build/signoff_$$config.log)"; \
+	done; \
+	bin/weft corners-report build/signoff/weft_all/report.json build/signoff/weft_models_all/report.json \
+		-o $(CORNERS_REPORT) || status=1; \
+	exit $$status

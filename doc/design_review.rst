@@ -500,7 +500,7 @@ copy and run against ``make unit``.
        ran.
      - serious
      - Every transient is held, before ngspice starts, to a stop time of at
-       most 5000 times its input ramp and RC time and to 4,000,000 time
+       most 10,000 times its input ramp and RC time and to 4,000,000 time
        points of 1 ps. A run past either fails with its point named and is
        never sent.
      - ``tests/unit/bound.test`` (each limit just inside and just past, a

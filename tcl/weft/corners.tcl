@@ -249,3 +249,123 @@ proc ::weft::corners::process_cards {process {kit sky130} {table ""}} {
     }
     return $swapped
 }
+
+# Corners of a sign-off limits file, in the file's order: a list of
+# dictionaries with the keys of each [[corner]] table. The reader takes the
+# part of TOML that the limits files are written in (comments, top-level
+# keys, [[corner]] tables of strings, numbers and lists of strings) and
+# fails on any other line, with the file and line named.
+proc ::weft::corners::read_limits {path} {
+    if {![file readable $path]} {
+        error "limits file $path cannot be read"
+    }
+    set channel [open $path]
+    set lines [split [read $channel] \n]
+    close $channel
+
+    set corners {}
+    set inside 0
+    set number 0
+    foreach line $lines {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {$line eq {[[corner]]}} {
+            if {$inside} {
+                lappend corners $corner
+            }
+            set inside 1
+            set corner [dict create]
+            continue
+        }
+        set string {"([^"\\]*)"}
+        if {[regexp "^(\[a-z_\]+) = $string\$" $line -> key value]} {
+        } elseif {[regexp {^([a-z_]+) = ([-+]?[0-9]+(\.[0-9]+)?)$} $line -> key value]} {
+        } elseif {[regexp {^([a-z_]+) = \[("[^"\\]*"(, "[^"\\]*")*)\]$} $line -> key list]} {
+            set value [regexp -all -inline {[^",]+} [string map {", " ,} $list]]
+        } else {
+            error "limits file $path, line $number: cannot read '$line'"
+        }
+        if {!$inside} {
+            continue
+        }
+        if {[dict exists $corner $key]} {
+            error "limits file $path, line $number: $key is given twice in one corner"
+        }
+        dict set corner $key $value
+    }
+    if {$inside} {
+        lappend corners $corner
+    }
+    if {[llength $corners] == 0} {
+        error "limits file $path holds no corner"
+    }
+    return $corners
+}
+
+# Hold the names table to the corners of a locked limits file: the same
+# corner names, one for each process (less mismatch), temperature and
+# supply of the table, and for each the same devices, R, C, temperature and
+# supply, with the extraction variant that its R and C name. Returns the
+# number of corners held; the first difference fails with the corner named.
+proc ::weft::corners::check_limits {limits {names ""}} {
+    set locked [read_limits $limits]
+    set first [dict get [lindex $locked 0] name]
+    if {[catch {read_names $names} table]} {
+        error "corner $first: cannot be checked against $limits: $table"
+    }
+    set variants {typ,typ typical high,high hrhc low,low lrlc high,low hrlc low,high lrhc}
+
+    # Every corner that the table names, mismatch left out
+    set named {}
+    foreach general [dict keys [dict get $table general]] {
+        dict for {process entry} [dict get $table process] {
+            if {[dict get $entry mismatch]} {
+                continue
+            }
+            foreach temperature [dict keys [dict get $table temperature]] {
+                foreach supply [dict keys [dict get $table supply]] {
+                    lappend named $general$process$temperature$supply
+                }
+            }
+        }
+    }
+
+    set seen {}
+    foreach corner $locked {
+        foreach key {name process res cap temp vdd} {
+            if {![dict exists $corner $key]} {
+                error "$limits: a corner has no $key ([dict get [dict merge {name unnamed} $corner] name])"
+            }
+        }
+        set name [dict get $corner name]
+        if {$name in $seen} {
+            error "corner $name: given twice in $limits"
+        }
+        lappend seen $name
+        if {$name ni $named} {
+            error "corner $name: $limits names it and corners/names.tcl does not"
+        }
+        set parts [parse $name $table]
+        set wanted [list devices [dict get $corner process] res [dict get $corner res] \
+            cap [dict get $corner cap] extraction [dict get $variants [dict get $corner res],[dict get $corner cap]]]
+        foreach {key value} $wanted {
+            if {[dict get $parts $key] ne $value} {
+                error "corner $name: corners/names.tcl gives $key [dict get $parts $key], $limits gives $value"
+            }
+        }
+        foreach {key locked_key} {temp temp vdd vdd} {
+            if {[dict get $parts $key] != [dict get $corner $locked_key]} {
+                error "corner $name: corners/names.tcl gives $key [dict get $parts $key], $limits gives [dict get $corner $locked_key]"
+            }
+        }
+    }
+    foreach name $named {
+        if {$name ni $seen} {
+            error "corner $name: corners/names.tcl names it and $limits does not"
+        }
+    }
+    return [llength $seen]
+}

@@ -9,8 +9,10 @@ namespace eval ::weft::ngspice {
     # RC time past the ramp's start, and the run may take at most
     # points_limit time points of 1 ps. The RC time counts the load through
     # 100 kohm, the pull resistor of the disable arcs, which is weaker than
-    # every driver of the library.
-    variable stop_multiple 5000
+    # every driver of the library. The multiple lets a run at the smallest
+    # grid point (5 ps and 0.2 fF, 28.3 ps) take the four fourfold settling
+    # stretches of measure::transient, 257 ns.
+    variable stop_multiple 10000
     variable points_limit 4000000
     variable resolution 1e-12
     variable bound_resistance 100e3

@@ -45,14 +45,14 @@ proc ::bound_test::net {args} {
 }
 
 # 0.06 ns slew and 0.1 ns RC time: 0.2 ns, so the longest stop is
-# 50 ps + 5000 x 0.2 ns = 1000.05 ns
+# 50 ps + 10000 x 0.2 ns = 2000.05 ns
 tcltest::test bound-1 {a stop time just inside the multiple of the ramp and RC time passes, one just past it fails} -body {
-    set longest [expr {50e-12 + 5000 * (0.06e-9 / 0.6 + 0.1e-9)}]
+    set longest [expr {50e-12 + 10000 * (0.06e-9 / 0.6 + 0.1e-9)}]
     list [expr {[weft::ngspice::bound 50e-12 [expr {0.999 * $longest}] 0.06e-9 0.1e-9] > 0}] \
         [catch {weft::ngspice::bound 50e-12 [expr {1.001 * $longest}] 0.06e-9 0.1e-9} message] $message
-} -result {1 1 {the run would stop at 1001 ns, past 5000 times the input ramp and RC time of 0.2 ns, so it is not run}}
+} -result {1 1 {the run would stop at 2002 ns, past 10000 times the input ramp and RC time of 0.2 ns, so it is not run}}
 
-# 0.6 ns slew and 1 ns RC time allow 10 us, so the count binds at 4 us
+# 0.6 ns slew and 1 ns RC time allow 20 us, so the count binds at 4 us
 tcltest::test bound-2 {a run just inside 4e6 time points of 1 ps passes and gives its count, one just past fails} -body {
     list [format %.0f [weft::ngspice::bound 50e-12 3.99e-6 0.6e-9 1e-9]] \
         [catch {weft::ngspice::bound 50e-12 4.01e-6 0.6e-9 1e-9} message] $message
@@ -102,14 +102,16 @@ tcltest::test bound-8 {an arc point just inside the count runs to its end, one j
     list $inside $code [string match {*past the bound of 4000000, so it is not run} $message] $count
 } -result {{0 1 1 3960} 1 1 0}
 
-# 5 ps slew and 0.5 fF: 58.3 ps, so the longest stop is 50 ps + 291.7 ns
+# 5 ps slew and 0.2 fF: 8.33 ps + 20 ps = 28.33 ps, so the longest stop is
+# 50 ps + 283.3 ns, past the 1 ns and four fourfold stretches (257 ns) of a
+# run that settles late
 tcltest::test bound-9 {the smallest grid point runs just inside the multiple and fails just past it} -body {
     set ramp [expr {5e-12 / 0.6}]
-    set longest [expr {50e-12 + 5000 * ($ramp + 100e3 * 0.5e-15)}]
-    lassign [bound_test::arc swinv fall rise 5e-12 0.5e-15 [expr {0.99 * $longest - 50e-12 - $ramp}]] code values count
+    set longest [expr {50e-12 + 10000 * ($ramp + 100e3 * 0.2e-15)}]
+    lassign [bound_test::arc swinv fall rise 5e-12 0.2e-15 [expr {0.99 * $longest - 50e-12 - $ramp}]] code values count
     set inside [list $code $count]
-    lassign [bound_test::arc swinv fall rise 5e-12 0.5e-15 [expr {1.01 * $longest - 50e-12 - $ramp}]] code message count
-    list $inside $code [string match {*past 5000 times the input ramp and RC time of 0.05833 ns, so it is not run} $message] $count
+    lassign [bound_test::arc swinv fall rise 5e-12 0.2e-15 [expr {1.01 * $longest - 50e-12 - $ramp}]] code message count
+    list $inside $code [string match {*past 10000 times the input ramp and RC time of 0.02833 ns, so it is not run} $message] $count
 } -result {{0 1} 1 1 0}
 
 tcltest::test bound-10 {a receiver run with a load in the wrong unit fails naming the cell, the pin and the point} -body {

@@ -39,7 +39,7 @@ tcltest::test kit-5 {the kit cells take the project's grids by drive strength} -
     kit_load
     list [lmap cell $weft::lib::order {dict get $weft::lib::cells $cell delay}] \
         [dict get $weft::lib::templates delay_x1 index_2]
-} -result {{delay_x1 delay_x2 delay_x4 delay_x1 delay_x1 delay_x1z} {0.0005 0.002 0.006 0.015 0.04 0.1 0.25 0.6}}
+} -result {{delay_x1 delay_x2 delay_x4 delay_x1 delay_x1 delay_x1z} {0.0002 0.002 0.006 0.015 0.04 0.1 0.25 0.6}}
 
 tcltest::test kit-6 {a missing PDK_ROOT stops the description} -body {
     set saved $::env(PDK_ROOT)

@@ -90,9 +90,9 @@ After the first pass on the template's grid, every grid cell's centre is simulat
 
 ### Deck bound
 
-Every transient that the kit runs is held to a bound before ngspice starts: the arc and receiver points of the characteriser, the replays and the kit reference, and the net decks of the proof and of `pi_check`. A run may stop at most 5000 times its point's time scale after the input ramp starts, where the time scale is the input ramp (the slew over 0.6) plus the RC time of its load, and it may take at most 4,000,000 time points of 1 ps, counted over the longer of its stop time and that time scale. The RC time is the load's capacitance through 100 kΩ, the pull resistor of the disable arcs, which is weaker than any driver of the library, plus the wire's own resistance on a net. A run past the bound fails with the cell, arc and point (or the net, edge and run) named, and is never sent to ngspice. The operating-point decks of leakage and of the kit wire have no time axis.
+Every transient that the kit runs is held to a bound before ngspice starts: the arc and receiver points of the characteriser, the replays and the kit reference, and the net decks of the proof and of `pi_check`. A run may stop at most 10,000 times its point's time scale after the input ramp starts, where the time scale is the input ramp (the slew over 0.6) plus the RC time of its load, and it may take at most 4,000,000 time points of 1 ps, counted over the longer of its stop time and that time scale. The RC time is the load's capacitance through 100 kΩ, the pull resistor of the disable arcs, which is weaker than any driver of the library, plus the wire's own resistance on a net. A run past the bound fails with the cell, arc and point (or the net, edge and run) named, and is never sent to ngspice. The operating-point decks of leakage and of the kit wire have no time axis.
 
-The multiple leaves room for the settling stretches, because the first run of an arc waits 1 ns after the ramp and four fourfold stretches make 256 ns, 4400 times the 58 ps time scale of the smallest grid point (5 ps and 0.5 fF). The count catches a slew or a load given in the wrong unit. A slew of 0.06 ns divided by 1e-9 where it should be multiplied asks for 1e20 points, and a load of 0.004 pF written in F asks for 4e14. `tests/unit/bound.test` runs a grid point just inside each limit and holds points just past them, which fail before their transient.
+The multiple leaves room for the settling stretches, because the first run of an arc waits 1 ns after the ramp and four fourfold stretches make 256 ns, 9000 times the 28 ps time scale of the smallest grid point (5 ps and 0.2 fF). The count catches a slew or a load given in the wrong unit. A slew of 0.06 ns divided by 1e-9 where it should be multiplied asks for 1e20 points, and a load of 0.004 pF written in F asks for 4e14. `tests/unit/bound.test` runs a grid point just inside each limit and holds points just past them, which fail before their transient.
 
 ## CCS view
 
