@@ -165,10 +165,12 @@ clean:
 # The release: every corner of the specification. Each distinct device
 # corner is one cache target, so make -jN runs N ngspice processes side by
 # side, one run folder each, and a stopped run goes on where it stopped.
-# The 108 libraries are written from the caches, and both release
-# configurations are run whole; CORNERS_REPORT=reports/corners.md rewrites
-# the committed report from their report.json files. On a cluster, give the
-# launcher as LAUNCH (LAUNCH="srun -n1"); it prefixes each cache's run.
+# The 108 libraries are written from the caches, both release
+# configurations are run whole, and the three-state replays, which stand in
+# for the arcs check on the buffer, run on every library.
+# CORNERS_REPORT=reports/corners.md rewrites the committed report from the
+# two report.json files. On a cluster, give the launcher as LAUNCH
+# (LAUNCH="srun -n1"); it prefixes each cache's run.
 # These rules follow the include, which gives ALL_CORNERS.
 CORNERS_REPORT ?= build/reports/corners.md
 RELEASE_LIBS = $(foreach corner,$(ALL_CORNERS),build/liberty/$(corner)/weft__$(corner).lib)
@@ -180,6 +182,10 @@ release: release-libs samples glue $(EXTRACTED)
 	for config in weft_all weft_models_all; do \
 		signoff run signoff/$$config.toml > build/signoff_$$config.log 2>&1 || status=1; \
 		echo "signoff/$$config.toml: $$(tail -1 build/signoff_$$config.log)"; \
+	done; \
+	for kind in output disable; do \
+		tclsh tests/replay.tcl $$kind $(RELEASE_LIBS) > build/replay_$$kind.log 2>&1 || status=1; \
+		echo "tests/replay.tcl $$kind: $$(tail -1 build/replay_$$kind.log)"; \
 	done; \
 	bin/weft corners-report build/signoff/weft_all/report.json build/signoff/weft_models_all/report.json \
 		-o $(CORNERS_REPORT) || status=1; \

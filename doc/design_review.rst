@@ -1,8 +1,9 @@
 Design review
 =============
 
-The plan went through two design reviews, the first before any part was
-built and the second after the first inverter library had landed. Each
+The plan went through three design reviews, the first before any part was
+built, the second after the first inverter library had landed, and the
+third after the routed block, its SPEF and the kit reference had landed. Each
 finding was fixed in the plan, and this table follows it into the kit.
 A row gives the failing case, its severity, the fix, and the test or run
 that covers it. Where the part is not built yet, the row names its line in
@@ -353,6 +354,120 @@ kit's metal resistor model, and the others hold for the plan as it stands.
        ``weft_ebufn_1``. A library whose missing cell stands on the pending
        list by name has its mapping listed with it.
      - Not built: ``plan:samples:liberty``, ``plan:yosys:mapping``.
+
+Third review
+------------
+
+The third review took measurements on the build with the routed block: a
+probe of four routed nets with an own ngspice deck and OpenSTA given the
+same ramp, and Yosys on every written library (R26 to R29), then a reading
+of the changed plan against the requirements alone, with OpenSTA 3.1.0 and
+Yosys run on the same build (R30 to R34).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R26
+     - Bound under ``prima``, the net delay would fail a clean design:
+       ``prima`` lands 7.8 % late on ``bus_enable`` and 5.9 % late on
+       ``logic_short`` at ``GtKttTtVt``, where ``ccs_ceff`` is within
+       3.3 % on the same SPEF and tables.
+     - serious
+     - ``NET_sta_delay`` is bound under ``ccs_ceff``; ``prima`` is held to
+       2.0 allowances with this measured reason.
+     - ``tests/unit/sta.test`` sta-22 and sta-23, listed misses, measure
+       ``prima`` 9.2 % and 3.7 % late on a lumped 12 fF at a table point.
+       The bench: ``plan:bench:nets``.
+   * - R27
+     - ``ccs_ceff`` uses the current vectors only when the pi model's near
+       capacitance lies inside the load axis; ``logic_short``'s, 0.26 to
+       0.36 fF over the CI corners, lay below ``weft_nand2_1``'s first
+       load of 0.5 fF, so the NAND2 was timed from its NLDM table.
+     - serious
+     - The first load of the single-strength template is 0.2 fF. The
+       evidence rule reads the level-2 trace of every net.
+     - ``tests/unit/kit.test`` kit-5b holds the first load below 0.26 fF.
+       The check of each net's near capacitance against the axes at every
+       corner, port nets included, and the evidence rule:
+       ``plan:bench:nets``, ``plan:glue:port_nets``.
+   * - R28
+     - ``extresist`` gives the 1.5 mm ``sense_long`` as one 1321 Ω
+       resistor between two 64.5 fF nodes; spread over 20 segments its
+       reference delay moves by −1.6 % (rise) and −0.7 % (fall), and the
+       SPEF and the reference share the lumped wire, so no figure sees
+       it.
+     - moderate
+     - The network reader splits wire resistors longer than 50 µm and
+       spreads the wire's capacitance along them, in the SPEF and the
+       reference alike.
+     - Not built: ``plan:net:distributed_wires``.
+   * - R29
+     - Yosys 0.69's default ABC script stops in ``&nf`` ("ABC failed with
+       status B") on every library that CI writes, with the warning that
+       no buffer gate is found.
+     - serious
+     - The mapping check uses the classic mapper
+       (``-script +strash;map;topo``) and names the reason.
+     - Not built: ``plan:yosys:mapping``. ``tests/abc_read.tcl`` shows
+       meanwhile that ABC reads every library.
+   * - R30
+     - Every load cell whose output goes to a port, and the last stage of
+       every path, is timed on pin capacitance alone, below the first
+       ``Z`` index, so OpenSTA prints a negative 66.1 ps for
+       ``port_driver_1``'s disable arc at ``GtKssThVl`` and no trace line.
+     - serious
+     - Each such output drives an extracted net of its own to its port,
+       with a fixed load inside the driving arc's axes, in OpenSTA and in
+       the reference.
+     - Not built: ``plan:glue:port_nets``.
+   * - R31
+     - At ``GtKssThVl`` ``sense_long`` delivers 2.454 ns at
+       ``sense_repeater/A`` from a 0.1 ns ramp, 1.9 % inside the 2.5 ns
+       end of the slew axis; from a 2.5 ns ramp it delivers 2.532 ns, and
+       the ``weft_inv_4`` trace line disappears.
+     - serious
+     - Every template's slew axis ends at 3.0 ns, and the bench holds
+       every load-pin slew inside the receiving arc's axis.
+     - ``tests/unit/kit.test`` kit-5b; the release run characterised
+       every corner on that axis (``reports/corners.md``). The bench check
+       on load-pin slews: ``plan:bench:nets``.
+   * - R32
+     - A 108-corner limits file generated from ``corners/names.tcl`` would
+       give the nets bench its R and C from the same table that picks the
+       SPEF variant, so a wrong coupling (``Kll`` on ``lrhc``) passes at
+       104 of 108 corners.
+     - serious
+     - ``signoff/weft_all.limits.toml`` and
+       ``signoff/weft_models_all.limits.toml`` are the specification's
+       locked files, copied in unchanged, and every row of
+       ``corners/names.tcl`` is held to them.
+     - ``signoff lock`` in each ``signoff run``; ``tests/unit/corners.test``
+       corners-56 (both lists agree with the names file), corners-57
+       (``Khl`` and ``Klh`` exchanged), corners-58 (``Kll`` on ``lrhc``),
+       corners-59 (a temperature changed), corners-60 to 62 (a missing or
+       garbled names file, a corner too many), each failing with the
+       corner named. ``build/rules.mk`` is written from the held list, so a
+       wrong names file stops every characterisation.
+   * - R33
+     - The committed CCS sample is 360 kB for one cell, 94 % of it current
+       vectors: a committed waveform.
+     - moderate
+     - The sample holds ``weft_inv_1`` with its output current groups on
+       a 3 × 3 sub-grid; mapping runs on the libraries CI writes.
+     - Not built: ``plan:samples:liberty``.
+   * - R34
+     - Printing ``prima`` with no bound leaves one of OpenSTA's two CCS
+       calculators unbounded.
+     - moderate
+     - ``NET_prima_delay`` is held to 2.0 allowances (10 % or 4 ps) for
+       the whole class, with the reason of R26.
+     - Not built: ``plan:bench:nets``.
 
 Found in use
 ------------

@@ -6,7 +6,11 @@ namespace eval ::weft::char {
     variable target {2.5 0.001}
     variable limit {5.0 0.002}
     variable axis_limit 24
+    # Leakage: the gmin ladder starts at gmin and takes gmin_steps tenfold
+    # smaller values at most; a value stands when the next two lie within
+    # gmin_change percent of it
     variable gmin 1e-16
+    variable gmin_steps 4
     variable gmin_change 5.0
     variable quantities {delay transition}
     # Pull resistor of a disabled three-state output (ohm), and the least
@@ -217,12 +221,19 @@ proc ::weft::char::char_cell {cell parts} {
         }
     }
 
-    # Leakage of each listed state
+    # Leakage of each listed state, down the gmin ladder. A state that no
+    # gmin of the ladder confirms leaves the cell out of the corner's
+    # library, with its values named.
     foreach state [dict get $settings leakage] {
-        set powers [weft::measure::leakage session $bench [dict get $state levels] $gmin]
-        set change [gmin_change "$cell leakage when [dict get $state when]" \
-            [dict get $powers power] [dict get $powers power_finer]]
-        dict set result leakage [dict get $state when] [dict replace $powers change $change]
+        set where "$cell leakage when [dict get $state when]"
+        set found [leakage_state session $bench [dict get $state levels] $where]
+        if {[dict exists $found problem]} {
+            puts "  $where: [dict get $found problem]"
+            dict set result status failed
+            dict lappend result problems "leakage when [dict get $state when]: [dict get $found problem]"
+        } else {
+            dict set result leakage [dict get $state when] $found
+        }
     }
     weft::measure::unload session
     return $result
@@ -417,20 +428,94 @@ proc ::weft::char::settle_time {slew load known} {
     return [expr {max(2e-10, $settle * max(1.0, double($load) / $other_load))}]
 }
 
-# Change of a leakage power at a tenfold smaller gmin, in percent
-proc ::weft::char::gmin_change {where power finer} {
-    variable gmin
-    variable gmin_change
+# Change of a leakage power at a tenfold smaller gmin, in percent; a value
+# that is not a positive number fails
+proc ::weft::char::power_change {where power finer} {
     # Compare so that NaN fails too, since string is double takes it
     if {![string is double -strict $power] || ![string is double -strict $finer]
         || !($power > 0 && $power < Inf) || !($finer > 0 && $finer < Inf)} {
         error "$where: leakage [list $power] and [list $finer] nW are not physical"
     }
-    set change [expr {100.0 * abs($finer - $power) / $power}]
+    return [expr {100.0 * abs($finer - $power) / $power}]
+}
+
+# Change of a leakage power at a tenfold smaller gmin, which must be less
+# than gmin_change percent
+proc ::weft::char::gmin_change {where power finer {at ""}} {
+    variable gmin
+    variable gmin_change
+    if {$at eq ""} {
+        set at $gmin
+    }
+    set change [power_change $where $power $finer]
     if {$change >= $gmin_change} {
-        error "$where: [format %.4g $power] nW at gmin $gmin moves [format %.3g $change] % at a tenfold smaller gmin"
+        error "$where: [format %.4g $power] nW at gmin $at moves [format %.3g $change] % at a tenfold smaller gmin"
     }
     return $change
+}
+
+# The first value of a gmin ladder (gmin, then tenfold smaller ones) that
+# the next two values confirm: both lie within gmin_change percent of it.
+# Gives the gmin, the power, the power at the next gmin and the larger of
+# the two changes, or "" while no value is confirmed yet.
+proc ::weft::char::gmin_pick {where gmins powers} {
+    variable gmin_change
+    if {[llength $gmins] < [llength $powers]} {
+        error "$where: [llength $powers] leakage values for [llength $gmins] values of gmin"
+    }
+    foreach power $powers {
+        power_change $where $power $power
+    }
+    for {set index 0} {$index + 2 < [llength $powers]} {incr index} {
+        set power [lindex $powers $index]
+        set changes [list [power_change $where $power [lindex $powers $index+1]] \
+            [power_change $where $power [lindex $powers $index+2]]]
+        if {[tcl::mathfunc::max {*}$changes] < $gmin_change} {
+            return [dict create gmin [lindex $gmins $index] power $power power_finer [lindex $powers $index+1] \
+                change [tcl::mathfunc::max {*}$changes]]
+        }
+    }
+    return ""
+}
+
+# Leakage of one input state down the gmin ladder: gmin, then tenfold
+# smaller values, gmin_steps of them at most, until gmin_pick confirms a
+# value. Gives gmin_pick's dictionary, or a problem when no value is
+# confirmed, a value is not a positive number, or an operating point does
+# not converge with either linear solver.
+proc ::weft::char::leakage_state {sessionName bench levels where} {
+    upvar 1 $sessionName session
+    variable gmin
+    variable gmin_steps
+    variable gmin_change
+    set gmins {}
+    set powers {}
+    for {set step 0} {$step <= $gmin_steps} {incr step} {
+        set value [format %.0e [expr {$gmin / 10.0 ** $step}]]
+        if {[catch {weft::measure::leakage_at session $bench $levels $value} power]} {
+            if {![regexp -nocase {stepping failed|singular matrix|iteration limit|no convergence} $power]} {
+                error $power
+            }
+            return [dict create problem "the operating point at gmin $value does not converge ([lindex [split $power \n] 0]); values before it: [values_text $gmins $powers]"]
+        }
+        lappend gmins $value
+        lappend powers $power
+        if {[catch {gmin_pick $where $gmins $powers} found]} {
+            return [dict create problem "[string range $found [string length "$where: "] end] at gmin $value; values before it: [values_text [lrange $gmins 0 end-1] [lrange $powers 0 end-1]]"]
+        }
+        if {$found ne ""} {
+            return $found
+        }
+    }
+    return [dict create problem "no gmin from $gmin to [lindex $gmins end] gives a value that the next two confirm within $gmin_change %: [values_text $gmins $powers]"]
+}
+
+# Leakage values of a ladder as text
+proc ::weft::char::values_text {gmins powers} {
+    if {[llength $powers] == 0} {
+        return none
+    }
+    return [join [lmap value $gmins power $powers {format "%.4g nW at %s" $power $value}] ", "]
 }
 
 # Tables of every quantity on a grid

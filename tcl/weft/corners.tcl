@@ -313,6 +313,7 @@ proc ::weft::corners::read_limits {path} {
 proc ::weft::corners::check_limits {limits {names ""}} {
     set locked [read_limits $limits]
     set first [dict get [lindex $locked 0] name]
+    set source [expr {$names eq "" ? "corners/names.tcl" : $names}]
     if {[catch {read_names $names} table]} {
         error "corner $first: cannot be checked against $limits: $table"
     }
@@ -346,25 +347,25 @@ proc ::weft::corners::check_limits {limits {names ""}} {
         }
         lappend seen $name
         if {$name ni $named} {
-            error "corner $name: $limits names it and corners/names.tcl does not"
+            error "corner $name: $limits names it and $source does not"
         }
         set parts [parse $name $table]
         set wanted [list devices [dict get $corner process] res [dict get $corner res] \
             cap [dict get $corner cap] extraction [dict get $variants [dict get $corner res],[dict get $corner cap]]]
         foreach {key value} $wanted {
             if {[dict get $parts $key] ne $value} {
-                error "corner $name: corners/names.tcl gives $key [dict get $parts $key], $limits gives $value"
+                error "corner $name: $source gives $key [dict get $parts $key], $limits gives $value"
             }
         }
         foreach {key locked_key} {temp temp vdd vdd} {
             if {[dict get $parts $key] != [dict get $corner $locked_key]} {
-                error "corner $name: corners/names.tcl gives $key [dict get $parts $key], $limits gives [dict get $corner $locked_key]"
+                error "corner $name: $source gives $key [dict get $parts $key], $limits gives [dict get $corner $locked_key]"
             }
         }
     }
     foreach name $named {
         if {$name ni $seen} {
-            error "corner $name: corners/names.tcl names it and $limits does not"
+            error "corner $name: $source names it and $limits does not"
         }
     }
     return [llength $seen]

@@ -695,8 +695,17 @@ proc ::weft::measure::swing_capacitance {charges where} {
     return [expr {0.5 * ([lindex $values 0] + [lindex $values 1])}]
 }
 
-# Static power of an input state at two values of gmin
+# Static power of an input state at two values of gmin, the given one and
+# a tenfold smaller one, in nW
 proc ::weft::measure::leakage {sessionName bench levels gmin} {
+    upvar 1 $sessionName session
+    return [dict create power [leakage_at session $bench $levels $gmin] \
+        power_finer [leakage_at session $bench $levels [expr {$gmin / 10}]]]
+}
+
+# Static power of an input state at one value of gmin, in nW: every supply
+# and every input held high, from an operating point
+proc ::weft::measure::leakage_at {sessionName bench levels gmin} {
     upvar 1 $sessionName session
     variable power_pins
     set vdd [dict get $bench vdd]
@@ -719,12 +728,22 @@ proc ::weft::measure::leakage {sessionName bench levels gmin} {
             lappend terms "$vdd*i(v_[string tolower $pin])"
         }
     }
-    set result {}
-    foreach {name value} [list power $gmin power_finer [expr {$gmin / 10}]] {
-        set commands [list "option gmin=$value" op "let $name = -([join $terms +])"]
-        dict set result $name [expr {[dict get [values session $commands $name $where] $name] * 1e9}]
+    set commands [list "option gmin=$gmin" op "let power = -([join $terms +])"]
+    if {[catch {values session $commands power $where} found]} {
+        if {![regexp -nocase {source stepping failed|singular matrix} $found]} {
+            error $found
+        }
+        # KLU found no operating point. Sparse 1.3, with its own pivoting,
+        # solves the floating node of an off stack at femtoampere currents
+        # where KLU does not (weft_nor2_1 with both inputs high at -40 C);
+        # KLU is taken back for the runs that follow.
+        try {
+            set found [values session [list "option sparse" {*}$commands] power $where]
+        } finally {
+            run session [list "option klu"] $where
+        }
     }
-    return $result
+    return [expr {[dict get $found power] * 1e9}]
 }
 
 # Input state as Liberty writes a when condition

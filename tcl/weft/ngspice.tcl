@@ -2,7 +2,9 @@
 
 namespace eval ::weft::ngspice {
     variable serial 0
-    variable error_pattern {(?i)^\s*(error\b|error:|fatal\b)|simulation interrupted|aborted|timestep too small|no such command|undefined parameter|unable to open|could not find|unknown subckt|run spice anyway|singular matrix|gmin stepping failed|source stepping failed|event not found}
+    # Lines that fail a run. A failed gmin stepping is not among them, since
+    # ngspice then tries source stepping, whose failure ends the search.
+    variable error_pattern {(?i)^\s*(error\b|error:|fatal\b)|simulation interrupted|aborted|timestep too small|no such command|undefined parameter|unable to open|could not find|unknown subckt|run spice anyway|singular matrix|source stepping failed|event not found}
 
     # Bound of every transient, checked before ngspice runs it. The stop
     # time may lie at most stop_multiple times the point's input ramp and

@@ -427,6 +427,90 @@ tcltest::test corners-55 {a bad name has no key} -body {
     weft::corners::key GtKxxTtVt
 } -returnCodes error -result {corner GtKxxTtVt: Kxx is not a process name}
 
+# The names file against the locked corner lists of the specification
+set corners_all [file join $::root signoff weft_all.limits.toml]
+set corners_models_all [file join $::root signoff weft_models_all.limits.toml]
+
+# Write a text beside the scratch copies and return its path
+proc corners_write {name text} {
+    set path [file join $::corners_scratch $name]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+# Read the locked list of all corners as text, for changed copies
+set corners_channel [open $corners_all]
+set corners_all_text [read $corners_channel]
+close $corners_channel
+unset corners_channel
+
+tcltest::test corners-56 {the names file agrees with both locked lists of 108 corners} -body {
+    list [weft::corners::check_limits $corners_all] [weft::corners::check_limits $corners_models_all]
+} -result {108 108}
+
+tcltest::test corners-57 {a names file with Khl and Klh exchanged fails at the first such corner} -body {
+    set text [corners_replace {process Khl   {devices tt res high cap low  extraction hrlc}
+process Klh   {devices tt res low  cap high extraction lrhc}} {process Khl   {devices tt res low  cap high extraction lrhc}
+process Klh   {devices tt res high cap low  extraction hrlc}}]
+    weft::corners::check_limits $corners_all [corners_write exchanged.tcl $text]
+} -returnCodes error -match glob -result {corner GtKhlTlVl: */exchanged.tcl gives res low, */weft_all.limits.toml gives high}
+
+tcltest::test corners-58 {a names file with Kll coupled to the lrhc variant fails} -body {
+    set text [corners_replace {process Kll   {devices tt res low  cap low  extraction lrlc}} \
+        {process Kll   {devices tt res low  cap low  extraction lrhc}}]
+    weft::corners::check_limits $corners_all [corners_write coupling.tcl $text]
+} -returnCodes error -match glob -result {corner GtKllTlVl: */coupling.tcl gives extraction lrhc, */weft_all.limits.toml gives lrlc}
+
+tcltest::test corners-59 {a names file with one temperature changed fails at its first corner} -body {
+    set text [corners_replace {temperature Tm 42.4} {temperature Tm 42.5}]
+    weft::corners::check_limits $corners_models_all [corners_write warmer.tcl $text]
+} -returnCodes error -match glob -result {corner GtKttTmVl: */warmer.tcl gives temp 42.5, */weft_models_all.limits.toml gives 42.4}
+
+tcltest::test corners-60 {a missing names file fails with the first corner named} -body {
+    weft::corners::check_limits $corners_all [file join $::corners_scratch absent.tcl]
+} -returnCodes error -match glob -result {corner GtKttTlVl: cannot be checked against */weft_all.limits.toml: corner names: cannot read */absent.tcl}
+
+tcltest::test corners-61 {a garbled names file fails with the first corner named} -body {
+    set text [corners_replace "process Kss   \{devices ss res high cap high extraction hrhc\}" "process Kss   \{devices ss res high"]
+    weft::corners::check_limits $corners_all [corners_write garbled.tcl $text]
+} -returnCodes error -match glob -result {corner GtKttTlVl: cannot be checked against *: corner names: */garbled.tcl: *}
+
+tcltest::test corners-62 {a names file with a supply more than the locked list fails with that corner named} -body {
+    set text [corners_replace {supply Vh 1.9} "supply Vh 1.9\nsupply Vx 2.0"]
+    weft::corners::check_limits $corners_all [corners_write more.tcl $text]
+} -returnCodes error -match glob -result {corner GtKttTlVx: */more.tcl names it and */weft_all.limits.toml does not}
+
+tcltest::test corners-63 {a locked list with one corner less or one twice fails with that corner named} -body {
+    set start [string first {[[corner]]} $corners_all_text]
+    set second [string first {[[corner]]} $corners_all_text [expr {$start + 1}]]
+    set first_corner [string range $corners_all_text $start [expr {$second - 1}]]
+    set fewer [corners_write fewer.toml [string replace $corners_all_text $start [expr {$second - 1}] ""]]
+    set twice [corners_write twice.toml "$corners_all_text\n$first_corner"]
+    list [catch {weft::corners::check_limits $fewer} message] $message \
+        [catch {weft::corners::check_limits $twice} message] [string match {corner GtKttTlVl: given twice in *twice.toml} $message]
+} -match glob -result {1 {corner GtKttTlVl: corners/names.tcl names it and */fewer.toml does not} 1 1}
+
+tcltest::test corners-64 {the limits reader fails on a line it cannot read, naming the line} -body {
+    set path [corners_write unread.toml [string map {{temp = -40} {temp = minus 40}} $corners_all_text]]
+    weft::corners::read_limits $path
+} -returnCodes error -match glob -result {limits file */unread.toml, line 11: cannot read 'temp = minus 40'}
+
+tcltest::test corners-65 {the limits reader fails on a missing file, an empty one and a corner with no supply} -body {
+    set empty [corners_write empty.toml "# nothing\nkind = \"cells\"\n"]
+    set nosupply [corners_write nosupply.toml "\[\[corner\]\]\nname = \"GtKttTtVt\"\nprocess = \"tt\"\nres = \"typ\"\ncap = \"typ\"\ntemp = 27\n"]
+    list [catch {weft::corners::read_limits [file join $::corners_scratch none.toml]} message] [string match {limits file */none.toml cannot be read} $message] \
+        [catch {weft::corners::read_limits $empty} message] [string match {limits file */empty.toml holds no corner} $message] \
+        [catch {weft::corners::check_limits $nosupply} message] [string match {*nosupply.toml: a corner has no vdd (GtKttTtVt)} $message]
+} -result {1 1 1 1 1 1}
+
+tcltest::test corners-66 {the limits reader gives each corner's keys, with the Liberty list as a list} -body {
+    lindex [weft::corners::read_limits $corners_all] 0
+} -result {name GtKttTlVl process tt res typ cap typ temp -40 vdd 1.7 lib build/liberty/GtKttTlVl/*.lib}
+
+rename corners_write {}
+
 rename corners_read_garbled {}
 rename corners_replace {}
 rename corners_devices_rc {}

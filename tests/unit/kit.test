@@ -41,6 +41,20 @@ tcltest::test kit-5 {the kit cells take the project's grids by drive strength} -
         [dict get $weft::lib::templates delay_x1 index_2]
 } -result {{delay_x1 delay_x2 delay_x4 delay_x1 delay_x1 delay_x1z} {0.0002 0.002 0.006 0.015 0.04 0.1 0.25 0.6}}
 
+# Design review R31 and R27: the slew axis ends past the 2.53 ns that
+# sense_long delivers at GtKssThVl, and the single-strength first load lies
+# below logic_short's smallest near capacitance of 0.26 fF
+tcltest::test kit-5b {every template's slew axis ends at 3.0 ns or more, and the x1 loads start below 0.26 fF} -body {
+    kit_load
+    set ends {}
+    dict for {name template} $weft::lib::templates {
+        if {[lindex [dict get $template index_1] end] < 3.0} {
+            lappend ends $name
+        }
+    }
+    list [dict size $weft::lib::templates] $ends [expr {[lindex [dict get $weft::lib::templates delay_x1 index_2] 0] < 0.00026}]
+} -result {8 {} 1}
+
 tcltest::test kit-6 {a missing PDK_ROOT stops the description} -body {
     set saved $::env(PDK_ROOT)
     unset ::env(PDK_ROOT)

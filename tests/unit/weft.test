@@ -264,3 +264,19 @@ tcltest::test weft-22 {spef needs exactly one of -detailed and -reduced, and net
     list [lindex [weft_test::run spef GtKttTtVt] 0] [lindex [weft_test::run spef GtKttTtVt -detailed -reduced] 0] \
         [weft_test::run nets GtKssThVl -folder $folder]
 } -result [list 2 2 [list 1 "weft nets: GtKssThVl: no extraction of variant hrhc in [file join $::weft_test::folder no_nets hrhc] (make nets)"]]
+
+tcltest::test weft-23 {corners prints the 108 names of the locked list, and rules over them give 60 caches and 108 Liberty files} -body {
+    puts "  make rules of every corner of the specification"
+    lassign [weft_test::run corners [file join $::root signoff weft_all.limits.toml]] code names
+    lassign [weft_test::run rules {*}$names -library $weft_test::capin] rules_code output
+    set lines [split $output \n]
+    list $code [llength $names] [lrange $names 0 1] $rules_code \
+        [llength [lsearch -all $lines "\t\$(LAUNCH) bin/weft char *"]] [llength [lsearch -all $lines "\tbin/weft lib *"]] \
+        [llength [lsort -unique [lmap line [lsearch -all -inline $lines {build/char/*}] {lindex [split $line :] 0}]]]
+} -result {0 108 {GtKttTlVl GtKttTlVt} 0 60 108 60}
+
+tcltest::test weft-24 {corners on a missing or unlocked list exits 1 and names what differs} -body {
+    list [weft_test::run corners [file join $weft_test::folder none.toml]] \
+        [weft_test::run corners [file join $::root signoff weft.limits.toml]] [lindex [weft_test::run corners] 0]
+} -result [list [list 1 "weft corners: limits file [file join $::weft_test::folder none.toml] cannot be read"] \
+    [list 1 "weft corners: corner GtKttTlVl: corners/names.tcl names it and [file join $::root signoff weft.limits.toml] does not"] 2]

@@ -57,6 +57,8 @@ A corner name joins one name of each group with no separator, as the reference s
 
 In `Kss`, `Kff`, `Ksf` and `Kfs` the letters name the devices, and the RC comes with them (high with slow, low with fast, typical with the skewed corners). In `Khh`, `Khl`, `Klh` and `Kll` the devices are typical and the letters name resistance, then capacitance. `corners/names.tcl` holds the table and `corners/generate.tcl` writes `corners/corners.spi` from it and from the PDK's `libs.tech/combined` files, with the same files in the same order as the sign-off command's own headers. Run `make corners` after a PDK update and commit both files.
 
+The specification names 108 corners, 9 process and RC names at 4 temperatures and 3 supplies (`Kttmm` is for mismatch only). They are listed in `signoff/weft_all.limits.toml` and `signoff/weft_models_all.limits.toml`, the specification's locked files, which are typed from the reference document and copied in unchanged. `weft::corners::check_limits` holds every process, temperature and supply row of `corners/names.tcl` to them: the same 108 names, and for each the same devices, R, C, temperature and supply, with the Magic variant that its R and C name. The unit tests run that check on the project's files (`tests/unit/corners.test`), and `build/rules.mk`, from which every corner is characterised, is written only from the held list.
+
 CI characterises `GtKttTtVt`, `GtKssThVl`, `GtKhlTtVl` and `GtKlhTtVl`. The cell netlists hold plain R and C and no PDK resistor or capacitor, so the RC names change nothing in a cell simulation. The measurement cache in `build/char/` is therefore keyed by devices, temperature and supply, and `GtKhlTtVl` and `GtKlhTtVl` share the runs of `tt_Tt_Vl`. Each Liberty header names the cache and the corner whose run made it.
 
 ## Characterising
@@ -84,7 +86,7 @@ make -j8 libs LAUNCH="bsub -I"      # LSF
 | `internal_power` | energy from VPWR and VPB over the run, less leakage, and less the load's C·V² on a rising output |
 | `leakage_power` | every listed input state, all supply and input currents, at gmin 1e-16 |
 
-An arc's `when` names its side state, and an arc without one takes the only side state that sensitises it; `define_arc` refuses a `when` that leaves several open, because taking the slowest of them is not built yet. The tables of a three-state output are indexed by total output capacitance, its own `capacitance` included, as OpenSTA adds it to the net, so each run puts the index less that capacitance outside the pin, and the written load current is scaled by the index over that external load. The smallest index of `delay_x1z` leaves room for the pin and 0.5 fF outside it. A leakage state fails unless a tenfold smaller gmin moves it by less than 5 %. A measure that finds no crossing, a run that does not converge or settle, and a value outside its physical range stop the corner with the cell, arc and point named. No table entry is filled by default.
+Each drive strength has its own template in `char/grids.tcl`. Every slew axis runs from 5 ps to 3.0 ns, past the 2.53 ns that the 1.5 mm `sense_long` route delivers at `GtKssThVl` from a 2.5 ns ramp, and the single-strength loads start at 0.2 fF, below the smallest near capacitance of the glue nets' pi models at the CI corners (0.26 fF on `logic_short`), because OpenSTA's CCS calculators leave the current tables for the NLDM ones outside the axes, silently (design review R27 and R31). An arc's `when` names its side state, and an arc without one takes the only side state that sensitises it; `define_arc` refuses a `when` that leaves several open, because taking the slowest of them is not built yet. The tables of a three-state output are indexed by total output capacitance, its own `capacitance` included, as OpenSTA adds it to the net, so each run puts the index less that capacitance outside the pin, and the written load current is scaled by the index over that external load. The smallest index of `delay_x1z` leaves room for the pin and 0.5 fF outside it. A leakage state fails unless a tenfold smaller gmin moves it by less than 5 %. A measure that finds no crossing, a run that does not converge or settle, and a value outside its physical range stop the corner with the cell, arc and point named. No table entry is filled by default.
 
 After the first pass on the template's grid, every grid cell's centre is simulated and compared with bilinear interpolation in the index values, as OpenSTA interpolates. A centre that misses by more than 2.5 % or 1 ps (the larger) splits its slew or load interval, whichever the simulated edge midpoints show to be the more curved. Splitting repeats until every centre is within that target. An axis holds at most 24 points. An arc that reaches that limit with a centre still beyond 5 % or 2 ps is failed, its cell is left out of that corner's Liberty, and it must stand on the pending list as `weft_models:liberty:CELL/CORNER/present` with its error.
 
@@ -93,6 +95,17 @@ After the first pass on the template's grid, every grid cell's centre is simulat
 Every transient that the kit runs is held to a bound before ngspice starts: the arc and receiver points of the characteriser, the replays and the kit reference, and the net decks of the proof and of `pi_check`. A run may stop at most 10,000 times its point's time scale after the input ramp starts, where the time scale is the input ramp (the slew over 0.6) plus the RC time of its load, and it may take at most 4,000,000 time points of 1 ps, counted over the longer of its stop time and that time scale. The RC time is the load's capacitance through 100 kΩ, the pull resistor of the disable arcs, which is weaker than any driver of the library, plus the wire's own resistance on a net. A run past the bound fails with the cell, arc and point (or the net, edge and run) named, and is never sent to ngspice. The operating-point decks of leakage and of the kit wire have no time axis.
 
 The multiple leaves room for the settling stretches, because the first run of an arc waits 1 ns after the ramp and four fourfold stretches make 256 ns, 9000 times the 28 ps time scale of the smallest grid point (5 ps and 0.2 fF). The count catches a slew or a load given in the wrong unit. A slew of 0.06 ns divided by 1e-9 where it should be multiplied asks for 1e20 points, and a load of 0.004 pF written in F asks for 4e14. `tests/unit/bound.test` runs a grid point just inside each limit and holds points just past them, which fail before their transient.
+
+## Release
+
+`make -jN release` characterises every corner of the specification and signs it off. It characterises the 60 distinct device corners (five device sections, four temperatures and three supplies) in one pool of N workers, each a single-threaded ngspice process in a run folder of its own, writes the 108 Liberty files from the caches, runs `signoff run` on `signoff/weft_all.toml` (arcs on the grid, with the drawn checks, the glue block and the samples) and on `signoff/weft_models_all.toml` (arcs on and between grid points), and writes `build/reports/corners.md` from their two `report.json` files. Each cache and each Liberty file is a make target, so a stopped run goes on where it stopped. `CORNERS_REPORT=reports/corners.md` rewrites the committed report. On a cluster, give the launcher as a prefix, which each cache's run takes:
+
+```
+make -j64 release LAUNCH="srun -n1"     # Slurm
+make -j64 release LAUNCH="bsub -I"      # LSF
+```
+
+`bin/weft corners-report CELLS_REPORT MODELS_REPORT` writes the report alone: one row for each corner with the worst delay and slew item on the grid and between grid points as a share of the arcs check's allowance (5 % of ngspice or 2 ps), with the cell, arc, edge, slew and load, the cells left out of the corner's Liberty, the items under a `tool:` row of `signoff/pending`, and the commit that the Liberty header names, then a histogram of every item's share. A share past 1.0 is marked. A corner with no item in either report, a missing or garbled `report.json` or left-out list, and an item that can't be read stop it with what is missing named.
 
 ## CCS view
 
