@@ -480,7 +480,8 @@ buffer were characterised, U6 while the kit's cells were held against
 the kit's own tables, and U7 while the glue block was extracted. U8 to
 U10 were found by a random draw of twelve single-line changes to
 ``tcl/weft/*.tcl`` (seed 122301, out of 528 candidates), each applied to a
-copy and run against ``make unit``.
+copy and run against ``make unit``. U11 was found by the first release
+run over every corner of the specification.
 
 .. list-table::
    :header-rows: 1
@@ -622,3 +623,23 @@ copy and run against ``make unit``.
        slew and a load in the wrong unit in arc, receiver and net decks,
        and a grid point just inside each limit that runs). On the changed
        copy the replay tests fail at once (replay-1 and 18 more).
+   * - U11
+     - The first release run stopped at every −40 °C corner:
+       ``weft_inv_1``'s leakage with ``A`` low, 5.44e-7 nW at gmin 1e-16,
+       moved 41.5 % at a tenfold smaller gmin, because the off current of
+       about 0.3 fA is near gmin times the supply. The NOR2 with both
+       inputs high found no operating point under KLU at gmin 1e-16, and a
+       single tenfold step confirmed 1.627 fW for the NAND2 with ``A`` low
+       and ``B`` high, where smaller values of gmin give 2.5 fW.
+     - serious
+     - Each state goes down a gmin ladder (1e-16 to 1e-20) until the next
+       two values lie within 5 % of one; an operating point that KLU
+       can't solve is solved again with the Sparse solver. A state that
+       the ladder can't confirm, or whose value is not positive, leaves
+       its cell out of that corner's Liberty with its values named.
+     - ``tests/unit/leakage.test`` leakage-17 to 24 (a value confirmed by
+       the next two, the NAND2's values of the probe, a second step just
+       past 5 % in either order, unphysical and garbled values, capin's
+       3240 nW and gminleak's leakage that gmin makes at every step);
+       ``tests/unit/char.test`` char-12 (the cell is left out with its
+       values named); the release run (``reports/corners.md``).

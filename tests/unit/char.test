@@ -138,4 +138,28 @@ tcltest::test char-11 {a run lasts at least 0.2 ns after its ramp} -body {
     char_test::settle 0.05 0.004 {{0.05 0.004} {delay 0.001 transition 0.001}}
 } -result 2e-10
 
+# A cell whose leakage gmin makes at every step of the ladder: its arcs are
+# measured, and the cell is failed with the leakage problem, so the Liberty
+# leaves it out with that problem named
+tcltest::test char-12 {a leakage state that the gmin ladder can't confirm fails the cell, and the Liberty leaves it out} -body {
+    puts "  characterise gminleak, whose leakage gmin makes"
+    char_test::library {
+        define_cell -input {A} -output {Y} -pinlist {A Y VPWR VGND VPB VNB} -function {Y "!A"} \
+            -delay delay_test -power power_test -area 1.5 \
+            -netlist [file join $::char_test::cells gminleak.spice] gminleak
+        define_arc -type combinational -related_pin A -pin Y gminleak
+        define_leakage -when "!A" gminleak
+    }
+    set folder [file join $char_test::folder gminleak]
+    set key [weft::char::char_corner GtKttTtVt -cells {gminleak} -folder $folder]
+    set cache [weft::char::read_cache [file join $folder $key cache.dict]]
+    set measured [dict get $cache cells gminleak]
+    set weft::lib::order [weft::lib::selected {gminleak}]
+    set left_out [weft::liberty::write_library [file join $folder gminleak.lib] GtKttTtVt $cache test]
+    list [dict get $measured status] [dict size [dict get $measured arcs]] [dict keys [dict get $measured leakage]] \
+        [string match {leakage when !A: no gmin from 1e-16 to 1e-20 gives a value that the next two confirm within 5.0 %: 3.24e-07 nW at 1e-16,*} \
+            [lindex [dict get $measured problems] 0]] \
+        [dict keys $left_out] [string match {*leakage when !A: no gmin*} [dict get $left_out gminleak]]
+} -result {failed 2 {} 1 gminleak 1}
+
 weft::lib::clear
