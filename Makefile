@@ -24,7 +24,7 @@ KIT_LIB := build/liberty/kit/$(KIT_CORNER)/kit__$(KIT_CORNER).lib
 SAMPLES := build/samples/weft__GtKttTtVt.lib build/samples/weft_ccs__GtKttTtVt.lib
 
 .PHONY: all lib libs kit kit-reference samples extract glue nets nets-all spef views corners verilog unit test clean \
-	release release-libs
+	release release-libs release-part
 
 # Remove a target whose recipe fails, so a half-written Liberty or cache is
 # never taken as up to date
@@ -189,4 +189,28 @@ release: release-libs samples glue $(EXTRACTED)
 	done; \
 	bin/weft corners-report build/signoff/weft_all/report.json build/signoff/weft_models_all/report.json \
 		-o $(CORNERS_REPORT) || status=1; \
+	exit $$status
+
+# A release over part of the corners, for a run that stops short of all 108:
+# RELEASE_CORNERS="GtKttTtVt GtKssThVl ..." writes those corners' libraries
+# and signs them off, with each release configuration copied by
+# bin/weft release-part into build/release/ under its own name and over
+# those corners of its locked list. The corners report then holds their
+# rows alone.
+RELEASE_CORNERS ?=
+release-part: $(foreach corner,$(RELEASE_CORNERS),build/liberty/$(corner)/weft__$(corner).lib) samples glue $(EXTRACTED)
+	test -n "$(RELEASE_CORNERS)"
+	status=0; \
+	for config in weft_all weft_models_all; do \
+		bin/weft release-part $$config $(RELEASE_CORNERS) || exit 1; \
+		signoff run build/release/$$config.toml > build/signoff_$$config.log 2>&1 || status=1; \
+		echo "build/release/$$config.toml: $$(tail -1 build/signoff_$$config.log)"; \
+	done; \
+	for kind in output disable; do \
+		tclsh tests/replay.tcl $$kind $(foreach corner,$(RELEASE_CORNERS),build/liberty/$(corner)/weft__$(corner).lib) \
+			> build/replay_$$kind.log 2>&1 || status=1; \
+		echo "tests/replay.tcl $$kind: $$(tail -1 build/replay_$$kind.log)"; \
+	done; \
+	bin/weft corners-report build/signoff/weft_all/report.json build/signoff/weft_models_all/report.json \
+		-limits build/release/weft_all.limits.toml -o $(CORNERS_REPORT) || status=1; \
 	exit $$status

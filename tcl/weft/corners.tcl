@@ -370,3 +370,29 @@ proc ::weft::corners::check_limits {limits {names ""}} {
     }
     return [llength $seen]
 }
+
+# Text of a limits file that holds only the named corners of a locked one,
+# each [[corner]] table copied as it stands, for a release over part of
+# the corners. A name that the locked file does not hold fails.
+proc ::weft::corners::limits_part {limits names} {
+    set locked [read_limits $limits]
+    set known [lmap entry $locked {dict get $entry name}]
+    foreach name $names {
+        if {$name ni $known} {
+            error "corner $name: $limits does not hold it"
+        }
+    }
+    set channel [open $limits]
+    set text [read $channel]
+    close $channel
+    # The header before the first table, then each table whose name is asked for
+    set start [string first {[[corner]]} $text]
+    set result [string range $text 0 [expr {$start - 1}]]
+    set tables [lrange [split [string map [list {[[corner]]} \u0001] [string range $text $start end]] \u0001] 1 end]
+    foreach table $tables {
+        if {[regexp -line {^name = "([^"]*)"$} $table -> name] && $name in $names} {
+            append result {[[corner]]} $table
+        }
+    }
+    return $result
+}

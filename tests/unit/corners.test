@@ -509,6 +509,18 @@ tcltest::test corners-66 {the limits reader gives each corner's keys, with the L
     lindex [weft::corners::read_limits $corners_all] 0
 } -result {name GtKttTlVl process tt res typ cap typ temp -40 vdd 1.7 lib build/liberty/GtKttTlVl/*.lib}
 
+tcltest::test corners-67 {a part of the locked list keeps its header and the named corners in the list's order, as they stand} -body {
+    set text [weft::corners::limits_part $corners_all {GtKffTlVh GtKttTtVt}]
+    set path [corners_write part.toml $text]
+    list [string range $text 0 [string first "\n" $text]] [lmap entry [weft::corners::read_limits $path] {dict get $entry name}] \
+        [lindex [weft::corners::read_limits $path] 1]
+} -result [list "# Every specification corner of the own cells, named as in the reference simulation flow\n" {GtKttTtVt GtKffTlVh} \
+    {name GtKffTlVh process ff res low cap low temp -40 vdd 1.9 lib build/liberty/GtKffTlVh/*.lib}]
+
+tcltest::test corners-68 {a part that names a corner the locked list does not hold fails with the corner named} -body {
+    weft::corners::limits_part $corners_all {GtKttTtVt GtKttTtVx}
+} -returnCodes error -match glob -result {corner GtKttTtVx: */weft_all.limits.toml does not hold it}
+
 rename corners_write {}
 
 rename corners_read_garbled {}
