@@ -194,23 +194,25 @@ release: release-libs samples glue $(EXTRACTED)
 # A release over part of the corners, for a run that stops short of all 108:
 # RELEASE_CORNERS="GtKttTtVt GtKssThVl ..." writes those corners' libraries
 # and signs them off, with each release configuration copied by
-# bin/weft release-part into build/release/ under its own name and over
-# those corners of its locked list. The corners report then holds their
-# rows alone.
+# bin/weft release-part into build/release/ as weft_all_part and
+# weft_models_all_part, over those corners of its locked list. The lock
+# check fails a configuration of the release's own name that leaves
+# corners out, so a part is never signed off as the release. The corners
+# report then holds their rows alone.
 RELEASE_CORNERS ?=
 release-part: $(foreach corner,$(RELEASE_CORNERS),build/liberty/$(corner)/weft__$(corner).lib) samples glue $(EXTRACTED)
 	test -n "$(RELEASE_CORNERS)"
 	status=0; \
 	for config in weft_all weft_models_all; do \
 		bin/weft release-part $$config $(RELEASE_CORNERS) || exit 1; \
-		signoff run build/release/$$config.toml > build/signoff_$$config.log 2>&1 || status=1; \
-		echo "build/release/$$config.toml: $$(tail -1 build/signoff_$$config.log)"; \
+		signoff run build/release/$${config}_part.toml > build/signoff_$${config}_part.log 2>&1 || status=1; \
+		echo "build/release/$${config}_part.toml: $$(tail -1 build/signoff_$${config}_part.log)"; \
 	done; \
 	for kind in output disable; do \
 		tclsh tests/replay.tcl $$kind $(foreach corner,$(RELEASE_CORNERS),build/liberty/$(corner)/weft__$(corner).lib) \
 			> build/replay_$$kind.log 2>&1 || status=1; \
 		echo "tests/replay.tcl $$kind: $$(tail -1 build/replay_$$kind.log)"; \
 	done; \
-	bin/weft corners-report build/signoff/weft_all/report.json build/signoff/weft_models_all/report.json \
-		-limits build/release/weft_all.limits.toml -o $(CORNERS_REPORT) || status=1; \
+	bin/weft corners-report build/signoff/weft_all_part/report.json build/signoff/weft_models_all_part/report.json \
+		-limits build/release/weft_all_part.limits.toml -o $(CORNERS_REPORT) || status=1; \
 	exit $$status

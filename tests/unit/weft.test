@@ -281,16 +281,17 @@ tcltest::test weft-24 {corners on a missing or unlocked list exits 1 and names w
 } -result [list [list 1 "weft corners: limits file [file join $::weft_test::folder none.toml] cannot be read"] \
     [list 1 "weft corners: corner GtKttTlVl: corners/names.tcl names it and [file join $::root signoff weft.limits.toml] does not"] 2]
 
-tcltest::test weft-25 {release-part copies a release configuration under its own name over the named corners} -body {
+tcltest::test weft-25 {release-part copies a release configuration as NAME_part over the named corners} -body {
     puts "  a release configuration over two corners"
     lassign [weft_test::run release-part weft_models_all GtKttTtVt GtKssThVl] code output
-    set channel [open [file join $::root build release weft_models_all.toml]]
+    set channel [open [file join $::root build release weft_models_all_part.toml]]
     set text [read $channel]
     close $channel
-    set corners [lmap entry [weft::corners::read_limits [file join $::root build release weft_models_all.limits.toml]] {dict get $entry name}]
-    list $code [lrange [split $text \n] 0 1] [regexp -line {^include = "build/release/weft_models_all.limits.toml"$} $text] \
+    set corners [lmap entry [weft::corners::read_limits [file join $::root build release weft_models_all_part.limits.toml]] {dict get $entry name}]
+    list $code [lrange [split $text \n] 0 1] [regexp -line {^name = "weft_models_all_part"$} $text] \
+        [regexp -line {^include = "build/release/weft_models_all_part.limits.toml"$} $text] \
         [regexp {include = "signoff/} $text] [regexp -line {^cells = \[} $text] $corners
-} -result {0 {{# Written by bin/weft release-part from signoff/weft_models_all.toml, over 2 of its corners} {name = "weft_models_all"}} 1 0 1 {GtKttTtVt GtKssThVl}}
+} -result {0 {{# Written by bin/weft release-part from signoff/weft_models_all.toml, over 2 of its corners.} {# Its name is the release configuration's with _part, since the lock check}} 1 1 0 1 {GtKttTtVt GtKssThVl}}
 
 tcltest::test weft-26 {release-part with no corner, an unknown configuration or an unknown corner fails} -body {
     list [lindex [weft_test::run release-part weft_all] 0] [weft_test::run release-part nokit GtKttTtVt] \

@@ -105,7 +105,7 @@ make -j64 release LAUNCH="srun -n1"     # Slurm
 make -j64 release LAUNCH="bsub -I"      # LSF
 ```
 
-A run that stops short of all 108 corners can be signed off over those it finished: `make release-part RELEASE_CORNERS="GtKttTtVt GtKssThVl ..."` writes their libraries, copies each release configuration with `bin/weft release-part` into `build/release/` under its own name and over those corners of its locked list, runs both, and writes the report over those corners alone. The configurations in `signoff/` are not changed, and a full release still runs them whole.
+A run that stops short of all 108 corners can be signed off over those it finished: `make release-part RELEASE_CORNERS="GtKttTtVt GtKssThVl ..."` writes their libraries, copies each release configuration with `bin/weft release-part` into `build/release/` as `weft_all_part` and `weft_models_all_part`, over those corners of its locked list, runs both, and writes the report over those corners alone. The lock check fails a configuration of a release's own name that leaves corners out, so a part is never signed off as the release. The configurations in `signoff/` are not changed, and a full release still runs them whole.
 
 `bin/weft corners-report CELLS_REPORT MODELS_REPORT` writes the report alone: one row for each corner with the worst delay and slew item on the grid and between grid points as a share of the arcs check's allowance (5 % of ngspice or 2 ps), with the cell, arc, edge, slew and load, the cells left out of the corner's Liberty, the items under a `tool:` row of `signoff/pending`, and the commit that the Liberty header names, then a histogram of every item's share. A share past 1.0 is marked. A corner with no item in either report, a missing or garbled `report.json` or left-out list, and an item that can't be read stop it with what is missing named.
 
