@@ -125,7 +125,7 @@ foreach list [lsort [glob -nocomplain [file join $root build liberty * left_out.
         set found 0
         foreach row $rows {
             lassign $row name check item
-            if {$name in $configurations && $check eq "liberty" && $item eq "$cell/$corner/present"} {
+            if {[ours $name $configurations] && $check eq "liberty" && $item eq "$cell/$corner/present"} {
                 set found 1
             }
         }

@@ -183,6 +183,18 @@ tcltest::test pending-25 {a wildcard row does not cover a left-out cell} -body {
         {GtKssThVl "weft_inv_1/GtKssThVl: A->Y when '' fall: a centre misses\n"}] 0
 } -result 1
 
+tcltest::test pending-25b {a row under a wildcard name that covers a configuration covers a left-out cell} -body {
+    lindex [pending_test::check left_out_name_wildcard \
+        "weft_m*:liberty:weft_inv_1/GtKssThVl/present  fall centre misses by 2.5 ps\n" \
+        {GtKssThVl "weft_inv_1/GtKssThVl: A->Y when '' fall: a centre misses\n"}] 0
+} -result 0
+
+tcltest::test pending-25c {a row under a wildcard name that covers no configuration does not cover a left-out cell} -body {
+    lindex [pending_test::check left_out_name_other \
+        "kit*:liberty:weft_inv_1/GtKssThVl/present  fall centre misses by 2.5 ps\n" \
+        {GtKssThVl "weft_inv_1/GtKssThVl: A->Y when '' fall: a centre misses\n"}] 0
+} -result 1
+
 # Missing inputs
 
 tcltest::test pending-26 {a missing pending file fails} -body {
