@@ -434,9 +434,10 @@ Yosys run on the same build (R30 to R34).
      - serious
      - Every template's slew axis ends at 3.0 ns, and the bench holds
        every load-pin slew inside the receiving arc's axis.
-     - ``tests/unit/kit.test`` kit-5b; the release run characterised
-       every corner on that axis (``reports/corners.md``). The bench check
-       on load-pin slews: ``plan:bench:nets``.
+     - ``tests/unit/kit.test`` kit-5b; the release run at commit 490e150
+       characterised 80 of the 108 corners on that axis
+       (``reports/corners.md``), and ``plan:release:corners`` names the
+       rest. The bench check on load-pin slews: ``plan:bench:nets``.
    * - R32
      - A 108-corner limits file generated from ``corners/names.tcl`` would
        give the nets bench its R and C from the same table that picks the

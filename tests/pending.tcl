@@ -89,7 +89,30 @@ foreach line $lines {
     if {[llength [regexp -all -inline {\S+} $reason]] < 3} {
         lappend problems "$key: the reason needs three words or more"
     }
-    if {[ours $name $configurations] && [accuracy $name $check $item]} {
+    lappend rows [list $name $check $item $key $reason]
+}
+puts "[llength $rows] rows"
+
+# Whether a row on the arcs run of a cell stands beside the row that
+# leaves that cell out of the corner's library, under a name that covers
+# the run row's: the run has no Liberty cell to simulate, and no figure
+# stands behind it
+proc left_out_run {name check item rows} {
+    if {$check ne "arcs" || ![regexp {^([A-Za-z0-9_]+)/([A-Za-z0-9]+)/run$} $item -> cell corner]} {
+        return 0
+    }
+    foreach row $rows {
+        lassign $row other other_check other_item
+        if {[string match $other $name] && $other_check eq "liberty" && $other_item eq "$cell/$corner/present"} {
+            return 1
+        }
+    }
+    return 0
+}
+
+foreach row $rows {
+    lassign $row name check item key reason
+    if {[ours $name $configurations] && [accuracy $name $check $item] && ![left_out_run $name $check $item $rows]} {
         set stand_in [stand_in $reason $root]
         if {$stand_in eq ""} {
             lappend problems "$key: an accuracy figure can't stand on the pending list, unless the sign-off command is at fault (tool:) and a stand-in check of the flow is named"
@@ -97,9 +120,7 @@ foreach line $lines {
             lappend problems "$key: $stand_in"
         }
     }
-    lappend rows [list $name $check $item]
 }
-puts "[llength $rows] rows"
 
 # Every written library has its list of left-out cells
 foreach library [lsort [glob -nocomplain [file join $root build liberty * *.lib]]] {

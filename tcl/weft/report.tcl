@@ -8,7 +8,7 @@ namespace eval ::weft::report {
     # Upper edges of the histogram's bins, as shares of the allowance
     variable bins {0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0}
     # Arcs items that are not delay or slew tables, which the report passes by
-    variable other_kinds {capacitance leakage energy setup hold recovery removal pulse works disturbed}
+    variable other_kinds {capacitance leakage energy setup hold recovery removal pulse works disturbed run}
 }
 
 # Name, verdict and arcs items of a sign-off report.json
@@ -55,12 +55,22 @@ proc ::weft::report::figure {item path} {
         return ""
     }
     if {$kind ni {delay slew}
-            || ![regexp {^/([A-Za-z0-9_]+-[A-Za-z0-9_]+(~[a-z]+)?)/(rise|fall)(/between)?$} $rest -> arc sense edge between]} {
+            || ![regexp {^/([A-Za-z0-9_]+-[A-Za-z0-9_]+(?:@[!A-Za-z0-9_&|]+)?(~[a-z]+)?)/(rise|fall)(/between)?$} $rest -> arc sense edge between]} {
         error "$path: cannot read the arcs item $name"
     }
     if {![regexp {at slew ([0-9.eE+-]+) ps \([^)]*\), load ([0-9.eE+-]+) fF} [dict get $item text] -> slew load]
             || ![string is double -strict $slew] || ![string is double -strict $load]} {
         error "$path: arcs item $name gives no slew and load"
+    }
+    # The models kind gives both figures as numbers; the cells kind gives
+    # them in the text alone, to four digits, with ngspice as a range where
+    # several side states were run
+    if {![dict exists $item table_ps] && ![dict exists $item ngspice_ps]} {
+        if {![regexp {^the table gives ([0-9.eE+-]+) ps at slew .*; ngspice ([0-9.eE+-]+)( to ([0-9.eE+-]+))? ps} [dict get $item text] -> table low - high]} {
+            error "$path: arcs item $name gives no table and ngspice values"
+        }
+        dict set item table_ps $table
+        dict set item ngspice_ps [expr {$high eq "" ? [list $low] : [list $low $high]}]
     }
     if {![dict exists $item table_ps] || ![string is double -strict [dict get $item table_ps]]} {
         error "$path: arcs item $name holds no table_ps number"
@@ -182,7 +192,7 @@ proc ::weft::report::liberty_commit {folder corner} {
 
 # Lines of reports/corners.md from the two reports, the corner list, the
 # Liberty folder and the pending list
-proc ::weft::report::corners {cells_path models_path corners folder pending} {
+proc ::weft::report::corners {cells_path models_path corners folder pending {run ""}} {
     variable bins
     set tools [tool_rows $pending]
     set reports {}
@@ -279,7 +289,7 @@ proc ::weft::report::corners {cells_path models_path corners folder pending} {
         format "`%s` (verdict %s)" [dict get $report name] [dict get $report verdict]
     }]
     set lines [list "# Corners" "" \
-        "Written by \`bin/weft corners-report\` from [join $names { and }], the report.json files of \`signoff run\` on \`signoff/weft_all.toml\` (arcs on the grid) and \`signoff/weft_models_all.toml\` (arcs on and between grid points). Each figure is a delay or slew table of the corner's Liberty against ngspice in the sign-off arcs check, as a share of the allowance of 5 % of ngspice or 2 ps, the larger, with the error in ps and percent and its cell, arc, edge, slew and load. A share past 1.0 is marked. Items under a \`tool:\` row of \`signoff/pending\` stand in a column of their own, and the commit is the one that the corner's Liberty header names." \
+        "Written by \`bin/weft corners-report\` from [join $names { and }], the report.json files of \`signoff run\` on the release's cells configuration (arcs on the grid) and its models configuration (arcs on and between grid points).[expr {$run eq "" ? "" : " Run: $run."}] Each figure is a delay or slew table of the corner's Liberty against ngspice in the sign-off arcs check, as a share of the allowance of 5 % of ngspice or 2 ps, the larger, with the error in ps and percent and its cell, arc, edge, slew and load. A share past 1.0 is marked. Items under a \`tool:\` row of \`signoff/pending\` stand in a column of their own, and the commit is the one that the corner's Liberty header names." \
         "" "[llength $corners] corners, of which $full hold every cell. [llength $figures] delay and slew items." ""]
     foreach point {grid between} {
         set found [worst [dict get $overall $point]]

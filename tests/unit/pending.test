@@ -195,6 +195,23 @@ tcltest::test pending-25c {a row under a wildcard name that covers no configurat
         {GtKssThVl "weft_inv_1/GtKssThVl: A->Y when '' fall: a centre misses\n"}] 0
 } -result 1
 
+tcltest::test pending-25d {the arcs run of a cell stands beside its left-out row under a name that covers the run row's} -body {
+    pending_test::check left_out_run \
+        "weft*:liberty:weft_inv_1/GtKssThVl/present  fall centre misses by 2.5 ps\nweft_m*:arcs:weft_inv_1/GtKssThVl/run  the cell is left out, so the check has nothing to run\n" \
+        {GtKssThVl "weft_inv_1/GtKssThVl: A->Y when '' fall: a centre misses\n"}
+} -result {0 {}}
+
+tcltest::test pending-25e {the arcs run of a cell without its left-out row, or beside one of another corner, is an accuracy row} -body {
+    list [lindex [pending_test::check run_alone \
+            "weft_models:arcs:weft_inv_1/GtKssThVl/run  the cell is left out, so the check has nothing to run\n"] 0] \
+        [lindex [pending_test::check run_other_corner \
+            "weft_models:liberty:weft_inv_1/GtKttTtVt/present  fall centre misses by 2.5 ps\nweft_models:arcs:weft_inv_1/GtKssThVl/run  the cell is left out, so the check has nothing to run\n" \
+            {GtKttTtVt "weft_inv_1/GtKttTtVt: A->Y when '' fall: a centre misses\n"}] 0] \
+        [lindex [pending_test::check run_other_name \
+            "weft:liberty:weft_inv_1/GtKssThVl/present  fall centre misses by 2.5 ps\nweft_models:arcs:weft_inv_1/GtKssThVl/run  the cell is left out, so the check has nothing to run\n" \
+            {GtKssThVl "weft_inv_1/GtKssThVl: A->Y when '' fall: a centre misses\n"}] 0]
+} -result {1 1 1}
+
 # Missing inputs
 
 tcltest::test pending-26 {a missing pending file fails} -body {

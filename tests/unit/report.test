@@ -67,6 +67,23 @@ tcltest::test report-1 {a figure's share is its error over 5 % of ngspice or 2 p
         [format %.4f [dict get $small share]] [dict get $small point] [dict get $small quantity] [dict get $small edge]
 } -result {1.0500 grid delay 0.5000 between slew fall}
 
+tcltest::test report-1b {an item of the cells kind gives both values in its text alone, ngspice as a range too, and one that gives neither fails} -body {
+    set item [dict create name weft_inv_1/GtKttTlVl/slew/A-Z/fall status fail \
+        text "the table gives 143.4 ps at slew 1750 ps (a straight ramp), load 15 fF; ngspice 152.4 ps (-5.9%, allowed 7.62 ps) from A=1 TE_B=0"]
+    set found [weft::report::figure $item test.json]
+    catch {weft::report::figure [dict create name weft_inv_1/GtKttTlVl/slew/A-Z/fall status pass text "at slew 1750 ps (a straight ramp), load 15 fF"] test.json} message
+    # 253.1 ps against 263.3 to 278.8 ps: 25.7 over 13.94 ps is 1.8436
+    set range [weft::report::figure [dict create name weft_ebufn_1/GtKttTlVh/delay/TE_B-Z~neg/rise status fail \
+        text "the table gives 253.1 ps at slew 5 ps (a straight ramp), load 15 fF, Z starting at 0 V; ngspice 263.3 to 278.8 ps"] test.json]
+    list [dict get $found table] [dict get $found ngspice] [format %.4f [dict get $found share]] $message \
+        [dict get $range ngspice] [format %.4f [dict get $range share]]
+} -result {143.4 152.4 1.1811 {test.json: arcs item weft_inv_1/GtKttTlVl/slew/A-Z/fall gives no table and ngspice values} 278.8 1.8436}
+
+tcltest::test report-1c {an arc with its side state after @ is read with the state in its name} -body {
+    set found [weft::report::figure [report_test::item weft_nand2_1/GtKttTlVl/delay/A-Y@!B/fall/between 101 100] test]
+    list [dict get $found arc] [dict get $found edge] [dict get $found point]
+} -result {A-Y@!B fall between}
+
 tcltest::test report-2 {a table below ngspice gives the same share as one above it} -body {
     format %.4f [dict get [weft::report::figure [report_test::item weft_inv_1/GtKttTtVt/delay/A-Y/rise 189.5 200] test] share]
 } -result 1.0500
@@ -92,9 +109,10 @@ tcltest::test report-5 {an item just past the allowance is marked and one just i
         [weft::report::describe [weft::report::figure [report_test::item weft_inv_1/GtKttTtVt/delay/A-Y/rise 209.98 200] test]]
 } -result {{**1.00 past**: +10.02 ps (+5.01 %), weft_inv_1 A-Y rise at 150 ps, 15 fF} {1.00: +9.98 ps (+4.99 %), weft_inv_1 A-Y rise at 150 ps, 15 fF}}
 
-tcltest::test report-6 {items of other kinds are passed by, and an item that can't be read fails with its name} -body {
+tcltest::test report-6 {items of other kinds, a left-out cell's run among them, are passed by, and an item that can't be read fails with its name} -body {
     set leakage [weft::report::figure [dict create name weft_inv_1/GtKttTtVt/leakage/mean status pass text "the cell's figure is 1.5 pW"] test]
-    set results [list $leakage]
+    set run [weft::report::figure [dict create name weft_inv_2/GtKffTlVh/run status error text "weft_inv_2 is not in the lib of corner GtKffTlVh"] test]
+    set results [list $leakage$run]
     foreach item [list \
             [report_test::item weft_inv_1/GtKttTtVt/delay/AY/rise 10 10] \
             [report_test::item weft_inv_1/GtKttTtVt/wobble/A-Y/rise 10 10] \
@@ -166,8 +184,8 @@ tcltest::test report-7 {a corner row gives the worst of each column, the cells l
 tcltest::test report-8 {the report names both configurations, their verdicts and how many corners hold every cell} -body {
     lassign [report_test::two_corners] cells models
     set folder [report_test::liberty liberty8 {GtKttTtVt GtKssThVl} {weft_nor2_1 GtKssThVl}]
-    set lines [weft::report::corners $cells $models {GtKttTtVt GtKssThVl} $folder [report_test::pending]]
-    list [string match {*`weft_all` (verdict FAIL) and `weft_models_all` (verdict PASS)*} [lindex $lines 2]] [lindex $lines 4]
+    set lines [weft::report::corners $cells $models {GtKttTtVt GtKssThVl} $folder [report_test::pending] "a test run"]
+    list [string match {*`weft_all` (verdict FAIL) and `weft_models_all` (verdict PASS)*Run: a test run.*} [lindex $lines 2]] [lindex $lines 4]
 } -result {1 {2 corners, of which 1 hold every cell. 8 delay and slew items.}}
 
 tcltest::test report-9 {a corner with no item in a report fails with the corner and the report named} -body {
