@@ -30,4 +30,6 @@ The 80 corners were signed off with the configurations that `bin/weft release-pa
 
 What stands open is on `signoff/pending`: the cells left out (liberty, and the arcs runs that have no cell), the three-state buffer's items, which the check loads with the whole index outside `Z` (the `tool:` rows, measured again at `GtKffTlVh`), and the check's leakage at −40 °C, which it takes at gmin 1e-15 where gmin's own current is larger than the cells' (the `tool:` rows, with one item at `GtKssTmVl`). No delay or slew item of the five other cells failed: the worst on the grid is 0.22 of the allowance and the worst between grid points 0.50 (`reports/corners.md`).
 
+The stand-in of the three-state rows, `tests/replay.tcl`, ran on the 80 libraries after the sign-off (at commit 490e150's replay code, which is unchanged since): the output replay passed 1216 items, worst 0.50 of the allowance (`weft_ebufn_1` enable fall delay between grid points at `GtKffTtVl`), in 204 s, and the disable replay 304 items, worst 0.45 (disable fall delay between grid points at `GtKhhTtVt`), in 138 s. Each failed on the 4 libraries that leave `weft_ebufn_1` out (`GtKffTlVt`, `GtKssTlVl`, `GtKssTlVt` and `GtKssTtVl`), which hold no three-state arc to replay, as a replay with nothing to replay must.
+
 The other 28 corners (`Kff` at `TmVh` and `Th`, and every corner of `Ksf` and `Kfs`) have no library yet, and `signoff/weft_all.toml` and `signoff/weft_models_all.toml` have not run whole on one build: `plan:release:corners` and `plan:release:whole`.
