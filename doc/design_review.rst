@@ -434,10 +434,10 @@ Yosys run on the same build (R30 to R34).
      - serious
      - Every template's slew axis ends at 3.0 ns, and the bench holds
        every load-pin slew inside the receiving arc's axis.
-     - ``tests/unit/kit.test`` kit-5b; the release run at commit 490e150
-       characterised 80 of the 108 corners on that axis
-       (``reports/corners.md``), and ``plan:release:corners`` names the
-       rest. The bench check on load-pin slews: ``plan:bench:nets``.
+     - ``tests/unit/kit.test`` kit-5b; the release run at commit 8bf3904
+       characterised all 108 corners on that axis
+       (``reports/corners.md``). The bench check on load-pin slews:
+       ``plan:bench:nets``.
    * - R32
      - A 108-corner limits file generated from ``corners/names.tcl`` would
        give the nets bench its R and C from the same table that picks the
@@ -643,4 +643,6 @@ run over every corner of the specification.
        past 5 % in either order, unphysical and garbled values, capin's
        3240 nW and gminleak's leakage that gmin makes at every step);
        ``tests/unit/char.test`` char-12 (the cell is left out with its
-       values named); the release run (``reports/corners.md``).
+       values named); the release run at commit 8bf3904, which leaves
+       21 cell and corner pairs out for their leakage at −40 °C, each on
+       ``signoff/pending`` with its values (``doc/release.md``).

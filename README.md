@@ -98,12 +98,14 @@ The multiple leaves room for the settling stretches, because the first run of an
 
 ## Release
 
-`make -jN release` characterises every corner of the specification and signs it off. It characterises the 60 distinct device corners (five device sections, four temperatures and three supplies) in one pool of N workers, each a single-threaded ngspice process in a run folder of its own, writes the 108 Liberty files from the caches, runs `signoff run` on `signoff/weft_all.toml` (arcs on the grid, with the drawn checks, the glue block and the samples) and on `signoff/weft_models_all.toml` (arcs on and between grid points), and writes `build/reports/corners.md` from their two `report.json` files. Each cache and each Liberty file is a make target, so a stopped run goes on where it stopped. `CORNERS_REPORT=reports/corners.md` rewrites the committed report. On a cluster, give the launcher as a prefix, which each cache's run takes:
+`make -jN release` characterises every corner of the specification and signs it off. It characterises the 60 distinct device corners (five device sections, four temperatures and three supplies) in one pool of N workers, each a single-threaded ngspice process in a run folder of its own, writes the 108 Liberty files from the caches, runs `signoff run` on `signoff/weft_all.toml` (arcs on the grid, with the drawn checks, the glue block and the samples) and on `signoff/weft_models_all.toml` (arcs on and between grid points), runs both three-state replays on every library, and writes `build/reports/corners.md` from the two `report.json` files. Each cache and each Liberty file is a make target, so a stopped run goes on where it stopped. `CORNERS_REPORT=reports/corners.md` rewrites the committed report. On a cluster, give the launcher as a prefix, which each cache's run takes:
 
 ```
 make -j64 release LAUNCH="srun -n1"     # Slurm
 make -j64 release LAUNCH="bsub -I"      # LSF
 ```
+
+The run at commit 8bf3904 took 5918 s on 8 cores, 5396 s of it for the caches and libraries (`doc/release.md`), and `reports/corners.md` holds its figures.
 
 A run that stops short of all 108 corners can be signed off over those it finished: `make release-part RELEASE_CORNERS="GtKttTtVt GtKssThVl ..."` writes their libraries, copies each release configuration with `bin/weft release-part` into `build/release/` as `weft_all_part` and `weft_models_all_part`, over those corners of its locked list, runs both, and writes the report over those corners alone. The lock check fails a configuration of a release's own name that leaves corners out, so a part is never signed off as the release. The configurations in `signoff/` are not changed, and a full release still runs them whole.
 
