@@ -31,6 +31,21 @@ These times come from one `.ci/run` on a clean clone of commit ce84081, pinned t
 
 The whole run took 23 min 9 s of wall time, 37 min 41 s of user time and 3 min 22 s of system time. Against the run at commit 34c04bb (1068 s), before the glue block, the block adds 321 s: 18 s to route it, 165 s to extract it, 60 s more in `signoff-weft` for its routed check, 26 s of SPEF steps and 25 s more of unit tests; characterisation took 906 s against 881 s. The run at commit f10d498, before the kit cells, took 1028 s, and the three inverters alone at commit 529937e took 268 s. The plan's budget of about 48 minutes on two cores is for the whole library with the routed block, the net proof and the mismatch runs, of which the proof bench and the mismatch runs are not built yet.
 
+## Run at commit d222a2d
+
+A later `.ci/run` on a clean clone of commit d222a2d, pinned to the same two cores with nothing else running, took 1608 s (26 min 48 s). The grid then had the slew axis that ends at 3.0 ns and the 0.2 fF first load, and `make unit` held 788 tests and 4 listed misses. Its steps took the times of the table above within a few seconds, except these:
+
+| Step | Time at ce84081 (s) | Time at d222a2d (s) |
+|---|---|---|
+| unit | 76 | 77 |
+| nets | 165 | 139 |
+| characterise | 906 | 1183 |
+| signoff-weft | 85 | 69 |
+| kit_reference | 33 | 23 |
+| total | 1389 | 1608 |
+
+The longer axes add 277 s to characterisation. A run at commit 8bf3904, beside `make -j8 release` on the same machine, took 2350 s, 1852 s of it to characterise.
+
 ## Accuracy of the three inverters
 
 The refinement and arcs figures below come from the run at commit 3bc949a, on the three inverters alone, before the CCS groups. The worst refinement centre of each cache is printed by `bin/weft lib`. A centre's error is bilinear interpolation against the simulated centre, over the target of 2.5 % or 1 ps, whichever is larger.
