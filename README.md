@@ -105,7 +105,7 @@ make -j64 release LAUNCH="srun -n1"     # Slurm
 make -j64 release LAUNCH="bsub -I"      # LSF
 ```
 
-The run at commit 8bf3904 took 5918 s on 8 cores, 5396 s of it for the caches and libraries (`doc/release.md`), and `reports/corners.md` holds its figures.
+`doc/release.md` records each release run, its time and cores, and `reports/corners.md` holds the figures of the latest.
 
 A run that stops short of all 108 corners can be signed off over those it finished: `make release-part RELEASE_CORNERS="GtKttTtVt GtKssThVl ..."` writes their libraries, copies each release configuration with `bin/weft release-part` into `build/release/` as `weft_all_part` and `weft_models_all_part`, over those corners of its locked list, runs both, and writes the report over those corners alone. The lock check fails a configuration of a release's own name that leaves corners out, so a part is never signed off as the release. The configurations in `signoff/` are not changed, and a full release still runs them whole.
 

@@ -42,7 +42,7 @@ In the run itself both configurations ended SIGNOFF FAIL, with the pending list 
 | `weft_all` (cells: drawn checks, glue block, logic, Liberty, arcs on the grid, samples) | 268 | SIGNOFF OPEN: 9 checks passed; liberty and arcs open |
 | `weft_models_all` (models: logic, Liberty, arcs on and between grid points) | 262 | SIGNOFF OPEN: 1 check passed; liberty and arcs open |
 
-The lock check reported not applicable in the clone, which has no `../shared/lock` beside it. The copies of the locked files in `signoff/` are compared by `signoff lock` in the project's own checkout.
+The lock check reported not applicable in the clone, because the specification's lock does not lie beside a clone in `/tmp`. `signoff lock` in the project's checkout compared the locked files in `signoff/` at commit d222a2d and passed.
 
 What stands open is on `signoff/pending`: the left-out cells (liberty, and the arcs runs that have no cell), the three-state buffer's items, which the check loads with the whole index outside `Z`, and the check's leakage at gmin 1e-15, which at −40 °C, and at two warmer corners (`GtKssTmVl`, `GtKfsTtVl`), is larger than the cells' own off current. No delay or slew item of the five other cells failed. The worst on the grid is 0.22 of the allowance (`GtKssTlVl`) and the worst between grid points 0.50 (`GtKlhThVt`). Of the 11,100 delay and slew items, 731 lie past 1.0, every one under a `tool:` row.
 
