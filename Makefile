@@ -24,7 +24,7 @@ KIT_LIB := build/liberty/kit/$(KIT_CORNER)/kit__$(KIT_CORNER).lib
 SAMPLES := build/samples/weft__GtKttTtVt.lib build/samples/weft_ccs__GtKttTtVt.lib
 
 .PHONY: all lib libs kit kit-reference samples extract glue nets nets-all spef views corners verilog unit test clean \
-	release release-libs release-part
+	release release-libs release-part mc mc-off report
 
 # Remove a target whose recipe fails, so a half-written Liberty or cache is
 # never taken as up to date
@@ -56,6 +56,30 @@ build/samples/weft__GtKttTtVt.lib: build/liberty/GtKttTtVt/weft__GtKttTtVt.lib
 
 build/samples/weft_ccs__GtKttTtVt.lib: build/liberty/GtKttTtVt/weft__GtKttTtVt.lib
 	bin/weft lib GtKttTtVt -ccs -cells weft_inv_1 -o $@
+
+# Mismatch samples: seeds 1 to 50 at GtKttmmTtVt, each one ngspice process
+# in a run folder of its own, side by side under make -j. mc-off runs the
+# same seeds on weft_inv_1 with MC_MM_SWITCH=0, whose samples must all be
+# equal.
+MC_CORNER := GtKttmmTtVt
+MC_SEEDS := $(shell seq 1 50)
+MC_SOURCES := $(CHAR_SOURCES) tcl/weft/mc.tcl
+mc: $(MC_SEEDS:%=build/mc/$(MC_CORNER)/seed_%/sample.dict)
+	bin/weft mc-set $(MC_CORNER)
+
+mc-off: $(MC_SEEDS:%=build/mc_off/$(MC_CORNER)/seed_%/sample.dict)
+	bin/weft mc-set $(MC_CORNER) -cells weft_inv_1 -folder build/mc_off/$(MC_CORNER)
+
+build/mc/$(MC_CORNER)/seed_%/sample.dict: $(EXTRACTED) $(MC_SOURCES)
+	$(LAUNCH) bin/weft mc $(MC_CORNER) -seed $*
+
+build/mc_off/$(MC_CORNER)/seed_%/sample.dict: build/extracted/weft_inv_1.spice $(MC_SOURCES)
+	$(LAUNCH) bin/weft mc $(MC_CORNER) -seed $* -switch 0 -cells weft_inv_1 -folder build/mc_off/$(MC_CORNER)
+
+# Summary and corner pages of the CI corners, from the caches, the
+# mismatch samples and the last run of signoff/weft_models.toml
+report:
+	bin/weft report -o $(SUMMARY_FOLDER)
 
 # Extracted cells, as the sign-off simulates them
 extract: $(EXTRACTED) $(KIT_EXTRACTED)
@@ -173,11 +197,12 @@ clean:
 # (LAUNCH="srun -n1"); it prefixes each cache's run.
 # These rules follow the include, which gives ALL_CORNERS.
 CORNERS_REPORT ?= build/reports/corners.md
+SUMMARY_FOLDER ?= build/reports
 RELEASE_LIBS = $(foreach corner,$(ALL_CORNERS),build/liberty/$(corner)/weft__$(corner).lib)
 
 release-libs: $(RELEASE_LIBS)
 
-release: release-libs samples glue $(EXTRACTED)
+release: release-libs samples glue mc $(EXTRACTED)
 	status=0; \
 	for config in weft_all weft_models_all; do \
 		signoff run signoff/$$config.toml > build/signoff_$$config.log 2>&1 || status=1; \
@@ -189,6 +214,8 @@ release: release-libs samples glue $(EXTRACTED)
 	done; \
 	bin/weft corners-report build/signoff/weft_all/report.json build/signoff/weft_models_all/report.json \
 		-o $(CORNERS_REPORT) || status=1; \
+	bin/weft report -limits signoff/weft_all.limits.toml -models build/signoff/weft_models_all/report.json \
+		-o $(SUMMARY_FOLDER) || status=1; \
 	exit $$status
 
 # A release over part of the corners, for a run that stops short of all 108:
@@ -200,7 +227,7 @@ release: release-libs samples glue $(EXTRACTED)
 # corners out, so a part is never signed off as the release. The corners
 # report then holds their rows alone.
 RELEASE_CORNERS ?=
-release-part: $(foreach corner,$(RELEASE_CORNERS),build/liberty/$(corner)/weft__$(corner).lib) samples glue $(EXTRACTED)
+release-part: $(foreach corner,$(RELEASE_CORNERS),build/liberty/$(corner)/weft__$(corner).lib) samples glue mc $(EXTRACTED)
 	test -n "$(RELEASE_CORNERS)"
 	status=0; \
 	for config in weft_all weft_models_all; do \
@@ -215,4 +242,6 @@ release-part: $(foreach corner,$(RELEASE_CORNERS),build/liberty/$(corner)/weft__
 	done; \
 	bin/weft corners-report build/signoff/weft_all_part/report.json build/signoff/weft_models_all_part/report.json \
 		-limits build/release/weft_all_part.limits.toml -o $(CORNERS_REPORT) || status=1; \
+	bin/weft report -limits build/release/weft_all_part.limits.toml -models build/signoff/weft_models_all_part/report.json \
+		-o $(SUMMARY_FOLDER) || status=1; \
 	exit $$status

@@ -482,7 +482,8 @@ the kit's own tables, and U7 while the glue block was extracted. U8 to
 U10 were found by a random draw of twelve single-line changes to
 ``tcl/weft/*.tcl`` (seed 122301, out of 528 candidates), each applied to a
 copy and run against ``make unit``. U11 was found by the first release
-run over every corner of the specification.
+run over every corner of the specification, and U12 when the mismatch
+samples with the switch off were held to the typical cache.
 
 .. list-table::
    :header-rows: 1
@@ -646,3 +647,16 @@ run over every corner of the specification.
        values named); the release run at commit 8bf3904, which leaves
        21 cell and corner pairs out for their leakage at −40 °C, each on
        ``signoff/pending`` with its values (``doc/release.md``).
+   * - U12
+     - With ``MC_MM_SWITCH=0`` a mismatch sample runs the typical models,
+       yet its fall transition of ``weft_inv_1`` at 0.4 ns and 40 fF is
+       266.39 ps where the ``GtKttTtVt`` cache holds 266.98 ps. The same
+       point gives 266.39, 266.79 and 267.27 ps when run for 1, 4 and
+       8 ns after the ramp, because the step limit of a transient is a
+       two-hundredth of its stop time. The delay moves by 0.01 %.
+     - minor
+     - Not fixed yet: a step limit held to the output edge rather than to
+       the stop time (``signoff/pending``,
+       ``mc:switch_off_typical:weft_inv_1``).
+     - ``tests/mc_check.tcl`` switch_off_typical, a listed miss of that
+       script at 0.1 %.

@@ -36,6 +36,8 @@ step glue make glue
 step nets make -j"$jobs" nets
 step wire_temperature tclsh tests/wire_temperature.tcl
 step characterise make -j"$jobs" libs kit samples || { summary; exit 1; }
+step mismatch make -j"$jobs" mc mc-off
+step mc_check tclsh tests/mc_check.tcl
 step ccs tclsh tests/ccs_check.tcl build/liberty/*/*.lib build/liberty/kit/*/*.lib build/samples/weft_ccs__GtKttTtVt.lib
 step spef make -j"$jobs" spef
 step spef_check tclsh tests/spef_check.tcl GtKttTtVt GtKssThVl GtKhlTtVl GtKlhTtVl
@@ -49,6 +51,7 @@ step verilog bin/weft check-verilog GtKttTtVt
 step abc tclsh tests/abc_read.tcl build/liberty/*/*.lib build/liberty/kit/*/*.lib build/samples/*.lib
 step signoff-weft signoff run signoff/weft.toml
 step signoff-weft_models signoff run signoff/weft_models.toml
+step report make report
 step signoff-kit signoff run signoff/kit.toml
 step kit_reference make kit-reference
 step pending tclsh tests/pending.tcl

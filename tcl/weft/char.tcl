@@ -107,8 +107,9 @@ proc ::weft::char::char_corner {corner args} {
     return $key
 }
 
-# One cell: receivers, arcs and leakage
-proc ::weft::char::char_cell {cell parts} {
+# One cell: receivers, arcs and leakage, on the template's grid or at its
+# middle point alone
+proc ::weft::char::char_cell {cell parts {points grid}} {
     variable session
     variable gmin
     variable gmin_change
@@ -124,6 +125,14 @@ proc ::weft::char::char_cell {cell parts} {
     set loads [dict get $template index_2]
     set middle_slew [lindex $slews [expr {[llength $slews] / 2}]]
     set middle_load [lindex $loads [expr {[llength $loads] / 2}]]
+    switch -- $points {
+        grid {}
+        middle {
+            set slews [list $middle_slew]
+            set loads [list $middle_load]
+        }
+        default {error "char_cell: points are grid or middle, not $points"}
+    }
     set result [dict create status ok problems {} pins {} arcs {} leakage {}]
 
     # Receivers at every slew of the template and the middle load, whose

@@ -67,6 +67,22 @@ proc ::weft::measure::model_cards {process {kit sky130}} {
     return $cards
 }
 
+# Model cards with the mismatch switch that a corner sets, where it sets one
+proc ::weft::measure::switched_cards {cards corner} {
+    if {![dict exists $corner switch]} {
+        return $cards
+    }
+    set value [dict get $corner switch]
+    if {$value ni {0 1}} {
+        error "the mismatch switch [list $value] is not 0 or 1"
+    }
+    set found [lsearch -all -regexp $cards {^\.param\s+MC_MM_SWITCH\s*=}]
+    if {[llength $found] != 1} {
+        error "section [dict get $corner process] holds [llength $found] MC_MM_SWITCH cards, where one is set"
+    }
+    return [lreplace $cards $found $found ".param MC_MM_SWITCH=$value"]
+}
+
 # Bench description of a cell at a corner, read when it is first run
 #
 # A three-state output gets a precharge switch and a pull resistor, both
@@ -203,7 +219,7 @@ proc ::weft::measure::deck {bench ports} {
         @CELL@ [dict get $bench cell] \
         @CORNER@ [dict get $corner name] \
         @SECTION@ [dict get $corner process] \
-        @MODELS@ [join [model_cards [dict get $corner process]] \n] \
+        @MODELS@ [join [switched_cards [model_cards [dict get $corner process]] $corner] \n] \
         @TEMP@ [dict get $corner temp] \
         @VDD@ [dict get $corner vdd] \
         @T0@ $t0 \

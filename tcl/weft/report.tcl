@@ -309,3 +309,531 @@ proc ::weft::report::corners {cells_path models_path corners folder pending {run
     lappend lines "| past 1.0 | [lindex $counts end] | [lindex $tool_counts end] |"
     return $lines
 }
+
+# Summary and corner pages
+
+namespace eval ::weft::report {
+    # Typical set of the summary: typical devices at Tt and Vt
+    variable typical_processes {Ktt Khh Khl Klh Kll}
+    # Upper edges of the grid-centre histogram, as shares of the
+    # refinement's target
+    variable centre_bins {0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0 1.5 2.0}
+}
+
+# Median of numbers; an even count takes the mean of the middle two
+proc ::weft::report::median {values} {
+    set values [numbers $values median]
+    set sorted [lsort -real $values]
+    set count [llength $sorted]
+    set middle [expr {$count / 2}]
+    if {$count % 2} {
+        return [lindex $sorted $middle]
+    }
+    return [expr {0.5 * ([lindex $sorted $middle-1] + [lindex $sorted $middle])}]
+}
+
+# Whether a value is a finite number; NaN makes abs fail, so it is caught
+proc ::weft::report::finite {value} {
+    return [expr {[string is double -strict $value] && ![catch {expr {abs($value) < Inf}} below] && $below}]
+}
+
+# Values held to be numbers, at least one
+proc ::weft::report::numbers {values what} {
+    if {[llength $values] == 0} {
+        error "no values for the $what"
+    }
+    foreach value $values {
+        if {![finite $value]} {
+            error "[list $value] is not a number, for the $what"
+        }
+    }
+    return $values
+}
+
+# Least and greatest of named values: name and value of each, the first of
+# equal ones
+proc ::weft::report::extremes {named} {
+    numbers [lmap {name value} $named {set value}] extremes
+    set least {}
+    set greatest {}
+    foreach {name value} $named {
+        if {$least eq "" || $value < [lindex $least 1]} {
+            set least [list $name $value]
+        }
+        if {$greatest eq "" || $value > [lindex $greatest 1]} {
+            set greatest [list $name $value]
+        }
+    }
+    return [list {*}$least {*}$greatest]
+}
+
+# Mean and standard deviation of a sample, with n - 1 in the variance.
+# Values that are all equal give a deviation of exactly zero, which the
+# mean's rounding would otherwise leave a little above it.
+proc ::weft::report::spread {values} {
+    numbers $values spread
+    set count [llength $values]
+    if {$count < 2} {
+        error "a spread needs two values or more, not $count"
+    }
+    set mean [expr {[tcl::mathop::+ {*}$values] / double($count)}]
+    if {[llength [lsort -unique -real $values]] == 1} {
+        return [list [lindex $values 0] 0.0]
+    }
+    set squares 0.0
+    foreach value $values {
+        set squares [expr {$squares + ($value - $mean) ** 2}]
+    }
+    return [list $mean [expr {sqrt($squares / ($count - 1))}]]
+}
+
+# Name of an arc edge from its cache key
+proc ::weft::report::key_name {key} {
+    lassign $key related pin when edge type
+    set arc [dict create related_pin $related pin $pin when $when type [expr {$type eq "" ? "combinational" : $type}]]
+    return "[arc_label $arc] $edge"
+}
+
+# Label of an arc for the summary, in Liberty's terms
+proc ::weft::report::arc_label {arc} {
+    set label "[dict get $arc related_pin]→[dict get $arc pin]"
+    if {[dict get $arc when] ne ""} {
+        append label " when [dict get $arc when]"
+    }
+    if {[dict get $arc type] ne "combinational"} {
+        append label " [dict get $arc type]"
+    }
+    return $label
+}
+
+# Reference figures of a measured cell, as name, value and unit: each arc
+# edge's delay and transition at the middle point of its template, the
+# pins' capacitances and the leakage
+proc ::weft::report::cell_figures {cell settings measured} {
+    set template [dict get $weft::lib::templates [dict get $settings delay]]
+    set slews [dict get $template index_1]
+    set loads [dict get $template index_2]
+    set slew [format %.6g [lindex $slews [expr {[llength $slews] / 2}]]]
+    set load [format %.6g [lindex $loads [expr {[llength $loads] / 2}]]]
+    set figures {}
+
+    # Arcs at the middle point
+    foreach arc [dict get $settings arcs] {
+        foreach edge {rise fall} {
+            set name [weft::lib::arc_name $arc $edge]
+            set key [weft::lib::arc_key $arc $edge]
+            if {![dict exists $measured arcs $key]} {
+                error "$cell: no table of $name"
+            }
+            set table [dict get $measured arcs $key]
+            foreach part {index_1 index_2 delay} {
+                if {![dict exists $table $part]} {
+                    error "$cell $name: the table holds no $part"
+                }
+            }
+            set row [lsearch -exact [lmap value [dict get $table index_1] {format %.6g $value}] $slew]
+            set column [lsearch -exact [lmap value [dict get $table index_2] {format %.6g $value}] $load]
+            if {$row < 0 || $column < 0} {
+                error "$cell $name: the table holds no point at slew $slew ns, load $load pF"
+            }
+            set label [arc_label $arc]
+            set quantities {delay cell}
+            if {[dict get $arc type] ne "three_state_disable"} {
+                lappend quantities transition transition
+            }
+            foreach {quantity kind} $quantities {
+                if {![dict exists $table $quantity]} {
+                    error "$cell $name: the table holds no $quantity"
+                }
+                set figure [expr {$kind eq "cell" ? "cell_$edge" : "${edge}_transition"}]
+                lappend figures [list "$label $figure" [figure_value [lindex [dict get $table $quantity] $row $column] 1000 "$cell $label $figure"] ps]
+            }
+        }
+    }
+
+    # Pin capacitances to the threshold, at the middle slew
+    foreach pin [dict get $settings input] {
+        if {![dict exists $measured pins $pin slew] || [format %.6g [dict get $measured pins $pin slew]] ne $slew} {
+            error "$cell pin $pin: no capacitance at the middle slew $slew ns"
+        }
+        foreach edge {rise fall} {
+            if {![dict exists $measured pins $pin $edge first]} {
+                error "$cell pin $pin: no $edge capacitance"
+            }
+            lappend figures [list "$pin ${edge}_capacitance" [figure_value [dict get $measured pins $pin $edge first] 1000 "$cell $pin ${edge}_capacitance"] fF]
+        }
+    }
+    foreach pin [dict keys [dict get $settings three_state]] {
+        if {![dict exists $measured outputs $pin capacitance]} {
+            error "$cell pin $pin: no capacitance with the driver disabled"
+        }
+        lappend figures [list "$pin capacitance" [figure_value [dict get $measured outputs $pin capacitance] 1000 "$cell $pin capacitance"] fF]
+    }
+
+    # Leakage of each state and the cell's mean
+    set powers {}
+    set states {}
+    foreach state [dict get $settings leakage] {
+        set when [dict get $state when]
+        if {![dict exists $measured leakage $when power]} {
+            error "$cell: no leakage when $when"
+        }
+        set power [figure_value [dict get $measured leakage $when power] 1000 "$cell leakage_power when $when"]
+        lappend powers $power
+        lappend states [list "leakage_power when $when" $power pW]
+    }
+    if {[llength $powers] > 0} {
+        lappend figures [list cell_leakage_power [expr {[tcl::mathop::+ {*}$powers] / double([llength $powers])}] pW] {*}$states
+    }
+    return $figures
+}
+
+# A measured value in the summary's unit
+proc ::weft::report::figure_value {value scale where} {
+    if {![finite $value]} {
+        error "$where: [list $value] is not a number"
+    }
+    return [expr {$value * $scale}]
+}
+
+# Number of a figure, to four significant digits
+proc ::weft::report::quantity {value unit} {
+    return "[format %.4g $value] $unit"
+}
+
+# Rows of the summary for one cell: each figure's typ, min, max and mean
+# plus or minus three sigma. Figures maps corner to figure list, samples
+# is a list of figure lists, one for each sample.
+proc ::weft::report::summary_rows {cell corners figures samples} {
+    variable typical_processes
+    set typical {}
+    set names {}
+    set values [dict create]
+    set units [dict create]
+    foreach corner $corners {
+        if {![dict exists $figures $corner]} {
+            continue
+        }
+        set parts [weft::corners::parse $corner]
+        if {[dict get $parts process] in $typical_processes && [dict get $parts temperature_name] eq "Tt"
+                && [dict get $parts supply_name] eq "Vt"} {
+            lappend typical $corner
+        }
+        foreach figure [dict get $figures $corner] {
+            lassign $figure name value unit
+            if {$name ni $names} {
+                lappend names $name
+                dict set units $name $unit
+            }
+            dict lappend values $name $corner $value
+        }
+    }
+    foreach figure [lindex $samples 0] {
+        lassign $figure name value unit
+        if {$name ni $names} {
+            lappend names $name
+            dict set units $name $unit
+        }
+    }
+    if {[llength $names] == 0} {
+        error "$cell: neither a corner nor a sample holds the cell"
+    }
+
+    set rows {}
+    foreach name $names {
+        set unit [dict get $units $name]
+        set named [expr {[dict exists $values $name] ? [dict get $values $name] : {}}]
+        set typ_values [lmap {corner value} $named {expr {$corner in $typical ? $value : [continue]}}]
+        set typ [expr {[llength $typ_values] == 0 ? "" : [median $typ_values]}]
+        lassign {} least_corner least greatest_corner greatest
+        if {[llength $named] > 0} {
+            lassign [extremes $named] least_corner least greatest_corner greatest
+        }
+
+        set sampled {}
+        foreach sample $samples {
+            set found [lsearch -exact -index 0 $sample $name]
+            if {$found < 0} {
+                error "$cell: a sample holds no $name"
+            }
+            lappend sampled [lindex $sample $found 1]
+        }
+        set mc [expr {[llength $samples] == 0 ? "" : [spread $sampled]}]
+        lappend rows [dict create name $name unit $unit typ $typ typ_count [llength $typ_values] \
+            least $least least_corner $least_corner greatest $greatest greatest_corner $greatest_corner \
+            corners [expr {[llength $named] / 2}] mc $mc samples [llength $sampled]]
+    }
+    return $rows
+}
+
+# Mean plus or minus three sigma as text; a sigma of zero is said, and
+# the offset of typ is given in sigma only where sigma is not zero
+proc ::weft::report::spread_text {row} {
+    if {[dict get $row mc] eq ""} {
+        return [list "no samples" ""]
+    }
+    lassign [dict get $row mc] mean sigma
+    set unit [dict get $row unit]
+    if {$sigma == 0} {
+        return [list "[quantity $mean $unit], σ = 0: the [dict get $row samples] samples are equal" "σ = 0"]
+    }
+    set text "[format %.4g $mean] ± [format %.3g [expr {3 * $sigma}]] $unit"
+    if {$mean != 0} {
+        append text [format " (σ %.3g %%)" [expr {100.0 * $sigma / abs($mean)}]]
+    }
+    set offset ""
+    if {[dict get $row typ] ne ""} {
+        set offset [format "%+.2f σ" [expr {([dict get $row typ] - $mean) / $sigma}]]
+    }
+    return [list $text $offset]
+}
+
+# Figures of each corner of a list from its cache, less the cells left out
+# of its Liberty. Caches maps each corner to its cache file. Gives figures
+# (corner, then cell, to its figure list), left (corner to left-out
+# cells), commits and keys (corner to the Liberty's commit and cache key).
+proc ::weft::report::load_corners {corners caches liberty} {
+    set result [dict create figures {} left {} commits {} keys {} caches {}]
+    foreach corner $corners {
+        if {![dict exists $caches $corner]} {
+            error "corner $corner: no cache is named for it"
+        }
+        set path [dict get $caches $corner]
+        if {[catch {weft::char::read_cache $path} cache]} {
+            error "corner $corner: $cache"
+        }
+        set key [file tail [file dirname $path]]
+        if {[dict get $cache key] ne $key} {
+            error "corner $corner: the cache $path holds key [dict get $cache key], not $key"
+        }
+        set left [left_out $liberty $corner]
+        dict set result left $corner $left
+        dict set result commits $corner [liberty_commit $liberty $corner]
+        dict set result keys $corner $key
+        foreach cell [weft::lib::selected] {
+            if {$cell in $left} {
+                continue
+            }
+            if {![dict exists $cache cells $cell]} {
+                error "corner $corner: the cache $path holds no $cell"
+            }
+            set measured [dict get $cache cells $cell]
+            if {![dict exists $measured status] || [dict get $measured status] ne "ok"} {
+                error "corner $corner: $cell failed in the cache $path but stands in the Liberty"
+            }
+            if {[catch {cell_figures $cell [dict get $weft::lib::cells $cell] $measured} figures]} {
+                error "corner $corner: $figures"
+            }
+            dict set result figures $corner $cell $figures
+            dict set result caches $corner $cell $measured
+        }
+    }
+    return $result
+}
+
+# Figures of each sample of a set, cell by cell
+proc ::weft::report::load_samples {samples} {
+    set result [dict create]
+    foreach sample $samples {
+        dict for {cell measured} [dict get $sample cells] {
+            if {![dict exists $weft::lib::cells $cell]} {
+                error "seed [dict get $sample seed]: $cell is not a cell of the library"
+            }
+            if {[catch {cell_figures $cell [dict get $weft::lib::cells $cell] $measured} figures]} {
+                error "seed [dict get $sample seed]: $figures"
+            }
+            dict lappend result $cell $figures
+        }
+    }
+    return $result
+}
+
+# Lines of the summary
+proc ::weft::report::summary {corners loaded samples mc_corner run {list_name ""}} {
+    set cells [weft::lib::selected]
+    set sample_figures [load_samples $samples]
+    set commits [lsort -unique [dict values [dict get $loaded commits]]]
+    set typical [lmap corner $corners {
+        set parts [weft::corners::parse $corner]
+        expr {[dict get $parts process] in $::weft::report::typical_processes && [dict get $parts temperature_name] eq "Tt"
+            && [dict get $parts supply_name] eq "Vt" ? "`$corner`" : [continue]}
+    }]
+    if {[llength $typical] == 0} {
+        error "the corner list holds no typical corner (Ktt, Khh, Khl, Klh or Kll at Tt and Vt)"
+    }
+    if {[llength $samples] > 0} {
+        set first [lindex $samples 0]
+        set seeds [lmap sample $samples {dict get $sample seed}]
+        set mc_text "mean ± 3σ over the [llength $samples] mismatch samples at `$mc_corner` with MC_MM_SWITCH=[dict get $first switch], seeds [tcl::mathfunc::min {*}$seeds] to [tcl::mathfunc::max {*}$seeds], one ngspice process each, at commit `[dict get $first commit]`, with n − 1 in the variance"
+    } else {
+        set mc_text "no mismatch samples were given, so the mean ± 3σ column is empty"
+    }
+    set lines [list "# Summary" "" \
+        "Written by `bin/weft report`.[expr {$run eq "" ? "" : " Run: $run."}] Each figure is a delay or transition at the middle slew and load of its arc's template, a pin capacitance to the delay threshold at the middle slew, or a leakage power. The columns reduce them as the reference simulation flow does (the document titled \"Simulation\", section \"Get a table out\"): typ is the median over [join $typical {, }], as characterised, min and max are the real extremes over the [llength $corners] corners[expr {$list_name eq "" ? "" : " of `$list_name`"}] with the corner named, and $mc_text. typ − mean gives the typical value's offset from the mismatch mean in σ." \
+        "" "typ, min and max come from each corner's measurement cache, less the cells left out of its Liberty. [expr {[llength $commits] == 1 ? "Every corner's Liberty header names commit `[lindex $commits 0]`." : "The corners' Liberty headers name the commits in the table at the end."}]" ""]
+    foreach cell $cells {
+        set figures [dict create]
+        dict for {corner held} [dict get $loaded figures] {
+            if {[dict exists $held $cell]} {
+                dict set figures $corner [dict get $held $cell]
+            }
+        }
+        set cell_samples [expr {[dict exists $sample_figures $cell] ? [dict get $sample_figures $cell] : {}}]
+        if {[llength $samples] > 0 && [llength $cell_samples] != [llength $samples]} {
+            error "$cell: [llength $cell_samples] of [llength $samples] samples hold the cell"
+        }
+        set rows [summary_rows $cell $corners $figures $cell_samples]
+        set count [dict size $figures]
+        lappend lines "## $cell" "" "[expr {$count == [llength $corners] ? "Every corner holds" : "$count of [llength $corners] corners hold"}] the cell." "" \
+            "| Figure | typ | min | max | mean ± 3σ | typ − mean |" "|---|---|---|---|---|---|"
+        foreach row $rows {
+            lassign [spread_text $row] spread offset
+            set unit [dict get $row unit]
+            set typ [expr {[dict get $row typ] eq "" ? "none" : [quantity [dict get $row typ] $unit]}]
+            set extremes {}
+            foreach side {least greatest} {
+                lappend extremes [expr {[dict get $row $side] eq "" ? "none" : "[quantity [dict get $row $side] $unit] (`[dict get $row ${side}_corner]`)"}]
+            }
+            lappend lines [format "| %s | %s | %s | %s | %s | %s |" [dict get $row name] $typ {*}$extremes $spread $offset]
+        }
+        lappend lines ""
+    }
+
+    # Cells left out, and the commits where they differ
+    set left {}
+    dict for {corner cells_out} [dict get $loaded left] {
+        foreach cell $cells_out {
+            dict lappend left $cell "`$corner`"
+        }
+    }
+    lappend lines "## Left out" ""
+    if {[dict size $left] == 0} {
+        lappend lines "Every corner's Liberty holds every cell."
+    } else {
+        lappend lines "These cells are left out of the Liberty at the corners named, so those corners give them no figure." "" \
+            "| Cell | Corners |" "|---|---|"
+        dict for {cell named} $left {
+            lappend lines "| $cell | [join $named {, }] |"
+        }
+    }
+    if {[llength $commits] > 1} {
+        lappend lines "" "## Commits" "" "| Corner | Cache | Commit |" "|---|---|---|"
+        foreach corner $corners {
+            lappend lines "| `$corner` | `[dict get $loaded keys $corner]` | `[dict get $loaded commits $corner]` |"
+        }
+    }
+    return $lines
+}
+
+# Histogram rows of shares against upper bin edges, with a last row past them
+proc ::weft::report::histogram {shares edges} {
+    set counts [lrepeat [expr {[llength $edges] + 1}] 0]
+    foreach share $shares {
+        set index [llength $edges]
+        for {set bin 0} {$bin < [llength $edges]} {incr bin} {
+            if {$share <= [lindex $edges $bin]} {
+                set index $bin
+                break
+            }
+        }
+        lset counts $index [expr {[lindex $counts $index] + 1}]
+    }
+    return $counts
+}
+
+# Lines of one corner's page: the refinement's grid centres from the cache,
+# and the models configuration's arcs items from its report.json
+proc ::weft::report::corner_page {corner loaded models pending run} {
+    variable centre_bins
+    variable bins
+    set left [dict get $loaded left $corner]
+    set centres {}
+    set worst_centre {}
+    set edges 0
+    if {[dict exists $loaded caches $corner]} {
+        dict for {cell measured} [dict get $loaded caches $corner] {
+            dict for {key table} [dict get $measured arcs] {
+                incr edges
+                if {![dict exists $table centres]} {
+                    error "corner $corner: $cell [join $key] holds no centres"
+                }
+                foreach centre [dict get $table centres] {
+                    foreach part {target error percent slew load} {
+                        if {![dict exists $centre $part] || ![string is double -strict [dict get $centre $part]]} {
+                            error "corner $corner: a centre of $cell [join $key] holds no $part"
+                        }
+                    }
+                    lappend centres [dict get $centre target]
+                    if {$worst_centre eq "" || [dict get $centre target] > [lindex $worst_centre 0]} {
+                        set worst_centre [list [dict get $centre target] $cell $key $centre]
+                    }
+                }
+            }
+        }
+    }
+
+    # Arcs items of this corner
+    set report [read_json $models]
+    set tools [tool_rows $pending]
+    set items [dict create grid {} between {}]
+    set tool_items {}
+    foreach item [dict get $report items] {
+        set figure [figure $item $models]
+        if {$figure eq "" || [dict get $figure corner] ne $corner} {
+            continue
+        }
+        if {[under_tool $tools [dict get $report name] [dict get $figure name]]} {
+            lappend tool_items $figure
+        } else {
+            dict lappend items [dict get $figure point] $figure
+        }
+    }
+    if {[llength [dict get $items grid]] + [llength [dict get $items between]] + [llength $tool_items] == 0} {
+        error "corner $corner: $models holds no delay or slew item of it"
+    }
+
+    set lines [list "# $corner" "" \
+        "Written by `bin/weft report`.[expr {$run eq "" ? "" : " Run: $run."}] The Liberty header names commit `[dict get $loaded commits $corner]` and the measurement cache `[dict get $loaded keys $corner]`. The sign-off items come from `[dict get $report name]` (verdict [dict get $report verdict]), the models configuration." \
+        "" "Left out of the Liberty: [expr {[llength $left] == 0 ? "none" : [join $left {, }]}]." "" \
+        "## Grid centres" "" \
+        "Each centre of a refined table is simulated and compared with bilinear interpolation of its four corners. The share is the centre's error over the refinement's target of 2.5 % or 1 ps, the larger, for the worse of delay and transition. [llength $centres] centres of $edges arc edges."]
+    if {$worst_centre ne ""} {
+        lassign $worst_centre share cell key centre
+        lappend lines "" [format "Worst centre: %.2f of the target, %+.2f ps (%+.2f %%) in the %s of %s %s at %s ns, %s pF." $share \
+            [expr {1000 * [dict get $centre error]}] [dict get $centre percent] [dict get $centre quantity] $cell [key_name $key] \
+            [dict get $centre slew] [dict get $centre load]]
+    }
+    lappend lines "" "| Share of the target | Centres |" "|---|---|"
+    set lower 0.0
+    foreach edge $centre_bins count [lrange [histogram $centres $centre_bins] 0 end-1] {
+        lappend lines "| $lower to $edge | $count |"
+        set lower $edge
+    }
+    lappend lines "| past $lower | [lindex [histogram $centres $centre_bins] end] |"
+
+    lappend lines "" "## Sign-off arcs items" "" \
+        "Each delay and slew item of the models configuration at this corner, the table against ngspice as a share of the allowance of 5 % of ngspice or 2 ps, the larger. Items under a `tool:` row of `signoff/pending` are counted apart." ""
+    foreach point {grid between} {
+        set found [worst [dict get $items $point]]
+        lappend lines "- Worst [expr {$point eq "grid" ? "on the grid" : "between grid points"}]: [describe $found]"
+    }
+    set found [worst $tool_items]
+    lappend lines "- Under tool: rows: [llength $tool_items] items[expr {$found eq "" ? "" : ", worst [format %.2f [dict get $found share]]"}]" "" \
+        "| Share | On the grid | Between | Under tool: rows |" "|---|---|---|---|"
+    set shares [dict create]
+    foreach point {grid between} {
+        dict set shares $point [histogram [lmap figure [dict get $items $point] {dict get $figure share}] $bins]
+    }
+    set tool_counts [histogram [lmap figure $tool_items {dict get $figure share}] $bins]
+    set lower 0.0
+    for {set bin 0} {$bin <= [llength $bins]} {incr bin} {
+        set label [expr {$bin < [llength $bins] ? "$lower to [lindex $bins $bin]" : "past 1.0"}]
+        lappend lines "| $label | [lindex [dict get $shares grid] $bin] | [lindex [dict get $shares between] $bin] | [lindex $tool_counts $bin] |"
+        if {$bin < [llength $bins]} {
+            set lower [lindex $bins $bin]
+        }
+    }
+    lappend lines "" "## Net proof" "" \
+        "The nets bench is not built yet (pending row plan:bench:nets), so this page holds no histogram of the net proof."
+    return $lines
+}

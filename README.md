@@ -38,11 +38,11 @@ make lib     # characterise the library at GtKttTtVt into build/liberty/
 make test    # everything that CI checks
 ```
 
-`make lib` extracts the cells with `signoff extract`, measures them at the typical corner and writes `build/liberty/GtKttTtVt/weft__GtKttTtVt.lib`. `make test` runs the unit tests, extracts the own cells and the kit's, places, routes and extracts the glue block and prints each net's R and C at each CI corner, checks one wire's temperature scaling, characterises the four CI corners and the kit cells side by side, writes the glue block's SPEF files and has OpenSTA read them, compares a pi model with its net, checks the CCS groups, replays the three-state arcs, proves the nets, checks the Verilog delays and ABC's reading of each library, runs `signoff run` on `signoff/weft.toml`, `signoff/weft_models.toml` and `signoff/kit.toml`, writes the kit reference report into `build/reports/`, and prints the pending list with the time of each step. It fails when any step fails, when a sign-off fails, or when a pending row names an accuracy figure. `.ci/run` installs what is missing and calls `make test` with an empty home folder.
+`make lib` extracts the cells with `signoff extract`, measures them at the typical corner and writes `build/liberty/GtKttTtVt/weft__GtKttTtVt.lib`. `make test` runs the unit tests, extracts the own cells and the kit's, places, routes and extracts the glue block and prints each net's R and C at each CI corner, checks one wire's temperature scaling, characterises the four CI corners and the kit cells side by side, runs the 50 mismatch samples and checks them, writes the glue block's SPEF files and has OpenSTA read them, compares a pi model with its net, checks the CCS groups, replays the three-state arcs, proves the nets, checks the Verilog delays and ABC's reading of each library, runs `signoff run` on `signoff/weft.toml`, `signoff/weft_models.toml` and `signoff/kit.toml`, writes the summary, the corner pages and the kit reference report into `build/reports/`, and prints the pending list with the time of each step. It fails when any step fails, when a sign-off fails, or when a pending row names an accuracy figure. `.ci/run` installs what is missing and calls `make test` with an empty home folder.
 
 ## Tests
 
-`make unit` runs the unit tests in `tests/unit/` and ends with the line `N passed, N failed`. The tests cover the corner names and model sections, the names file held to the specification's locked corner lists, the library commands, interpolation and refinement, the measurements and the deck bound, the Liberty writer and reader, the CCS groups and their checks, the OpenSTA timing and its CCS evidence, the net proof decks, the Verilog models, the three-state replay, the kit description and reference report, the gmin ladder of the leakage, the corners report, the command line and the pending list. The measurements are compared with hand calculations on the test cells of `tests/cases/cells/` (a plain 2 fF input capacitor, an ideal inverter and an inverter of switches), whose answers are known exactly. The runner fails when it finds no test file, when a file defines no test, when a test is skipped, and when a test fails. A failing case that can't be mended yet stays in and is named in `tests/unit/misses.txt` with its reason, where it is printed as a listed miss and does not fail the run.
+`make unit` runs the unit tests in `tests/unit/` and ends with the line `N passed, N failed`. The tests cover the corner names and model sections, the names file held to the specification's locked corner lists, the library commands, interpolation and refinement, the measurements and the deck bound, the Liberty writer and reader, the CCS groups and their checks, the OpenSTA timing and its CCS evidence, the net proof decks, the Verilog models, the three-state replay, the kit description and reference report, the gmin ladder of the leakage, the mismatch samples and their reductions (median, real extremes, mean and σ by hand), the summary and corner pages, the corners report, the command line and the pending list. The measurements are compared with hand calculations on the test cells of `tests/cases/cells/` (a plain 2 fF input capacitor, an ideal inverter and an inverter of switches), whose answers are known exactly. The runner fails when it finds no test file, when a file defines no test, when a test is skipped, and when a test fails. A failing case that can't be mended yet stays in and is named in `tests/unit/misses.txt` with its reason, where it is printed as a listed miss and does not fail the run.
 
 ## Corners
 
@@ -96,9 +96,55 @@ Every transient that the kit runs is held to a bound before ngspice starts: the 
 
 The multiple leaves room for the settling stretches, because the first run of an arc waits 1 ns after the ramp and four fourfold stretches make 256 ns, 9000 times the 28 ps time scale of the smallest grid point (5 ps and 0.2 fF). The count catches a slew or a load given in the wrong unit. A slew of 0.06 ns divided by 1e-9 where it should be multiplied asks for 1e20 points, and a load of 0.004 pF written in F asks for 4e14. `tests/unit/bound.test` runs a grid point just inside each limit and holds points just past them, which fail before their transient.
 
+## Mismatch samples
+
+`make -jN mc` runs 50 mismatch samples at `GtKttmmTtVt`, whose model section sets `MC_MM_SWITCH=1`, with the fixed seeds 1 to 50. Each sample is one ngspice process in its own run folder (`build/mc/GtKttmmTtVt/seed_N/`) and writes `sample.dict`, so `-jN` runs N samples side by side. `bin/weft mc GtKttmmTtVt -seed N` runs one sample alone, and `bin/weft mc-set GtKttmmTtVt` reads all 50 and prints each figure's mean ± 3σ.
+
+A sample measures every cell as the characteriser does, at the middle slew and middle load of its template alone:
+
+| Figure | Point |
+|---|---|
+| each arc edge's delay and transition (delay alone for `three_state_disable`) | middle slew and load (0.4 ns, and 40, 80 or 160 fF by drive, 60 fF on the three-state buffer) |
+| each input pin's `rise_capacitance` and `fall_capacitance` | middle slew, middle load on the outputs |
+| `Z` `capacitance` of the three-state buffer | middle slew, driver disabled |
+| each listed state's `leakage_power`, and their mean as `cell_leakage_power` | gmin ladder, as in characterisation |
+
+Every reset of a netlist in ngspice evaluates each `AGAUSS` again, so the session sets the sample's seed before every reset. Each device of a cell then takes the same threshold shift in every run of one sample, in the output bench and the pin bench alike (step `mc_check`, draws_bench). Each cell starts from the seed, so the first devices of two cells take the same draws within a sample. The summary reduces each figure on its own, so this does not reach it. A sample whose run fails, whose measure finds no crossing, or whose cell the characteriser would leave out fails with the seed, cell, arc and point named, and no value is filled in. The set fails when a sample is missing, garbled, made at another commit or with another switch.
+
+Step `mc_check` holds the set to a second simulation and to a run with the switch off:
+
+| Check | Bound |
+|---|---|
+| `weft_ebufn_1`'s enable fall at the middle point of seeds 37 and 38, each run again alone in a fresh session | within 0.1 % of the set's value |
+| the same point of seeds 37 and 38 | more than 0.1 % apart, so a seed that is not taken is seen |
+| each device's threshold shift at seed 5, in the buffer's output bench and pin bench | equal |
+| the same at seed 6 | different for every device |
+| `weft_inv_1` with `MC_MM_SWITCH=0` (`make mc-off`), 50 seeds | every figure equal in all 50, with σ = 0 said in its text |
+| the same samples against `GtKttTtVt`'s cache | within 0.1 % (a listed miss, below) |
+| the summary's typ of `weft_inv_1`'s `cell_fall` and `rise_transition` | equal to the Liberty's tables at 0.4 ns and 40 fF |
+
+The sample with the switch off gives `weft_inv_1`'s fall transition at the middle point 0.22 % from the typical cache. A transition moves with its run's length, by 0.33 % between 1 and 8 ns after the ramp, because the step limit is a two-hundredth of the stop time, and the sample and the cache ran that point for different lengths. The check stays in as a listed miss of `tests/mc_check.tcl` and stands on `signoff/pending` as `mc:switch_off_typical:weft_inv_1`.
+
+## Reports
+
+`make report` writes `build/reports/summary.md` and one page for each CI corner in `build/reports/corners/`, and `make release` writes them over all 108 corners. Both are written by `bin/weft report`, whose options name the corner list, the build folder, the models configuration's `report.json`, the samples and the pages to write.
+
+The summary reduces each figure of a cell as the reference simulation flow does (the document titled "Simulation", section "Get a table out"). The figures are those of the mismatch samples above, taken from each corner's measurement cache at the same points.
+
+| Column | Set | Reduction |
+|---|---|---|
+| typ | `Ktt`, `Khh`, `Khl`, `Klh` and `Kll` at `Tt` and `Vt`, as characterised | median |
+| min, max | every corner of the list | the real extremes, each with its corner |
+| mean ± 3σ | the 50 samples | mean and three standard deviations, with n − 1 in the variance |
+| typ − mean | | typ's offset from the samples' mean, in σ; where σ is zero the text says so |
+
+A cell left out of a corner's Liberty gives that corner no figure, and the summary lists those corners. A corner page holds a histogram of the refinement's grid centres, each as a share of the target of 2.5 % or 1 ps, and a histogram of the models configuration's arcs items of that corner, each as a share of the allowance of 5 % or 2 ps, with items under a `tool:` row of `signoff/pending` apart. The net proof's histogram waits for the nets bench. The report fails on a corner without a cache, Liberty or left-out list, on a garbled cache, sample or `report.json`, on a missing sample, and on a corner that its `report.json` holds no item of, each with what is missing named.
+
+`reports/summary.md` and the pages of the four CI corners in `reports/corners/` are committed. They were written from the release run of `doc/release.md` and the samples named in the summary's first paragraph.
+
 ## Release
 
-`make -jN release` characterises every corner of the specification and signs it off. It characterises the 60 distinct device corners (five device sections, four temperatures and three supplies) in one pool of N workers, each a single-threaded ngspice process in a run folder of its own, writes the 108 Liberty files from the caches, runs `signoff run` on `signoff/weft_all.toml` (arcs on the grid, with the drawn checks, the glue block and the samples) and on `signoff/weft_models_all.toml` (arcs on and between grid points), runs both three-state replays on every library, and writes `build/reports/corners.md` from the two `report.json` files. Each cache and each Liberty file is a make target, so a stopped run goes on where it stopped. `CORNERS_REPORT=reports/corners.md` rewrites the committed report. On a cluster, give the launcher as a prefix, which each cache's run takes:
+`make -jN release` characterises every corner of the specification and signs it off. It characterises the 60 distinct device corners (five device sections, four temperatures and three supplies) in one pool of N workers, each a single-threaded ngspice process in a run folder of its own, writes the 108 Liberty files from the caches, runs `signoff run` on `signoff/weft_all.toml` (arcs on the grid, with the drawn checks, the glue block and the samples) and on `signoff/weft_models_all.toml` (arcs on and between grid points), runs both three-state replays on every library, writes `build/reports/corners.md` from the two `report.json` files, runs the 50 mismatch samples, and writes the summary and a page for each corner into `build/reports/`. Each cache and each Liberty file is a make target, so a stopped run goes on where it stopped. `CORNERS_REPORT=reports/corners.md` rewrites the committed report. On a cluster, give the launcher as a prefix, which each cache's run takes:
 
 ```
 make -j64 release LAUNCH="srun -n1"     # Slurm
