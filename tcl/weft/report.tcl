@@ -664,7 +664,7 @@ proc ::weft::report::summary {corners loaded samples mc_corner run {list_name ""
     if {[llength $samples] > 0} {
         set first [lindex $samples 0]
         set seeds [lmap sample $samples {dict get $sample seed}]
-        set mc_text "mean ± 3σ over the [llength $samples] mismatch samples at `$mc_corner` with MC_MM_SWITCH=[dict get $first switch], seeds [tcl::mathfunc::min {*}$seeds] to [tcl::mathfunc::max {*}$seeds], one ngspice process each, at commit `[dict get $first commit]`, with n − 1 in the variance"
+        set mc_text "mean ± 3σ is taken over the [llength $samples] mismatch samples at `$mc_corner` with MC_MM_SWITCH=[dict get $first switch], seeds [tcl::mathfunc::min {*}$seeds] to [tcl::mathfunc::max {*}$seeds], one ngspice process each, at commit `[dict get $first commit]`, with n − 1 in the variance"
     } else {
         set mc_text "no mismatch samples were given, so the mean ± 3σ column is empty"
     }

@@ -140,7 +140,15 @@ The summary reduces each figure of a cell as the reference simulation flow does 
 
 A cell left out of a corner's Liberty gives that corner no figure, and the summary lists those corners. A corner page holds a histogram of the refinement's grid centres, each as a share of the target of 2.5 % or 1 ps, and a histogram of the models configuration's arcs items of that corner, each as a share of the allowance of 5 % or 2 ps, with items under a `tool:` row of `signoff/pending` apart. The net proof's histogram waits for the nets bench. The report fails on a corner without a cache, Liberty or left-out list, on a garbled cache, sample or `report.json`, on a missing sample, and on a corner that its `report.json` holds no item of, each with what is missing named.
 
-`reports/summary.md` and the pages of the four CI corners in `reports/corners/` are committed. They were written from the release run of `doc/release.md` and the samples named in the summary's first paragraph.
+`reports/summary.md` and the pages of the four CI corners in `reports/corners/` are committed. They were written from the release run of `doc/release.md` and the samples named in the summary's first paragraph, with
+
+```
+bin/weft report -build RELEASE/build -limits signoff/weft_all.limits.toml \
+    -models RELEASE/build/signoff/weft_models_all/report.json -mc build/mc/GtKttmmTtVt \
+    -pages "GtKttTtVt GtKssThVl GtKhlTtVl GtKlhTtVl" -o reports -run "..."
+```
+
+Note that in that run `weft_inv_1`'s `cell_rise` is greatest at `GtKsfTlVl` and its `cell_fall` at `GtKfsThVl`, so in the kit's `sf` parameters the pfet is the slow device. The reference document reads the two letters as nfet, then pfet.
 
 ## Release
 
