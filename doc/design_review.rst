@@ -124,7 +124,11 @@ First review
        (``tests/replay.tcl disable``) simulates every
        ``three_state_disable`` table again at one grid point and one point
        between, and ``tests/unit/replay.test`` fails a planted entry 6 %
-       off and passes one 4 % off, on either edge.
+       off and passes one 4 % off, on either edge. Step ``report`` writes
+       each CI corner's histogram of the ``weft_models`` items on the grid
+       and between points (``reports/corners/``), and fails on a corner
+       that the report holds no item of (``tests/unit/summary.test``
+       summary-10 and 11).
    * - R7
      - At ``GtKssThVl`` an inverter's fall delay needs more than 12 points
        an axis, and the old 12-point cap stopped refinement without failing

@@ -46,6 +46,19 @@ A later `.ci/run` on a clean clone of commit d222a2d, pinned to the same two cor
 
 The longer axes add 277 s to characterisation. A run at commit 8bf3904, beside `make -j8 release` on the same machine, took 2350 s, 1852 s of it to characterise.
 
+## Run at commit 644b9ff
+
+The `.ci/run` on a clean clone of commit 644b9ff, pinned to cores 2 and 3, added the mismatch samples and the summary. It took 2421 s. For its first two minutes `make -j4 mc` ran on cores 4 to 7 of the same machine, and its characterisation took 1733 s against 1183 s at d222a2d, with no change to the characteriser's runs, so the total is not a figure of the flow. The new steps took these times:
+
+| Step | Command | Time (s) |
+|---|---|---|
+| unit | `make unit`, 813 tests and 4 listed misses | 69 |
+| mismatch | `make -j2 mc mc-off`, 50 samples of the six cells and 50 of `weft_inv_1` with the switch off | 161 |
+| mc_check | `tests/mc_check.tcl` | 2 |
+| report | `make report`, the summary and four corner pages | 1 |
+
+The mismatch step adds 164 s to a CI run on two cores. A sample of the six cells runs 4.5 s on one core.
+
 ## Accuracy of the three inverters
 
 The refinement and arcs figures below come from the run at commit 3bc949a, on the three inverters alone, before the CCS groups. The worst refinement centre of each cache is printed by `bin/weft lib`. A centre's error is bilinear interpolation against the simulated centre, over the target of 2.5 % or 1 ps, whichever is larger.
