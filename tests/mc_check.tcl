@@ -39,52 +39,43 @@ proc ::check::result {name passed text} {
     }
 }
 
-# Bench and arc edge of weft_ebufn_1's enable fall, as char_cell builds them
-proc ::check::enable_fall {parts capacitance} {
-    set cell weft_ebufn_1
-    set settings [dict get $weft::lib::cells $cell]
-    set bench [weft::measure::bench $cell [dict get $settings input] [dict get $settings output] \
-        [weft::char::netlist $cell $settings] $parts [dict keys [dict get $settings three_state]]]
-    foreach arc [dict get $settings arcs] {
-        if {[dict get $arc type] eq "three_state_enable"} {
-            set edge fall
-            set measured [dict create related [dict get $arc related_pin] pin [dict get $arc pin] type [dict get $arc type] \
-                when [dict get $arc when] edge $edge input_edge [dict get $arc edges $edge input_edge] \
-                levels [dict get $arc edges $edge levels] offset [expr {$capacitance * 1e-12}]]
-            return [list $bench $measured [weft::lib::arc_key $arc $edge]]
-        }
-    }
-    error "$cell has no three_state_enable arc"
-}
-
-# Run one sample's point again in a session of its own
+# Run one sample's enable fall of weft_ebufn_1 again in a session of its own
 proc ::check::rerun {seed sample} {
     variable corner
     set parts [weft::corners::parse $corner]
     dict set parts switch [dict get $sample switch]
+    dict set parts seed $seed
     set measured [dict get $sample cells weft_ebufn_1]
-    lassign [enable_fall $parts [dict get $measured outputs Z capacitance]] bench arc key
-    set table [dict get $measured arcs $key]
+    set found ""
+    foreach arc [dict get $weft::lib::cells weft_ebufn_1 arcs] {
+        if {[dict get $arc type] eq "three_state_enable"} {
+            set found $arc
+        }
+    }
+    if {$found eq ""} {
+        error "weft_ebufn_1 has no three_state_enable arc"
+    }
+    set arc [weft::char::arc_edge $found fall [dict get $measured outputs]]
+    set table [dict get $measured arcs [weft::lib::arc_key $found fall]]
     set slew [lindex [dict get $table index_1] 0]
     set load [lindex [dict get $table index_2] 0]
     set session [weft::ngspice::open_session [file join $::root build mc_check rerun_$seed]]
-    dict set session seed $seed
     try {
-        set values [weft::measure::arc_point session $bench $arc [expr {$slew * 1e-9}] [expr {$load * 1e-12}]]
+        set values [weft::measure::arc_point session [weft::char::cell_bench weft_ebufn_1 $parts] $arc \
+            [expr {$slew * 1e-9}] [expr {$load * 1e-12}]]
     } finally {
         weft::ngspice::close_session session
     }
     return [list [dict get $values delay] [lindex [dict get $table delay] 0 0] $slew $load]
 }
 
-# Vth shift of every device of a bench at a seed
-proc ::check::shifts {bench seed folder} {
+# Vth shift of every device of a bench, at the seed that its corner carries
+proc ::check::shifts {bench folder} {
     set netlist [dict get $bench netlist]
     set channel [open $netlist]
     set text [read $channel]
     close $channel
     set session [weft::ngspice::open_session $folder]
-    dict set session seed $seed
     set result {}
     try {
         weft::measure::prepare session $bench draws
@@ -142,16 +133,20 @@ proc ::check::main {} {
 
     # Each device's draw: the same in both benches of the buffer at one
     # seed, another at the next seed
-    set parts [weft::corners::parse $corner]
-    dict set parts switch 1
-    set settings [dict get $weft::lib::cells weft_ebufn_1]
-    set netlist [weft::char::netlist weft_ebufn_1 $settings]
-    set main [weft::measure::bench weft_ebufn_1 {A TE_B} {Z} $netlist $parts {Z}]
-    set pin [weft::measure::bench weft_ebufn_1 {A TE_B Z} {} $netlist $parts]
     lassign $draws one other
-    set in_main [shifts $main $one [file join $::root build mc_check draws_main]]
-    set in_pin [shifts $pin $one [file join $::root build mc_check draws_pin]]
-    set next [shifts $main $other [file join $::root build mc_check draws_next]]
+    set netlist [weft::char::netlist weft_ebufn_1 [dict get $weft::lib::cells weft_ebufn_1]]
+    set benches {}
+    foreach seed $draws {
+        set parts [weft::corners::parse $corner]
+        dict set parts switch 1
+        dict set parts seed $seed
+        dict set benches $seed [list [weft::char::cell_bench weft_ebufn_1 $parts] \
+            [weft::measure::bench weft_ebufn_1 {A TE_B Z} {} $netlist $parts]]
+    }
+    lassign [dict get $benches $one] main pin
+    set in_main [shifts $main [file join $::root build mc_check draws_main]]
+    set in_pin [shifts $pin [file join $::root build mc_check draws_pin]]
+    set next [shifts [lindex [dict get $benches $other] 0] [file join $::root build mc_check draws_next]]
     set same [expr {$in_main eq $in_pin}]
     set differ 1
     foreach {device shift} $in_main {

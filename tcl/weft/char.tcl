@@ -118,13 +118,13 @@ proc ::weft::char::char_cell {cell parts {points grid}} {
     set inputs [dict get $settings input]
     set outputs [dict get $settings output]
     set three_state [dict get $settings three_state]
-    set bench [weft::measure::bench $cell $inputs $outputs [netlist $cell $settings] $parts [dict keys $three_state]]
+    set bench [cell_bench $cell $parts]
 
     set template [dict get $weft::lib::templates [dict get $settings delay]]
     set slews [dict get $template index_1]
     set loads [dict get $template index_2]
-    set middle_slew [lindex $slews [expr {[llength $slews] / 2}]]
-    set middle_load [lindex $loads [expr {[llength $loads] / 2}]]
+    set middle_slew [middle $slews]
+    set middle_load [middle $loads]
     switch -- $points {
         grid {}
         middle {
@@ -201,20 +201,11 @@ proc ::weft::char::char_cell {cell parts {points grid}} {
     }
 
     # Arcs, each output edge refined on its own grid
-    variable pull
     foreach arc [dict get $settings arcs] {
         foreach edge {rise fall} {
-            set pin [dict get $arc pin]
-            set type [dict get $arc type]
-            set measured [dict create related [dict get $arc related_pin] pin $pin type $type \
-                when [dict get $arc when] edge $edge input_edge [dict get $arc edges $edge input_edge] \
-                levels [dict get $arc edges $edge levels]]
-            if {[dict exists $result outputs $pin]} {
-                dict set measured offset [expr {[dict get $result outputs $pin capacitance] * 1e-12}]
-            }
+            set measured [arc_edge $arc $edge [dict get $result outputs]]
             set quantities $::weft::char::quantities
-            if {$type eq "three_state_disable"} {
-                dict set measured pull $pull
+            if {[dict get $arc type] eq "three_state_disable"} {
                 set quantities {delay}
             }
             set table [refine [list ::weft::char::arc_point $bench $measured] $slews $loads $quantities]
@@ -246,6 +237,36 @@ proc ::weft::char::char_cell {cell parts {points grid}} {
     }
     weft::measure::unload session
     return $result
+}
+
+# Middle value of a template's axis
+proc ::weft::char::middle {axis} {
+    return [lindex $axis [expr {[llength $axis] / 2}]]
+}
+
+# Bench of a cell's outputs at a corner
+proc ::weft::char::cell_bench {cell parts} {
+    set settings [dict get $weft::lib::cells $cell]
+    return [weft::measure::bench $cell [dict get $settings input] [dict get $settings output] \
+        [netlist $cell $settings] $parts [dict keys [dict get $settings three_state]]]
+}
+
+# Arc edge as measure::arc_point takes it. A three-state output's own
+# capacitance (outputs, in pF) is left outside the load, and a disable
+# arc pulls its output to the opposite rail.
+proc ::weft::char::arc_edge {arc edge outputs} {
+    variable pull
+    set pin [dict get $arc pin]
+    set measured [dict create related [dict get $arc related_pin] pin $pin type [dict get $arc type] \
+        when [dict get $arc when] edge $edge input_edge [dict get $arc edges $edge input_edge] \
+        levels [dict get $arc edges $edge levels]]
+    if {[dict exists $outputs $pin]} {
+        dict set measured offset [expr {[dict get $outputs $pin capacitance] * 1e-12}]
+    }
+    if {[dict get $arc type] eq "three_state_disable"} {
+        dict set measured pull $pull
+    }
+    return $measured
 }
 
 # Input levels at which an output is disabled, the first in counting order

@@ -15,8 +15,9 @@ proc ::weft::mc::sample_folder {folder seed} {
 # Measure every cell at the middle point of its templates, with one seed
 #
 # Each cell is measured as the characteriser measures it, at the middle
-# slew and load of its template alone. The session sets the seed before
-# every reset, so every run of the sample takes one draw of each device.
+# slew and load of its template alone. The benches carry the seed, which
+# each run sets before its reset, so every run of the sample takes one
+# draw of each device.
 # A run or a measure that fails, and a cell that the characteriser would
 # leave out, fail the sample with the seed named. Gives the sample.
 proc ::weft::mc::sample {corner seed args} {
@@ -44,17 +45,16 @@ proc ::weft::mc::sample {corner seed args} {
         error "corner $corner has no mismatch section: mismatch samples run at a corner such as GtKttmmTtVt"
     }
     dict set parts switch $switch
+    dict set parts seed $seed
     set cells [weft::lib::selected $only]
 
     set run [sample_folder $folder $seed]
     file mkdir $run
     puts "mc $corner: seed $seed, MC_MM_SWITCH=$switch, [llength $cells] cells"
     set weft::char::session [weft::ngspice::open_session $run]
-    dict set weft::char::session seed $seed
     set sample [dict create corner $corner seed $seed switch $switch commit $commit \
         section [dict get $parts process] temp [dict get $parts temp] vdd [dict get $parts vdd] cells {}]
     try {
-        weft::ngspice::send weft::char::session [list "setseed $seed"]
         foreach cell $cells {
             if {[catch {weft::char::char_cell $cell $parts middle} measured]} {
                 error "seed $seed: $measured"

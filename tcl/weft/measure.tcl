@@ -275,6 +275,14 @@ proc ::weft::measure::setup {bench levels edges slew loads where {outputs {}}} {
             lappend commands "alterparam ${param}_$name=$value"
         }
     }
+
+    # Seed a mismatch bench before its reset, which parses the netlist
+    # again and draws every AGAUSS anew, so each run takes the same draw
+    # for each device
+    set corner [dict get $bench corner]
+    if {[dict exists $corner seed]} {
+        lappend commands "setseed [dict get $corner seed]"
+    }
     lappend commands reset
     return $commands
 }

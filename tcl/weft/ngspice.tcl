@@ -101,15 +101,6 @@ proc ::weft::ngspice::send {sessionName commands} {
     variable error_pattern
     set pipe [dict get $session pipe]
     set marker "@@done[incr serial]@@"
-
-    # Set a mismatch session's seed before each reset, because a reset
-    # parses the netlist again and draws every AGAUSS anew. Each run of the
-    # session then takes the same draw for each device.
-    if {[dict exists $session seed]} {
-        set commands [concat {*}[lmap command $commands {
-            expr {$command eq "reset" ? [list "setseed [dict get $session seed]" reset] : [list $command]}
-        }]]
-    }
     set text [join $commands \n]
     puts [dict get $session log] $text
     puts $pipe $text

@@ -269,21 +269,8 @@ proc ::weft::report::corners {cells_path models_path corners folder pending {run
     }
 
     # Histogram of every item's share, those under tool: rows counted apart
-    set counts [lrepeat [expr {[llength $bins] + 1}] 0]
-    set tool_counts $counts
-    foreach figure $figures {
-        set index [llength $bins]
-        foreach edge $bins {
-            if {[dict get $figure share] <= $edge} {
-                set index [lsearch -exact $bins $edge]
-                break
-            }
-        }
-        lset counts $index [expr {[lindex $counts $index] + 1}]
-        if {[dict get $figure tool]} {
-            lset tool_counts $index [expr {[lindex $tool_counts $index] + 1}]
-        }
-    }
+    set counts [histogram [lmap figure $figures {dict get $figure share}] $bins]
+    set tool_counts [histogram [lmap figure $figures {expr {[dict get $figure tool] ? [dict get $figure share] : [continue]}}] $bins]
 
     set names [lmap report $reports {
         format "`%s` (verdict %s)" [dict get $report name] [dict get $report verdict]
@@ -318,6 +305,14 @@ namespace eval ::weft::report {
     # Upper edges of the grid-centre histogram, as shares of the
     # refinement's target
     variable centre_bins {0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0 1.5 2.0}
+}
+
+# Whether a corner is of the typical set
+proc ::weft::report::typical {corner} {
+    variable typical_processes
+    set parts [weft::corners::parse $corner]
+    return [expr {[dict get $parts process] in $typical_processes && [dict get $parts temperature_name] eq "Tt"
+        && [dict get $parts supply_name] eq "Vt"}]
 }
 
 # Median of numbers; an even count takes the mean of the middle two
@@ -413,8 +408,8 @@ proc ::weft::report::cell_figures {cell settings measured} {
     set template [dict get $weft::lib::templates [dict get $settings delay]]
     set slews [dict get $template index_1]
     set loads [dict get $template index_2]
-    set slew [format %.6g [lindex $slews [expr {[llength $slews] / 2}]]]
-    set load [format %.6g [lindex $loads [expr {[llength $loads] / 2}]]]
+    set slew [format %.6g [weft::char::middle $slews]]
+    set load [format %.6g [weft::char::middle $loads]]
     set figures {}
 
     # Arcs at the middle point
@@ -505,7 +500,6 @@ proc ::weft::report::quantity {value unit} {
 # plus or minus three sigma. Figures maps corner to figure list, samples
 # is a list of figure lists, one for each sample.
 proc ::weft::report::summary_rows {cell corners figures samples} {
-    variable typical_processes
     set typical {}
     set names {}
     set values [dict create]
@@ -514,9 +508,7 @@ proc ::weft::report::summary_rows {cell corners figures samples} {
         if {![dict exists $figures $corner]} {
             continue
         }
-        set parts [weft::corners::parse $corner]
-        if {[dict get $parts process] in $typical_processes && [dict get $parts temperature_name] eq "Tt"
-                && [dict get $parts supply_name] eq "Vt"} {
+        if {[typical $corner]} {
             lappend typical $corner
         }
         foreach figure [dict get $figures $corner] {
@@ -653,11 +645,7 @@ proc ::weft::report::summary {corners loaded samples mc_corner run {list_name ""
     set cells [weft::lib::selected]
     set sample_figures [load_samples $samples]
     set commits [lsort -unique [dict values [dict get $loaded commits]]]
-    set typical [lmap corner $corners {
-        set parts [weft::corners::parse $corner]
-        expr {[dict get $parts process] in $::weft::report::typical_processes && [dict get $parts temperature_name] eq "Tt"
-            && [dict get $parts supply_name] eq "Vt" ? "`$corner`" : [continue]}
-    }]
+    set typical [lmap corner $corners {expr {[typical $corner] ? "`$corner`" : [continue]}}]
     if {[llength $typical] == 0} {
         error "the corner list holds no typical corner (Ktt, Khh, Khl, Klh or Kll at Tt and Vt)"
     }
@@ -741,9 +729,26 @@ proc ::weft::report::histogram {shares edges} {
     return $counts
 }
 
+# Delay and slew items of a models configuration's report.json, each
+# marked where a tool: row of the pending list covers it, read once for
+# every corner page
+proc ::weft::report::read_models {path pending} {
+    set report [read_json $path]
+    set tools [tool_rows $pending]
+    set figures {}
+    foreach item [dict get $report items] {
+        set figure [figure $item $path]
+        if {$figure ne ""} {
+            dict set figure tool [under_tool $tools [dict get $report name] [dict get $figure name]]
+            lappend figures $figure
+        }
+    }
+    return [dict create path $path name [dict get $report name] verdict [dict get $report verdict] figures $figures]
+}
+
 # Lines of one corner's page: the refinement's grid centres from the cache,
-# and the models configuration's arcs items from its report.json
-proc ::weft::report::corner_page {corner loaded models pending run} {
+# and the models configuration's arcs items from read_models
+proc ::weft::report::corner_page {corner loaded models run} {
     variable centre_bins
     variable bins
     set left [dict get $loaded left $corner]
@@ -773,27 +778,24 @@ proc ::weft::report::corner_page {corner loaded models pending run} {
     }
 
     # Arcs items of this corner
-    set report [read_json $models]
-    set tools [tool_rows $pending]
     set items [dict create grid {} between {}]
     set tool_items {}
-    foreach item [dict get $report items] {
-        set figure [figure $item $models]
-        if {$figure eq "" || [dict get $figure corner] ne $corner} {
+    foreach figure [dict get $models figures] {
+        if {[dict get $figure corner] ne $corner} {
             continue
         }
-        if {[under_tool $tools [dict get $report name] [dict get $figure name]]} {
+        if {[dict get $figure tool]} {
             lappend tool_items $figure
         } else {
             dict lappend items [dict get $figure point] $figure
         }
     }
     if {[llength [dict get $items grid]] + [llength [dict get $items between]] + [llength $tool_items] == 0} {
-        error "corner $corner: $models holds no delay or slew item of it"
+        error "corner $corner: [dict get $models path] holds no delay or slew item of it"
     }
 
     set lines [list "# $corner" "" \
-        "Written by `bin/weft report`.[expr {$run eq "" ? "" : " Run: $run."}] The Liberty header names commit `[dict get $loaded commits $corner]` and the measurement cache `[dict get $loaded keys $corner]`. The sign-off items come from `[dict get $report name]` (verdict [dict get $report verdict]), the models configuration." \
+        "Written by `bin/weft report`.[expr {$run eq "" ? "" : " Run: $run."}] The Liberty header names commit `[dict get $loaded commits $corner]` and the measurement cache `[dict get $loaded keys $corner]`. The sign-off items come from `[dict get $models name]` (verdict [dict get $models verdict]), the models configuration." \
         "" "Left out of the Liberty: [expr {[llength $left] == 0 ? "none" : [join $left {, }]}]." "" \
         "## Grid centres" "" \
         "Each centre of a refined table is simulated and compared with bilinear interpolation of its four corners. The share is the centre's error over the refinement's target of 2.5 % or 1 ps, the larger, for the worse of delay and transition. [llength $centres] centres of $edges arc edges."]

@@ -30,19 +30,18 @@ proc ::mc_test::library {{extra ""}} {
     }
 }
 
-# Two values of a deck's resistor, each after a reset, with the session's seed where given
+# Two values of a deck's resistor, each after a reset, with the seed set
+# before each reset where one is given
 proc ::mc_test::resistor_draws {seed} {
     variable folder
     set deck [write seed/deck.sp "* seed test\n.param rv=\{1k*(1+0.1*agauss(0,1,1))\}\nv1 a 0 1\nr1 a 0 \{rv\}\n.end\n"]
     set session [weft::ngspice::open_session [file join $folder seed run]]
-    if {$seed ne ""} {
-        dict set session seed $seed
-    }
     set values {}
     try {
         weft::ngspice::send session [list "source $deck"]
         foreach run {1 2} {
-            set output [weft::ngspice::send session [list reset op "let r = -1/i(v1)" {echo "@R r $&r"}]]
+            set commands [expr {$seed eq "" ? {reset} : [list "setseed $seed" reset]}]
+            set output [weft::ngspice::send session [concat $commands [list op "let r = -1/i(v1)" {echo "@R r $&r"}]]]
             lappend values [format %.6g [dict get [weft::ngspice::results $output] r]]
         }
     } finally {
@@ -96,7 +95,7 @@ tcltest::test mc-6 {a spread of one value, of none or of a garbled value fails} 
     set results
 } -result {{a spread needs two values or more, not 1} {no values for the spread} {oops is not a number, for the spread}}
 
-tcltest::test mc-7 {a session with a seed draws the same value at every reset, another seed another value, and no seed a new value each time} -body {
+tcltest::test mc-7 {ngspice draws the same value at every reset after one seed, another value after another seed, and a new value each time without one} -body {
     set three [mc_test::resistor_draws 3]
     set again [mc_test::resistor_draws 3]
     set four [mc_test::resistor_draws 4]
@@ -105,6 +104,18 @@ tcltest::test mc-7 {a session with a seed draws the same value at every reset, a
         [expr {[lindex $four 0] == [lindex $four 1] && [lindex $four 0] != [lindex $three 0]}] \
         [expr {[lindex $none 0] != [lindex $none 1]}]
 } -result {1 1 1 1}
+
+tcltest::test mc-7b {a bench whose corner carries a seed sets it just before its reset, and a bench without one does not} -body {
+    mc_test::library
+    set parts [weft::corners::parse GtKttmmTtVt]
+    set plain [weft::measure::bench swinv A Y [file join $::mc_test::cells swinv.spice] $parts]
+    dict set parts seed 9
+    set seeded [weft::measure::bench swinv A Y [file join $::mc_test::cells swinv.spice] $parts]
+    set levels [dict create A 0]
+    set loads [dict create Y 1e-15]
+    list [lrange [weft::measure::setup $seeded $levels {} 1e-10 $loads test] end-1 end] \
+        [lsearch -all -inline [weft::measure::setup $plain $levels {} 1e-10 $loads test] setseed*]
+} -result {{{setseed 9} reset} {}}
 
 tcltest::test mc-8 {the mismatch switch replaces the section's one MC_MM_SWITCH card, and a garbled switch or a section without the card fails} -body {
     set cards {{.param MC_MM_SWITCH=1} {.param MC_PR_SWITCH=0} {.include models.spice}}

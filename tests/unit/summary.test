@@ -243,7 +243,7 @@ tcltest::test summary-10 {a corner page counts its grid centres and its own arcs
         {swinv/GtKttTtVt/delay/A-Y/rise 101 100} {swinv/GtKttTtVt/slew/A-Y/fall/between 106 100}
         {weft_ebufn_1/GtKttTtVt/delay/A-Z/rise 110 100} {swinv/GtKssThVl/delay/A-Y/rise 300 100}}]
     set pending [summary_test::write ten_pending "weft_models:arcs:weft_ebufn_1/*  tool: the check loads Z with the whole index; stand-in: tests/replay.tcl output\n"]
-    set lines [weft::report::corner_page GtKttTtVt $loaded $models $pending "a test run"]
+    set lines [weft::report::corner_page GtKttTtVt $loaded [weft::report::read_models $models $pending] "a test run"]
     join [list [lindex $lines 0] [lsearch -inline $lines "Worst centre*"] {*}[lsearch -all -inline -regexp $lines {^(- |\| (0\.1 to 0\.2|0\.2 to 0\.3|0\.9 to 1\.0|past))}]] \n
 } -result {# GtKttTtVt
 Worst centre: 0.96 of the target, -0.40 ps (-1.20 %) in the transition of swinv A→Y fall at 0.125 ns, 0.008 pF.
@@ -273,7 +273,7 @@ tcltest::test summary-12 {the worst centre is found from unequal ones in both or
             dict set reordered $key [dict get $arcs $key]
         }
         dict set loaded caches GtKttTtVt swinv arcs $reordered
-        lappend results [lsearch -inline [weft::report::corner_page GtKttTtVt $loaded $models $pending ""] "Worst centre*"]
+        lappend results [lsearch -inline [weft::report::corner_page GtKttTtVt $loaded [weft::report::read_models $models $pending] ""] "Worst centre*"]
     }
     join $results \n
 } -result {Worst centre: 0.96 of the target, -0.40 ps (-1.20 %) in the transition of swinv A→Y fall at 0.125 ns, 0.008 pF.
@@ -285,9 +285,9 @@ tcltest::test summary-11 {a corner page fails on a garbled report.json and on a 
     set loaded [weft::report::load_corners {GtKttTtVt GtKssThVl} $caches $liberty]
     set pending [summary_test::write eleven_pending "plan:later:crosstalk  not built yet\n"]
     set garbled [summary_test::write eleven_garbled.json "\{\"name\": \"weft_models\", \"checks\": "]
-    catch {weft::report::corner_page GtKttTtVt $loaded $garbled $pending ""} first
+    catch {weft::report::read_models $garbled $pending} first
     set models [summary_test::models eleven.json {{swinv/GtKttTtVt/delay/A-Y/rise 101 100}}]
-    catch {weft::report::corner_page GtKssThVl $loaded $models $pending ""} second
+    catch {weft::report::corner_page GtKssThVl $loaded [weft::report::read_models $models $pending] ""} second
     list [file tail $first] [string map [list $summary_test::folder FOLDER] $second]
 } -result {{eleven_garbled.json is not readable JSON} {corner GtKssThVl: FOLDER/eleven.json holds no delay or slew item of it}}
 

@@ -109,7 +109,7 @@ A sample measures every cell as the characteriser does, at the middle slew and m
 | `Z` `capacitance` of the three-state buffer | middle slew, driver disabled |
 | each listed state's `leakage_power`, and their mean as `cell_leakage_power` | gmin ladder, as in characterisation |
 
-Every reset of a netlist in ngspice evaluates each `AGAUSS` again, so the session sets the sample's seed before every reset. Each device of a cell then takes the same threshold shift in every run of one sample, in the output bench and the pin bench alike (step `mc_check`, draws_bench). Each cell starts from the seed, so the first devices of two cells take the same draws within a sample. The summary reduces each figure on its own, so this does not reach it. A sample whose run fails, whose measure finds no crossing, or whose cell the characteriser would leave out fails with the seed, cell, arc and point named, and no value is filled in. The set fails when a sample is missing, garbled, made at another commit or with another switch.
+Every reset of a netlist in ngspice evaluates each `AGAUSS` again, so the sample's benches carry its seed and each run sets it just before its reset. Each device of a cell then takes the same threshold shift in every run of one sample, in the output bench and the pin bench alike (step `mc_check`, draws_bench). Each cell starts from the seed, so the first devices of two cells take the same draws within a sample. The summary reduces each figure on its own, so this does not reach it. A sample whose run fails, whose measure finds no crossing, or whose cell the characteriser would leave out fails with the seed, cell, arc and point named, and no value is filled in. The set fails when a sample is missing, garbled, made at another commit or with another switch.
 
 Step `mc_check` holds the set to a second simulation and to a run with the switch off:
 
