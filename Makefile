@@ -108,7 +108,8 @@ build/glue/glue.gds: build/glue/routed.def nets/def2gds.tcl $(foreach cell,$(CEL
 # of its corners.
 VARIANTS := typical hrhc lrlc hrlc lrhc
 CI_VARIANTS := typical hrhc hrlc lrhc
-GLUE_NETS := sense_long sense_tree bus_enable bus logic_short
+GLUE_NETS := sense_long sense_tree bus_enable bus logic_short \
+	sense_out bus_out bus_copy drive_1 drive_2 drive_3 drive_4 drive_5 drive_6 drive_7 logic_out
 GLUE_LEFS := $(KIT_REFERENCE)/techlef/sky130_fd_sc_hd__nom.tlef $(KIT_REFERENCE)/lef/sky130_fd_sc_hd.lef \
 	$(sort $(wildcard cells/*/*.lef))
 nets: $(CI_VARIANTS:%=build/nets/%/glue.res.ext)
@@ -186,7 +187,8 @@ test:
 clean:
 	rm -rf build
 
-# The release: every corner of the specification. Each distinct device
+# The release: every corner of the specification. signoff/weft.toml runs
+# first, for the nets bench at the CI corners, which the report reads. Each distinct device
 # corner is one cache target, so make -jN runs N ngspice processes side by
 # side, one run folder each, and a stopped run goes on where it stopped.
 # The 108 libraries are written from the caches, both release
@@ -202,9 +204,9 @@ RELEASE_LIBS = $(foreach corner,$(ALL_CORNERS),build/liberty/$(corner)/weft__$(c
 
 release-libs: $(RELEASE_LIBS)
 
-release: release-libs samples glue mc $(EXTRACTED)
+release: release-libs libs kit samples glue mc spef $(EXTRACTED)
 	status=0; \
-	for config in weft_all weft_models_all; do \
+	for config in weft weft_all weft_models_all; do \
 		signoff run signoff/$$config.toml > build/signoff_$$config.log 2>&1 || status=1; \
 		echo "signoff/$$config.toml: $$(tail -1 build/signoff_$$config.log)"; \
 	done; \
@@ -227,9 +229,11 @@ release: release-libs samples glue mc $(EXTRACTED)
 # corners out, so a part is never signed off as the release. The corners
 # report then holds their rows alone.
 RELEASE_CORNERS ?=
-release-part: $(foreach corner,$(RELEASE_CORNERS),build/liberty/$(corner)/weft__$(corner).lib) samples glue mc $(EXTRACTED)
+release-part: $(foreach corner,$(RELEASE_CORNERS),build/liberty/$(corner)/weft__$(corner).lib) libs kit samples glue mc spef $(EXTRACTED)
 	test -n "$(RELEASE_CORNERS)"
 	status=0; \
+	signoff run signoff/weft.toml > build/signoff_weft.log 2>&1 || status=1; \
+	echo "signoff/weft.toml: $$(tail -1 build/signoff_weft.log)"; \
 	for config in weft_all weft_models_all; do \
 		bin/weft release-part $$config $(RELEASE_CORNERS) || exit 1; \
 		signoff run build/release/$${config}_part.toml > build/signoff_$${config}_part.log 2>&1 || status=1; \

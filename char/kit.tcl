@@ -35,7 +35,7 @@ foreach cell {sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__nor2_1} {
 # Three-state buffer, enabled while TE_B is low (the kit's bufif0)
 set cell sky130_fd_sc_hd__ebufn_1
 define_cell -input {A TE_B} -output {Z} -pinlist {A TE_B Z VPWR VGND VPB VNB} -function {Z "A"} \
-    -three_state {Z "TE_B"} -delay delay_x1z -power power_x1z -lef $lef $cell
+    -three_state {Z "TE_B"} -delay delay_x1z_kit -power power_x1z_kit -lef $lef $cell
 define_arc -type combinational -related_pin A -pin Z $cell
 define_arc -type three_state_enable -related_pin TE_B -pin Z $cell
 define_arc -type three_state_disable -related_pin TE_B -pin Z $cell

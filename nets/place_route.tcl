@@ -86,8 +86,12 @@ add_pdn_connect -grid grid -layers {met4 met5}
 pdngen
 
 # Place the pins
-# Every signal pin sits on met2 at the bottom or top edge, above or below
-# its cell, because signals route on met1 and met2 only.
+# Every signal pin sits on met2 at the bottom or top edge, because signals
+# route on met1 and met2 only. Inputs sit beside their cells. Each output
+# sits on the far edge from its cell and about 100 um along it, so that
+# its port net is a route of its own: its near capacitance then stays
+# above the first load index of the cell that drives it, Z's own
+# capacitance included.
 step "pins"
 proc edge_pin {name edge x} {
     set track [expr {0.23 + 0.46 * round(($x - 0.23) / 0.46)}]
@@ -99,21 +103,21 @@ edge_pin sense_in      top    1530.6
 edge_pin logic_a       top     395.0
 edge_pin logic_b       top     397.0
 edge_pin logic_c       top     400.0
-edge_pin logic_out     top     402.0
-edge_pin sense_out     bottom 1970.2
+edge_pin logic_out     bottom  500.0
+edge_pin sense_out     top    1870.0
 edge_pin drive_data    bottom 1216.0
-edge_pin drive_1       bottom 1212.0
-edge_pin drive_2       bottom 1219.0
-edge_pin drive_3       bottom 1237.0
-edge_pin drive_4       bottom 1222.0
-edge_pin drive_5       bottom 1225.0
-edge_pin drive_6       bottom 1228.0
+edge_pin drive_1       top    1100.0
+edge_pin drive_2       top    1106.0
+edge_pin drive_3       top    1112.0
+edge_pin drive_4       top    1118.0
+edge_pin drive_5       top    1124.0
+edge_pin drive_6       top    1130.0
 edge_pin bus_data      bottom 1231.0
-edge_pin drive_7       bottom 1234.0
+edge_pin drive_7       top    1136.0
 edge_pin park_data     bottom 1240.0
 edge_pin park_enable_b bottom 1243.0
-edge_pin bus_out       bottom 1478.0
-edge_pin bus_copy      bottom 1496.4
+edge_pin bus_out       top    1380.0
+edge_pin bus_copy      top    1600.0
 check_placement -verbose
 
 # Route
@@ -193,7 +197,8 @@ proc routed_length {net} {
 set units [$block getDbUnitsPerMicron]
 set report [open $out/lengths.txt w]
 puts $report [format "%-12s %10s  %s" net length_um layers]
-foreach name {sense_long sense_tree bus_enable bus logic_short} {
+foreach name {sense_long sense_tree bus_enable bus logic_short sense_out bus_out bus_copy
+        drive_1 drive_2 drive_3 drive_4 drive_5 drive_6 drive_7 logic_out} {
     set net [$block findNet $name]
     if {$net eq "NULL"} {
         error "net $name is not in the block"

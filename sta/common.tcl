@@ -28,3 +28,44 @@ proc weft_arrival_lines {pins names} {
     }
     return $lines
 }
+
+# Read the input slew and load of each arc of a cell from report_dcalc
+#
+# These are the arguments that the delay calculator got, and the load is that
+# of the edge, since rise and fall pin capacitances may differ.
+proc arc_inputs {from_pin to_pin} {
+    set inputs [dict create]
+
+    # Take the pin slew and the larger net capacitance under ccs_ceff, whose
+    # report_dcalc crashes OpenSTA 3.1.0
+    if {$::calculator eq "ccs_ceff"} {
+        set vertex [lindex [$from_pin vertices] 0]
+        set load [[$to_pin net] capacitance $::scene max]
+        foreach edge [get_timing_edges -from $from_pin -to $to_pin] {
+            foreach arc [$edge timing_arcs] {
+                dict set inputs "[[$arc from] name] [$arc from_edge_name] [[$arc to] name] [$arc to_edge_name]" \
+                    [list [format %.8f [expr {[$vertex slew [$arc from_edge_name] max] * 1e9}]] \
+                        [format %.8f [expr {$load * 1e12}]]]
+            }
+        }
+        return $inputs
+    }
+
+    # Pass the command as a list, since the body runs in a frame of its own
+    # and an error in it is caught and lost
+    sta::with_output_to_variable text [list report_dcalc -from $from_pin -to $to_pin -digits 8]
+    set key ""
+    foreach line [split $text \n] {
+        if {[regexp {^(\S+) ([v^]) -> (\S+) ([v^]|Z1|Z0)$} $line -> from from_edge to to_edge]} {
+            set key "$from [string map {^ rise v fall} $from_edge] $to [string map {^ rise v fall Z1 rise Z0 fall} $to_edge]"
+            set slew ""
+        } elseif {$key ne "" && ![dict exists $inputs $key]} {
+            if {[regexp {input_net_transition = (\S+)$} $line -> value]} {
+                set slew $value
+            } elseif {[regexp {total_output_net_capacitance = (\S+)$} $line -> value] && $slew ne ""} {
+                dict set inputs $key [list $slew $value]
+            }
+        }
+    }
+    return $inputs
+}

@@ -72,6 +72,10 @@ proc read_reduced {path} {
                     dict set scales $keyword [expr {[spef_number [lindex $words 1] $where] * [dict get $choices $unit]}]
                     continue
                 }
+                *PORTS {
+                    set ports 1
+                    continue
+                }
                 *R_NET {
                     foreach key {*SPEF *DESIGN *DIVIDER *DELIMITER *T_UNIT *C_UNIT *R_UNIT} {
                         if {![dict exists $scales $key]} {
@@ -81,6 +85,9 @@ proc read_reduced {path} {
                     set expect net
                 }
                 default {
+                    if {[info exists ports] && $count == 2 && [lindex $words 1] in {I O B}} {
+                        continue
+                    }
                     error "$where: cannot read the line '$line'"
                 }
             }

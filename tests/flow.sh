@@ -42,6 +42,7 @@ step ccs tclsh tests/ccs_check.tcl build/liberty/*/*.lib build/liberty/kit/*/*.l
 step spef make -j"$jobs" spef
 step spef_check tclsh tests/spef_check.tcl GtKttTtVt GtKssThVl GtKhlTtVl GtKlhTtVl
 step pi_check tclsh tests/pi_check.tcl
+step axes_check tclsh tests/axes_check.tcl GtKttTtVt GtKssThVl GtKhlTtVl GtKlhTtVl
 step disable tclsh tests/replay.tcl disable build/liberty/*/weft__*.lib
 step output_replay tclsh tests/replay.tcl output build/liberty/*/weft__*.lib
 step disable_kit tclsh tests/replay.tcl disable -library char/kit.tcl build/liberty/kit/*/kit__*.lib

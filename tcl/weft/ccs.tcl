@@ -157,15 +157,15 @@ proc ::weft::ccs::check {library} {
 # Receiver tables of an input pin against its capacitances; 1 if it has them
 #
 # The pin's rise and fall capacitance must be C1 at the middle slew of the
-# receiver axis, and the mean over both edges of (C1 + C2) / 2 there its
-# full-swing capacitance.
+# receiver axis, and C2 must lie above zero at every slew. C2 ends at the
+# slew's upper threshold and the pin capacitance at the rail, so the two
+# are not tied.
 proc ::weft::ccs::check_receiver {pin where share} {
     set groups [weft::libread::groups $pin receiver_capacitance]
     if {[llength $groups] == 0} {
         return 0
     }
     set receiver [lindex $groups 0]
-    set sums {}
     foreach edge {rise fall} {
         set first [weft::libread::table [weft::libread::group $receiver receiver_capacitance1_$edge]]
         set second [weft::libread::table [weft::libread::group $receiver receiver_capacitance2_$edge]]
@@ -174,18 +174,15 @@ proc ::weft::ccs::check_receiver {pin where share} {
         }
         set middle [expr {[llength [dict get $first index_1]] / 2}]
         set c1 [lindex [dict get $first values] 0 $middle]
-        set c2 [lindex [dict get $second values] 0 $middle]
         set pin_value [weft::libread::attribute $pin ${edge}_capacitance]
         if {abs($c1 - $pin_value) > $share * $pin_value} {
             error "$where: ${edge}_capacitance $pin_value pF is not receiver_capacitance1_$edge $c1 pF at the middle slew"
         }
-        lappend sums [expr {0.5 * ($c1 + $c2)}]
-    }
-    set full [weft::libread::attribute $pin capacitance]
-    set mean [expr {0.5 * ([lindex $sums 0] + [lindex $sums 1])}]
-    if {abs($mean - $full) > $share * $full} {
-        error [format "%s: C1 and C2 at the middle slew give %.6g pF over the full swing, the pin capacitance is %s pF" \
-            $where $mean $full]
+        foreach value [lindex [dict get $second values] 0] {
+            if {!($value > 0)} {
+                error "$where: receiver_capacitance2_$edge holds $value pF, not a capacitance"
+            }
+        }
     }
     return 1
 }

@@ -8,6 +8,8 @@ namespace eval ::weft::measure {
     variable meter 1e-12
     variable t0 50e-12
     variable settle_tries 4
+    # Share of the swing where a transition ends, the slew's upper threshold
+    variable slew_upper 0.8
     # Output levels, as shares of the swing, where the load current is
     # sampled, the most samples a waveform may hold with the simulated
     # points added between them, and the share of the charge that a
@@ -670,9 +672,17 @@ proc ::weft::measure::wave_check {times currents edge where} {
     }
 }
 
-# Input charge to and from the delay threshold, and over the full swing
+# Input charge to the delay threshold, from it to the end of the transition
+# at the slew's upper threshold, and over the full swing
+#
+# The charge from the threshold to the rail is not the second capacitance,
+# because a gate's input takes much of it past the transition: on
+# weft_nor2_1's A at GtKttTtVt it is 2.36 fF over the second half against
+# 1.89 fF from 50 to 80 %, and a receiver played back with the former
+# makes the load pin's transition 5 % slow.
 proc ::weft::measure::receiver {sessionName bench pin edge levels slew loads {after 1e-9}} {
     upvar 1 $sessionName session
+    variable slew_upper
     set vdd [dict get $bench vdd]
     set load [tcl::mathfunc::max 0 {*}[dict values $loads]]
     set where [format "%s pin %s %s at slew %.4g ns, load %.4g pF" [dict get $bench cell] $pin $edge \
@@ -685,15 +695,18 @@ proc ::weft::measure::receiver {sessionName bench pin edge levels slew loads {af
 
     set node [string tolower $pin]
     set half [expr {0.5 * $vdd}]
-    set commands [list "meas tran t_half when v($node)=$half $edge=1"]
-    lappend commands {*}[charge_commands q_first $node {$&t_half}] {*}[charge_commands q_full $node]
-    set measured [values session $commands {t_half q_first q_full} $where]
+    set end_share [expr {$edge eq "rise" ? $slew_upper : 1.0 - $slew_upper}]
+    set commands [list "meas tran t_half when v($node)=$half $edge=1" \
+        "meas tran t_end when v($node)=[expr {$end_share * $vdd}] $edge=1"]
+    lappend commands {*}[charge_commands q_first $node {$&t_half}] {*}[charge_commands q_end $node {$&t_end}] \
+        {*}[charge_commands q_full $node]
+    set measured [values session $commands {t_half t_end q_first q_end q_full} $where]
     dict with measured {}
 
     # Charge into the pin over the change of its voltage
     set swing [expr {$edge eq "rise" ? $vdd : -$vdd}]
     set first [expr {-$q_first / (0.5 * $swing)}]
-    set second [expr {-($q_full - $q_first) / (0.5 * $swing)}]
+    set second [expr {-($q_end - $q_first) / (($slew_upper - 0.5) * $swing)}]
     set full [expr {-$q_full / $swing}]
     foreach name {first second full} {
         if {[set $name] <= 0} {

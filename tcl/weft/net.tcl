@@ -1,8 +1,11 @@
 # Routed net networks
 
 namespace eval ::weft::net {
-    # Nets of the glue block, and the driver of the net that several drive
-    variable glue_nets {sense_long sense_tree bus_enable bus logic_short}
+    # Nets of the glue block: the proof nets, then the nets from each load
+    # cell's output to its port, and the driver of the net that several drive
+    variable proof_nets {sense_long sense_tree bus_enable bus logic_short}
+    variable port_nets {sense_out bus_out bus_copy drive_1 drive_2 drive_3 drive_4 drive_5 drive_6 drive_7 logic_out}
+    variable glue_nets [concat $proof_nets $port_nets]
     variable glue_drivers {bus bus_driver/Z}
     # Magic paint layer and node label prefix of each LEF routing layer
     variable layers {
@@ -757,6 +760,7 @@ proc ::weft::net::networks {folder top lefs nets args} {
         # therefore come from TOP.ext and the weights only share them out.
         set ground 0.0
         set coupling {}
+        set magnitude {}
         set names_set {}
         foreach name $names {
             dict set names_set $name 1
@@ -784,8 +788,10 @@ proc ::weft::net::networks {folder top lefs nets args} {
                 set shown_name [expr {[dict exists $shown $other] ? [dict get $shown $other] : $other}]
                 if {![dict exists $coupling $shown_name]} {
                     dict set coupling $shown_name 0.0
+                    dict set magnitude $shown_name 0.0
                 }
                 dict set coupling $shown_name [expr {[dict get $coupling $shown_name] + $value}]
+                dict set magnitude $shown_name [expr {[dict get $magnitude $shown_name] + abs($value)}]
             }
         }
         if {$total <= 0} {
@@ -793,9 +799,11 @@ proc ::weft::net::networks {folder top lefs nets args} {
         }
 
         # Drop a coupling whose lines cancel, as Magic writes some in pairs
-        # of opposite sign, and refuse one that adds up below zero
+        # of opposite sign, and refuse one that adds up below zero. Lines
+        # that cancel can leave a rounding residue of either sign, so a sum
+        # within a millionth of the lines' magnitudes counts as zero.
         dict for {other value} $coupling {
-            if {$value == 0} {
+            if {abs($value) <= 1e-6 * [dict get $magnitude $other]} {
                 dict unset coupling $other
             } elseif {$value < 0} {
                 error "net $net: its coupling to $other adds up to [expr {$value * [dict get $ext farad]}] F, below zero"

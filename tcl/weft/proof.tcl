@@ -110,7 +110,7 @@ proc ::weft::proof::positive {text where {zero 0}} {
 }
 
 # One net of a detailed SPEF: connections, ground capacitors and resistors in F and ohm
-proc ::weft::proof::read_spef {path name} {
+proc ::weft::proof::read_spef {path name {driver ""}} {
     set lines [split [slurp $path "SPEF file"] \n]
     set scales [dict create]
     set delimiter :
@@ -141,6 +141,9 @@ proc ::weft::proof::read_spef {path name} {
                     dict set scales [string range $keyword 1 end] 1
                 }
                 *DIVIDER - *BUS_DELIMITER {}
+                *PORTS {
+                    set section *PORTS
+                }
                 *DELIMITER {
                     set delimiter [lindex $words 1]
                     if {[string length $delimiter] != 1} {
@@ -176,6 +179,9 @@ proc ::weft::proof::read_spef {path name} {
                     set section ""
                 }
                 default {
+                    if {$section eq "*PORTS" && [llength $words] == 2 && [lindex $words 1] in {I O B}} {
+                        continue
+                    }
                     error "$where: cannot read the line '[string trim $line]'"
                 }
             }
@@ -241,21 +247,26 @@ proc ::weft::proof::read_spef {path name} {
         error "$path holds no *D_NET $name"
     }
     set result [dict get $nets $name]
-    check_spef_net $result "$path, net $name" $name $delimiter
+    check_spef_net $result "$path, net $name" $name $delimiter $driver
     dict set result delimiter $delimiter
     return $result
 }
 
-# Check a SPEF net: total, node names, one driver, every node reached
+# Check a SPEF net: total, node names, its driver, every node reached
 #
 # A port drives the net when it is an input of the design, and an instance
-# pin when it is an output of its cell.
-proc ::weft::proof::check_spef_net {net where name delimiter} {
+# pin when it is an output of its cell. A net of several outputs, such as a
+# bus with parked three-state drivers, needs its driving pin named, which
+# must then be one of those outputs; with none named the net must have
+# exactly one.
+proc ::weft::proof::check_spef_net {net where name delimiter {driver ""}} {
     set sum 0.0
     foreach value [dict values [dict get $net caps]] {
         set sum [expr {$sum + $value}]
     }
-    if {abs($sum - [dict get $net total]) > 1e-6 * [dict get $net total]} {
+    # A value written to six digits is off by up to 5e-6 of itself, so the
+    # capacitors may miss the total by that share of both
+    if {abs($sum - [dict get $net total]) > 5e-6 * ($sum + [dict get $net total])} {
         error "$where: the capacitors add up to [format %.6g [expr {$sum * 1e15}]] fF, not the total [format %.6g [expr {[dict get $net total] * 1e15}]] fF"
     }
 
@@ -264,7 +275,12 @@ proc ::weft::proof::check_spef_net {net where name delimiter} {
     set drivers [lmap {pin direction} $conns {
         expr {$direction eq ($pin in $ports ? "I" : "O") ? $pin : [continue]}
     }]
-    if {[llength $drivers] != 1} {
+    if {$driver ne ""} {
+        if {$driver ni $drivers} {
+            error "$where: the driving pin $driver is not an output on the net ([expr {[llength $drivers] == 0 ? "it has none" : [join $drivers {, }]}])"
+        }
+        set drivers [list $driver]
+    } elseif {[llength $drivers] != 1} {
         error "$where: [llength $drivers] driving connections, not one"
     }
     set neighbours [dict create]

@@ -183,7 +183,7 @@ proc ::weft::net::rc_tree {net network pin_caps} {
             error "net $net: the resistor between $first and $second is $ohms ohm, not above zero"
         }
         if {$first eq $second} {
-            error "net $net is not a tree: the resistor between $first and $second closes a loop"
+            error "net $net: the resistor between $first and $second ends where it starts"
         }
         dict lappend links $first [list $second $ohms $index]
         dict lappend links $second [list $first $ohms $index]
@@ -191,10 +191,12 @@ proc ::weft::net::rc_tree {net network pin_caps} {
     }
 
     # Walk the tree from the driver
-    # A node met a second time, through another resistor, closes a loop.
+    # A node met a second time, through another resistor, closes a loop,
+    # and the net is then solved node by node.
     set parents [dict create $driver {}]
     set through [dict create $driver -1]
     set order {}
+    set loop 0
     set stack [list $driver]
     while {[llength $stack] > 0} {
         set node [lindex $stack end]
@@ -209,7 +211,8 @@ proc ::weft::net::rc_tree {net network pin_caps} {
                 continue
             }
             if {[dict exists $parents $next]} {
-                error "net $net is not a tree: the resistor between $node and $next closes a loop"
+                set loop 1
+                continue
             }
             dict set parents $next [list $node $ohms]
             dict set through $next $index
@@ -228,15 +231,125 @@ proc ::weft::net::rc_tree {net network pin_caps} {
             error "net $net: node $node has no path from the driver $driver"
         }
     }
-    return [dict create order $order parents $parents farads $farads loads $loads]
+    set resistors [lmap resistor [dict get $network resistors] {lrange $resistor 0 2}]
+    set ports [expr {[dict exists $network ports] ? [dict get $network ports] : {}}]
+    foreach port $ports {
+        if {![dict exists $parents $port]} {
+            error "net $net: port $port has no path from the driver $driver"
+        }
+    }
+    return [dict create order $order parents $parents farads $farads loads $loads ports $ports loop $loop resistors $resistors]
+}
+
+# Voltage moments of a network with loops, from its nodal equations
+#
+# With the driver node held at a unit step, each node's voltage is
+# 1 + m1 s + m2 s^2 + ..., and G m(k+1) = -C m(k) on the other nodes.
+# Returns moments {y1 y2 y3} and elmore (NODE -> -m1).
+proc ::weft::net::nodal {tree} {
+    set driver [lindex [dict get $tree order] 0]
+    set farads [dict get $tree farads]
+    set nodes [lrange [dict get $tree order] 1 end]
+    set count [llength $nodes]
+    set index [dict create]
+    foreach node $nodes {
+        dict set index $node [dict size $index]
+    }
+
+    # Conductance matrix without the driver's row and column
+    set row [lrepeat $count 0.0]
+    set matrix [lrepeat $count $row]
+    foreach resistor [dict get $tree resistors] {
+        lassign $resistor first second ohms
+        set conductance [expr {1.0 / $ohms}]
+        foreach {a b} [list $first $second $second $first] {
+            if {$a eq $driver} {
+                continue
+            }
+            set i [dict get $index $a]
+            lset matrix $i $i [expr {[lindex $matrix $i $i] + $conductance}]
+            if {$b ne $driver} {
+                set j [dict get $index $b]
+                lset matrix $i $j [expr {[lindex $matrix $i $j] - $conductance}]
+            }
+        }
+    }
+
+    # Solve for the first two moments by Gaussian elimination
+    set y1 [tcl::mathop::+ 0.0 {*}[dict values $farads]]
+    set moment [lrepeat $count 1.0]
+    set moments [list $y1]
+    set first {}
+    foreach order {1 2} {
+        set right [lmap node $nodes value $moment {expr {-[dict get $farads $node] * $value}}]
+        set moment [solve $matrix $right]
+        lappend moments [tcl::mathop::+ 0.0 {*}[lmap node $nodes value $moment {expr {[dict get $farads $node] * $value}}]]
+        if {$order == 1} {
+            set first $moment
+        }
+    }
+    set elmore [dict create $driver 0.0]
+    foreach node $nodes value $first {
+        dict set elmore $node [expr {-$value}]
+    }
+    return [dict create moments $moments elmore $elmore]
+}
+
+# Solution of a linear system by Gaussian elimination with partial pivoting
+proc ::weft::net::solve {matrix right} {
+    set count [llength $right]
+    for {set column 0} {$column < $count} {incr column} {
+        set pivot $column
+        for {set i [expr {$column + 1}]} {$i < $count} {incr i} {
+            if {abs([lindex $matrix $i $column]) > abs([lindex $matrix $pivot $column])} {
+                set pivot $i
+            }
+        }
+        if {[lindex $matrix $pivot $column] == 0} {
+            error "the nodal equations are singular"
+        }
+        if {$pivot != $column} {
+            set swap [lindex $matrix $pivot]
+            lset matrix $pivot [lindex $matrix $column]
+            lset matrix $column $swap
+            set swap [lindex $right $pivot]
+            lset right $pivot [lindex $right $column]
+            lset right $column $swap
+        }
+        set lead [lindex $matrix $column $column]
+        for {set i [expr {$column + 1}]} {$i < $count} {incr i} {
+            set factor [expr {[lindex $matrix $i $column] / $lead}]
+            if {$factor == 0} {
+                continue
+            }
+            for {set j $column} {$j < $count} {incr j} {
+                lset matrix $i $j [expr {[lindex $matrix $i $j] - $factor * [lindex $matrix $column $j]}]
+            }
+            lset right $i [expr {[lindex $right $i] - $factor * [lindex $right $column]}]
+        }
+    }
+    set result [lrepeat $count 0.0]
+    for {set i [expr {$count - 1}]} {$i >= 0} {incr i -1} {
+        set sum [lindex $right $i]
+        for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+            set sum [expr {$sum - [lindex $matrix $i $j] * [lindex $result $j]}]
+        }
+        lset result $i [expr {$sum / [lindex $matrix $i $i]}]
+    }
+    return $result
 }
 
 # Moments and downstream capacitance of a net's tree, from the leaves up
 #
 # Returns moments {y1 y2 y3}, downstream (NODE -> farads at and beyond it)
-# and the tree of rc_tree.
+# and the tree of rc_tree. A net with a loop gives its moments and Elmore
+# delays from its nodal equations instead.
 proc ::weft::net::fold {net network pin_caps} {
     set tree [rc_tree $net $network $pin_caps]
+    if {[dict get $tree loop]} {
+        set solved [nodal $tree]
+        return [dict create moments [dict get $solved moments] elmore [dict get $solved elmore] tree $tree]
+    }
     set first [dict get $tree farads]
     set second [dict create]
     set third [dict create]
@@ -314,7 +427,7 @@ proc ::weft::net::pi_model {y1 y2 y3} {
 # Elmore delay from a net's driver to each load pin, in seconds
 #
 # Each resistor on the path adds its ohms times the capacitance beyond it.
-# Returns LOADNODE -> seconds.
+# Returns LOADNODE -> seconds, for every load pin and port.
 proc ::weft::net::elmore {net network pin_caps} {
     return [elmore_of [fold $net $network $pin_caps]]
 }
@@ -322,18 +435,22 @@ proc ::weft::net::elmore {net network pin_caps} {
 # Elmore delays of the load pins of a folded tree
 proc ::weft::net::elmore_of {folded} {
     set tree [dict get $folded tree]
-    set downstream [dict get $folded downstream]
-    set delays [dict create]
-    foreach node [dict get $tree order] {
-        lassign [dict get $tree parents $node] parent ohms
-        if {$parent eq ""} {
-            dict set delays $node 0.0
-        } else {
-            dict set delays $node [expr {[dict get $delays $parent] + $ohms * [dict get $downstream $node]}]
+    if {[dict exists $folded elmore]} {
+        set delays [dict get $folded elmore]
+    } else {
+        set downstream [dict get $folded downstream]
+        set delays [dict create]
+        foreach node [dict get $tree order] {
+            lassign [dict get $tree parents $node] parent ohms
+            if {$parent eq ""} {
+                dict set delays $node 0.0
+            } else {
+                dict set delays $node [expr {[dict get $delays $parent] + $ohms * [dict get $downstream $node]}]
+            }
         }
     }
     set result [dict create]
-    foreach node [dict get $tree loads] {
+    foreach node [concat [dict get $tree loads] [dict get $tree ports]] {
         dict set result $node [dict get $delays $node]
     }
     return $result

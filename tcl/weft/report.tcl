@@ -747,8 +747,9 @@ proc ::weft::report::read_models {path pending} {
 }
 
 # Lines of one corner's page: the refinement's grid centres from the cache,
-# and the models configuration's arcs items from read_models
-proc ::weft::report::corner_page {corner loaded models run} {
+# the models configuration's arcs items from read_models and the nets
+# bench's items from load_nets
+proc ::weft::report::corner_page {corner loaded models nets run} {
     variable centre_bins
     variable bins
     set left [dict get $loaded left $corner]
@@ -835,7 +836,223 @@ proc ::weft::report::corner_page {corner loaded models run} {
             set lower [lindex $bins $bin]
         }
     }
-    lappend lines "" "## Net proof" "" \
-        "The nets bench is not built yet (pending row plan:bench:nets), so this page holds no histogram of the net proof."
+    lappend lines "" {*}[net_proof $corner $nets]
+    return $lines
+}
+
+# Net proof
+
+namespace eval ::weft::report {
+    # Proof nets and figures of the nets bench, in the order of the tables
+    variable proof_nets {sense_long sense_tree bus_enable bus logic_short}
+    variable net_figures {sta_delay prima_delay receiver_delay receiver_slew pi_delay}
+}
+
+# Figures of every proof net at each corner of a list, from the nets.dict
+# files of the nets bench, FOLDER/NET/CORNER/nets.dict. Gives figures
+# (corner, then net, then figure, to its items and worst) and commits
+# (corner, then net, to the bench's commit).
+proc ::weft::report::load_nets {folder corners} {
+    variable proof_nets
+    variable net_figures
+    if {[llength $corners] == 0} {
+        error "no corner to read the nets bench at"
+    }
+    set result [dict create figures {} commits {}]
+    foreach corner $corners {
+        foreach net $proof_nets {
+            set path [file join $folder $net $corner nets.dict]
+            set where "net $net at $corner"
+            if {![file readable $path]} {
+                error "$where: no nets bench result $path"
+            }
+            set channel [open $path]
+            set held [read $channel]
+            close $channel
+            if {[catch {dict size $held}]} {
+                error "$where: $path is not a readable dict"
+            }
+            foreach key {net corner commit figures} {
+                if {![dict exists $held $key]} {
+                    error "$where: $path holds no $key"
+                }
+            }
+
+            # The folder names the run; the dict must name the same one
+            if {[dict get $held net] ne $net || [dict get $held corner] ne $corner} {
+                error "$where: $path holds net [dict get $held net] at [dict get $held corner]"
+            }
+            foreach figure $net_figures {
+                dict set result figures $corner $net $figure [net_figure [dict get $held figures] $figure "$where: $path"]
+            }
+            dict set result commits $corner $net [dict get $held commit]
+        }
+    }
+    return $result
+}
+
+# Items and worst of one figure of a nets.dict, each item checked
+proc ::weft::report::net_figure {figures figure where} {
+    if {[catch {dict size $figures}] || ![dict exists $figures $figure]} {
+        error "$where holds no figure $figure"
+    }
+    set held [dict get $figures $figure]
+    if {[catch {dict size $held}] || ![dict exists $held items] || ![dict exists $held worst]} {
+        error "$where: the figure $figure holds no items and worst"
+    }
+    set items [dict get $held items]
+    if {[llength $items] == 0} {
+        error "$where: the figure $figure holds no item"
+    }
+    foreach item $items {
+        if {[catch {dict size $item}]} {
+            error "$where: an item of $figure is not a dict"
+        }
+        foreach key {edge pin quantity reference value share} {
+            if {![dict exists $item $key]} {
+                error "$where: an item of $figure holds no $key"
+            }
+        }
+        if {[dict get $item edge] ni {rise fall} || [dict get $item quantity] ni {delay transition}} {
+            error "$where: an item of $figure holds edge [dict get $item edge] and quantity [dict get $item quantity]"
+        }
+        foreach key {reference value share} {
+            if {![finite [dict get $item $key]]} {
+                error "$where: an item of $figure holds [list [dict get $item $key]] as its $key, not a number"
+            }
+        }
+    }
+
+    # Sign-off printed the worst item's share, so the report must find the same
+    set printed [dict get $held worst]
+    if {[catch {dict get $printed share} share] || ![finite $share]} {
+        error "$where: the worst of $figure holds no share"
+    }
+    set found [dict get [worst $items] share]
+    if {$share != $found} {
+        error "$where: the worst of $figure holds share $share, but its greatest item $found"
+    }
+    return [dict create items $items worst $printed]
+}
+
+# Items of one figure at a corner, each with its net, in the order of the nets
+proc ::weft::report::net_items {nets corner figure} {
+    variable proof_nets
+    set items {}
+    foreach net $proof_nets {
+        foreach item [dict get $nets figures $corner $net $figure items] {
+            lappend items [dict replace $item net $net corner $corner figure $figure]
+        }
+    }
+    return $items
+}
+
+# Commits that the bench's runs at the corners name, as text
+proc ::weft::report::net_commits {nets corners} {
+    set commits {}
+    foreach corner $corners {
+        lappend commits {*}[dict values [dict get $nets commits $corner]]
+    }
+    set commits [lsort -unique $commits]
+    return "[expr {[llength $commits] == 1 ? "commit" : "commits"}] [join [lmap commit $commits {format `%s` $commit}] {, }]"
+}
+
+# A share to two decimals, marked where it is past the allowance
+proc ::weft::report::share_text {share} {
+    set text [format %.2f $share]
+    if {$share > 1.0} {
+        return "**$text past**"
+    }
+    return $text
+}
+
+# Labels of histogram rows against upper bin edges, with a last row past them
+proc ::weft::report::bin_labels {edges} {
+    set labels {}
+    set lower 0.0
+    foreach edge $edges {
+        lappend labels "$lower to $edge"
+        set lower $edge
+    }
+    lappend labels "past $lower"
+    return $labels
+}
+
+# Lines of the net proof section of a corner's page
+proc ::weft::report::net_proof {corner nets} {
+    variable bins
+    variable net_figures
+    set lines [list "## Net proof" ""]
+    set held [dict keys [dict get $nets figures]]
+    if {$corner ni $held} {
+        lappend lines "The nets bench runs at [join [lmap name $held {format `%s` $name}] {, }] alone, so this corner holds no net proof."
+        return $lines
+    }
+
+    lappend lines "Each item of the nets bench compares a delay or transition of a proof net with the reference run, ngspice on the net's full extracted RC, as a share of the allowance of 5 % of the reference or 2 ps, the larger (10 % or 4 ps for prima_delay). A figure passes at a share of 1.0 or less, and sign-off takes its worst item. The items come from the `nets.dict` files of `signoff run` on the configuration `weft`, at [net_commits $nets $corner]. Note that `bus_enable` is taken on its enabling edge alone, because the disabling edge leaves every Z floating and is held by the disable replay (`tests/replay.tcl disable`)." ""
+
+    # Worst item and histogram column of each figure
+    set columns {}
+    foreach figure $net_figures {
+        set items [net_items $nets $corner $figure]
+        set found [worst $items]
+        lappend lines [format "- Worst %s: %s, `%s` %s input, %s %s" $figure [share_text [dict get $found share]] \
+            [dict get $found net] [dict get $found edge] [dict get $found pin] [dict get $found quantity]]
+        lappend columns [histogram [lmap item $items {dict get $item share}] $bins]
+    }
+    lappend lines "" "| Share | [join $net_figures { | }] |" "|---|[string repeat ---| [llength $net_figures]]"
+    set bin 0
+    foreach label [bin_labels $bins] {
+        lappend lines "| $label | [join [lmap column $columns {lindex $column $bin}] { | }] |"
+        incr bin
+    }
+    return $lines
+}
+
+# Lines of nets.md: the worst share of every net and figure at each corner
+# that load_nets read, and every item
+proc ::weft::report::nets_page {nets run} {
+    variable proof_nets
+    variable net_figures
+    set corners [dict keys [dict get $nets figures]]
+    set lines [list "# Net proof" "" \
+        "Written by `bin/weft report`.[expr {$run eq "" ? "" : " Run: $run."}] The nets bench runs each proof net of the glue block under `signoff run` on the configuration `weft`, and the figures below come from its `nets.dict` files at [net_commits $nets $corners]. Each item compares a delay or transition with the reference run, ngspice on the net's full extracted RC, as a share of the allowance. The allowance is a part of the reference or a floor, the larger, and a figure passes at a share of 1.0 or less." "" \
+        "| Figure | Compared with the reference run | Allowance |" "|---|---|---|" \
+        "| sta_delay | OpenSTA ccs_ceff delay from the driver's input to each load pin | 5 % or 2 ps |" \
+        "| prima_delay | OpenSTA prima delay from the driver's input to each load pin | 10 % or 4 ps |" \
+        "| receiver_delay | receiver playback delay from the driver's input to each load pin | 5 % or 2 ps |" \
+        "| receiver_slew | receiver playback 20 to 80 % transition at each load pin | 5 % or 2 ps |" \
+        "| pi_delay | pi model delay and transition at the driver pin | 5 % or 2 ps |" "" \
+        "Note that `bus_enable` is taken on its enabling edge alone, because the disabling edge leaves every Z floating and is held by the disable replay (`tests/replay.tcl disable`)." "" \
+        "## Worst shares" "" "A share past 1.0 is marked." "" \
+        "| Net | Figure | [join [lmap corner $corners {format `%s` $corner}] { | }] |" "|---|---|[string repeat ---| [llength $corners]]"]
+    foreach net $proof_nets {
+        foreach figure $net_figures {
+            set shares [lmap corner $corners {share_text [dict get [worst [dict get $nets figures $corner $net $figure items]] share]}]
+            lappend lines "| `$net` | $figure | [join $shares { | }] |"
+        }
+    }
+
+    # Every item, by net, corner and figure
+    lappend lines "" "## Items" "" \
+        "| Net | Corner | Figure | Input edge | Pin | Quantity | Reference (ps) | Value (ps) | Error (%) | Share |" \
+        "|---|---|---|---|---|---|---|---|---|---|"
+    foreach net $proof_nets {
+        foreach corner $corners {
+            foreach figure $net_figures {
+                foreach item [dict get $nets figures $corner $net $figure items] {
+                    set reference [dict get $item reference]
+                    set value [dict get $item value]
+                    set error ""
+                    if {$reference != 0} {
+                        set error [format %+.2f [expr {100.0 * ($value - $reference) / abs($reference)}]]
+                    }
+                    lappend lines [format "| `%s` | `%s` | %s | %s | %s | %s | %.2f | %.2f | %s | %s |" $net $corner $figure \
+                        [dict get $item edge] [dict get $item pin] [dict get $item quantity] [expr {1e12 * $reference}] \
+                        [expr {1e12 * $value}] $error [share_text [dict get $item share]]]
+                }
+            }
+        }
+    }
     return $lines
 }

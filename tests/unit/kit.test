@@ -35,16 +35,16 @@ tcltest::test kit-4 {the two-input arcs carry no when and take the one side stat
     }
 } -result {{{A {} {B 1} negative_unate} {B {} {A 1} negative_unate}} {{A {} {B 0} negative_unate} {B {} {A 0} negative_unate}}}
 
-tcltest::test kit-5 {the kit cells take the project's grids by drive strength} -body {
+tcltest::test kit-5 {the kit cells take the project's grids by drive strength, and the kit's three-state buffer a first index of its own above its larger Z} -body {
     kit_load
     list [lmap cell $weft::lib::order {dict get $weft::lib::cells $cell delay}] \
-        [dict get $weft::lib::templates delay_x1 index_2]
-} -result {{delay_x1 delay_x2 delay_x4 delay_x1 delay_x1 delay_x1z} {0.0002 0.002 0.006 0.015 0.04 0.1 0.25 0.6}}
+        [dict get $weft::lib::templates delay_x1 index_2] [lindex [dict get $weft::lib::templates delay_x1z_kit index_2] 0]
+} -result {{delay_x1 delay_x2 delay_x4 delay_x1 delay_x1 delay_x1z_kit} {0.0002 0.002 0.006 0.015 0.04 0.1 0.25 0.6} 0.004}
 
 # Design review R31 and R27: the slew axis ends past the 2.53 ns that
 # sense_long delivers at GtKssThVl, and the single-strength first load lies
 # below logic_short's smallest near capacitance of 0.26 fF
-tcltest::test kit-5b {every template's slew axis ends at 3.0 ns or more, and the x1 loads start below 0.26 fF} -body {
+tcltest::test kit-5b {every template's slew axis ends at 3.0 ns or more, and the first loads lie below the smallest near capacitance of the glue nets each strength drives (0.26, 0.89 and 2.58 fF)} -body {
     kit_load
     set ends {}
     dict for {name template} $weft::lib::templates {
@@ -52,8 +52,11 @@ tcltest::test kit-5b {every template's slew axis ends at 3.0 ns or more, and the
             lappend ends $name
         }
     }
-    list [dict size $weft::lib::templates] $ends [expr {[lindex [dict get $weft::lib::templates delay_x1 index_2] 0] < 0.00026}]
-} -result {8 {} 1}
+    set firsts [lmap {name near} {delay_x1 0.00026 delay_x2 0.00089 delay_x1z 0.00258} {
+        expr {[lindex [dict get $weft::lib::templates $name index_2] 0] < $near}
+    }]
+    list [dict size $weft::lib::templates] $ends $firsts
+} -result {10 {} {1 1 1}}
 
 tcltest::test kit-6 {a missing PDK_ROOT stops the description} -body {
     set saved $::env(PDK_ROOT)

@@ -88,6 +88,18 @@ foreach {number edge} {1 rise 2 fall} {
     } -result {1 1 1}
 }
 
+# Receiver hand check: capstep's input is 2 fF up to 80 % of the swing and 6 fF
+# above it, so the charge from the threshold to 80 % is 2 fF, and over the
+# full swing (2 * 1.44 + 6 * 0.36) / 1.8 = 2.8 fF. A second capacitance
+# taken to the rail would be (2 * 0.54 + 6 * 0.36) / 0.9 = 3.6 fF on the
+# rise.
+tcltest::test measure-2b "capstep receiver rise: 2 fF to and from the threshold to 80 %, 2.8 fF over the full swing" -body {
+    set result [measure_test::receiver [measure_test::bench capstep] rise 0.05 0.004]
+    puts [format "  capstep A rise: %.5f fF to the threshold, %.5f fF from it to 80 %%, %.5f fF over the full swing" \
+        [expr {[dict get $result first] * 1000}] [expr {[dict get $result second] * 1000}] [expr {[dict get $result full] * 1000}]]
+    lmap name {first second full} expected {0.002 0.002 0.0028} {measure_test::near [dict get $result $name] $expected 0.01}
+} -result {1 1 1}
+
 # Arc hand check: capin's output is an ideal inverter of its input
 foreach {number edge input_edge slew load} {3 fall rise 0.05 0.004 4 rise fall 0.2 0.012 5 fall rise 0.01 0.001} {
     tcltest::test measure-$number "capin $edge output from a $input_edge input at $slew ns, $load pF: delay 0 within 1 ps, transition the input slew within 1 %" -body {

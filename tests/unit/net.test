@@ -327,3 +327,11 @@ tcltest::test net-22 {a coupling whose lines cancel is dropped, and one that add
     set below [net_test::ladder_copy {} {"cap \"u_load/A\" \"other\" 1000" "cap \"u_load/A\" \"other\" -2001"}]
     list $others [catch {net_test::ladder $below} message] [string match "net wire: its coupling to other adds up to -* F, below zero" $message]
 } -result {{{}} 1 1}
+
+tcltest::test net-22b {lines that cancel up to a rounding residue are dropped, and a residue past a millionth of their magnitudes fails} -body {
+    puts "  couplings that cancel with a rounding residue"
+    set residue [net_test::ladder [net_test::ladder_copy {} {"cap \"u_load/A\" \"other\" 1000" "cap \"u_load/A\" \"other\" -2000.0000001"}]]
+    set others [lsort -unique [lmap capacitor [dict get $residue capacitors] {lindex $capacitor 1}]]
+    set past [net_test::ladder_copy {} {"cap \"u_load/A\" \"other\" 1000" "cap \"u_load/A\" \"other\" -2000.01"}]
+    list $others [catch {net_test::ladder $past} message] [string match "net wire: its coupling to other adds up to -* F, below zero" $message]
+} -result {{{}} 1 1}

@@ -247,16 +247,29 @@ tcltest::test reduce-11 {pi_model: y2 and y3 both zero are lumped, and either on
         [reduce_test::failure {weft::net::pi_model 4e-15 x 0}]
 } -result {{c2 4e-15 r1 0.0 c1 0.0} 0.001 {the moments y1 9.999e-15, y2 -5e-26 and y3 2.5e-37 give C1 1e-14 above y1, which no RC tree does} {the moments y2 0 and y3 1e-37 are not those of an RC tree, which has y2 below zero and y3 above it} {the moments y2 -1e-26 and y3 0 are not those of an RC tree, which has y2 below zero and y3 above it} {the moments y2 1e-26 and y3 1e-37 are not those of an RC tree, which has y2 below zero and y3 above it} {the moment y1 is 0, not a capacitance above zero} {the moment y2 is 'x', not a number}}
 
-tcltest::test reduce-12 {a loop fails with the net named: a resistor back to the driver, two resistors in parallel, and one from a node to itself} -body {
+tcltest::test reduce-12 {a net with loops is solved from its nodal equations: the tree gives the fold's values, parallel resistors their combination, and a resistor from a node to itself fails} -body {
     puts "reduce: loops"
     set network [reduce_test::ladder]
-    set results {}
-    foreach extra {{n3 d 50.0 m1} {n2 n1 70.0 m1} {n2 n2 5.0 m1}} {
-        set looped [dict replace $network resistors [linsert [dict get $network resistors] end $extra]]
-        lappend results [reduce_test::failure {weft::net::reduce ladder $looped {}}]
-    }
-    set results
-} -match glob -result {{net ladder is not a tree: the resistor between * and * closes a loop} {net ladder is not a tree: the resistor between * and * closes a loop} {net ladder is not a tree: the resistor between n2 and n2 closes a loop}}
+    set tree [weft::net::rc_tree ladder $network {}]
+    set solved [weft::net::nodal $tree]
+    set folded [weft::net::fold ladder $network {}]
+    set same [expr {[reduce_test::scaled [dict get $solved moments]] eq [reduce_test::scaled [dict get $folded moments]]}]
+    set elmore_same [expr {[format %.9g [dict get $solved elmore n3]] eq [format %.9g [dict get [weft::net::elmore ladder $network {}] n3]]}]
+
+    # 200 and 70 ohm in parallel, against one resistor of 51.85 ohm
+    set looped [dict replace $network resistors [linsert [dict get $network resistors] end {n2 n1 70.0 m1}]]
+    set single [dict replace $network resistors {{d n1 100.0 m1} {n1 n2 51.851851851851855 m1} {n2 n3 400.0 m2}}]
+    set parallel [expr {[reduce_test::scaled [weft::net::moments ladder $looped {}]] eq [reduce_test::scaled [weft::net::moments ladder $single {}]]}]
+
+    # Two 100 ohm resistors from d to a with 10 fF at a: y2 = -50 ohm (10 fF)^2
+    # and y3 = (50 ohm)^2 (10 fF)^3
+    set pair [reduce_test::network d a {{d a 100.0 m1} {a d 100.0 m1}} {{a {} 10e-15}}]
+    set pair_moments [reduce_test::scaled [weft::net::moments pair $pair {}]]
+    set pair_elmore [format %.6g [dict get [weft::net::elmore pair $pair {}] a]]
+
+    set self [dict replace $network resistors [linsert [dict get $network resistors] end {n2 n2 5.0 m1}]]
+    list $same $elmore_same $parallel $pair_moments $pair_elmore [reduce_test::failure {weft::net::reduce ladder $self {}}]
+} -result {1 1 1 {10 -5000 2500000} 5e-13 {net ladder: the resistor between n2 and n2 ends where it starts}}
 
 tcltest::test reduce-13 {a load pin or a node with no path from the driver fails with the net named} -body {
     puts "reduce: no path"

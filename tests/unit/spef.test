@@ -293,7 +293,7 @@ tcltest::test spef-15 {plain read_spef keeps the pi on the rising output only, a
     set result
 } -match glob -result {1 {Error: *net n1: report_net still shows a wire capacitance range of 0 to 20 fF beside pins of 2 to 2 fF*} {0.0 20.0} rise same fall early}
 
-tcltest::test spef-16 {a garbled, truncated, detailed or missing reduced SPEF fails with its line} -body {
+tcltest::test spef-16 {a garbled, truncated, detailed or missing reduced SPEF fails with its line, and a port section is read} -body {
     set text [spef_test::read_text [file join $::spef_test::cases pi.spef]]
     set result {}
     foreach {name from to} {
@@ -301,6 +301,8 @@ tcltest::test spef-16 {a garbled, truncated, detailed or missing reduced SPEF fa
         truncated "*END" ""
         detailed "*R_NET n1 22" "*D_NET n1 22"
         bad_number "*RC u2:A 0.006" "*RC u2:A 6ps"
+        ports "*L_UNIT 1 HENRY\n" "*L_UNIT 1 HENRY\n\n*PORTS\nout O\n"
+        bad_port "*L_UNIT 1 HENRY\n" "*L_UNIT 1 HENRY\n\n*PORTS\nout X\n"
     } {
         set path [file join $::spef_test::folder $name.spef]
         set channel [open $path w]
@@ -311,4 +313,4 @@ tcltest::test spef-16 {a garbled, truncated, detailed or missing reduced SPEF fa
     }
     lassign [spef_test::read_reduced missing [file join $::spef_test::folder missing.spef]] code log
     lappend result missing $code [string match "*cannot read the reduced SPEF*missing.spef" [lindex [spef_test::problems $log] 0]]
-} -result {garbled 1 {garbled.spef line 19: *C2_R1_C1 takes three numbers} truncated 1 {truncated.spef: net n1 has no *END} detailed 1 {detailed.spef line 16: cannot read the line '*D_NET n1 22'} bad_number 1 {bad_number.spef line 21: '6ps' is not a number of zero or more} missing 1 1}
+} -result {garbled 1 {garbled.spef line 19: *C2_R1_C1 takes three numbers} truncated 1 {truncated.spef: net n1 has no *END} detailed 1 {detailed.spef line 16: cannot read the line '*D_NET n1 22'} bad_number 1 {bad_number.spef line 21: '6ps' is not a number of zero or more} ports 0 {} bad_port 1 {bad_port.spef line 17: cannot read the line 'out X'} missing 1 1}

@@ -221,6 +221,37 @@ tcltest::test summary-9 {a share on a bin's upper edge counts in that bin, and o
     weft::report::histogram {0.1 0.1000001 1.0 1.5 0.0} {0.1 0.5 1.0}
 } -result {2 1 1 1}
 
+# Nets bench results: the hand-written logic_short run at GtKttTtVt,
+# renamed to each net and corner
+proc ::summary_test::net_run {net corner} {
+    set channel [open [file join $::root tests cases nets_report nets.dict]]
+    set held [read $channel]
+    close $channel
+    return [dict replace $held net $net corner $corner]
+}
+
+# A run with the shares of one figure's items replaced, its worst the
+# first of the greatest
+proc ::summary_test::net_shares {held figure shares} {
+    set items [lmap item [dict get $held figures $figure items] share $shares {dict replace $item share $share}]
+    dict set held figures $figure items $items
+    dict set held figures $figure worst [weft::report::worst $items]
+    return $held
+}
+
+# A folder with a run of every proof net at each corner; changes maps
+# "NET CORNER" to the run written there instead
+proc ::summary_test::net_folder {name corners {changes {}}} {
+    variable folder
+    foreach corner $corners {
+        foreach net $weft::report::proof_nets {
+            set held [expr {[dict exists $changes "$net $corner"] ? [dict get $changes "$net $corner"] : [net_run $net $corner]}]
+            write [file join $name $net $corner nets.dict] $held
+        }
+    }
+    return [file join $folder $name]
+}
+
 # A report.json of the models configuration with the given items
 proc ::summary_test::models {name items} {
     set text [format {{"version": 1, "name": "weft_models", "verdict": "OPEN", "checks": {"arcs": {"status": "pass", "items": [%s]}}}} \
@@ -243,7 +274,9 @@ tcltest::test summary-10 {a corner page counts its grid centres and its own arcs
         {swinv/GtKttTtVt/delay/A-Y/rise 101 100} {swinv/GtKttTtVt/slew/A-Y/fall/between 106 100}
         {weft_ebufn_1/GtKttTtVt/delay/A-Z/rise 110 100} {swinv/GtKssThVl/delay/A-Y/rise 300 100}}]
     set pending [summary_test::write ten_pending "weft_models:arcs:weft_ebufn_1/*  tool: the check loads Z with the whole index; stand-in: tests/replay.tcl output\n"]
-    set lines [weft::report::corner_page GtKttTtVt $loaded [weft::report::read_models $models $pending] "a test run"]
+    set nets [weft::report::load_nets [summary_test::net_folder ten GtKttTtVt] GtKttTtVt]
+    set lines [weft::report::corner_page GtKttTtVt $loaded [weft::report::read_models $models $pending] $nets "a test run"]
+    set lines [lrange $lines 0 [lsearch $lines "## Net proof"]]
     join [list [lindex $lines 0] [lsearch -inline $lines "Worst centre*"] {*}[lsearch -all -inline -regexp $lines {^(- |\| (0\.1 to 0\.2|0\.2 to 0\.3|0\.9 to 1\.0|past))}]] \n
 } -result {# GtKttTtVt
 Worst centre: 0.96 of the target, -0.40 ps (-1.20 %) in the transition of swinv A→Y fall at 0.125 ns, 0.008 pF.
@@ -265,6 +298,7 @@ tcltest::test summary-12 {the worst centre is found from unequal ones in both or
     set loaded [weft::report::load_corners GtKttTtVt $caches $liberty]
     set models [summary_test::models twelve.json {{swinv/GtKttTtVt/delay/A-Y/rise 101 100}}]
     set pending [summary_test::write twelve_pending "plan:later:crosstalk  not built yet\n"]
+    set nets [weft::report::load_nets [summary_test::net_folder twelve GtKttTtVt] GtKttTtVt]
     set arcs [dict get $loaded caches GtKttTtVt swinv arcs]
     set results {}
     foreach order [list [dict keys $arcs] [lreverse [dict keys $arcs]]] {
@@ -273,7 +307,7 @@ tcltest::test summary-12 {the worst centre is found from unequal ones in both or
             dict set reordered $key [dict get $arcs $key]
         }
         dict set loaded caches GtKttTtVt swinv arcs $reordered
-        lappend results [lsearch -inline [weft::report::corner_page GtKttTtVt $loaded [weft::report::read_models $models $pending] ""] "Worst centre*"]
+        lappend results [lsearch -inline [weft::report::corner_page GtKttTtVt $loaded [weft::report::read_models $models $pending] $nets ""] "Worst centre*"]
     }
     join $results \n
 } -result {Worst centre: 0.96 of the target, -0.40 ps (-1.20 %) in the transition of swinv A→Y fall at 0.125 ns, 0.008 pF.
@@ -287,8 +321,84 @@ tcltest::test summary-11 {a corner page fails on a garbled report.json and on a 
     set garbled [summary_test::write eleven_garbled.json "\{\"name\": \"weft_models\", \"checks\": "]
     catch {weft::report::read_models $garbled $pending} first
     set models [summary_test::models eleven.json {{swinv/GtKttTtVt/delay/A-Y/rise 101 100}}]
-    catch {weft::report::corner_page GtKssThVl $loaded [weft::report::read_models $models $pending] ""} second
+    set nets [weft::report::load_nets [summary_test::net_folder eleven GtKssThVl] GtKssThVl]
+    catch {weft::report::corner_page GtKssThVl $loaded [weft::report::read_models $models $pending] $nets ""} second
     list [file tail $first] [string map [list $summary_test::folder FOLDER] $second]
 } -result {{eleven_garbled.json is not readable JSON} {corner GtKssThVl: FOLDER/eleven.json holds no delay or slew item of it}}
+
+tcltest::test summary-13 {the nets bench's reader fails on a missing file, a garbled dict, a missing figure or item key, a non-numeric share and a run of another corner, each with the net and corner named} -body {
+    set corners {GtKttTtVt GtKssThVl}
+    set name thirteen/bus/GtKssThVl/nets.dict
+    set results {}
+    foreach {case change} {
+        "no file" {file delete [file join $path bus GtKssThVl nets.dict]}
+        "a garbled dict" {summary_test::write $name "net bus corner \{GtKssThVl"}
+        "no pi_delay" {dict unset held figures pi_delay; summary_test::write $name $held}
+        "no pin in pi_delay" {summary_test::write $name [string map {"pin driver " ""} $held]}
+        "a share n/a" {summary_test::write $name [summary_test::net_shares $held receiver_slew {0.3 n/a}]}
+        "the run of GtKhlTtVl" {summary_test::write $name [summary_test::net_run bus GtKhlTtVl]}
+    } {
+        puts "  bus at GtKssThVl: $case"
+        set path [summary_test::net_folder thirteen $corners]
+        set held [summary_test::net_run bus GtKssThVl]
+        eval $change
+        catch {weft::report::load_nets $path $corners} message
+        lappend results [string map [list $path FOLDER] $message]
+    }
+    join $results \n
+} -result {net bus at GtKssThVl: no nets bench result FOLDER/bus/GtKssThVl/nets.dict
+net bus at GtKssThVl: FOLDER/bus/GtKssThVl/nets.dict is not a readable dict
+net bus at GtKssThVl: FOLDER/bus/GtKssThVl/nets.dict holds no figure pi_delay
+net bus at GtKssThVl: FOLDER/bus/GtKssThVl/nets.dict: an item of pi_delay holds no pin
+net bus at GtKssThVl: FOLDER/bus/GtKssThVl/nets.dict: an item of receiver_slew holds n/a as its share, not a number
+net bus at GtKssThVl: FOLDER/bus/GtKssThVl/nets.dict holds net bus at GtKhlTtVl}
+
+# The hand-written run's sta_delay shares are 0.53 and 0.55, so the
+# changed nets hold the worst
+tcltest::test summary-14 {the worst item of a figure at a corner is found from unequal items in both orders, and the first of equal ones is kept} -body {
+    set results {}
+    foreach {case sense_long bus} {
+        "bus falling worst" {0.3 0.8} {0.1 0.9}
+        "the same, reversed" {0.8 0.3} {0.9 0.1}
+        "sense_long worst" {0.9 0.1} {0.3 0.8}
+        "equal shares" {0.9 0.9} {0.9 0.1}
+    } {
+        puts "  sta_delay at GtKttTtVt: $case"
+        set changes [dict create "sense_long GtKttTtVt" [summary_test::net_shares [summary_test::net_run sense_long GtKttTtVt] sta_delay $sense_long] \
+            "bus GtKttTtVt" [summary_test::net_shares [summary_test::net_run bus GtKttTtVt] sta_delay $bus]]
+        set nets [weft::report::load_nets [summary_test::net_folder fourteen GtKttTtVt $changes] GtKttTtVt]
+        lappend results [lsearch -inline [weft::report::net_proof GtKttTtVt $nets] "- Worst sta_delay*"]
+    }
+    join $results \n
+} -result {- Worst sta_delay: 0.90, `bus` fall input, logic_nor/A delay
+- Worst sta_delay: 0.90, `bus` rise input, logic_nor/A delay
+- Worst sta_delay: 0.90, `sense_long` rise input, logic_nor/A delay
+- Worst sta_delay: 0.90, `sense_long` rise input, logic_nor/A delay}
+
+# Of the ten receiver_slew items, the other three nets give 0.23 and
+# 0.31 each, in neither row shown
+tcltest::test summary-15 {the net proof's histogram counts a share on a bin's upper edge in that bin, and one just past it in the next} -body {
+    puts "  receiver_slew at GtKttTtVt: shares 0.1, 0.1000001, 1.0 and 1.0000001"
+    set changes [dict create "logic_short GtKttTtVt" [summary_test::net_shares [summary_test::net_run logic_short GtKttTtVt] receiver_slew {0.1 0.1000001}] \
+        "bus GtKttTtVt" [summary_test::net_shares [summary_test::net_run bus GtKttTtVt] receiver_slew {1.0 1.0000001}]]
+    set nets [weft::report::load_nets [summary_test::net_folder fifteen GtKttTtVt $changes] GtKttTtVt]
+    join [lsearch -all -inline -regexp [weft::report::net_proof GtKttTtVt $nets] {^\| (Share|0\.0 to|0\.1 to|0\.9 to|past)}] \n
+} -result {| Share | sta_delay | prima_delay | receiver_delay | receiver_slew | pi_delay |
+| 0.0 to 0.1 | 0 | 0 | 10 | 1 | 0 |
+| 0.1 to 0.2 | 0 | 0 | 0 | 1 | 10 |
+| 0.9 to 1.0 | 0 | 0 | 0 | 1 | 0 |
+| past 1.0 | 0 | 0 | 0 | 1 | 0 |}
+
+# The hand-written run's worst prima_delay is 0.81, of pi_delay 0.395, and
+# it holds 12 items, so five nets at two corners give 120
+tcltest::test summary-16 {nets.md gives the worst share of each net and figure at each of two corners, and every item} -body {
+    puts "  nets.md over GtKttTtVt and GtKssThVl"
+    set changes [dict create "bus GtKssThVl" [summary_test::net_shares [summary_test::net_run bus GtKssThVl] pi_delay {0.2 1.25 0.4 0.1}] \
+        "sense_tree GtKttTtVt" [summary_test::net_shares [summary_test::net_run sense_tree GtKttTtVt] prima_delay {0.05 0.127}]]
+    set nets [weft::report::load_nets [summary_test::net_folder sixteen {GtKttTtVt GtKssThVl} $changes] {GtKttTtVt GtKssThVl}]
+    set lines [weft::report::nets_page $nets "a test run"]
+    list [string match "*Run: a test run.*at commit `0123456789ab`.*" [lindex $lines 2]] [llength [lsearch -all $lines "| `*` | `*` | *"]] \
+        {*}[lsearch -all -inline -regexp $lines {^\| (Net \| Figure|`bus` \| pi_delay|`sense_tree` \| prima_delay|`bus` \| `GtKssThVl` \| pi_delay \| rise \| driver \| transition)}]
+} -result {1 120 {| Net | Figure | `GtKttTtVt` | `GtKssThVl` |} {| `sense_tree` | prima_delay | 0.13 | 0.81 |} {| `bus` | pi_delay | 0.40 | **1.25 past** |} {| `bus` | `GtKssThVl` | pi_delay | rise | driver | transition | 38.22 | 39.01 | +2.07 | **1.25 past** |}}
 
 namespace delete ::summary_test

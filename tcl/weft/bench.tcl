@@ -1,0 +1,1153 @@
+# Nets bench
+
+namespace eval ::weft::bench {
+    variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+
+    # Proof nets: the driver, its timed input and the input edges taken.
+    # bus_enable is taken on the rising input alone, whose falling TE_B
+    # enables the buffers; the disabling edge leaves every Z floating and
+    # is held by the disable replay.
+    variable cases {
+        sense_long  {driver sense_driver input A edges {rise fall}}
+        sense_tree  {driver sense_repeater input A edges {rise fall}}
+        bus_enable  {driver enable_driver input A edges rise}
+        bus         {driver bus_driver input A edges {rise fall}}
+        logic_short {driver logic_nand input A edges {rise fall}}
+    }
+
+    # Levels of the block's inputs that no case times, and of inner pins
+    # held for one net. Each Z on bus_enable starts at the rail opposite
+    # its A, drive_data high and bus_data low, so both edges of Z are made.
+    variable levels {logic_b 1 logic_c 0 park_enable_b 1 park_data 0 drive_data 1 bus_data 0}
+    variable held {bus {bus_driver/TE_B 0}}
+
+    # External load of every output port: the input of the next block's
+    # buffer and a short route to it. 10 fF lies inside the load axis of
+    # each cell that drives a port, and above the three-state buffer's
+    # first index of 4 fF with Z's own capacitance added.
+    variable port_load 10e-15
+
+    # Input ramp, 20 to 80 %
+    variable slew 1e-10
+
+    # Allowances: a share of the reference and a floor
+    variable allowances {
+        sta_delay      {0.05 2e-12}
+        prima_delay    {0.10 4e-12}
+        receiver_delay {0.05 2e-12}
+        receiver_slew  {0.05 2e-12}
+        pi_delay       {0.05 2e-12}
+    }
+
+    # Transient settings. The time step is held to 0.2 ps, because at 1 ps
+    # a step through 10 kohm into 2 fF crosses its 50 % level 0.21 ps late.
+    variable max_step 0.2e-12
+    variable t0 50e-12
+    variable after 3e-9
+    variable settle_tries 4
+    variable settle_share 1e-3
+
+    # RC variant of each pair of sign-off res and cap
+    variable variants {
+        {typ typ} typical
+        {high high} hrhc
+        {low low} lrlc
+        {high low} hrlc
+        {low high} lrhc
+    }
+    variable figure_names {sta_delay prima_delay receiver_delay receiver_slew pi_delay}
+}
+
+# Cells, pins and nets of a flat structural netlist with named connections
+#
+# Returns {ports {NAME DIRECTION ...} instances {NAME {cell CELL pins {PIN NET ...}} ...}}.
+proc ::weft::bench::read_netlist {path} {
+    set text [weft::proof::slurp $path netlist]
+    regsub -all {//[^\n]*} $text "" text
+    regsub -all {/\*.*?\*/} $text "" text
+    set ports [dict create]
+    set instances [dict create]
+    foreach statement [split $text ";"] {
+        set statement [string trim $statement]
+        if {[regexp {^(input|output)\s+(.*)$} $statement -> direction names]} {
+            foreach name [split $names ", "] {
+                if {$name ne ""} {
+                    dict set ports $name $direction
+                }
+            }
+            continue
+        }
+        if {![regexp {^([A-Za-z_]\w*)\s+([A-Za-z_]\w*)\s*\((.*)\)$} $statement -> cell instance body]
+                || $cell in {module wire assign reg}} {
+            continue
+        }
+        set pins [dict create]
+        foreach connection [split $body ","] {
+            if {![regexp {^\s*\.(\w+)\s*\(\s*(\S+?)\s*\)\s*$} $connection -> pin net]} {
+                error "$path: instance $instance: cannot read the connection '[string trim $connection]'"
+            }
+            dict set pins $pin $net
+        }
+        dict set instances $instance [dict create cell $cell pins $pins]
+    }
+    if {[dict size $instances] == 0} {
+        error "the netlist $path holds no instance"
+    }
+    return [dict create ports $ports instances $instances]
+}
+
+# RC variant of the sign-off corner's res and cap
+proc ::weft::bench::variant {res cap} {
+    variable variants
+    if {![dict exists $variants [list $res $cap]]} {
+        error "res $res and cap $cap name no RC variant ([join [dict keys $variants] {, }])"
+    }
+    return [dict get $variants [list $res $cap]]
+}
+
+# Share of the allowance that a value misses its reference by
+proc ::weft::bench::share {value reference figure} {
+    variable allowances
+    if {![dict exists $allowances $figure]} {
+        error "no allowance for the figure $figure"
+    }
+    foreach {name number} [list value $value reference $reference] {
+        if {![string is double -strict $number] || [regexp -nocase {nan|inf} $number]} {
+            error "$figure: the $name '$number' is not a number"
+        }
+    }
+    lassign [dict get $allowances $figure] part floor
+    set allowance [expr {max($part * abs($reference), $floor)}]
+    return [expr {abs($value - $reference) / $allowance}]
+}
+
+# Worst of a figure's items, the first of equal ones
+proc ::weft::bench::worst {items what} {
+    if {[llength $items] == 0} {
+        error "$what has no item to take the worst of"
+    }
+    set found ""
+    foreach item $items {
+        if {![dict exists $item share] || ![string is double -strict [dict get $item share]]} {
+            error "$what: the item '$item' has no share"
+        }
+        if {$found eq "" || [dict get $item share] > [dict get $found share]} {
+            set found $item
+        }
+    }
+    return $found
+}
+
+# Level of a pin in a net's runs: 0, 1, or nothing where it is not held
+proc ::weft::bench::level {name instance pin net} {
+    variable levels
+    variable held
+    if {[dict exists $held $name "$instance/$pin"]} {
+        return [dict get $held $name "$instance/$pin"]
+    }
+    if {[dict exists $levels $net]} {
+        return [dict get $levels $net]
+    }
+    return ""
+}
+
+# Output pin and edge of a cell for an edge at one input, from its Liberty
+#
+# A three-state output follows its data input on the enabling edge and has
+# no edge on the disabling one. Data levels are PIN -> 0 or 1.
+proc ::weft::bench::output_edge {library cell pin edge data} {
+    set cells [weft::libread::groups $library cell $cell]
+    if {[llength $cells] != 1} {
+        error "the Liberty file holds [llength $cells] cells $cell, not one"
+    }
+    foreach output [weft::libread::groups [lindex $cells 0] pin] {
+        if {![weft::libread::has $output direction] || [weft::libread::attribute $output direction] ne "output"} {
+            continue
+        }
+        set name [lindex [dict get $output args] 0]
+        foreach timing [weft::libread::groups $output timing] {
+            if {![weft::libread::has $timing related_pin] || $pin ni [split [weft::libread::attribute $timing related_pin]]} {
+                continue
+            }
+            set type [expr {[weft::libread::has $timing timing_type] ? [weft::libread::attribute $timing timing_type] : "combinational"}]
+            switch -- $type {
+                three_state_disable {
+                    continue
+                }
+                three_state_enable {
+                    if {$edge ne "fall"} {
+                        return [list $name ""]
+                    }
+                    set function [weft::libread::attribute $output function]
+                    if {![dict exists $data $function]} {
+                        error "$cell $pin: the level of $name's data input $function is not held"
+                    }
+                    return [list $name [expr {[dict get $data $function] ? "rise" : "fall"}]]
+                }
+            }
+            switch -- [weft::libread::attribute $timing timing_sense] {
+                negative_unate {return [list $name [dict get {rise fall fall rise} $edge]]}
+                positive_unate {return [list $name $edge]}
+                default {error "$cell $pin->$name is neither positive nor negative unate"}
+            }
+        }
+    }
+    error "$cell has no output timed from $pin"
+}
+
+# SPICE node names of a network's nodes, each with the net's prefix
+proc ::weft::bench::node_names {prefix network} {
+    set names [dict create]
+    set count 0
+    foreach node [dict keys [dict get $network nodes]] {
+        dict set names $node ${prefix}_[incr count]
+    }
+    return $names
+}
+
+# Element cards of a network, its capacitance counted to ground as in the
+# detailed SPEF, with extra capacitors at nodes
+proc ::weft::bench::network_cards {prefix network names {extra {}}} {
+    set cards {}
+    set count 0
+    foreach resistor [dict get $network resistors] {
+        lassign $resistor first second ohms
+        lappend cards [format "r_%s_%d %s %s %.10g" $prefix [incr count] [dict get $names $first] [dict get $names $second] $ohms]
+    }
+    set farads [dict create]
+    foreach capacitor [dict get $network capacitors] {
+        lassign $capacitor node other value
+        dict set farads $node [expr {([dict exists $farads $node] ? [dict get $farads $node] : 0.0) + $value}]
+    }
+    dict for {node value} $extra {
+        dict set farads $node [expr {([dict exists $farads $node] ? [dict get $farads $node] : 0.0) + $value}]
+    }
+    set count 0
+    dict for {node value} $farads {
+        if {$value > 0} {
+            lappend cards [format "c_%s_%d %s 0 %.10g" $prefix [incr count] [dict get $names $node] $value]
+        }
+    }
+    return $cards
+}
+
+# Instance card of a cell, its pins on nodes and its supplies on the rails
+proc ::weft::bench::instance_card {name cell netlist nodes} {
+    set ports [weft::measure::subckt_ports $netlist $cell]
+    set cards {}
+    foreach port $ports {
+        if {[dict exists $nodes $port]} {
+            lappend cards [dict get $nodes $port]
+        } elseif {[dict exists $weft::measure::power_pins $port]} {
+            lappend cards [dict get $weft::measure::power_pins $port]
+        } else {
+            error "port $port of $cell in $netlist has no node"
+        }
+    }
+    foreach pin [dict keys $nodes] {
+        if {$pin ni $ports} {
+            error "pin $pin is not a port of $cell in $netlist ($ports)"
+        }
+    }
+    return "x_$name [join $cards] $cell"
+}
+
+# Total resistance and capacitance of a network and extra capacitors
+proc ::weft::bench::rc_totals {networks extra} {
+    set ohms 0.0
+    set farads [tcl::mathop::+ 0.0 {*}$extra]
+    foreach network $networks {
+        foreach resistor [dict get $network resistors] {
+            set ohms [expr {$ohms + [lindex $resistor 2]}]
+        }
+        foreach capacitor [dict get $network capacitors] {
+            set farads [expr {$farads + [lindex $capacitor 2]}]
+        }
+    }
+    return [list $ohms $farads]
+}
+
+# Description of one net's runs at a corner and input edge
+#
+# The case holds what every run of the net shares: the network of the net,
+# the driver, its load pins with their cells, and for the reference the
+# load cells' outputs with the networks they drive. Settings hold name,
+# netlist (instances and ports), networks, library (the corner's Liberty
+# group), netlists (CELL -> SPICE file) and edge.
+proc ::weft::bench::net_case {settings} {
+    variable cases
+    variable port_load
+    set name [dict get $settings name]
+    set edge [dict get $settings edge]
+    set netlist [dict get $settings netlist]
+    set instances [dict get $netlist instances]
+    set networks [dict get $settings networks]
+    set library [dict get $settings library]
+    if {![dict exists $cases $name]} {
+        error "net $name is not a proof net ([join [dict keys $cases] {, }])"
+    }
+    if {![dict exists $networks $name]} {
+        error "net $name: the extraction holds no network of it"
+    }
+    set network [dict get $networks $name]
+    set driver [dict get $cases $name driver]
+    set input [dict get $cases $name input]
+    if {![dict exists $instances $driver]} {
+        error "net $name: the netlist holds no driver $driver"
+    }
+    set driver_cell [dict get $instances $driver cell]
+    set driver_pins [dict get $instances $driver pins]
+    set input_net [dict get $driver_pins $input]
+
+    # Driver: the timed input on the ramp, side inputs held, output on the net
+    set data [dict create]
+    set nodes [dict create]
+    dict for {pin net} $driver_pins {
+        if {$pin eq $input} {
+            dict set nodes $pin in
+        } elseif {$net eq $name} {
+            set driver_output $pin
+        } else {
+            set held [level $name $driver $pin $net]
+            if {$held eq ""} {
+                error "net $name: pin $driver/$pin on net $net is neither timed nor held"
+            }
+            dict set data $pin $held
+            dict set nodes $pin [expr {$held ? "vdd" : "0"}]
+        }
+    }
+    if {![info exists driver_output]} {
+        error "net $name: the driver $driver has no pin on the net"
+    }
+    set network_driver [dict get $network driver]
+    if {"[dict get $network_driver instance]/[dict get $network_driver pin]" ne "$driver/$driver_output"} {
+        error "net $name: the extraction drives it from [dict get $network_driver instance]/[dict get $network_driver pin], not $driver/$driver_output"
+    }
+    lassign [output_edge $library $driver_cell $input $edge $data] output pin_edge
+    if {$output ne $driver_output || $pin_edge eq ""} {
+        error "net $name: a $edge edge at $driver/$input makes no edge at $driver/$driver_output"
+    }
+    set names [node_names n0 $network]
+    dict set nodes $driver_output [dict get $names [dict get $network_driver node]]
+
+    # Load pins of the net, each with its cell
+    set cell_of [dict map {key entry} $instances {dict get $entry cell}]
+    set loads {}
+    set cells [dict create]
+    foreach pin [dict get $network loads] {
+        set instance [dict get $pin instance]
+        if {![dict exists $instances $instance]} {
+            error "net $name: load pin $instance/[dict get $pin pin] is on no instance of the netlist"
+        }
+        set cell [dict get $instances $instance cell]
+        dict set cells $instance $cell
+        lappend loads [dict create instance $instance pin [dict get $pin pin] cell $cell \
+            node [dict get $names [dict get $pin node]] network_node [dict get $pin node] \
+            direction [dict get $pin direction]]
+    }
+    if {[llength $loads] == 0} {
+        error "net $name has no load pin"
+    }
+
+    # Load cells for the reference: side inputs held, outputs on their nets
+    set load_cards {}
+    set initial [dict create]
+    set extra_elements {}
+    set extra_farads {}
+    set downstream {}
+    set count 0
+    set index -1
+    foreach load $loads {
+        incr index
+        set instance [dict get $load instance]
+        set cell [dict get $load cell]
+        set pins [dict get $instances $instance pins]
+        set load_nodes [dict create]
+        set load_data [dict create]
+        foreach {pin net} $pins {
+            if {$net eq $name} {
+                dict set load_nodes $pin [dict get $load node]
+                continue
+            }
+            set held [level $name $instance $pin $net]
+            if {$held ne ""} {
+                dict set load_data $pin $held
+                dict set load_nodes $pin [expr {$held ? "vdd" : "0"}]
+            }
+        }
+        if {[dict get $load direction] eq "output"} {
+            dict set load edge ""
+        } else {
+            lassign [output_edge $library $cell [dict get $load pin] $pin_edge $load_data] out out_edge
+            dict set load output $out
+            dict set load output_edge $out_edge
+            set out_net [dict get $pins $out]
+            if {![dict exists $networks $out_net]} {
+                error "net $name: the load $instance drives $out_net, of which the extraction holds no network"
+            }
+            set out_network [dict get $networks $out_net]
+            set prefix n[incr count]
+            set out_names [node_names $prefix $out_network]
+            dict set load_nodes $out [dict get $out_names [dict get $out_network driver node]]
+
+            # Pins on the load's output net as their Liberty capacitance for
+            # the edge they see, and the port load at each port
+            set edge_there [expr {$out_edge eq "" ? $pin_edge : $out_edge}]
+            set caps [weft::net::load_pins $out_net $out_network $library $edge_there -cells $cell_of]
+            foreach port [dict get $out_network ports] {
+                dict set caps $port [expr {([dict exists $caps $port] ? [dict get $caps $port] : 0.0) + $port_load}]
+            }
+            lappend extra_elements {*}[network_cards $prefix $out_network $out_names $caps]
+            lappend extra_farads {*}[dict values $caps]
+            lappend downstream $out_network
+
+            # A Z that the edge enables starts at the rail opposite its data
+            set out_group [weft::libread::group [weft::libread::group $library cell $cell] pin $out]
+            if {[weft::libread::has $out_group three_state]
+                    && [dict get $load pin] eq [string trim [weft::libread::attribute $out_group three_state] "!"]} {
+                set function [weft::libread::attribute $out_group function]
+                if {![dict exists $load_data $function]} {
+                    error "net $name: the data input $function of $instance is not held"
+                }
+                dict set initial [dict get $load_nodes $out] [expr {[dict get $load_data $function] ? 0 : 1}]
+            }
+        }
+        foreach {pin net} $pins {
+            if {![dict exists $load_nodes $pin]} {
+                error "net $name: pin $instance/$pin on net $net is neither on a net of the run nor held"
+            }
+        }
+        lappend load_cards [list $instance $cell $load_nodes]
+        lset loads $index $load
+    }
+
+    return [dict create name $name edge $edge pin_edge $pin_edge input_net $input_net \
+        driver [dict create instance $driver cell $driver_cell input $input output $driver_output nodes $nodes] \
+        network $network names $names loads $loads load_cards $load_cards initial $initial \
+        downstream_cards $extra_elements downstream $downstream downstream_farads $extra_farads]
+}
+
+# Load pins that receive the edge: the inputs, not the parked outputs
+proc ::weft::bench::timed_loads {case} {
+    return [lmap load [dict get $case loads] {expr {[dict get $load direction] eq "output" ? [continue] : $load}}]
+}
+
+# Measure cards of a node's 50, 20 and 80 % crossings and its final level
+proc ::weft::bench::crossing_cards {name node edge vdd stop} {
+    set cards {}
+    foreach {suffix share} {{} 0.5 _low 0.2 _high 0.8} {
+        lappend cards [format ".meas tran t_%s%s when v(%s)=%.10g %s=1" $name $suffix $node [expr {$share * $vdd}] $edge]
+    }
+    lappend cards [format ".meas tran end_%s find v(%s) at=%.10g" $name $node [expr {$stop * (1 - 1e-6)}]]
+    return $cards
+}
+
+# Deck of one run: reference, playback or pi
+#
+# Values hold, for playback, the receiver model of each load
+# ({c1 C1 c2 C2} or {c C}), and for pi the model {c2 C2 r1 R1 c1 C1}.
+proc ::weft::bench::deck {case run settings values stop} {
+    variable t0
+    variable slew
+    variable max_step
+    set vdd [dict get $settings vdd]
+    set edge [dict get $case edge]
+    set pin_edge [dict get $case pin_edge]
+    set netlists [dict get $settings netlists]
+    set driver [dict get $case driver]
+    set driver_node [dict get $driver nodes [dict get $driver output]]
+    lassign [expr {$edge eq "rise" ? [list 0 $vdd] : [list $vdd 0]}] low high
+
+    # Cells of the run, each netlist read once
+    set cells [list [dict get $driver cell]]
+    if {$run eq "reference"} {
+        foreach card [dict get $case load_cards] {
+            lappend cells [lindex $card 1]
+        }
+    }
+    set includes {}
+    set files {}
+    foreach cell [lsort -unique $cells] {
+        if {![dict exists $netlists $cell]} {
+            error "no netlist of cell $cell"
+        }
+        set path [file normalize [dict get $netlists $cell]]
+        if {![file readable $path]} {
+            error "cannot read the netlist $path of cell $cell"
+        }
+        if {$path ni $files} {
+            lappend files $path
+            lappend includes ".include $path"
+        }
+    }
+
+    set cards [list [instance_card driver [dict get $driver cell] [dict get $netlists [dict get $driver cell]] [dict get $driver nodes]]]
+    set networks {}
+    set farads {}
+    switch -- $run {
+        reference {
+            lappend cards {*}[network_cards n0 [dict get $case network] [dict get $case names]]
+            foreach card [dict get $case load_cards] {
+                lassign $card instance cell nodes
+                lappend cards [instance_card $instance $cell [dict get $netlists $cell] $nodes]
+            }
+            lappend cards {*}[dict get $case downstream_cards]
+            set networks [list [dict get $case network] {*}[dict get $case downstream]]
+            set farads [dict get $case downstream_farads]
+            dict for {node rail} [dict get $case initial] {
+                lappend cards [format ".ic v(%s)=%.10g" $node [expr {$rail * $vdd}]]
+            }
+        }
+        playback {
+            lappend cards {*}[network_cards n0 [dict get $case network] [dict get $case names]]
+            set count 0
+            foreach load [dict get $case loads] {
+                set model [dict get $values [dict get $load instance]/[dict get $load pin]]
+                set node [dict get $load node]
+                if {[dict exists $model c]} {
+                    lappend cards [format "c_pin_%d %s 0 %.10g" [incr count] $node [dict get $model c]]
+                    lappend farads [dict get $model c]
+                } else {
+                    lappend cards [string map [list c_receiver c_receiver_[incr count]] \
+                        [weft::proof::receiver_card $node $pin_edge [dict get $model c1] [dict get $model c2] $vdd]]
+                    lappend farads [expr {max([dict get $model c1], [dict get $model c2])}]
+                }
+            }
+            set networks [list [dict get $case network]]
+        }
+        pi {
+            dict with values {}
+            set linear [expr {$c1 - $pins}]
+            if {$linear < -1e-6 * $c1} {
+                error [format "the input pins' %.4g fF exceed the pi's far capacitance of %.4g fF" [expr {$pins * 1e15}] [expr {$c1 * 1e15}]]
+            }
+            lappend cards [format "c_pi_2 %s 0 %.10g" $driver_node $c2] [format "r_pi_1 %s pi_far %.10g" $driver_node $r1]
+            if {$linear > 0} {
+                lappend cards [format "c_pi_1 pi_far 0 %.10g" $linear]
+            }
+            set count 0
+            dict for {key model} $receivers {
+                lappend cards [string map [list c_receiver c_receiver_[incr count]] \
+                    [weft::proof::receiver_card pi_far $pin_edge [dict get $model c1] [dict get $model c2] $vdd]]
+            }
+            set farads [list $c1 $c2]
+            set networks [list [dict create resistors [list [list a b $r1]] capacitors {}]]
+        }
+        default {
+            error "run $run is not reference, playback or pi"
+        }
+    }
+    lassign [rc_totals $networks $farads] ohms capacitance
+    weft::ngspice::bound $t0 $stop $slew [weft::ngspice::rc_time $capacitance $ohms]
+
+    # Crossings at the input, the driver pin and, but for pi, each load pin
+    set measures [list [format ".meas tran t_in when v(in)=%.10g %s=1" [expr {0.5 * $vdd}] $edge]]
+    lappend measures {*}[crossing_cards drv $driver_node $pin_edge $vdd $stop]
+    if {$run ne "pi"} {
+        set count 0
+        foreach load [timed_loads $case] {
+            lappend measures {*}[crossing_cards l[incr count] [dict get $load node] $pin_edge $vdd $stop]
+        }
+    }
+
+    set lines [list "* weft nets bench: [dict get $case name] at [dict get $settings corner], $run run, [dict get {rise rising fall falling} $edge] input" \
+        ".include [file normalize [dict get $settings header]]" \
+        [format ".param t0=%.10g slew=%.10g" $t0 $slew] $weft::measure::options {*}$includes "" \
+        "v_vdd vdd 0 [format %.10g $vdd]" \
+        [format "v_in in 0 pwl(0 %s {t0} %s {t0+slew/0.6} %s)" $low $low $high] "" {*}$cards "" \
+        [format ".tran %.6g %.10g 0 %.6g" [expr {$stop / 4000}] $stop [expr {min($stop / 2000, $max_step)}]] \
+        {*}$measures ".end"]
+    return [join $lines \n]
+}
+
+# One run, stretched fourfold until the driver pin and every load pin settle
+#
+# Returns delays and 20 to 80 % transitions in s: drv {delay T transition T}
+# and, but for pi, loads {INSTANCE/PIN {delay T transition T} ...}.
+proc ::weft::bench::simulate {case run settings folder {values {}}} {
+    variable t0
+    variable slew
+    variable after
+    variable settle_tries
+    variable settle_share
+    set vdd [dict get $settings vdd]
+    set edge [dict get $case edge]
+    set where "net [dict get $case name] at [dict get $settings corner], [dict get {rise rising fall falling} $edge] input, $run run"
+    set final [expr {[dict get $case pin_edge] eq "rise" ? $vdd : 0.0}]
+    set names [list drv]
+    if {$run ne "pi"} {
+        set count 0
+        foreach load [timed_loads $case] {
+            lappend names l[incr count]
+        }
+    }
+    try {
+        set waiting $after
+        for {set try 0} {$try <= $settle_tries} {incr try} {
+            set stop [expr {$t0 + $slew / 0.6 + $waiting}]
+            set text [deck $case $run $settings $values $stop]
+            lassign [weft::proof::batch $folder ${run}_$edge $text] status lines
+            set found [weft::proof::errors $lines]
+            if {$status != 0 || [llength $found] > 0} {
+                if {[llength $found] == 0} {
+                    set found [lrange [lmap line $lines {expr {[string trim $line] eq "" ? [continue] : [string trim $line]}}] end-3 end]
+                }
+                error "ngspice failed on [file join $folder ${run}_$edge.sp] with exit status $status: [join [lrange $found 0 2] {; }]"
+            }
+            set measured [weft::proof::measures $lines]
+            set settled 1
+            foreach name $names {
+                if {![dict exists $measured end_$name] || abs([dict get $measured end_$name] - $final) > $settle_share * $vdd} {
+                    set settled 0
+                }
+            }
+            if {$settled} {
+                break
+            }
+            set waiting [expr {$waiting * 4}]
+        }
+        if {!$settled} {
+            error [format "the run had not settled at %.4g ns after %d longer runs" [expr {$stop * 1e9}] $settle_tries]
+        }
+        foreach name [concat in $names] {
+            foreach suffix [expr {$name eq "in" ? {{}} : {{} _low _high}}] {
+                if {![dict exists $measured t_$name$suffix]} {
+                    error "no crossing t_$name$suffix in [format %.4g [expr {$stop * 1e9}]] ns"
+                }
+            }
+        }
+    } on error {message} {
+        error "$where: $message"
+    }
+
+    set t_in [dict get $measured t_in]
+    set result [dict create]
+    set loads [timed_loads $case]
+    foreach name $names {
+        set timing [dict create delay [expr {[dict get $measured t_$name] - $t_in}] \
+            transition [expr {abs([dict get $measured t_${name}_high] - [dict get $measured t_${name}_low])}]]
+        if {$name eq "drv"} {
+            dict set result drv $timing
+        } else {
+            set load [lindex $loads [expr {[string range $name 1 end] - 1}]]
+            dict set result loads [dict get $load instance]/[dict get $load pin] $timing
+        }
+    }
+    return $result
+}
+
+# Receiver model of each load pin at the slew that the reference gives it:
+# C1 and C2 of an input, the capacitance of a parked three-state output
+proc ::weft::bench::receivers {case liberty library reference} {
+    set result [dict create]
+    foreach load [dict get $case loads] {
+        set key [dict get $load instance]/[dict get $load pin]
+        if {[dict get $load direction] eq "output"} {
+            set group [weft::libread::group [weft::libread::group $library cell [dict get $load cell]] pin [dict get $load pin]]
+            set value [weft::libread::attribute $group capacitance]
+            if {![string is double -strict $value] || !($value > 0)} {
+                error "$liberty: [dict get $load cell] pin [dict get $load pin] has capacitance '$value'"
+            }
+            dict set result $key [dict create c [expr {$value * 1e-12}]]
+            continue
+        }
+        dict set result $key [weft::proof::receiver_values $liberty [dict get $load cell] [dict get $load pin] \
+            [dict get $case pin_edge] [dict get $reference loads $key transition]]
+    }
+    return $result
+}
+
+# Pi model of the net for the edge at its load pins, C_Z left out, since
+# the transistor driver brings its own
+#
+# The reduction takes each input pin as its capacitance to the threshold,
+# which holds the delay but not the slew where receivers make most of the
+# load (the third review's R3: one capacitance for each pin and edge holds
+# both only on a plain capacitor). The run therefore hangs each input's
+# receiver model at the far node in place of that share of C1, so the
+# figure holds the reduction. Returns c2 r1 c1, the input pins' share of
+# C1 as pins, and the receivers.
+proc ::weft::bench::pi_model {case library instances receivers} {
+    set network [dict get $case network]
+    set pins [weft::net::load_pins [dict get $case name] $network $library [dict get $case pin_edge] \
+        -cells [dict map {key entry} $instances {dict get $entry cell}]]
+    set reduced [weft::net::reduce [dict get $case name] $network $pins]
+    set inputs 0.0
+    set models [dict create]
+    foreach load [timed_loads $case] {
+        set key [dict get $load instance]/[dict get $load pin]
+        set inputs [expr {$inputs + [dict get $pins [dict get $load network_node]]}]
+        dict set models $key [dict get $receivers $key]
+    }
+    return [dict create c2 [dict get $reduced c2] r1 [dict get $reduced r1] c1 [dict get $reduced c1] \
+        pins $inputs receivers $models]
+}
+
+# Figures of a net from its runs
+#
+# Runs hold, for each input edge, reference, playback, pi, and the OpenSTA
+# delays of ccs_ceff and prima (INSTANCE/PIN -> s). Returns each figure's
+# items and worst.
+proc ::weft::bench::figures {runs} {
+    variable figure_names
+    set items [dict create]
+    foreach figure $figure_names {
+        dict set items $figure {}
+    }
+    dict for {edge run} $runs {
+        set reference [dict get $run reference]
+        dict for {pin timing} [dict get $reference loads] {
+            set delay [dict get $timing delay]
+            foreach {figure source quantity} {
+                sta_delay ccs_ceff delay
+                prima_delay prima delay
+                receiver_delay playback delay
+                receiver_slew playback transition
+            } {
+                if {$source in {ccs_ceff prima}} {
+                    if {![dict exists $run $source $pin]} {
+                        error "$edge input: OpenSTA $source gives no delay to $pin"
+                    }
+                    set value [dict get $run $source $pin]
+                } else {
+                    if {![dict exists $run $source loads $pin]} {
+                        error "$edge input: the $source run gives no $quantity at $pin"
+                    }
+                    set value [dict get $run $source loads $pin $quantity]
+                }
+                set base [dict get $timing $quantity]
+                dict lappend items $figure [dict create edge $edge pin $pin quantity $quantity \
+                    reference $base value $value share [share $value $base $figure]]
+            }
+        }
+        foreach quantity {delay transition} {
+            set base [dict get $reference drv $quantity]
+            set value [dict get $run pi drv $quantity]
+            dict lappend items pi_delay [dict create edge $edge pin driver quantity $quantity \
+                reference $base value $value share [share $value $base pi_delay]]
+        }
+    }
+    set result [dict create]
+    dict for {figure list} $items {
+        dict set result $figure [dict create items $list worst [worst $list $figure]]
+    }
+    return $result
+}
+
+# Printed line of a figure's item
+proc ::weft::bench::item_line {name figure item} {
+    dict with item {}
+    return [format "%s %s, %s input, %s %s: reference %.2f ps, %.2f ps (%+.2f %%), %.3f of the allowance" \
+        $name $figure $edge $pin $quantity [expr {$reference * 1e12}] [expr {$value * 1e12}] \
+        [expr {100.0 * ($value - $reference) / $reference}] $share]
+}
+
+# Blocks of a level-2 ccs_dcalc trace, of ccs_ceff or prima
+#
+# Each block holds the driver's cell and edge, the pins of prima's pin node
+# lines, and the pins of the load lines. Any other ccs_dcalc line is
+# garbled.
+proc ::weft::bench::trace {text where} {
+    set number_pattern {-?[0-9]+(?:\.[0-9]+)?(?:e[-+]?[0-9]+)?}
+    set blocks {}
+    set block {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {![regexp {^ccs_dcalc:} $line]} {
+            continue
+        }
+        if {[regexp {^ccs_dcalc: (\S+) ([v^])$} $line -> cell symbol]} {
+            if {[dict size $block] > 0} {
+                lappend blocks $block
+            }
+            set block [dict create cell $cell edge [dict get {^ rise v fall} $symbol] pins {} loads {} gate_delay {} drvr_slew {}]
+            continue
+        }
+        if {[dict size $block] == 0} {
+            error "$where line $number comes before any driver line of the trace: $line"
+        }
+        if {[regexp {^ccs_dcalc: pin (\S+) node [0-9]+$} $line -> pin]} {
+            dict lappend block pins $pin
+        } elseif {[regexp "^ccs_dcalc: load (\\S+)(?: \[v^\])? delay ${number_pattern} slew ${number_pattern}\$" $line -> pin]} {
+            dict lappend block loads $pin
+        } elseif {[regexp "^ccs_dcalc: gate_delay (${number_pattern}) drvr_slew (${number_pattern})(?: \\(initial\\))?\$" $line -> delay driver_slew]} {
+            dict set block gate_delay $delay
+            dict set block drvr_slew $driver_slew
+        } elseif {![regexp "^ccs_dcalc: (?:time step ${number_pattern}|\\S+ gate delay ${number_pattern} slew ${number_pattern}|iteration \[0-9\]+|ceff ${number_pattern})\$" $line]} {
+            error "$where line $number is garbled: $line"
+        }
+    }
+    if {[dict size $block] > 0} {
+        lappend blocks $block
+    }
+    return $blocks
+}
+
+# Check that a calculator timed the driver's edge on its CCS tables: a block
+# of the driver's cell and edge whose load lines name exactly the net's
+# load pins, and under prima a pin node line of the driver's pin
+#
+# ccs_ceff prints no load line for a pin whose Elmore delay lies below a
+# thousandth of the driver's slew, and then takes the Elmore delay as the
+# wire's delay and the driver's slew at that pin. A block whose load lines
+# name only some of the net's pins, or none, stands for the net only where
+# it names no other pin, its final gate delay and driver slew are
+# OpenSTA's own for this driver, and every pin it leaves out has the
+# driver's slew. Timing is {delay NS slew NS loads {PIN NS ...}} from the
+# run's arrivals. Returns how the block was found: loads or values.
+proc ::weft::bench::evidence {blocks calculator cell edge driver loads timing where} {
+    set wanted [lsort -unique $loads]
+    foreach block $blocks {
+        if {[dict get $block cell] ne $cell || [dict get $block edge] ne $edge} {
+            continue
+        }
+        if {$calculator eq "prima" && $driver ni [dict get $block pins]} {
+            continue
+        }
+        if {[lsort -unique [dict get $block loads]] eq $wanted} {
+            return loads
+        }
+    }
+    if {$calculator eq "ccs_ceff"} {
+        foreach block $blocks {
+            if {[dict get $block cell] ne $cell || [dict get $block edge] ne $edge || [dict get $block gate_delay] eq ""} {
+                continue
+            }
+            set named [lsort -unique [dict get $block loads]]
+            if {[llength [lmap pin $named {expr {$pin in $wanted ? [continue] : $pin}}]] > 0} {
+                continue
+            }
+            if {abs([dict get $block gate_delay] - [dict get $timing delay]) > 0.0005 + 1e-9
+                    || abs([dict get $block drvr_slew] - [dict get $timing slew]) > 0.0005 + 1e-9} {
+                continue
+            }
+            set same 1
+            foreach pin $wanted {
+                if {$pin in $named} {
+                    continue
+                }
+                if {![dict exists $timing loads $pin]
+                        || abs([dict get $timing loads $pin] - [dict get $timing slew]) > 1e-6 * [dict get $timing slew]} {
+                    set same 0
+                }
+            }
+            if {$same} {
+                return values
+            }
+        }
+    }
+    error "$where: the ccs_dcalc trace names no $cell [dict get {rise ^ fall v} $edge] with load lines of exactly\
+        [join $wanted {, }][expr {$calculator eq "prima" ? " and the pin node of $driver" : ""}], so $calculator did not time $driver on CCS"
+}
+
+# OpenSTA run of a net under one calculator
+#
+# The cases are the net's, one for each input edge. Returns arrivals,
+# slews, loads and arcs of weft::sta::results and the trace's blocks, after
+# the checks of evidence and axes.
+proc ::weft::bench::sta_run {cases settings calculator} {
+    variable root
+    variable slew
+    variable levels
+    variable held
+    variable port_load
+    set case [lindex $cases 0]
+    set name [dict get $case name]
+    set folder [dict get $settings folder]
+    set log [file join $folder sta_$calculator.log]
+    set where "net $name at [dict get $settings corner], OpenSTA $calculator"
+    if {[auto_execok sta] eq ""} {
+        error "$where: sta is not on PATH"
+    }
+    set driver [dict get $case driver]
+    set driver_input [dict get $driver instance]/[dict get $driver input]
+    set driver_output [dict get $driver instance]/[dict get $driver output]
+    set constants {}
+    dict for {port level} $levels {
+        if {$port ne [dict get $case input_net]} {
+            lappend constants $port $level
+        }
+    }
+    if {[dict exists $held $name]} {
+        lappend constants {*}[dict get $held $name]
+    }
+    set loads {}
+    dict for {port direction} [dict get $settings netlist ports] {
+        if {$direction eq "output"} {
+            lappend loads $port [format %.6g [expr {$port_load * 1e12}]]
+        }
+    }
+    set watched [lmap load [timed_loads $case] {expr {"[dict get $load instance]/[dict get $load pin]"}}]
+
+    global env
+    set saved [array get env WEFT_*]
+    array unset env WEFT_*
+    array set env [list WEFT_LIBERTY [file normalize [dict get $settings liberty]] \
+        WEFT_VERILOG [file normalize [dict get $settings verilog]] WEFT_TOP glue \
+        WEFT_SPEF [file normalize [dict get $settings spef]] WEFT_CALCULATOR $calculator \
+        WEFT_SLEW [format %.6g [expr {$slew * 1e9}]] WEFT_DRIVER_INPUT $driver_input \
+        WEFT_DRIVER_OUTPUT $driver_output WEFT_WATCH $watched WEFT_LOADS $loads WEFT_CASES $constants]
+    try {
+        set code [catch {exec sta -no_init -no_splash -exit [file join $root sta bench_net.tcl] >& $log} message]
+    } finally {
+        array unset env WEFT_*
+        array set env $saved
+    }
+    try {
+        if {$code} {
+            error "OpenSTA failed, see $log: [lindex [split $message \n] end]"
+        }
+        set text [weft::proof::slurp $log "OpenSTA log"]
+        set problems [weft::sta::problems $text]
+        if {[llength $problems] > 0} {
+            error "OpenSTA reported [llength $problems] problems in $log, the first: [lindex $problems 0]"
+        }
+        set result [weft::sta::results $text $log]
+        set blocks [trace $text $log]
+        set library [dict get $settings library]
+        foreach case $cases {
+            set pin_edge [dict get $case pin_edge]
+
+            # CCS on the edge, with the driver's input slew and load inside
+            # the axes of its output current tables
+            set input_edge [dict get $case edge]
+            set timing [dict create delay [expr {[dict get $result arrival $driver_output $pin_edge] \
+                - [dict get $result arrival $driver_input $input_edge]}] slew [dict get $result slew $driver_output $pin_edge] \
+                loads [dict map {pin entry} [dict filter [dict get $result slew] key {*}$watched] {dict get $entry $pin_edge}]]
+            dict set result evidence $pin_edge [evidence $blocks $calculator [dict get $driver cell] $pin_edge \
+                $driver_output $watched $timing $where]
+            set axes [weft::sta::ccs_axes [list $library] [dict get $driver cell] [dict get $driver input] \
+                [dict get $driver output] $pin_edge]
+            set arc "[dict get $driver cell] [dict get $driver input]->[dict get $driver output] $pin_edge"
+            set found 0
+            foreach line [split $text \n] {
+                if {[regexp {^weft: arc \S+ \S+ (\S+) \S+ (rise|fall) (rise|fall) (\S+) (\S+)$} $line \
+                        -> related input_edge output_edge input_slew load]
+                        && $related eq [dict get $driver input] && $output_edge eq $pin_edge} {
+                    weft::sta::within $input_slew [dict get $axes slew] "$input_edge input slew" $arc ns
+                    weft::sta::within $load [dict get $axes load] load $arc pF
+                    incr found
+                }
+            }
+            if {$found == 0} {
+                error "$log gives no slew and load of $arc"
+            }
+
+            # Each load pin's slew inside the slew axis of the arcs it drives
+            foreach load [timed_loads $case] {
+                if {[dict get $load output_edge] eq ""} {
+                    continue
+                }
+                set pin [dict get $load instance]/[dict get $load pin]
+                set axes [weft::sta::ccs_axes [list $library] [dict get $load cell] [dict get $load pin] \
+                    [dict get $load output] [dict get $load output_edge]]
+                weft::sta::within [dict get $result slew $pin $pin_edge] [dict get $axes slew] \
+                    "$pin_edge slew at the load pin $pin" "[dict get $load cell] [dict get $load pin]->[dict get $load output]" ns
+            }
+        }
+    } on error {message} {
+        error "$where: $message"
+    }
+    dict set result blocks $blocks
+    return $result
+}
+
+# Settings of a bench run from the sign-off's environment
+proc ::weft::bench::environment {name} {
+    variable root
+    foreach key {CORNER HEADER NETLIST RES CAP TEMP VDD DIR} {
+        if {![info exists ::env(SIGNOFF_$key)] || $::env(SIGNOFF_$key) eq ""} {
+            error "net $name: SIGNOFF_$key is not set, so the bench has no corner to run"
+        }
+    }
+    set corner $::env(SIGNOFF_CORNER)
+    return [dict create name $name corner $corner header $::env(SIGNOFF_HEADER) netlist_path $::env(SIGNOFF_NETLIST) \
+        res $::env(SIGNOFF_RES) cap $::env(SIGNOFF_CAP) temp $::env(SIGNOFF_TEMP) vdd $::env(SIGNOFF_VDD) \
+        folder $::env(SIGNOFF_DIR) extractions [file join $root build nets] \
+        liberty [file join $root build liberty $corner weft__$corner.lib] \
+        spef [file join $root build spef $corner glue.spef] \
+        verilog [file join $root nets glue.v] cells [file join $root build extracted]]
+}
+
+# Every run of one net at one corner, its figures printed and its results
+# written to nets.dict in the run folder
+#
+# Settings are those of environment; the driver's cell comes from
+# netlist_path and the other cells from the extracted folder cells.
+proc ::weft::bench::run {settings} {
+    variable cases
+    variable figure_names
+    set name [dict get $settings name]
+    if {![dict exists $cases $name]} {
+        error "net $name is not a proof net ([join [dict keys $cases] {, }])"
+    }
+    set corner [dict get $settings corner]
+    set folder [dict get $settings folder]
+    file mkdir $folder
+    foreach {key value} [list temp [dict get $settings temp] vdd [dict get $settings vdd]] {
+        if {![string is double -strict $value]} {
+            error "net $name at $corner: the $key '$value' is not a number"
+        }
+    }
+
+    # Networks of the corner's RC variant at its temperature
+    set variant [variant [dict get $settings res] [dict get $settings cap]]
+    set extraction [file join [dict get $settings extractions] $variant]
+    if {![file readable [file join $extraction glue.res.ext]]} {
+        error "net $name at $corner: no extraction of variant $variant in $extraction (make nets)"
+    }
+    set networks [weft::net::networks $extraction glue [weft::net::glue_lefs $::weft::bench::root] \
+        $weft::net::glue_nets -drivers $weft::net::glue_drivers]
+    set networks [weft::net::at_temperature $networks [dict get $settings temp] [weft::net::coefficients]]
+    foreach key {liberty spef verilog} {
+        if {![file readable [dict get $settings $key]]} {
+            error "net $name at $corner: cannot read the $key file [dict get $settings $key]"
+        }
+    }
+    set library [weft::proof::library [dict get $settings liberty]]
+    set netlist [read_netlist [dict get $settings verilog]]
+    set instances [dict get $netlist instances]
+
+    # The detailed SPEF's net, driven from the case's driver
+    set driver [dict get $cases $name driver]
+    if {![dict exists $instances $driver]} {
+        error "net $name at $corner: the netlist [dict get $settings verilog] holds no driver $driver"
+    }
+    set driver_pin ""
+    dict for {pin net} [dict get $instances $driver pins] {
+        if {$net eq $name} {
+            set driver_pin $driver:$pin
+        }
+    }
+    try {
+        weft::proof::read_spef [dict get $settings spef] $name $driver_pin
+    } on error {message} {
+        error "net $name at $corner: $message"
+    }
+
+    # Netlists: the driver's from the sign-off, the others extracted
+    set driver_cell [dict get $instances [dict get $cases $name driver] cell]
+    set netlists [dict create $driver_cell [dict get $settings netlist_path]]
+    foreach cell [lsort -unique [lmap {key entry} $instances {dict get $entry cell}]] {
+        if {$cell ne $driver_cell} {
+            dict set netlists $cell [file join [dict get $settings cells] $cell.spice]
+        }
+    }
+    set run_settings [dict merge $settings [dict create netlist $netlist networks $networks library $library \
+        netlists $netlists variant $variant]]
+
+    # ngspice: reference, receiver playback and pi for each input edge
+    set edge_cases {}
+    set runs [dict create]
+    foreach edge [dict get $cases $name edges] {
+        set case [net_case [dict merge $run_settings [dict create edge $edge]]]
+        lappend edge_cases $case
+        puts "$name $corner: [dict get {rise rising fall falling} $edge] input, reference run"
+        set reference [simulate $case reference $run_settings $folder]
+        set receivers [receivers $case [dict get $settings liberty] $library $reference]
+        puts "$name $corner: [dict get {rise rising fall falling} $edge] input, receiver playback"
+        set playback [simulate $case playback $run_settings $folder $receivers]
+        set pi [pi_model $case $library $instances $receivers]
+        puts [format "%s %s: %s input, pi of C2 %.3f fF, R1 %.1f ohm, C1 %.3f fF" $name $corner \
+            [dict get {rise rising fall falling} $edge] [expr {[dict get $pi c2] * 1e15}] [dict get $pi r1] [expr {[dict get $pi c1] * 1e15}]]
+        set pi_run [simulate $case pi $run_settings $folder $pi]
+        dict set runs $edge [dict create pin_edge [dict get $case pin_edge] reference $reference playback $playback \
+            pi $pi_run receivers $receivers pi_model $pi]
+    }
+
+    # OpenSTA under both calculators, delays from the driver's input
+    set sta_settings [dict merge $run_settings [dict create edges [dict get $cases $name edges]]]
+    foreach calculator {ccs_ceff prima} {
+        puts "$name $corner: OpenSTA $calculator"
+        set timed [sta_run $edge_cases $sta_settings $calculator]
+        set case [lindex $edge_cases 0]
+        set input [dict get $case driver instance]/[dict get $case driver input]
+        dict for {edge run} $runs {
+            set start [dict get $timed arrival $input $edge]
+            foreach load [timed_loads $case] {
+                set pin [dict get $load instance]/[dict get $load pin]
+                set pin_edge [dict get $run pin_edge]
+                dict set runs $edge $calculator $pin [expr {([dict get $timed arrival $pin $pin_edge] - $start) * 1e-9}]
+                dict set runs $edge ${calculator}_slew $pin [expr {[dict get $timed slew $pin $pin_edge] * 1e-9}]
+            }
+        }
+    }
+
+    # Figures, each item printed and the worst as the figure
+    set figures [figures [dict map {edge run} $runs {
+        dict filter $run key reference playback pi ccs_ceff prima
+    }]]
+    foreach figure $figure_names {
+        foreach item [dict get $figures $figure items] {
+            puts [item_line $name $figure $item]
+        }
+    }
+    if {$name eq "bus_enable"} {
+        puts "$name $corner: falling input, TE_B rising: the disabling edge leaves each Z floating and is held by the disable replay (tests/replay.tcl disable), not by this bench"
+    }
+    set commit unknown
+    catch {set commit [exec git -C $::weft::bench::root rev-parse --short=12 HEAD]}
+    set result [dict create net $name corner $corner variant $variant temp [dict get $settings temp] \
+        commit $commit runs $runs figures $figures]
+    set channel [open [file join $folder nets.dict] w]
+    puts $channel $result
+    close $channel
+    foreach figure $figure_names {
+        set worst [dict get $figures $figure worst]
+        puts [format "%s %s worst: %s input, %s %s" $name $figure [dict get $worst edge] [dict get $worst pin] [dict get $worst quantity]]
+        puts [format "%s = %.4f" $figure [dict get $worst share]]
+    }
+    return $result
+}
+
+# Each glue net's pi against the load axes of its driver's CCS arcs
+#
+# ccs_ceff leaves CCS for the NLDM tables unless the pi's near capacitance
+# C2 and the total load lie inside the axis. An enabled three-state
+# driver's own capacitance counts in C2, as OpenSTA adds it, and each port
+# carries the port load. Returns one item for each net, arc and output
+# edge: net cell input pin edge c2 total first last (pF) inside (0 or 1),
+# each at the worse of the net's two edges.
+proc ::weft::bench::axes {library networks cells} {
+    variable port_load
+    set items {}
+    dict for {net network} $networks {
+        set driver [dict get $network driver]
+        if {![dict exists $cells [dict get $driver instance]]} {
+            error "net $net: the cell of the driver [dict get $driver instance] is not known"
+        }
+        set cell [dict get $cells [dict get $driver instance]]
+        set pin [dict get $driver pin]
+        set output [weft::libread::group [weft::libread::group $library cell $cell] pin $pin]
+        set c_z 0.0
+        if {[weft::libread::has $output three_state]} {
+            set c_z [expr {[weft::libread::attribute $output capacitance] * 1e-12}]
+        }
+        set related {}
+        foreach timing [weft::libread::groups $output timing] {
+            if {![weft::libread::has $timing timing_type] || [weft::libread::attribute $timing timing_type] ne "three_state_disable"} {
+                lappend related {*}[split [weft::libread::attribute $timing related_pin]]
+            }
+        }
+        set models {}
+        foreach edge {rise fall} {
+            set pins [weft::net::load_pins $net $network $library $edge -cells $cells]
+            foreach port [dict get $network ports] {
+                dict set pins $port [expr {([dict exists $pins $port] ? [dict get $pins $port] : 0.0) + $port_load}]
+            }
+            set reduced [weft::net::reduce $net $network $pins -c_z $c_z]
+            lappend models [list [expr {[dict get $reduced c2] * 1e12}] [expr {([dict get $reduced c2] + [dict get $reduced c1]) * 1e12}]]
+        }
+        set c2 [tcl::mathfunc::min {*}[lmap model $models {lindex $model 0}]]
+        set total [tcl::mathfunc::max {*}[lmap model $models {lindex $model 1}]]
+        foreach input [lsort -unique $related] {
+            foreach edge {rise fall} {
+                lassign [dict get [weft::sta::ccs_axes [list $library] $cell $input $pin $edge] load] first last
+                lappend items [dict create net $net cell $cell input $input pin $pin edge $edge c2 $c2 total $total \
+                    first $first last $last inside [expr {$c2 >= $first && $total <= $last}]]
+            }
+        }
+    }
+    return $items
+}

@@ -1,0 +1,364 @@
+# Nets bench
+
+namespace eval ::bench_test {
+    variable folder [file join $::root build unit bench]
+    variable cells [file join $::root tests cases cells]
+    variable sample [file join $::root liberty weft__GtKttTtVt.lib]
+    variable ladder [file join $::root tests cases nets ladder]
+}
+file delete -force $::bench_test::folder
+file mkdir $::bench_test::folder
+
+# Write a text to a scratch file
+proc ::bench_test::write {name text} {
+    variable folder
+    set path [file join $folder $name]
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+# Error message of a script, or its result
+proc ::bench_test::failure {script} {
+    catch {uplevel 1 $script} message
+    return $message
+}
+
+# Item of a figure with its share
+proc ::bench_test::item {edge pin share} {
+    dict create edge $edge pin $pin quantity delay reference 1e-10 value 1e-10 share $share
+}
+
+# Header of a corner's devices, temperature and supply, as the sign-off gives it
+proc ::bench_test::header {corner} {
+    set parts [weft::corners::parse $corner]
+    write $corner.header.spice "[join [weft::measure::model_cards [dict get $parts process]] \n]\n.temp [dict get $parts temp]\n.param vdd=[dict get $parts vdd]\n"
+}
+
+# Network of a bench net from one net of a detailed SPEF
+proc ::bench_test::spef_network {path net driver loads} {
+    set spef [weft::proof::read_spef $path $net]
+    set nodes [dict create]
+    set resistors {}
+    foreach resistor [dict get $spef resistors] {
+        lassign $resistor a b ohms
+        dict set nodes $a {}
+        dict set nodes $b {}
+        lappend resistors [list $a $b $ohms m1]
+    }
+    set capacitors {}
+    dict for {node farads} [dict get $spef caps] {
+        dict set nodes $node {}
+        lappend capacitors [list $node {} $farads]
+    }
+    set pins {}
+    foreach {instance pin} $loads {
+        lappend pins [dict create instance $instance pin $pin node $instance:$pin direction input]
+    }
+    lassign $driver instance pin
+    return [dict create driver [dict create instance $instance pin $pin node $instance:$pin direction output] \
+        loads $pins ports {} nodes $nodes resistors $resistors capacitors $capacitors]
+}
+
+# Settings and case of the ladder net rung, from u1 (weft_inv_1) to u2
+# (weft_inv_4) and on to the port out, on the schematic netlists
+proc ::bench_test::ladder_case {edge} {
+    variable ladder
+    variable sample
+    set network [spef_network [file join $ladder ladder.spef] wire {u1 Y} {u2 A}]
+    set out [dict create driver {instance u2 pin Y node u2:Y direction output} loads {} ports out \
+        nodes {u2:Y {} out {}} resistors {{u2:Y out 0.001 m1}} capacitors {}]
+    set verilog [write rung.v "module rung (in, out);\n  input in;\n  output out;\n  wire rung;\n  weft_inv_1 u1 (.A(in), .Y(rung));\n  weft_inv_4 u2 (.A(rung), .Y(out));\nendmodule\n"]
+    set settings [dict create name rung corner GtKttTtVt vdd 1.8 header [header GtKttTtVt] \
+        netlist [weft::bench::read_netlist $verilog] networks [dict create rung $network out $out] \
+        library [weft::proof::library $sample] \
+        netlists [dict create weft_inv_1 [file join $::root cells weft_inv_1 weft_inv_1.spice] \
+            weft_inv_4 [file join $::root cells weft_inv_4 weft_inv_4.spice]] edge $edge]
+    return [list $settings [weft::bench::net_case $settings]]
+}
+
+# Run a script with the ladder net among the bench's cases and a port load
+# of 5 fF, as the net proof's ladder has
+proc ::bench_test::with_ladder {script} {
+    set saved [list $weft::bench::cases $weft::bench::port_load]
+    dict set weft::bench::cases rung {driver u1 input A edges {rise fall}}
+    set weft::bench::port_load 5e-15
+    try {
+        uplevel 1 $script
+    } finally {
+        lassign $saved weft::bench::cases weft::bench::port_load
+    }
+}
+
+tcltest::test bench-1 {a miss of 0.99 allowance stays below one and 1.01 goes past it, for each figure, on the share and on the floor, either way} -body {
+    puts "bench: shares at the allowance"
+    set results {}
+    dict for {figure allowance} $weft::bench::allowances {
+        lassign $allowance part floor
+        foreach reference [list 100e-12 [expr {0.5 * $floor / $part}]] {
+            set width [expr {max($part * $reference, $floor)}]
+            foreach factor {0.99 1.01 -0.99 -1.01} {
+                set share [weft::bench::share [expr {$reference + $factor * $width}] $reference $figure]
+                lappend results [expr {abs($factor) < 1 ? $share < 1.0 && $share > 0.98 : $share > 1.0 && $share < 1.02}]
+            }
+        }
+    }
+    list [dict keys $weft::bench::allowances] [lsort -unique $results] [llength $results]
+} -result {{sta_delay prima_delay receiver_delay receiver_slew pi_delay} 1 40}
+
+tcltest::test bench-1b {the prima allowance is 10 % or 4 ps, twice the others' 5 % or 2 ps} -body {
+    lmap share [list [weft::bench::share 110e-12 100e-12 prima_delay] [weft::bench::share 105e-12 100e-12 sta_delay] \
+        [weft::bench::share 14e-12 10e-12 prima_delay] [weft::bench::share 12e-12 10e-12 receiver_slew] \
+        [weft::bench::share 105e-12 100e-12 prima_delay]] {format %.4f $share}
+} -result {1.0000 1.0000 1.0000 1.0000 0.5000}
+
+tcltest::test bench-2 {a garbled value, a garbled reference or an unknown figure fails naming the figure} -body {
+    list [bench_test::failure {weft::bench::share nan 1e-10 sta_delay}] \
+        [bench_test::failure {weft::bench::share 1e-10 x pi_delay}] \
+        [bench_test::failure {weft::bench::share 1e-10 1e-10 path_delay}]
+} -result {{sta_delay: the value 'nan' is not a number} {pi_delay: the reference 'x' is not a number} {no allowance for the figure path_delay}}
+
+tcltest::test bench-3 {the worst item is the greatest share in either order, the first of equal ones, and no item or no share fails} -body {
+    puts "bench: worst items"
+    set a [bench_test::item rise u/A 0.4]
+    set b [bench_test::item fall u/A 0.7]
+    set c [bench_test::item fall v/A 0.7]
+    list [dict get [weft::bench::worst [list $a $b] w] share] [dict get [weft::bench::worst [list $b $a] w] share] \
+        [dict get [weft::bench::worst [list $b $c] w] pin] [dict get [weft::bench::worst [list $c $b] w] pin] \
+        [bench_test::failure {weft::bench::worst {} sta_delay}] \
+        [bench_test::failure {weft::bench::worst [list {edge rise}] sta_delay}]
+} -result {0.7 0.7 u/A v/A {sta_delay has no item to take the worst of} {sta_delay: the item 'edge rise' has no share}}
+
+# Runs of one input edge: reference, playback and pi at the driver and at
+# two load pins, and OpenSTA's delays, in ps
+proc ::bench_test::edge_run {delays} {
+    lassign $delays reference playback sta prima
+    dict create reference [dict create drv {delay 5e-11 transition 8e-11} \
+            loads [dict create u/A [dict create delay [expr {$reference * 1e-12}] transition 1e-10] \
+                v/A [dict create delay 1e-10 transition 1e-10]]] \
+        playback [dict create drv {delay 5e-11 transition 8e-11} \
+            loads [dict create u/A [dict create delay [expr {$playback * 1e-12}] transition 1e-10] \
+                v/A [dict create delay 1e-10 transition 1.03e-10]]] \
+        pi {drv {delay 5.1e-11 transition 8e-11}} \
+        ccs_ceff [dict create u/A [expr {$sta * 1e-12}] v/A 1e-10] prima [dict create u/A [expr {$prima * 1e-12}] v/A 1e-10]
+}
+
+tcltest::test bench-4 {each figure takes its worst over edges and load pins, whichever edge comes first} -body {
+    puts "bench: figures over two edges"
+    set rise [bench_test::edge_run {100 100 104 100}]
+    set fall [bench_test::edge_run {100 103 100 108}]
+    set results {}
+    foreach runs [list [dict create rise $rise fall $fall] [dict create fall $fall rise $rise]] {
+        set figures [weft::bench::figures $runs]
+        lappend results [lmap figure {sta_delay prima_delay receiver_delay receiver_slew pi_delay} {
+            set worst [dict get $figures $figure worst]
+            list [dict get $worst edge] [dict get $worst pin] [format %.2f [dict get $worst share]]
+        }]
+    }
+    set results
+} -result {{{rise u/A 0.80} {fall u/A 0.80} {fall u/A 0.60} {rise v/A 0.60} {rise driver 0.40}} {{rise u/A 0.80} {fall u/A 0.80} {fall u/A 0.60} {fall v/A 0.60} {fall driver 0.40}}}
+
+tcltest::test bench-4b {a load pin that OpenSTA or the playback leaves without a value fails naming the edge and the pin} -body {
+    set run [bench_test::edge_run {100 100 100 100}]
+    dict unset run ccs_ceff v/A
+    set other [bench_test::edge_run {100 100 100 100}]
+    dict unset other playback loads u/A
+    list [bench_test::failure {weft::bench::figures [dict create rise $run]}] \
+        [bench_test::failure {weft::bench::figures [dict create fall $other]}]
+} -result {{rise input: OpenSTA ccs_ceff gives no delay to v/A} {fall input: the playback run gives no delay at u/A}}
+
+tcltest::test bench-5 {the sign-off res and cap name the RC variant, and a pair that names none fails} -body {
+    list [weft::bench::variant typ typ] [weft::bench::variant high high] [weft::bench::variant low low] \
+        [weft::bench::variant high low] [weft::bench::variant low high] [bench_test::failure {weft::bench::variant typ high}]
+} -result {typical hrhc lrlc hrlc lrhc {res typ and cap high name no RC variant (typ typ, high high, low low, high low, low high)}}
+
+tcltest::test bench-6 {the glue netlist gives every instance with its cell and nets, and a garbled connection fails naming the instance} -body {
+    puts "bench: glue netlist"
+    set netlist [weft::bench::read_netlist [file join $::root nets glue.v]]
+    set garbled [bench_test::write garbled.v "module g (a);\n  input a;\n  weft_inv_1 u1 (.A(a), Y(b));\nendmodule\n"]
+    list [dict size [dict get $netlist instances]] [dict get $netlist instances bus_driver] \
+        [dict get $netlist ports drive_7] [bench_test::failure {weft::bench::read_netlist $garbled}]
+} -match glob -result {19 {cell weft_ebufn_1 pins {A bus_data TE_B bus_enable Z bus}} output {*garbled.v: instance u1: cannot read the connection 'Y(b)'}}
+
+# Trace of ccs_ceff and prima, as OpenSTA 3.1.0 prints them at level 2
+set ::bench_test::trace_text {ccs_dcalc: weft_inv_2 v
+ccs_dcalc: gate_delay 0.040 drvr_slew 0.060 (initial)
+ccs_dcalc: iteration 0
+ccs_dcalc: ceff 0.003
+ccs_dcalc: gate_delay 0.041 drvr_slew 0.061
+ccs_dcalc: load u1/TE_B delay 0.001 slew 0.062
+ccs_dcalc: load u2/TE_B delay 0.002 slew 0.063
+ccs_dcalc: weft_inv_2 v
+ccs_dcalc: gate_delay 0.050 drvr_slew 0.070 (initial)
+ccs_dcalc: load x/A delay 0.001 slew 0.071
+ccs_dcalc: weft_nand2_1 ^
+ccs_dcalc: gate_delay 0.106 drvr_slew 0.069 (initial)
+ccs_dcalc: iteration 0
+ccs_dcalc: ceff 0.003
+ccs_dcalc: gate_delay 0.106 drvr_slew 0.069
+ccs_dcalc: weft_inv_2 ^
+ccs_dcalc: gate_delay 0.020 drvr_slew 0.030 (initial)
+ccs_dcalc: gate_delay 0.021 drvr_slew 0.031
+ccs_dcalc: load e2/TE_B delay 0.001 slew 0.032
+ccs_dcalc: weft_inv_1 ^
+ccs_dcalc: pin u9/Y node 0
+ccs_dcalc: pin u3/A node 1
+ccs_dcalc: time step 0.001
+ccs_dcalc: u9/Y gate delay 0.033 slew 0.043
+ccs_dcalc: load u3/A ^ delay 0.003 slew 0.043
+}
+
+tcltest::test bench-7 {the trace reader keeps each block's cell, edge, pins, loads and last gate delay, and a garbled or early line fails naming its line} -body {
+    puts "bench: trace blocks"
+    set blocks [weft::bench::trace $::bench_test::trace_text net_log]
+    list [llength $blocks] [lmap block $blocks {list [dict get $block cell] [dict get $block edge] [dict get $block loads]}] \
+        [dict get [lindex $blocks 2] gate_delay] [dict get [lindex $blocks 4] pins] \
+        [bench_test::failure {weft::bench::trace "ccs_dcalc: weft_inv_1 ^\nccs_dcalc: load u3/A delay 0.0x1 slew 0.043" "net bus_enable, log"}] \
+        [bench_test::failure {weft::bench::trace "ccs_dcalc: load u3/A delay 0.001 slew 0.043" "net bus_enable, log"}]
+} -result {5 {{weft_inv_2 fall {u1/TE_B u2/TE_B}} {weft_inv_2 fall x/A} {weft_nand2_1 rise {}} {weft_inv_2 rise e2/TE_B} {weft_inv_1 rise u3/A}} 0.106 {u9/Y u3/A} {net bus_enable, log line 2 is garbled: ccs_dcalc: load u3/A delay 0.0x1 slew 0.043} {net bus_enable, log line 1 comes before any driver line of the trace: ccs_dcalc: load u3/A delay 0.001 slew 0.043}}
+
+tcltest::test bench-8 {the evidence takes a block whose load lines name exactly the net's pins, and fails on another net's pins, a part of them or prima without the driver's pin node, naming the net} -body {
+    puts "bench: evidence from load lines"
+    set blocks [weft::bench::trace $::bench_test::trace_text log]
+    set timing {delay 0 slew 0 loads {}}
+    list [weft::bench::evidence $blocks ccs_ceff weft_inv_2 fall d/Y {u2/TE_B u1/TE_B} $timing "net bus_enable"] \
+        [bench_test::failure {weft::bench::evidence $blocks ccs_ceff weft_inv_2 fall d/Y {y/A} $timing "net bus_enable"}] \
+        [bench_test::failure {weft::bench::evidence $blocks ccs_ceff weft_inv_2 fall d/Y {u1/TE_B} $timing "net bus_enable"}] \
+        [weft::bench::evidence $blocks prima weft_inv_1 rise u9/Y {u3/A} $timing "net sense_long"] \
+        [bench_test::failure {weft::bench::evidence $blocks prima weft_inv_1 rise u8/Y {u3/A} $timing "net sense_long"}] \
+        [bench_test::failure {weft::bench::evidence $blocks ccs_ceff weft_inv_2 rise d/Y {u1/TE_B u2/TE_B} $timing "net bus_enable"}]
+} -result {loads {net bus_enable: the ccs_dcalc trace names no weft_inv_2 v with load lines of exactly y/A, so ccs_ceff did not time d/Y on CCS} {net bus_enable: the ccs_dcalc trace names no weft_inv_2 v with load lines of exactly u1/TE_B, so ccs_ceff did not time d/Y on CCS} loads {net sense_long: the ccs_dcalc trace names no weft_inv_1 ^ with load lines of exactly u3/A and the pin node of u8/Y, so prima did not time u8/Y on CCS} {net bus_enable: the ccs_dcalc trace names no weft_inv_2 ^ with load lines of exactly u1/TE_B, u2/TE_B, so ccs_ceff did not time d/Y on CCS}}
+
+tcltest::test bench-9 {a ccs_ceff block with some or no load lines stands for the net where it names no other pin, its gate delay and driver slew are OpenSTA's own within the printed digit and every load takes the driver's slew} -body {
+    puts "bench: evidence from values"
+    set blocks [weft::bench::trace $::bench_test::trace_text log]
+    set results {}
+    foreach {delay slew load} {0.1064 0.0686 0.0686  0.1066 0.069 0.069  0.106 0.0696 0.0696  0.106 0.069 0.0691} {
+        set timing [dict create delay $delay slew $slew loads [dict create n/A $load]]
+        lappend results [bench_test::failure {weft::bench::evidence $blocks ccs_ceff weft_nand2_1 rise d/Y {n/A} $timing "net logic_short"}]
+    }
+
+    # A block that names one of two pins, the other at the driver's slew
+    foreach {slew_e1 pins} {0.031 {e1/TE_B e2/TE_B}  0.0315 {e1/TE_B e2/TE_B}  0.031 {e1/TE_B e3/TE_B}} {
+        set timing [dict create delay 0.021 slew 0.031 loads [dict create e1/TE_B $slew_e1 e2/TE_B 0.032 e3/TE_B 0.031]]
+        lappend results [bench_test::failure {weft::bench::evidence $blocks ccs_ceff weft_inv_2 rise d/Y $pins $timing "net bus_enable"}]
+    }
+    set results
+} -result {values {net logic_short: the ccs_dcalc trace names no weft_nand2_1 ^ with load lines of exactly n/A, so ccs_ceff did not time d/Y on CCS} {net logic_short: the ccs_dcalc trace names no weft_nand2_1 ^ with load lines of exactly n/A, so ccs_ceff did not time d/Y on CCS} {net logic_short: the ccs_dcalc trace names no weft_nand2_1 ^ with load lines of exactly n/A, so ccs_ceff did not time d/Y on CCS} values {net bus_enable: the ccs_dcalc trace names no weft_inv_2 ^ with load lines of exactly e1/TE_B, e2/TE_B, so ccs_ceff did not time d/Y on CCS} {net bus_enable: the ccs_dcalc trace names no weft_inv_2 ^ with load lines of exactly e1/TE_B, e3/TE_B, so ccs_ceff did not time d/Y on CCS}}
+
+tcltest::test bench-10 {the output edge follows each arc's sense, a three-state output its data level on the enabling edge and none on the disabling one} -body {
+    puts "bench: output edges from the Liberty sample"
+    set library [weft::proof::library $::bench_test::sample]
+    list [weft::bench::output_edge $library weft_inv_1 A rise {}] [weft::bench::output_edge $library weft_ebufn_1 A fall {TE_B 0}] \
+        [weft::bench::output_edge $library weft_ebufn_1 TE_B fall {A 1}] [weft::bench::output_edge $library weft_ebufn_1 TE_B fall {A 0}] \
+        [weft::bench::output_edge $library weft_ebufn_1 TE_B rise {A 1}] [bench_test::failure {weft::bench::output_edge $library weft_ebufn_1 TE_B fall {}}] \
+        [bench_test::failure {weft::bench::output_edge $library weft_inv_1 Y rise {}}] [bench_test::failure {weft::bench::output_edge $library nokit_inv A rise {}}]
+} -result {{Y fall} {Z fall} {Z rise} {Z fall} {Z {}} {weft_ebufn_1 TE_B: the level of Z's data input A is not held} {weft_inv_1 has no output timed from Y} {the Liberty file holds 0 cells nokit_inv, not one}}
+
+tcltest::test bench-11 {a SPEF net of several outputs, after a port section, is read with its driving pin named, and fails without it or with a pin that is not an output on it} -body {
+    puts "bench: driving pin of a bus"
+    set text "*SPEF \"IEEE 1481-1998\"\n*DESIGN \"b\"\n*DIVIDER /\n*DELIMITER :\n*T_UNIT 1 NS\n*C_UNIT 1 FF\n*R_UNIT 1 OHM\n\n*PORTS\nout O\n\n*D_NET bus 3\n*CONN\n*I d1:Z O\n*I d2:Z O\n*I l1:A I\n*CAP\n1 d1:Z 1\n2 d2:Z 1\n3 l1:A 1\n*RES\n1 d1:Z l1:A 10\n2 d2:Z l1:A 10\n*END\n"
+    set path [bench_test::write bus.spef $text]
+    list [dict get [weft::proof::read_spef $path bus d1:Z] conns] \
+        [bench_test::failure {weft::proof::read_spef $path bus}] \
+        [bench_test::failure {weft::proof::read_spef $path bus l1:A}] \
+        [bench_test::failure {weft::proof::read_spef $path logic_short d1:Z}] \
+        [bench_test::failure {weft::proof::read_spef [bench_test::write port.spef [string map {"out O" "out X"} $text]] bus d1:Z}]
+} -match glob -result {{d1:Z O d2:Z O l1:A I} {*bus.spef, net bus: 2 driving connections, not one} {*bus.spef, net bus: the driving pin l1:A is not an output on the net (d1:Z, d2:Z)} {*bus.spef holds no *D_NET logic_short} {*port.spef line 10: cannot read the line 'out X'}}
+
+# Case of a step through 10 kohm into one load pin, with a wire of 1 mohm
+proc ::bench_test::step_case {} {
+    set network [dict create driver {instance d pin Y node d:Y direction output} \
+        loads {{instance u2 pin A node u2:A direction input}} ports {} nodes {d:Y {} u2:A {}} \
+        resistors {{d:Y u2:A 0.001 m1}} capacitors {}]
+    set names [weft::bench::node_names n0 $network]
+    return [dict create name step edge rise pin_edge rise input_net in \
+        driver [dict create instance d cell rdrive input A output Y nodes [dict create A in Y [dict get $names d:Y]]] \
+        network $network names $names \
+        loads [list [dict create instance u2 pin A cell capin node [dict get $names u2:A] direction input output Y output_edge fall]] \
+        load_cards {} initial {} downstream_cards {} downstream {} downstream_farads {}]
+}
+
+tcltest::test bench-12 {receiver playback against a hand calculation: a step through 10 kohm into 2 fF to the threshold and 5 fF beyond it} -body {
+    puts "bench: receiver playback of a two-valued capacitor"
+    set saved $weft::bench::slew
+    set weft::bench::slew 1e-13
+    try {
+        set netlist [bench_test::write rdrive.spice "* step through 10 kohm\n.subckt rdrive A Y VPWR VGND VPB VNB\ne_in n VGND A VGND 1\nr_out n Y 10k\n.ends rdrive\n"]
+        set settings [dict create corner GtKttTtVt vdd 1.8 header [bench_test::header GtKttTtVt] netlists [dict create rdrive $netlist]]
+        set result [weft::bench::simulate [bench_test::step_case] playback $settings [file join $bench_test::folder step] \
+            {u2/A {c1 2e-15 c2 5e-15}}]
+    } finally {
+        set weft::bench::slew $saved
+    }
+
+    # v = 1.8 (1 - exp(-t / RC)) below 0.9 V with C1 and above it with C2:
+    # 50 % at R C1 ln 2, 20 % at R C1 ln 1.25 and 80 % at 50 % + R C2 ln 2.5
+    set delay [expr {10e3 * 2e-15 * log(2)}]
+    set transition [expr {10e3 * 2e-15 * (log(2) - log(1.25)) + 10e3 * 5e-15 * log(2.5)}]
+    set measured [dict get $result loads u2/A]
+    puts [format "  delay %.3f ps against %.3f ps, transition %.3f ps against %.3f ps" [expr {[dict get $measured delay] * 1e12}] \
+        [expr {$delay * 1e12}] [expr {[dict get $measured transition] * 1e12}] [expr {$transition * 1e12}]]
+    list [expr {abs([dict get $measured delay] / $delay - 1) < 0.01}] [expr {abs([dict get $measured transition] / $transition - 1) < 0.01}]
+} -result {1 1}
+
+tcltest::test bench-13 {the reference deck of the ladder agrees with the net proof's own deck within 0.5 % on delay and transition, both edges} -body {
+    puts "bench: ladder reference against the net proof's run"
+    set results {}
+    bench_test::with_ladder {
+        foreach edge {rise fall} {
+            lassign [bench_test::ladder_case $edge] settings case
+            set bench [dict get [weft::bench::simulate $case reference $settings [file join $bench_test::folder ladder]] loads u2/A]
+            set old_net [weft::proof::net_case wire -spef [file join $bench_test::ladder ladder.spef] \
+                -spice [file join $bench_test::ladder ladder.spice] -subckt ladder_wire -out_load 5e-15 -slew 1e-10 \
+                -driver [list netlist [file join $::root cells weft_inv_1 weft_inv_1.spice]] \
+                -load [list netlist [file join $::root cells weft_inv_4 weft_inv_4.spice]]]
+            set old [weft::proof::simulate $old_net GtKttTtVt [file join $bench_test::folder proof] $edge reference]
+            puts [format "  %s input: delay %.3f ps and %.3f ps, transition %.3f ps and %.3f ps" $edge \
+                [expr {[dict get $bench delay] * 1e12}] [expr {[dict get $old delay] * 1e12}] \
+                [expr {[dict get $bench transition] * 1e12}] [expr {[dict get $old transition] * 1e12}]]
+            foreach quantity {delay transition} {
+                lappend results [expr {abs([dict get $bench $quantity] / [dict get $old $quantity] - 1) < 0.005}]
+            }
+        }
+    }
+    set results
+} -result {1 1 1 1}
+
+tcltest::test bench-14 {a failed ngspice run and a missing cell netlist fail with the net named} -body {
+    puts "bench: failed runs"
+    set results {}
+    bench_test::with_ladder {
+        lassign [bench_test::ladder_case rise] settings case
+        dict set settings netlists weft_inv_4 [file join $::bench_test::cells garbled.spice]
+        lappend results [bench_test::failure {weft::bench::simulate $case reference $settings [file join $bench_test::folder garbled]}]
+        dict set settings netlists weft_inv_4 [file join $::bench_test::folder none.spice]
+        lappend results [bench_test::failure {weft::bench::simulate $case reference $settings [file join $bench_test::folder none]}]
+    }
+    set results
+} -match glob -result {{net rung at GtKttTtVt, rising input, reference run: *} {net rung at GtKttTtVt, rising input, reference run: cannot read the netlist *none.spice of cell weft_inv_4}}
+
+# Net from u1/Y (weft_inv_1) through 100 ohm to u2/A, with a near and a far
+# capacitor in fF
+proc ::bench_test::axes_net {near far} {
+    dict create driver {instance u1 pin Y node u1:Y direction output} \
+        loads {{instance u2 pin A node u2:A direction input}} ports {} nodes {u1:Y {} u2:A {}} \
+        resistors {{u1:Y u2:A 100.0 m1}} capacitors [list [list u1:Y {} [expr {$near * 1e-15}]] [list u2:A {} [expr {$far * 1e-15}]]]
+}
+
+tcltest::test bench-15 {a pi whose C2 lies just below the first load index, or whose total lies just past the last, is outside the axes on every arc} -body {
+    puts "bench: load axes of the CCS sample"
+    set library [weft::proof::library [file join $::root liberty weft_ccs__GtKttTtVt.lib]]
+    set cells {u1 weft_inv_1 u2 weft_inv_1}
+    set pin_fall [weft::libread::attribute [weft::libread::group [weft::libread::group $library cell weft_inv_1] pin A] fall_capacitance]
+    set pin_rise [weft::libread::attribute [weft::libread::group [weft::libread::group $library cell weft_inv_1] pin A] rise_capacitance]
+    set results {}
+    foreach {near far} [list 0.199 5.0 0.201 5.0 0.201 [expr {599.9 - 0.201 - 1000 * max($pin_rise, $pin_fall)}] \
+            0.201 [expr {600.1 - 0.201 - 1000 * min($pin_rise, $pin_fall)}]] {
+        set items [weft::bench::axes $library [dict create n [bench_test::axes_net $near $far]] $cells]
+        lappend results [llength $items] [lsort -unique [lmap item $items {dict get $item inside}]]
+    }
+    set results
+} -result {2 0 2 1 2 1 2 0}

@@ -138,7 +138,7 @@ The summary reduces each figure of a cell as the reference simulation flow does 
 | mean ± 3σ | the 50 samples | mean and three standard deviations, with n − 1 in the variance |
 | typ − mean | | typ's offset from the samples' mean, in σ; where σ is zero the text says so |
 
-A cell left out of a corner's Liberty gives that corner no figure, and the summary lists those corners. A corner page holds a histogram of the refinement's grid centres, each as a share of the target of 2.5 % or 1 ps, and a histogram of the models configuration's arcs items of that corner, each as a share of the allowance of 5 % or 2 ps, with items under a `tool:` row of `signoff/pending` apart. The net proof's histogram waits for the nets bench. The report fails on a corner without a cache, Liberty or left-out list, on a garbled cache, sample or `report.json`, on a missing sample, and on a corner that its `report.json` holds no item of, each with what is missing named.
+A cell left out of a corner's Liberty gives that corner no figure, and the summary lists those corners. A corner page holds a histogram of the refinement's grid centres, each as a share of the target of 2.5 % or 1 ps, and a histogram of the models configuration's arcs items of that corner, each as a share of the allowance of 5 % or 2 ps, with items under a `tool:` row of `signoff/pending` apart, and a histogram of the nets bench's items at that corner, one column for each figure. `nets.md`, written beside the summary, gives the worst share of every proof net and figure at each CI corner and lists every item. The bench's results are read from the `nets.dict` files of `signoff run signoff/weft.toml`, in `build/signoff/weft/spec/` unless `-nets` names another folder, at the corners of `signoff/weft.limits.toml`, and a page of another corner says that it holds no net proof. The report fails on a corner without a cache, Liberty or left-out list, on a garbled cache, sample or `report.json`, on a missing sample, on a corner that its `report.json` holds no item of, and on a missing, garbled or misplaced `nets.dict`, each with what is missing named.
 
 `reports/summary.md` and the pages of the four CI corners in `reports/corners/` are committed. They were written from the release run of `doc/release.md` and the samples named in the summary's first paragraph, with
 
