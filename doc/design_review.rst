@@ -35,8 +35,10 @@ First review
        ``ladder`` of ``make test``. ``tests/unit/proof.test`` holds
        playback with C1 equal to C2 to a plain capacitor run (proof-62,
        63) and shows that exchanging the tables moves the ladder by about
-       three allowances (proof-68, 69). The routed nets and the fault:
-       ``plan:bench:nets``, ``plan:faults:receiver_exchanged``.
+       three allowances (proof-68, 69). The nets bench plays every
+       receiver of the five glue nets back at every CI corner
+       (``NET.receiver_delay``, ``tests/unit/bench.test`` bench-12 against
+       a hand calculation). The fault: ``plan:faults:receiver_exchanged``.
    * - R2
      - On the kit's ``ebufn_1`` ``TE_B`` the full-swing rise and fall
        charges differ by little more than 1 %, so exchanging them moves
@@ -70,8 +72,12 @@ First review
        is reported, and the stage and path bounds hold its effect.
      - Step ``ladder`` bounds OpenSTA's delay to the load pin and prints
        its load-pin slew, which misses by up to 6 % on the ladder net. The
-       eight ``TE_B`` loads, the stage bound and the path:
-       ``plan:bench:nets``, ``plan:bench:two_stage``, ``plan:path:timed``.
+       nets bench bounds OpenSTA's delay to the eight ``TE_B`` loads of
+       ``bus_enable`` at every CI corner (``bus_enable_sta_delay``), and its
+       pi run hangs the receiver models at the far node, since the pins'
+       threshold capacitance made the pi's driver slew 6.1 % fast there.
+       The stage bound and the path: ``plan:bench:two_stage``,
+       ``plan:path:timed``.
    * - R4
      - Outside a CCS table's axes ``prima`` falls back to NLDM with no
        message, and ``sta::set_debug prima`` prints nothing, so an empty
@@ -84,8 +90,11 @@ First review
        runs OpenSTA: input slew and load 2 % past the last index fail
        (sta-2, sta-3), 0.5 % inside pass (sta-4, sta-5), values below the
        first index fail (sta-6, sta-7), and an empty log, a garbled trace
-       line and a missing edge fail (sta-8 to sta-12). The routed nets:
-       ``plan:bench:nets``.
+       line and a missing edge fail (sta-8 to sta-12). On the routed nets
+       ``weft::bench::evidence`` reads the level-2 trace of both
+       calculators for every timed driver edge at every CI corner, with the
+       driver's slew and load and every load pin's slew inside the axes
+       (``tests/unit/bench.test`` bench-7 to 9, 15).
    * - R5
      - OpenSTA adds an enabled three-state driver's own ``Z`` capacitance to
        its load, so tables indexed by external load alone are 60 % slow on
@@ -233,12 +242,13 @@ kit's metal resistor model, and the others hold for the plan as it stands.
      - ``weft::net::at_temperature`` scales every resistor of the glue
        block's networks with its layer's ``tc1`` and ``tc2`` about the
        kit's ``tref`` of 30 °C. Step ``wire_temperature`` compares the
-       1493.9 µm met1 wire of ``sense_long`` with the kit's model in a
+       1502.0 µm met1 wire of ``sense_long`` with the kit's model in a
        second ngspice run: against each one's 30 °C value within 0.21 % at
        125 °C and 0.25 % at −40 °C. ``tests/unit/net.test`` net-10 holds
-       the scaling to the hand formula with unequal coefficients. The SPEF
-       and the reference run: ``plan:net:wire_temperature``. The absolute
-       gap: U7.
+       the scaling to the hand formula with unequal coefficients. The
+       detailed SPEF and the nets bench's reference run take the same
+       scaled networks, the bench at the sign-off's own temperature. The
+       absolute gap: U7.
    * - R15
      - ``Z`` arcs store the current into the external capacitor, index less
        ``C_Z``, but a CCS reader integrates it on the whole index, so a
@@ -257,8 +267,9 @@ kit's metal resistor model, and the others hold for the plan as it stands.
      - serious
      - ``NET_receiver_slew`` compares the load-pin transition of run 2, and
        a planted fault doubles ``receiver_capacitance2``.
-     - Not built: ``plan:bench:receiver_slew``,
-       ``plan:faults:receiver2_doubled``.
+     - ``NET.receiver_slew`` of the nets bench at every CI corner. C2 is
+       the charge from the threshold to the slew's upper threshold (U14).
+       The fault: ``plan:faults:receiver2_doubled``.
    * - R17
      - A reduced SPEF of an enabled ``weft_ebufn_1`` is looked up at the
        external load alone, because OpenSTA adds no pin capacitance to a
@@ -338,7 +349,12 @@ kit's metal resistor model, and the others hold for the plan as it stands.
      - moderate
      - For the reduced model the level-2 ``load`` lines must name exactly
        the net's own load pins, and figures come from ``report_checks``.
-     - Not built: ``plan:bench:reduced_trace``.
+     - ``weft::bench::trace`` reads both calculators' level-2 lines and
+       ``weft::bench::evidence`` requires ``load`` lines naming exactly the
+       net's pins (U15 for the pins that ``ccs_ceff`` leaves out);
+       ``tests/unit/bench.test`` bench-7 and 8 (the lines, another net's
+       pins, a garbled line). The reduced model's own session:
+       ``plan:bench:bus_reduced_delay``.
    * - R24
      - Both receiver faults patched the stored measurement, but their
        builds rewrite Liberty from the clean cache, so the patch would never
@@ -387,7 +403,8 @@ Yosys run on the same build (R30 to R34).
        2.0 allowances with this measured reason.
      - ``tests/unit/sta.test`` sta-22 and sta-23, listed misses, measure
        ``prima`` 9.2 % and 3.7 % late on a lumped 12 fF at a table point.
-       The bench: ``plan:bench:nets``.
+       The nets bench binds ``NET.sta_delay`` under ``ccs_ceff`` at every
+       CI corner; ``reports/nets.md`` holds each figure.
    * - R27
      - ``ccs_ceff`` uses the current vectors only when the pi model's near
        capacitance lies inside the load axis; ``logic_short``'s, 0.26 to
@@ -396,10 +413,14 @@ Yosys run on the same build (R30 to R34).
      - serious
      - The first load of the single-strength template is 0.2 fF. The
        evidence rule reads the level-2 trace of every net.
-     - ``tests/unit/kit.test`` kit-5b holds the first load below 0.26 fF.
-       The check of each net's near capacitance against the axes at every
-       corner, port nets included, and the evidence rule:
-       ``plan:bench:nets``, ``plan:glue:port_nets``.
+     - Step ``axes_check`` reduces every glue net, port nets included, at
+       every CI corner and fails where C2 lies below an arc's first load;
+       with the port nets it found ``bus_enable`` (0.89 fF) below
+       ``weft_inv_2``'s 1 fF and the port drivers' nets (2.5 fF) below the
+       buffer's 4 fF, so those first loads are 0.5 and 2 fF (U16).
+       ``tests/unit/kit.test`` kit-5b and ``tests/unit/bench.test``
+       bench-15 (C2 just below the first index, total just past the
+       last). The evidence rule on ``logic_short``: the nets bench.
    * - R28
      - ``extresist`` gives the 1.5 mm ``sense_long`` as one 1321 Ω
        resistor between two 64.5 fF nodes; spread over 20 segments its
@@ -429,7 +450,11 @@ Yosys run on the same build (R30 to R34).
      - Each such output drives an extracted net of its own to its port,
        with a fixed load inside the driving arc's axes, in OpenSTA and in
        the reference.
-     - Not built: ``plan:glue:port_nets``.
+     - The eleven port nets are routed to pins on the far edge, extracted,
+       written in the SPEF and loaded by 10 fF, which the nets bench's
+       reference and OpenSTA share. ``axes_check`` holds their C2 and total
+       inside the driving arcs' axes at every CI corner. The stage and path
+       figures: ``plan:bench:two_stage``, ``plan:path:timed``.
    * - R31
      - At ``GtKssThVl`` ``sense_long`` delivers 2.454 ns at
        ``sense_repeater/A`` from a 0.1 ns ramp, 1.9 % inside the 2.5 ns
@@ -440,8 +465,9 @@ Yosys run on the same build (R30 to R34).
        every load-pin slew inside the receiving arc's axis.
      - ``tests/unit/kit.test`` kit-5b; the release run at commit 8bf3904
        characterised all 108 corners on that axis
-       (``reports/corners.md``). The bench check on load-pin slews:
-       ``plan:bench:nets``.
+       (``reports/corners.md``). The nets bench holds every load-pin slew
+       of each OpenSTA run inside the receiving arc's slew axis at every
+       CI corner.
    * - R32
      - A 108-corner limits file generated from ``corners/names.tcl`` would
        give the nets bench its R and C from the same table that picks the
@@ -472,7 +498,7 @@ Yosys run on the same build (R30 to R34).
      - moderate
      - ``NET_prima_delay`` is held to 2.0 allowances (10 % or 4 ps) for
        the whole class, with the reason of R26.
-     - Not built: ``plan:bench:nets``.
+     - ``NET.prima_delay`` of the nets bench at every CI corner.
 
 Found in use
 ------------
@@ -486,8 +512,9 @@ the kit's own tables, and U7 while the glue block was extracted. U8 to
 U10 were found by a random draw of twelve single-line changes to
 ``tcl/weft/*.tcl`` (seed 122301, out of 528 candidates), each applied to a
 copy and run against ``make unit``. U11 was found by the first release
-run over every corner of the specification, and U12 when the mismatch
-samples with the switch off were held to the typical cache.
+run over every corner of the specification, U12 when the mismatch
+samples with the switch off were held to the typical cache, and U13 to
+U19 while the nets bench was built on the routed glue block.
 
 .. list-table::
    :header-rows: 1
@@ -664,3 +691,94 @@ samples with the switch off were held to the typical cache.
        ``mc:switch_off_typical:weft_inv_1``).
      - ``tests/mc_check.tcl`` switch_off_typical, a listed miss of that
        script at 0.1 %.
+   * - U13
+     - Magic writes some coupling capacitors in pairs of opposite sign.
+       Once the port nets were extracted, the pair of ``drive_7`` and
+       ``park_data`` added up to −2.0e-26 F, a rounding residue, and the
+       network reader refused it as a coupling below zero.
+     - moderate
+     - A coupling whose sum lies within a millionth of its lines'
+       magnitudes counts as zero and is dropped; one past that still
+       fails.
+     - ``tests/unit/net.test`` net-22 and net-22b (a residue of 1e-7 of
+       the lines is dropped, one of 1e-5 fails).
+   * - U14
+     - ``receiver_capacitance2`` was the charge from the 50 % crossing to
+       the rail. On ``weft_nor2_1``'s ``A`` at ``GtKttTtVt`` that is
+       2.36 fF over half the swing, where the charge from 50 to 80 % is
+       1.89 fF over 30 % of it, so the receiver playback of
+       ``logic_short`` made the load pin's transition 5.2 % slow, 1.03
+       allowances.
+     - serious
+     - C2 is the charge from the threshold to the slew's upper threshold,
+       80 % of a rising edge and 20 % of a falling one. The full-swing
+       charge stays in ``capacitance``, so the receiver check of step
+       ``ccs`` no longer ties C2 to it.
+     - ``tests/unit/measure.test`` measure-2b (a cell of 2 fF to 80 % and
+       6 fF above gives C2 of 2 fF and 2.8 fF over the full swing);
+       ``NET.receiver_slew`` of the nets bench; ``tests/unit/ccs.test``
+       ccs-19, a listed miss, since a doubled C2 now passes step ``ccs``
+       and waits for ``plan:faults:receiver2_doubled``.
+   * - U15
+     - ``ccs_ceff`` prints no ``load`` line for a pin whose Elmore delay
+       lies below a thousandth of the driver's slew, and takes the driver's
+       slew there. The rising output of ``logic_short`` has no ``load``
+       line at all, and the falling output of ``bus_enable`` at
+       ``GtKlhTtVl`` names four of its eight ``TE_B`` pins, so the rule of
+       exactly the net's pins failed CCS timings.
+     - serious
+     - A block whose ``load`` lines name only some of the net's pins, or
+       none, stands for the net only where it names no other pin, its last
+       gate delay and driver slew are OpenSTA's own for the driver within
+       the printed picosecond, and every pin it leaves out has exactly the
+       driver's slew.
+     - ``tests/unit/bench.test`` bench-9 (gate delay 0.4 ps off passes and
+       0.6 ps fails, a driver slew off by 0.6 ps fails, a left-out pin
+       whose slew differs fails, another net's pin fails).
+   * - U16
+     - The port nets' near capacitance, ``C_Z`` included, is 2.5 to 6 fF,
+       below the buffer's first index of 4 fF, and ``bus_enable``'s is
+       0.89 fF, below ``weft_inv_2``'s first index of 1 fF, so
+       ``ccs_ceff`` timed ``enable_driver`` from NLDM at ``GtKttTtVt``
+       with no trace line.
+     - serious
+     - Each output pin sits on the far edge of the block, so that every
+       port net is a route of 148 to 180 µm. The first loads are 0.5 fF
+       for ``weft_inv_2`` and 2 fF for the own buffer, whose ``Z`` holds
+       at most 1.41 fF at the CI corners; the kit's buffer keeps 4 fF on
+       a template of its own.
+     - Step ``axes_check`` at every CI corner; ``tests/unit/kit.test``
+       kit-5 and kit-5b.
+   * - U17
+     - ``sense_out``'s route doubles back at its port, so its network holds
+       a loop, and the reduction refused it as not a tree, which stopped
+       ``make spef``.
+     - moderate
+     - A net with a loop takes its moments and Elmore delays from its
+       nodal equations, solved by Gaussian elimination; a tree keeps the
+       recursion.
+     - ``tests/unit/reduce.test`` reduce-12 (the nodal solution of the
+       ladder equals the recursion's, 200 and 70 Ω in parallel equal one
+       resistor of their combination, a pair of 100 Ω to the driver gives
+       y2 of −50 Ω times (10 fF)² by hand, a resistor from a node to
+       itself fails).
+   * - U18
+     - With the port nets the SPEF files begin with a ``*PORTS`` section,
+       which ``weft::proof::read_spef`` and ``sta/read_reduced.tcl``
+       refused, and the sum of a net's capacitors, each written to six
+       digits, missed its written total by more than the reader's 1e-6.
+     - moderate
+     - Both readers take a ``*PORTS`` section; the capacitors may miss the
+       total by 5e-6 of each, the rounding of six digits.
+     - ``tests/unit/bench.test`` bench-11 and ``tests/unit/spef.test``
+       spef-16 (a port section read, a garbled port line fails);
+       bench-16 (a total 4.4e-4 fF off in 45 fF passes, 4.6e-4 fF fails).
+   * - U19
+     - With the port pins moved, the router gave ``sense_long``'s longest
+       met1 resistor a jog of 1.04 µm across its 1501.0 µm run, and step
+       ``wire_temperature`` refused it as off one track.
+     - minor
+     - A jog of at most a thousandth of the run counts in the wire's
+       length; a larger one still fails.
+     - ``tests/unit/net.test`` net-21b (1.5 µm on 1500 µm is taken, 1.51
+       µm fails).

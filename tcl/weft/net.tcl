@@ -998,10 +998,15 @@ proc ::weft::net::longest_wire {net network layer} {
     }
     set dx [expr {abs([dict get $network nodes $first x] - [dict get $network nodes $second x])}]
     set dy [expr {abs([dict get $network nodes $first y] - [dict get $network nodes $second y])}]
-    if {min($dx, $dy) > 0.5} {
+
+    # Take a jog of at most a thousandth of the run, which the router makes
+    # on a long wire, as part of its length
+    set run [expr {max($dx, $dy)}]
+    set jog [expr {min($dx, $dy)}]
+    if {$jog > 0.5 && $jog > 1e-3 * $run} {
         error "net $net: its longest $layer resistor runs from $first to $second off one track ($dx by $dy um)"
     }
-    return [dict create from $first to $second ohms $ohms length [expr {max($dx, $dy)}]]
+    return [dict create from $first to $second ohms $ohms length [expr {$jog > 0.5 ? $run + $jog : $run}]]
 }
 
 # Resistance of a wire of the kit's resistor model at temperatures, in a

@@ -362,3 +362,13 @@ tcltest::test bench-15 {a pi whose C2 lies just below the first load index, or w
     }
     set results
 } -result {2 0 2 1 2 1 2 0}
+
+tcltest::test bench-16 {the capacitors of a SPEF net may miss its total by the rounding of six digits, 5e-6 of both, and not past it} -body {
+    puts "bench: SPEF total against its capacitors"
+    set results {}
+    foreach total {45.00044 45.00046} {
+        set path [bench_test::write total_$total.spef "*SPEF \"IEEE 1481-1998\"\n*DESIGN \"t\"\n*DELIMITER :\n*T_UNIT 1 NS\n*C_UNIT 1 FF\n*R_UNIT 1 OHM\n\n*D_NET n $total\n*CONN\n*I d:Y O\n*I l:A I\n*CAP\n1 d:Y 20\n2 l:A 25\n*RES\n1 d:Y l:A 10\n*END\n"]
+        lappend results [bench_test::failure {dict get [weft::proof::read_spef $path n] total}]
+    }
+    set results
+} -match glob -result {4.500044e-14 {*, net n: the capacitors add up to 45 fF, not the total 45.0005 fF}}

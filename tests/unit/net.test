@@ -320,6 +320,15 @@ tcltest::test net-21 {longest_wire fails on a resistor off one track, and on a n
         [catch {weft::net::longest_wire w $network m2} second] $second
 } -result {1 {net w: its longest m1 resistor runs from a to b off one track (100 by 0.6 um)} 1 {net w has no m2 resistor}}
 
+tcltest::test net-21b {a jog of a thousandth of a long wire counts in its length, and one just past that fails} -body {
+    set results {}
+    foreach y {1.5 1.51} {
+        set network [dict create nodes [list a {x 0 y 0 layer m1} b [list x 1500 y $y layer m1]] resistors {{a b 90.0 m1}}]
+        lappend results [catch {dict get [weft::net::longest_wire w $network m1] length} value] $value
+    }
+    set results
+} -result {0 1501.5 1 {net w: its longest m1 resistor runs from a to b off one track (1500 by 1.51 um)}}
+
 tcltest::test net-22 {a coupling whose lines cancel is dropped, and one that adds up below zero fails naming the net and the other} -body {
     puts "  couplings that cancel and that go below zero"
     set cancel [net_test::ladder [net_test::ladder_copy {} {"cap \"u_load/A\" \"other\" 1000" "cap \"u_load/A\" \"other\" -2000"}]]

@@ -77,7 +77,7 @@ make -j8 libs LAUNCH="bsub -I"      # LSF
 | `rise_transition`, `fall_transition` | 20 % to 80 % of the output |
 | `output_current_rise`, `output_current_fall` | current into the load capacitor of each grid point's run, sampled where the output crosses 27 levels from 1 to 99 % of its swing, with samples added in gaps longer than a twelfth of the waveform (40 at most); `reference_time` is the input's 50 % crossing |
 | `receiver_capacitance1_rise`, `_fall` | input charge from the start of the edge to its 50 % crossing, over half the swing, at each slew of the template and its middle load |
-| `receiver_capacitance2_rise`, `_fall` | input charge from the 50 % crossing to the end of the edge, over half the swing |
+| `receiver_capacitance2_rise`, `_fall` | input charge from the 50 % crossing to the 80 % crossing of a rising edge (20 % of a falling one), the end of the transition, over that 30 % of the swing |
 | `rise_capacitance`, `fall_capacitance` | `receiver_capacitance1` of the same run at the template's middle slew; the other inputs are held at the side state of the first arc from the pin (for `TE_B`, `A` high) |
 | `capacitance` | input charge over the full swing, averaged over both edges |
 | `three_state_enable` | `TE_B` 50 % to `Z` 50 %, with `Z` held at the opposite rail by a precharge switch that opens before the edge |
@@ -86,7 +86,7 @@ make -j8 libs LAUNCH="bsub -I"      # LSF
 | `internal_power` | energy from VPWR and VPB over the run, less leakage, and less the load's C·V² on a rising output |
 | `leakage_power` | every listed input state, all supply and input currents, from an operating point at the first value of the gmin ladder (1e-16, then tenfold smaller values to 1e-20) that the next two values confirm |
 
-Each drive strength has its own template in `char/grids.tcl`. Every slew axis runs from 5 ps to 3.0 ns, past the 2.53 ns that the 1.5 mm `sense_long` route delivers at `GtKssThVl` from a 2.5 ns ramp, and the single-strength loads start at 0.2 fF, below the smallest near capacitance of the glue nets' pi models at the CI corners (0.26 fF on `logic_short`), because OpenSTA's CCS calculators leave the current tables for the NLDM ones outside the axes, silently (design review R27 and R31). An arc's `when` names its side state, and an arc without one takes the only side state that sensitises it; `define_arc` refuses a `when` that leaves several open, because taking the slowest of them is not built yet. The tables of a three-state output are indexed by total output capacitance, its own `capacitance` included, as OpenSTA adds it to the net, so each run puts the index less that capacitance outside the pin, and the written load current is scaled by the index over that external load. The smallest index of `delay_x1z` leaves room for the pin and 0.5 fF outside it. A leakage value stands only when the next two values of the gmin ladder lie within 5 % of it. At −40 °C the off currents are femtoamperes, near gmin times the supply, so the ladder goes on down: in a probe at `GtKttTlVl`, the case of leakage-18 in `tests/unit/leakage.test`, the NAND2 with `A` low and `B` high gives 1.627 and 1.689 fW at gmin 1e-16 and 1e-17 and 2.503 fW at 1e-18, where the two smaller values confirm 2.503 fW, and a single tenfold step would have taken 1.627 fW. An operating point that KLU can't solve is solved again with the Sparse solver, which solves the floating node of an off stack there (the NOR2 with both inputs high). A state that the ladder can't confirm, whose value is not positive, or whose operating point neither solver solves fails its cell at that corner: the cell is left out of the Liberty with its values named, as a cell whose arc misses is. A measure that finds no crossing, a run that does not converge or settle, and a value outside its physical range stop the corner with the cell, arc and point named. No table entry is filled by default.
+Each drive strength has its own template in `char/grids.tcl`. Every slew axis runs from 5 ps to 3.0 ns, past the 2.53 ns that the 1.5 mm `sense_long` route delivers at `GtKssThVl` from a 2.5 ns ramp, and each first load lies below the smallest near capacitance C2 of the pi models of the glue nets that its cells drive at the CI corners, port nets included (0.2 fF for the single-strength cells against 0.26 fF on `logic_short`, 0.5 fF for `weft_inv_2` against 0.89 fF on `bus_enable`, 2 fF for the three-state buffer against 2.5 fF on `drive_6`), because OpenSTA's CCS calculators leave the current tables for the NLDM ones outside the axes, silently (design review R27 and R31). An arc's `when` names its side state, and an arc without one takes the only side state that sensitises it; `define_arc` refuses a `when` that leaves several open, because taking the slowest of them is not built yet. The tables of a three-state output are indexed by total output capacitance, its own `capacitance` included, as OpenSTA adds it to the net, so each run puts the index less that capacitance outside the pin, and the written load current is scaled by the index over that external load. The smallest index of `delay_x1z` leaves room for the pin (1.2 to 1.4 fF) and 0.5 fF outside it, and the kit's buffer, whose `Z` holds 2.3 to 2.8 fF, has a template of its own that starts at 4 fF. Step `axes_check` (`tests/axes_check.tcl`) reduces every glue net at every CI corner with its load pins and port load, and fails where a pi's C2 lies below, or its total above, the load axis of an arc of the driving cell. A leakage value stands only when the next two values of the gmin ladder lie within 5 % of it. At −40 °C the off currents are femtoamperes, near gmin times the supply, so the ladder goes on down: in a probe at `GtKttTlVl`, the case of leakage-18 in `tests/unit/leakage.test`, the NAND2 with `A` low and `B` high gives 1.627 and 1.689 fW at gmin 1e-16 and 1e-17 and 2.503 fW at 1e-18, where the two smaller values confirm 2.503 fW, and a single tenfold step would have taken 1.627 fW. An operating point that KLU can't solve is solved again with the Sparse solver, which solves the floating node of an off stack there (the NOR2 with both inputs high). A state that the ladder can't confirm, whose value is not positive, or whose operating point neither solver solves fails its cell at that corner: the cell is left out of the Liberty with its values named, as a cell whose arc misses is. A measure that finds no crossing, a run that does not converge or settle, and a value outside its physical range stop the corner with the cell, arc and point named. No table entry is filled by default.
 
 After the first pass on the template's grid, every grid cell's centre is simulated and compared with bilinear interpolation in the index values, as OpenSTA interpolates. A centre that misses by more than 2.5 % or 1 ps (the larger) splits its slew or load interval, whichever the simulated edge midpoints show to be the more curved. Splitting repeats until every centre is within that target. An axis holds at most 24 points. An arc that reaches that limit with a centre still beyond 5 % or 2 ps is failed, its cell is left out of that corner's Liberty, and it must stand on the pending list as `weft_models:liberty:CELL/CORNER/present` with its error.
 
@@ -140,7 +140,7 @@ The summary reduces each figure of a cell as the reference simulation flow does 
 
 A cell left out of a corner's Liberty gives that corner no figure, and the summary lists those corners. A corner page holds a histogram of the refinement's grid centres, each as a share of the target of 2.5 % or 1 ps, and a histogram of the models configuration's arcs items of that corner, each as a share of the allowance of 5 % or 2 ps, with items under a `tool:` row of `signoff/pending` apart, and a histogram of the nets bench's items at that corner, one column for each figure. `nets.md`, written beside the summary, gives the worst share of every proof net and figure at each CI corner and lists every item. The bench's results are read from the `nets.dict` files of `signoff run signoff/weft.toml`, in `build/signoff/weft/spec/` unless `-nets` names another folder, at the corners of `signoff/weft.limits.toml`, and a page of another corner says that it holds no net proof. The report fails on a corner without a cache, Liberty or left-out list, on a garbled cache, sample or `report.json`, on a missing sample, on a corner that its `report.json` holds no item of, and on a missing, garbled or misplaced `nets.dict`, each with what is missing named.
 
-`reports/summary.md` and the pages of the four CI corners in `reports/corners/` are committed. They were written from the release run of `doc/release.md` and the samples named in the summary's first paragraph, with
+`reports/summary.md`, the pages of the four CI corners in `reports/corners/` and `reports/nets.md` are committed. The pages and `nets.md` come from `make report` of the CI run at commit ba5e49f on two cores, and the summary from the release run of `doc/release.md` and the samples named in its first paragraph, with
 
 ```
 bin/weft report -build RELEASE/build -limits signoff/weft_all.limits.toml \
@@ -176,7 +176,9 @@ OpenSTA's `prima` and `ccs_ceff` read the output current and ignore the receiver
 | the charge of each vector, by trapezoids, against its load index times 98 % of the swing | 1 % |
 | the 50 % crossing of each vector integrated into its lumped load, from 1 % of the swing at the first sample, against `cell_rise` or `cell_fall` of the same grid point | 2 % or 1 ps, the larger |
 | `rise_capacitance` and `fall_capacitance` against `receiver_capacitance1` at the middle slew | 0.01 % |
-| the mean over both edges of (C1 + C2) / 2 at the middle slew against `capacitance` | 0.01 % |
+| `receiver_capacitance2` at every slew | above zero |
+
+C2 ends at the slew's upper threshold and `capacitance` at the rail, so the check no longer ties the two, and a doubled C2 passes it (listed miss ccs-19). On `weft_nor2_1`'s `A` at `GtKttTtVt` the charge from 50 % to the rail is 2.36 fF over half the swing and the charge from 50 to 80 % is 1.89 fF over 30 % of it, and the former made the receiver playback's transition at `logic_nor/A` 5 % slow (a deck of the extracted cell with a 66 ps ramp into 40 fF, and the nets bench on `logic_short` before the change).
 
 `liberty/` holds two samples written at `GtKttTtVt`: the NLDM view of every cell (`weft__GtKttTtVt.lib`) and the CCS view of `weft_inv_1` alone (`weft_ccs__GtKttTtVt.lib`). `make samples` writes them again into `build/samples/`, and the `[[rebuilt]]` entry of `signoff/weft.toml` compares the two. Full CCS libraries are never committed: the CCS library of the three inverters at `GtKttTtVt` is 1,096,384 bytes, against 60,280 bytes for its NLDM view, and the CCS sample of `weft_inv_1` is 369,238 bytes (`make libs samples` at commit adb0a36).
 
@@ -211,11 +213,15 @@ The models are proven on routed wires in the block `glue` (`nets/glue.v`), 19 ow
 | `bus` | `bus_driver`, `weft_ebufn_1`, enabled by `bus_enable`, and three parked ones whose `TE_B` port `park_enable_b` is held high | `bus_load_1` and `bus_load_2`, `weft_inv_1` | 276.91 |
 | `logic_short` | `logic_nand`, `weft_nand2_1` | `logic_nor`, `weft_nor2_1` | 2.18 |
 
+Every output of the block goes to its port through a route of its own, 148 to 180 µm on met1 and met2 (`sense_out` from `sense_receiver`, `bus_out` and `bus_copy` from the bus loads, `drive_1` to `drive_7` from the port drivers on `bus_enable`, `logic_out` from `logic_nor`). Each output pin sits on the far edge of the block from its cell and about 100 µm along it, so that its port net is extracted, written in the SPEF and loaded at the port by 10 fF (`set_load` in OpenSTA and a capacitor in ngspice), and its driver is timed on its current tables (design review R30). 10 fF stands for the input of the next block's buffer and a short route to it. It lies inside the load axis of every cell that drives a port, and the near capacitance of the shortest of these nets stays above the three-state buffer's first index.
+
 The timed path runs from port `sense_in` through `sense_long`, `sense_tree`, `bus_enable` (to `TE_B` of `bus_driver`) and `bus` to port `bus_out`. `make glue` runs `nets/place_route.tcl` in OpenROAD: twenty `unithd` rows 2 mm wide, the kit's tap cells every 14 µm, each own cell at a fixed row and site written in the script, the power grid of the sky130hd platform with one `VPWR` and one `VGND` pin, signal pins on met2 at the edges, global and detailed routing on met1 and met2 (the run stops on any detailed route violation), and the kit's fill cells on every empty site. It writes `build/glue/routed.odb`, `routed.def` and `routed.v`, and measures each net's routed length from the database into `build/glue/lengths.txt` (the lengths above, `make glue` at commit bd40bef). `nets/def2gds.tcl` then has Magic read the DEF with the cells' layouts and write `build/glue/glue.gds`, on which the sign-off `routed` check of `signoff/weft.toml` runs DRC and LVS.
+
+The routed lengths above are from `make glue` at commit bd40bef. At commit ba5e49f, after the port routes were added, `sense_long` is 1518.28 µm and `bus_enable` 33.41 µm, and the others are unchanged.
 
 ### Wire networks
 
-`make nets` extracts the routed block once for each RC variant of the CI corners, each in a run folder of its own (`build/nets/VARIANT/`) side by side under `make -j`, and `make nets-all` extracts all five (`typical`, `hrhc`, `lrlc`, `hrlc`, `lrhc`, Magic's `ngspice()` extraction style and its variants). `nets/extract.tcl` has Magic read the technology LEF, the kit's LEF and the own cells' LEFs, so that each network ends at the pin shapes, since the cells' own extracted netlists hold their insides. It reads the routed DEF, puts a node label on every wire beside each contact, because `extresist` otherwise joins the resistors on either side of a contact into one, and a drive label on one output pin of each net, without which a net of a block with no devices gets no network. It then runs `extract all` and `extresist` on the five nets. Magic ends a failed script with exit status 0, so the script exits 1 on any error, and the make rule also requires the network file.
+`make nets` extracts the routed block once for each RC variant of the CI corners, each in a run folder of its own (`build/nets/VARIANT/`) side by side under `make -j`, and `make nets-all` extracts all five (`typical`, `hrhc`, `lrlc`, `hrlc`, `lrhc`, Magic's `ngspice()` extraction style and its variants). `nets/extract.tcl` has Magic read the technology LEF, the kit's LEF and the own cells' LEFs, so that each network ends at the pin shapes, since the cells' own extracted netlists hold their insides. It reads the routed DEF, puts a node label on every wire beside each contact, because `extresist` otherwise joins the resistors on either side of a contact into one, and a drive label on one output pin of each net, without which a net of a block with no devices gets no network. It then runs `extract all` and `extresist` on the five proof nets and the eleven port nets. Magic ends a failed script with exit status 0, so the script exits 1 on any error, and the make rule also requires the network file.
 
 `tcl/weft/net.tcl` reads `glue.ext` and `glue.res.ext`, not the `ext2spice` netlist, which renames the pin nodes of this hierarchy to the net's name and so shorts them together. Each net comes out with its driver pin, its load pins (from the LEF pin directions; `bus`, with four drivers, names `bus_driver/Z`), its nodes with their places, its resistors and its capacitors to ground or to another net. Nodes on a pin shape are joined into the pin node. A node's capacitance is the node's share of the net's total in `glue.ext`, with coupling to the supplies counted as ground. A net whose driver or a load pin is missing, a line that does not parse and a resistor whose layer can't be found each stop the reader with the net named.
 
@@ -231,17 +237,66 @@ Each resistor is scaled to the corner's temperature with the `tc1` and `tc2` of 
 | `bus` | 321.8 Ω, 39.24 fF | 600.3 Ω, 45.51 fF | 495.0 Ω, 38.29 fF | 224.3 Ω, 45.51 fF |
 | `logic_short` | 20.3 Ω, 0.49 fF | 51.1 Ω, 0.58 fF | 47.9 Ω, 0.42 fF | 4.7 Ω, 0.58 fF |
 
-The short nets are mostly contacts, whose resistance moves most between the variants. Step `wire_temperature` (`tests/wire_temperature.tcl`) takes the longest met1 resistor of `sense_long` in the typical extraction, 1493.9 µm, and compares it at 125 °C and −40 °C with the kit's `sky130_fd_pr__res_generic_m1` of the same length and 0.14 µm width in a second ngspice run. Against each one's 30 °C value the two agree within 0.25 %, and the step fails beyond 1 %. In ohms the extraction lies 28 % below the model at both temperatures, because the kit's model narrows a drawn 0.14 µm wire by 0.039 µm and Magic's sheet resistance does not. That gap is not corrected and stands on the pending list as `plan:glue:wire_width`.
+The short nets are mostly contacts, whose resistance moves most between the variants. Step `wire_temperature` (`tests/wire_temperature.tcl`) takes the longest met1 resistor of `sense_long` in the typical extraction, 1502.0 µm with a jog of 1.04 µm across its run at commit ba5e49f, and compares it at 125 °C and −40 °C with the kit's `sky130_fd_pr__res_generic_m1` of the same length and 0.14 µm width in a second ngspice run. Against each one's 30 °C value the two agree within 0.25 %, and a jog longer than a thousandth of the run fails the step, and the step fails beyond 1 %. In ohms the extraction lies 28 % below the model at both temperatures, because the kit's model narrows a drawn 0.14 µm wire by 0.039 µm and Magic's sheet resistance does not. That gap is not corrected and stands on the pending list as `plan:glue:wire_width`.
 
 ### Pi models, Elmore delays and SPEF
 
-`tcl/weft/reduce.tcl` adds each load pin's capacitance for the edge at the load pin to its node, computes the first three moments y1, y2 and y3 of the admittance seen from the driver pin with the tree recursion of O'Brien and Savarino, and reduces the net to their pi model: C1 = y2²/y3 at the far end, R1 = −y3²/y2³, and C2 = y1 − C1 at the driver. A net of capacitance alone has no y2 and y3, and all of it is C2. It also gives the Elmore delay to each load pin. Coupling capacitors count to ground. A loop, a load with no path from the driver, a zero or negative element and a garbled network stop the reduction with the net named.
+`tcl/weft/reduce.tcl` adds each load pin's capacitance for the edge at the load pin to its node, computes the first three moments y1, y2 and y3 of the admittance seen from the driver pin with the tree recursion of O'Brien and Savarino, and reduces the net to their pi model: C1 = y2²/y3 at the far end, R1 = −y3²/y2³, and C2 = y1 − C1 at the driver. A net of capacitance alone has no y2 and y3, and all of it is C2. It also gives the Elmore delay to each load pin. Coupling capacitors count to ground. A net with a loop (`sense_out` has one where its route doubles back at the port) takes its moments and Elmore delays from its nodal equations instead, solved by Gaussian elimination. A load with no path from the driver, a resistor from a node to itself, a zero or negative element and a garbled network stop the reduction with the net named.
 
 `make spef` writes, for each CI corner, `build/spef/CORNER/glue.spef` with a `*D_NET` of each net (wires only, at the corner's temperature; OpenSTA adds the pins from Liberty), and `glue_rise.spef` and `glue_fall.spef` with an `*R_NET` of each net for that edge at the load pins: `*C2_R1_C1` with the receivers included and `*RC` Elmore delays. The receivers' capacitance comes from the corner's measurement cache, as the Liberty writer takes it, so the SPEF files hang on the networks, the corner and the cache, and a change to the Liberty writer remakes none of them. `bus`, whose driver is the enabled `bus_driver`, gets that driver's `C_Z` in C2, because its tables are indexed by the whole net and OpenSTA adds no pin capacitance to a reduced net.
 
 OpenSTA's SPEF reader stores an `*R_NET` pi under the rising output only, so a reduced SPEF read with `read_spef` holds for rising outputs only: a falling output is timed on the pin capacitance alone, with no warning. `sta/read_reduced.tcl` reads the project's own reduced SPEF and loads each net with `sta::set_pi_model` and `sta::set_elmore`, which set both edges, then reads the stored pi and every Elmore delay back on both edges. `report_net` gives a reduced net's wire capacitance as the pi less the edge's pin capacitance, so a net loaded in full still shows a range where its pins' rise and fall capacitances differ, and the script fails on a range wider than the pins explain. Step `spef_check` (`tests/spef_check.tcl`) reads each corner's detailed SPEF with `build/glue/routed.v` and the corner's Liberty, with no warning, holds each net's wire capacitance in `report_net` within 0.1 % of its network's, and loads both reduced files with `sta/read_reduced.tcl`.
 
 Step `pi_check` (`tests/pi_check.tcl`) drives `sense_long` at `GtKttTtVt` from the extracted `weft_inv_1`, with a 0.1 ns input, into the full network with the extracted `weft_inv_4` at its end and into its pi model, and prints the delay and slew at the driver pin of both. It is a first look at the proof's `NET_pi_delay` and bounds nothing.
+
+## Nets bench
+
+The nets bench proves the models on every proof net of the glue block at every corner of `signoff/weft.toml`. It is five command benches of that configuration, one for each net, named after the net and holding its driver's cell, and `signoff run` runs each once for each corner with the corner's devices in `$SIGNOFF_HEADER`, the driver's extracted netlist in `$SIGNOFF_NETLIST` and the RC variant in `$SIGNOFF_RES` and `$SIGNOFF_CAP`. `bin/weft bench NET` (`tcl/weft/bench.tcl`) works in `$SIGNOFF_DIR`, takes the other cells from `build/extracted/`, reads the net's network from the variant's extraction at the corner's temperature, and exits non-zero when a run fails. The variant comes from the sign-off's res and cap and not from `corners/names.tcl`, so a names file that picks the wrong SPEF fails the OpenSTA figures.
+
+| Net | Driver, input | Input edges | Side levels |
+|---|---|---|---|
+| `sense_long` | `sense_driver/A` | both | |
+| `sense_tree` | `sense_repeater/A` | both | |
+| `bus_enable` | `enable_driver/A` | rising, which enables the eight buffers | `drive_data` high, `bus_data` low |
+| `bus` | `bus_driver/A` | both | `bus_driver/TE_B` low, `park_enable_b` high, `park_data` low |
+| `logic_short` | `logic_nand/A` | both | `logic_b` high, `logic_c` low |
+
+For each input edge the bench drives the driver's input with a straight ramp of 0.1 ns from 20 to 80 % and runs:
+
+| Run | Load of the driver |
+|---|---|
+| reference | the extracted cells of every load with the net's full network; each load's output drives its own net's network with its pins' Liberty capacitance and 10 fF at a port; the parked drivers of `bus` as transistors; on `bus_enable` each `Z` starts at the rail opposite its `A` |
+| receiver playback | the network with each input pin replaced by its receiver model at the slew that the reference gave it, C1 below the 50 % crossing and C2 above, and each parked `Z` by its `capacitance` |
+| pi | the net's pi model for the edge at the load pins, `C_Z` left out; each input pin's receiver model hangs at the far node in place of its share of C1 |
+| OpenSTA | `ccs_ceff`, then `prima`, on the corner's Liberty and detailed SPEF with `set_assigned_transition` of the same slew on the driver's input pin, the side levels by `set_case_analysis` and 10 fF on every output port |
+
+The pi run carries the receivers because a single capacitance for each pin and edge can't give both the delay and the slew where receivers make most of the load (design review R3): with the pins' capacitance to the threshold the pi's driver slew on `bus_enable` came out 6.1 % fast at `GtKssThVl`, where the receivers are 17 of the 23 fF (a run of the bench on the models of commit ba5e49f before the receivers were added to the pi). ngspice takes time steps of at most 0.2 ps, because at 1 ps a step through 10 kΩ into 2 fF crossed its 50 % level 0.21 ps late.
+
+Each figure is the worst share of its allowance over the edges and load pins, and a spec row holds it to at most 1.0 at every corner:
+
+| Figure | Compared with the reference run | Allowance |
+|---|---|---|
+| `NET.sta_delay` | OpenSTA `ccs_ceff`, driver input to each load pin | 5 % or 2 ps |
+| `NET.prima_delay` | OpenSTA `prima`, the same delays | 10 % or 4 ps |
+| `NET.receiver_delay` | receiver playback, the same delays | 5 % or 2 ps |
+| `NET.receiver_slew` | receiver playback, 20 to 80 % transition at each load pin | 5 % or 2 ps |
+| `NET.pi_delay` | pi run, delay and transition at the driver pin | 5 % or 2 ps |
+
+`prima` has the wider bound for the measured reason of the architecture: it drives the node from a current against voltage table and lands late even on a lumped capacitor at a table point (listed misses sta-22 and sta-23). `bus_enable` is taken on the enabling edge only. The disabling edge leaves every `Z` floating and is held by the disable replay (step `disable`), and the bench prints that line for it.
+
+OpenSTA falls back to the NLDM tables without a message, so every OpenSTA run reads the level-2 `ccs_dcalc` trace. For each timed edge of the driver the trace must hold a block of the driver's cell and edge whose `load` lines name exactly the net's load pins, and under `prima` a pin node line of the driver's pin. `ccs_ceff` prints no `load` line for a pin whose Elmore delay lies below a thousandth of the driver's slew, and then gives that pin the driver's slew (seen on `logic_short` and on the four `TE_B` pins nearest `enable_driver`). A block that names only some of the net's pins, or none, therefore stands for the net only where it names no other pin, its last gate delay and driver slew are OpenSTA's own for this driver to the printed picosecond, and each pin it leaves out has exactly the driver's slew. The driver's input slew and load must lie inside the axes of its output current tables, and every load pin's slew inside the slew axis of the arcs it drives. The net must stand in the detailed SPEF with the driver's pin as its driving connection, which `bus`, with three parked outputs, needs named. A missing or garbled trace line, a missing net or netlist and a failed ngspice run fail the net with its name.
+
+Each run writes `nets.dict` with every item into its run folder, and `bin/weft report` reads them for the corner pages and `nets.md`. In the CI run at commit ba5e49f every figure of every net passed at every CI corner, and the worst of each was:
+
+| Figure | Worst share | Net | Corner | Item | Reference | Model |
+|---|---|---|---|---|---|---|
+| `sta_delay` | 0.59 | `sense_tree` | `GtKhlTtVl` | rising input, `sense_receiver/A` delay | 346.63 ps | 336.32 ps (−2.97 %) |
+| `prima_delay` | 0.59 | `bus_enable` | `GtKlhTtVl` | rising input, `port_driver_2/TE_B` delay | 103.08 ps | 109.13 ps (+5.87 %) |
+| `receiver_delay` | 0.04 | `bus_enable` | `GtKlhTtVl` | rising input, `port_driver_6/TE_B` delay | 103.16 ps | 102.97 ps (−0.18 %) |
+| `receiver_slew` | 0.58 | `bus_enable` | `GtKttTtVt` | rising input, `port_driver_5/TE_B` transition | 81.57 ps | 79.20 ps (−2.91 %) |
+| `pi_delay` | 0.57 | `bus_enable` | `GtKttTtVt` | rising input, driver transition | 81.48 ps | 79.15 ps (−2.86 %) |
+
+`reports/nets.md` holds every figure and item of that run. The bench adds about 250 s to `signoff-weft` on two cores (`doc/ci_times.md`).
 
 ## Three-state arcs
 

@@ -59,6 +59,21 @@ The `.ci/run` on a clean clone of commit 644b9ff, pinned to cores 2 and 3, added
 
 The mismatch step adds 164 s to a CI run on two cores. A sample of the six cells runs 4.5 s on one core.
 
+## Run at commit ba5e49f
+
+The `.ci/run` on a clean clone of commit ba5e49f, pinned to cores 2 and 3 of an otherwise idle machine, added the nets bench, the port nets and step `axes_check`. It took 2371 s. Step `wire_temperature` failed in that run on the jog of the rerouted `sense_long` (design review U19), which the next commit mends, and took 3 s. The steps that changed:
+
+| Step | Command | Time (s) |
+|---|---|---|
+| unit | `make unit`, 836 tests passed and 5 listed misses | 68 |
+| nets | `make -j2 nets`, four extractions of 16 nets | 157 |
+| characterise | `make -j2 libs kit samples`, with first loads of 0.5 fF for `weft_inv_2` and 2 fF for `weft_ebufn_1` | 1498 |
+| axes_check | `tests/axes_check.tcl`, every glue net's pi at the four CI corners | 18 |
+| signoff-weft | `signoff run signoff/weft.toml`, with the nets bench: five nets at four corners | 323 |
+| report | `make report`, four corner pages, the summary and `nets.md` | 1 |
+
+The nets bench adds about 250 s to `signoff-weft`, which took 69 s at d222a2d without it. The lower first loads add 202 s to characterisation against the last run at commit 790ef4e (1296 s).
+
 ## Accuracy of the three inverters
 
 The refinement and arcs figures below come from the run at commit 3bc949a, on the three inverters alone, before the CCS groups. The worst refinement centre of each cache is printed by `bin/weft lib`. A centre's error is bilinear interpolation against the simulated centre, over the target of 2.5 % or 1 ps, whichever is larger.

@@ -1,28 +1,28 @@
 # GtKhlTtVl
 
-Written by `bin/weft report`. Run: typ, min, max and the corner pages come from the release run of doc/release.md (make -k -j8 release in a clean clone of commit 8bf3904, whose two signoff runs were repeated on the same build with the pending list of commit bbab68c), and the mismatch samples from make -j4 mc at commit 644b9ff. The Liberty header names commit `8bf3904f5018` and the measurement cache `tt_Tt_Vl`. The sign-off items come from `weft_models_all` (verdict OPEN), the models configuration.
+Written by `bin/weft report`. The Liberty header names commit `ba5e49fc49fc` and the measurement cache `tt_Tt_Vl`. The sign-off items come from `weft_models` (verdict OPEN), the models configuration.
 
 Left out of the Liberty: none.
 
 ## Grid centres
 
-Each centre of a refined table is simulated and compared with bilinear interpolation of its four corners. The share is the centre's error over the refinement's target of 2.5 % or 1 ps, the larger, for the worse of delay and transition. 3234 centres of 20 arc edges.
+Each centre of a refined table is simulated and compared with bilinear interpolation of its four corners. The share is the centre's error over the refinement's target of 2.5 % or 1 ps, the larger, for the worse of delay and transition. 3389 centres of 20 arc edges.
 
-Worst centre: 0.97 of the target, -0.97 ps (-3.46 %) in the delay of weft_ebufn_1 TE_B→Z three_state_disable fall at 0.475 ns, 0.01325 pF.
+Worst centre: 1.44 of the target, -1.84 ps (-3.61 %) in the delay of weft_ebufn_1 TE_B→Z three_state_disable fall at 2.6875 ns, 0.065625 pF.
 
 | Share of the target | Centres |
 |---|---|
-| 0.0 to 0.1 | 1304 |
-| 0.1 to 0.2 | 242 |
-| 0.2 to 0.3 | 466 |
-| 0.3 to 0.4 | 323 |
-| 0.4 to 0.5 | 365 |
-| 0.5 to 0.6 | 233 |
-| 0.6 to 0.7 | 195 |
-| 0.7 to 0.8 | 67 |
+| 0.0 to 0.1 | 1350 |
+| 0.1 to 0.2 | 255 |
+| 0.2 to 0.3 | 499 |
+| 0.3 to 0.4 | 355 |
+| 0.4 to 0.5 | 383 |
+| 0.5 to 0.6 | 242 |
+| 0.6 to 0.7 | 192 |
+| 0.7 to 0.8 | 70 |
 | 0.8 to 0.9 | 33 |
-| 0.9 to 1.0 | 6 |
-| 1.0 to 1.5 | 0 |
+| 0.9 to 1.0 | 9 |
+| 1.0 to 1.5 | 1 |
 | 1.5 to 2.0 | 0 |
 | past 2.0 | 0 |
 
@@ -32,22 +32,42 @@ Each delay and slew item of the models configuration at this corner, the table a
 
 - Worst on the grid: 0.21: -95.68 ps (-1.07 %), weft_inv_1 A-Y rise at 150 ps, 600 fF
 - Worst between grid points: 0.34: -1.02 ps (-1.72 %), weft_nand2_1 B-Y@A fall at 212.5 ps, 0.425 fF
-- Under tool: rows: 16 items, worst 3.52
+- Under tool: rows: 16 items, worst 5.10
 
 | Share | On the grid | Between | Under tool: rows |
 |---|---|---|---|
 | 0.0 to 0.1 | 24 | 20 | 0 |
-| 0.1 to 0.2 | 3 | 2 | 8 |
-| 0.2 to 0.3 | 1 | 4 | 0 |
-| 0.3 to 0.4 | 0 | 2 | 0 |
-| 0.4 to 0.5 | 0 | 0 | 2 |
+| 0.1 to 0.2 | 3 | 2 | 4 |
+| 0.2 to 0.3 | 1 | 4 | 5 |
+| 0.3 to 0.4 | 0 | 2 | 1 |
+| 0.4 to 0.5 | 0 | 0 | 0 |
 | 0.5 to 0.6 | 0 | 0 | 0 |
-| 0.6 to 0.7 | 0 | 0 | 1 |
-| 0.7 to 0.8 | 0 | 0 | 1 |
-| 0.8 to 0.9 | 0 | 0 | 1 |
+| 0.6 to 0.7 | 0 | 0 | 0 |
+| 0.7 to 0.8 | 0 | 0 | 0 |
+| 0.8 to 0.9 | 0 | 0 | 0 |
 | 0.9 to 1.0 | 0 | 0 | 0 |
-| past 1.0 | 0 | 0 | 3 |
+| past 1.0 | 0 | 0 | 6 |
 
 ## Net proof
 
-The nets bench is not built yet (pending row plan:bench:nets), so this page holds no histogram of the net proof.
+Each item of the nets bench compares a delay or transition of a proof net with the reference run, ngspice on the net's full extracted RC, as a share of the allowance of 5 % of the reference or 2 ps, the larger (10 % or 4 ps for prima_delay). A figure passes at a share of 1.0 or less, and sign-off takes its worst item. The items come from the `nets.dict` files of `signoff run` on the configuration `weft`, at commit `ba5e49fc49fc`. Note that `bus_enable` is taken on its enabling edge alone, because the disabling edge leaves every Z floating and is held by the disable replay (`tests/replay.tcl disable`).
+
+- Worst sta_delay: 0.59, `sense_tree` rise input, sense_receiver/A delay
+- Worst prima_delay: 0.47, `logic_short` fall input, logic_nor/A delay
+- Worst receiver_delay: 0.03, `bus_enable` rise input, port_driver_6/TE_B delay
+- Worst receiver_slew: 0.53, `bus_enable` rise input, port_driver_5/TE_B transition
+- Worst pi_delay: 0.51, `bus_enable` rise input, driver transition
+
+| Share | sta_delay | prima_delay | receiver_delay | receiver_slew | pi_delay |
+|---|---|---|---|---|---|
+| 0.0 to 0.1 | 1 | 5 | 20 | 7 | 14 |
+| 0.1 to 0.2 | 2 | 4 | 0 | 2 | 2 |
+| 0.2 to 0.3 | 4 | 8 | 0 | 3 | 1 |
+| 0.3 to 0.4 | 4 | 2 | 0 | 0 | 0 |
+| 0.4 to 0.5 | 8 | 1 | 0 | 0 | 0 |
+| 0.5 to 0.6 | 1 | 0 | 0 | 8 | 1 |
+| 0.6 to 0.7 | 0 | 0 | 0 | 0 | 0 |
+| 0.7 to 0.8 | 0 | 0 | 0 | 0 | 0 |
+| 0.8 to 0.9 | 0 | 0 | 0 | 0 | 0 |
+| 0.9 to 1.0 | 0 | 0 | 0 | 0 | 0 |
+| past 1.0 | 0 | 0 | 0 | 0 | 0 |

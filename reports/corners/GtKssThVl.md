@@ -1,27 +1,27 @@
 # GtKssThVl
 
-Written by `bin/weft report`. Run: typ, min, max and the corner pages come from the release run of doc/release.md (make -k -j8 release in a clean clone of commit 8bf3904, whose two signoff runs were repeated on the same build with the pending list of commit bbab68c), and the mismatch samples from make -j4 mc at commit 644b9ff. The Liberty header names commit `8bf3904f5018` and the measurement cache `ss_Th_Vl`. The sign-off items come from `weft_models_all` (verdict OPEN), the models configuration.
+Written by `bin/weft report`. The Liberty header names commit `ba5e49fc49fc` and the measurement cache `ss_Th_Vl`. The sign-off items come from `weft_models` (verdict OPEN), the models configuration.
 
 Left out of the Liberty: none.
 
 ## Grid centres
 
-Each centre of a refined table is simulated and compared with bilinear interpolation of its four corners. The share is the centre's error over the refinement's target of 2.5 % or 1 ps, the larger, for the worse of delay and transition. 2658 centres of 20 arc edges.
+Each centre of a refined table is simulated and compared with bilinear interpolation of its four corners. The share is the centre's error over the refinement's target of 2.5 % or 1 ps, the larger, for the worse of delay and transition. 2804 centres of 20 arc edges.
 
 Worst centre: 0.99 of the target, +29.35 ps (+2.49 %) in the transition of weft_nand2_1 A→Y when B rise at 1.375 ns, 0.07 pF.
 
 | Share of the target | Centres |
 |---|---|
-| 0.0 to 0.1 | 1233 |
-| 0.1 to 0.2 | 158 |
-| 0.2 to 0.3 | 255 |
-| 0.3 to 0.4 | 264 |
-| 0.4 to 0.5 | 239 |
-| 0.5 to 0.6 | 223 |
-| 0.6 to 0.7 | 167 |
-| 0.7 to 0.8 | 70 |
-| 0.8 to 0.9 | 34 |
-| 0.9 to 1.0 | 15 |
+| 0.0 to 0.1 | 1275 |
+| 0.1 to 0.2 | 178 |
+| 0.2 to 0.3 | 275 |
+| 0.3 to 0.4 | 290 |
+| 0.4 to 0.5 | 253 |
+| 0.5 to 0.6 | 240 |
+| 0.6 to 0.7 | 166 |
+| 0.7 to 0.8 | 73 |
+| 0.8 to 0.9 | 36 |
+| 0.9 to 1.0 | 18 |
 | 1.0 to 1.5 | 0 |
 | 1.5 to 2.0 | 0 |
 | past 2.0 | 0 |
@@ -32,22 +32,42 @@ Each delay and slew item of the models configuration at this corner, the table a
 
 - Worst on the grid: 0.09: -22.23 ps (-0.44 %), weft_nor2_1 B-Y@!A fall at 150 ps, 600 fF
 - Worst between grid points: 0.39: -16.45 ps (-1.95 %), weft_nand2_1 B-Y@A rise at 1375 ps, 21.25 fF
-- Under tool: rows: 16 items, worst 4.27
+- Under tool: rows: 16 items, worst 11.05
 
 | Share | On the grid | Between | Under tool: rows |
 |---|---|---|---|
-| 0.0 to 0.1 | 28 | 17 | 2 |
-| 0.1 to 0.2 | 0 | 2 | 2 |
-| 0.2 to 0.3 | 0 | 8 | 2 |
+| 0.0 to 0.1 | 28 | 17 | 0 |
+| 0.1 to 0.2 | 0 | 4 | 1 |
+| 0.2 to 0.3 | 0 | 6 | 3 |
 | 0.3 to 0.4 | 0 | 1 | 0 |
-| 0.4 to 0.5 | 0 | 0 | 0 |
-| 0.5 to 0.6 | 0 | 0 | 0 |
+| 0.4 to 0.5 | 0 | 0 | 3 |
+| 0.5 to 0.6 | 0 | 0 | 2 |
 | 0.6 to 0.7 | 0 | 0 | 0 |
-| 0.7 to 0.8 | 0 | 0 | 1 |
-| 0.8 to 0.9 | 0 | 0 | 1 |
+| 0.7 to 0.8 | 0 | 0 | 0 |
+| 0.8 to 0.9 | 0 | 0 | 0 |
 | 0.9 to 1.0 | 0 | 0 | 0 |
-| past 1.0 | 0 | 0 | 8 |
+| past 1.0 | 0 | 0 | 7 |
 
 ## Net proof
 
-The nets bench is not built yet (pending row plan:bench:nets), so this page holds no histogram of the net proof.
+Each item of the nets bench compares a delay or transition of a proof net with the reference run, ngspice on the net's full extracted RC, as a share of the allowance of 5 % of the reference or 2 ps, the larger (10 % or 4 ps for prima_delay). A figure passes at a share of 1.0 or less, and sign-off takes its worst item. The items come from the `nets.dict` files of `signoff run` on the configuration `weft`, at commit `ba5e49fc49fc`. Note that `bus_enable` is taken on its enabling edge alone, because the disabling edge leaves every Z floating and is held by the disable replay (`tests/replay.tcl disable`).
+
+- Worst sta_delay: 0.52, `sense_tree` rise input, sense_receiver/A delay
+- Worst prima_delay: 0.52, `logic_short` fall input, logic_nor/A delay
+- Worst receiver_delay: 0.02, `bus_enable` rise input, port_driver_7/TE_B delay
+- Worst receiver_slew: 0.40, `bus_enable` rise input, port_driver_5/TE_B transition
+- Worst pi_delay: 0.38, `bus_enable` rise input, driver transition
+
+| Share | sta_delay | prima_delay | receiver_delay | receiver_slew | pi_delay |
+|---|---|---|---|---|---|
+| 0.0 to 0.1 | 1 | 8 | 20 | 8 | 15 |
+| 0.1 to 0.2 | 2 | 1 | 0 | 2 | 1 |
+| 0.2 to 0.3 | 4 | 0 | 0 | 1 | 0 |
+| 0.3 to 0.4 | 4 | 10 | 0 | 9 | 2 |
+| 0.4 to 0.5 | 8 | 0 | 0 | 0 | 0 |
+| 0.5 to 0.6 | 1 | 1 | 0 | 0 | 0 |
+| 0.6 to 0.7 | 0 | 0 | 0 | 0 | 0 |
+| 0.7 to 0.8 | 0 | 0 | 0 | 0 | 0 |
+| 0.8 to 0.9 | 0 | 0 | 0 | 0 | 0 |
+| 0.9 to 1.0 | 0 | 0 | 0 | 0 | 0 |
+| past 1.0 | 0 | 0 | 0 | 0 | 0 |
