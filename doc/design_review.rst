@@ -349,7 +349,7 @@ kit's metal resistor model, and the others hold for the plan as it stands.
      - moderate
      - For the reduced model the level-2 ``load`` lines must name exactly
        the net's own load pins, and figures come from ``report_checks``.
-     - ``weft::bench::trace`` reads both calculators' level-2 lines and
+     - ``weft::sta::trace`` reads both calculators' level-2 lines and
        ``weft::bench::evidence`` requires ``load`` lines naming exactly the
        net's pins (U15 for the pins that ``ccs_ceff`` leaves out);
        ``tests/unit/bench.test`` bench-7 and 8 (the lines, another net's

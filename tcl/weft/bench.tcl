@@ -231,27 +231,6 @@ proc ::weft::bench::network_cards {prefix network names {extra {}}} {
     return $cards
 }
 
-# Instance card of a cell, its pins on nodes and its supplies on the rails
-proc ::weft::bench::instance_card {name cell netlist nodes} {
-    set ports [weft::measure::subckt_ports $netlist $cell]
-    set cards {}
-    foreach port $ports {
-        if {[dict exists $nodes $port]} {
-            lappend cards [dict get $nodes $port]
-        } elseif {[dict exists $weft::measure::power_pins $port]} {
-            lappend cards [dict get $weft::measure::power_pins $port]
-        } else {
-            error "port $port of $cell in $netlist has no node"
-        }
-    }
-    foreach pin [dict keys $nodes] {
-        if {$pin ni $ports} {
-            error "pin $pin is not a port of $cell in $netlist ($ports)"
-        }
-    }
-    return "x_$name [join $cards] $cell"
-}
-
 # Total resistance and capacitance of a network and extra capacitors
 proc ::weft::bench::rc_totals {networks extra} {
     set ohms 0.0
@@ -481,7 +460,7 @@ proc ::weft::bench::deck {case run settings values stop} {
         }
     }
 
-    set cards [list [instance_card driver [dict get $driver cell] [dict get $netlists [dict get $driver cell]] [dict get $driver nodes]]]
+    set cards [list [weft::proof::instance_card driver [dict get $driver cell] [dict get $netlists [dict get $driver cell]] [dict get $driver nodes]]]
     set networks {}
     set farads {}
     switch -- $run {
@@ -489,7 +468,7 @@ proc ::weft::bench::deck {case run settings values stop} {
             lappend cards {*}[network_cards n0 [dict get $case network] [dict get $case names]]
             foreach card [dict get $case load_cards] {
                 lassign $card instance cell nodes
-                lappend cards [instance_card $instance $cell [dict get $netlists $cell] $nodes]
+                lappend cards [weft::proof::instance_card $instance $cell [dict get $netlists $cell] $nodes]
             }
             lappend cards {*}[dict get $case downstream_cards]
             set networks [list [dict get $case network] {*}[dict get $case downstream]]
@@ -742,48 +721,6 @@ proc ::weft::bench::item_line {name figure item} {
         [expr {100.0 * ($value - $reference) / $reference}] $share]
 }
 
-# Blocks of a level-2 ccs_dcalc trace, of ccs_ceff or prima
-#
-# Each block holds the driver's cell and edge, the pins of prima's pin node
-# lines, and the pins of the load lines. Any other ccs_dcalc line is
-# garbled.
-proc ::weft::bench::trace {text where} {
-    set number_pattern {-?[0-9]+(?:\.[0-9]+)?(?:e[-+]?[0-9]+)?}
-    set blocks {}
-    set block {}
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        if {![regexp {^ccs_dcalc:} $line]} {
-            continue
-        }
-        if {[regexp {^ccs_dcalc: (\S+) ([v^])$} $line -> cell symbol]} {
-            if {[dict size $block] > 0} {
-                lappend blocks $block
-            }
-            set block [dict create cell $cell edge [dict get {^ rise v fall} $symbol] pins {} loads {} gate_delay {} drvr_slew {}]
-            continue
-        }
-        if {[dict size $block] == 0} {
-            error "$where line $number comes before any driver line of the trace: $line"
-        }
-        if {[regexp {^ccs_dcalc: pin (\S+) node [0-9]+$} $line -> pin]} {
-            dict lappend block pins $pin
-        } elseif {[regexp "^ccs_dcalc: load (\\S+)(?: \[v^\])? delay ${number_pattern} slew ${number_pattern}\$" $line -> pin]} {
-            dict lappend block loads $pin
-        } elseif {[regexp "^ccs_dcalc: gate_delay (${number_pattern}) drvr_slew (${number_pattern})(?: \\(initial\\))?\$" $line -> delay driver_slew]} {
-            dict set block gate_delay $delay
-            dict set block drvr_slew $driver_slew
-        } elseif {![regexp "^ccs_dcalc: (?:time step ${number_pattern}|\\S+ gate delay ${number_pattern} slew ${number_pattern}|iteration \[0-9\]+|ceff ${number_pattern})\$" $line]} {
-            error "$where line $number is garbled: $line"
-        }
-    }
-    if {[dict size $block] > 0} {
-        lappend blocks $block
-    }
-    return $blocks
-}
-
 # Check that a calculator timed the driver's edge on its CCS tables: a block
 # of the driver's cell and edge whose load lines name exactly the net's
 # load pins, and under prima a pin node line of the driver's pin
@@ -802,7 +739,7 @@ proc ::weft::bench::evidence {blocks calculator cell edge driver loads timing wh
         if {[dict get $block cell] ne $cell || [dict get $block edge] ne $edge} {
             continue
         }
-        if {$calculator eq "prima" && $driver ni [dict get $block pins]} {
+        if {$calculator eq "prima" && ($driver ni [dict get $block pins] || ![dict get $block complete])} {
             continue
         }
         if {[lsort -unique [dict get $block loads]] eq $wanted} {
@@ -904,7 +841,7 @@ proc ::weft::bench::sta_run {cases settings calculator} {
             error "OpenSTA reported [llength $problems] problems in $log, the first: [lindex $problems 0]"
         }
         set result [weft::sta::results $text $log]
-        set blocks [trace $text $log]
+        set blocks [weft::sta::trace $text $log $calculator]
         set library [dict get $settings library]
         foreach case $cases {
             set pin_edge [dict get $case pin_edge]
@@ -1086,8 +1023,7 @@ proc ::weft::bench::run {settings} {
     if {$name eq "bus_enable"} {
         puts "$name $corner: falling input, TE_B rising: the disabling edge leaves each Z floating and is held by the disable replay (tests/replay.tcl disable), not by this bench"
     }
-    set commit unknown
-    catch {set commit [exec git -C $::weft::bench::root rev-parse --short=12 HEAD]}
+    set commit [expr {[dict exists $settings commit] ? [dict get $settings commit] : ""}]
     set result [dict create net $name corner $corner variant $variant temp [dict get $settings temp] \
         commit $commit runs $runs figures $figures]
     set channel [open [file join $folder nets.dict] w]
@@ -1111,6 +1047,9 @@ proc ::weft::bench::run {settings} {
 # each at the worse of the net's two edges.
 proc ::weft::bench::axes {library networks cells} {
     variable port_load
+    if {[catch {dict size $networks} size] || $size == 0} {
+        error "no network to hold against the load axes"
+    }
     set items {}
     dict for {net network} $networks {
         set driver [dict get $network driver]
@@ -1129,6 +1068,9 @@ proc ::weft::bench::axes {library networks cells} {
             if {![weft::libread::has $timing timing_type] || [weft::libread::attribute $timing timing_type] ne "three_state_disable"} {
                 lappend related {*}[split [weft::libread::attribute $timing related_pin]]
             }
+        }
+        if {[llength $related] == 0} {
+            error "net $net: $cell $pin has no arc with current tables to hold its load against"
         }
         set models {}
         foreach edge {rise fall} {

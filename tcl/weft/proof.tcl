@@ -473,6 +473,12 @@ proc ::weft::proof::instance {side net nodes} {
         }
         dict set nodes $pin [dict get $weft::measure::power_pins $supply]
     }
+    return [instance_card [dict get $settings instance] $cell $netlist $nodes]
+}
+
+# Instance card x_NAME of a cell, each port on its node or its supply
+proc ::weft::proof::instance_card {name cell netlist nodes} {
+    set ports [weft::measure::subckt_ports $netlist $cell]
     foreach pin [dict keys $nodes] {
         if {$pin ni $ports} {
             error "pin $pin is not a port of $cell in $netlist ($ports)"
@@ -488,7 +494,7 @@ proc ::weft::proof::instance {side net nodes} {
             error "port $port of $cell in $netlist is neither a pin of the net nor a supply"
         }
     }
-    return "x_[dict get $settings instance] [join $cards] $cell"
+    return "x_$name [join $cards] $cell"
 }
 
 # Edge at the load pin, behind the driver of a net or an inverting one

@@ -165,19 +165,27 @@ proc ::weft::sta::results {text {where log}} {
     return [dict create arrival $arrival slew $slew load $load arcs $arcs]
 }
 
-# Blocks of the ccs_dcalc trace of prima in OpenSTA 3.1.0
+# Blocks of the level-2 ccs_dcalc trace in OpenSTA 3.1.0
 #
-# Level 1 prints the driver cell and edge, then a line for each pin of the
-# net's network and the time step. Level 2 adds the gate delay of the driver
-# and the delay of each load. Any other ccs_dcalc line is garbled.
-proc ::weft::sta::trace {text where} {
+# Each block begins with the driver's cell and edge. Under prima it then
+# names each pin of the net's network with its node and the time step, and
+# gives the driver's gate delay and each load's delay after them. Under
+# ccs_ceff it gives the gate delay and driver slew of each iteration, each
+# region's effective capacitance and each load's delay. A block holds cell,
+# edge, pins, loads, the last gate_delay and drvr_slew of ccs_ceff, and
+# complete once prima's time step is read. Any other ccs_dcalc line is
+# garbled.
+proc ::weft::sta::trace {text where {calculator prima}} {
     variable edge_names
+    if {$calculator ni {prima ccs_ceff}} {
+        error "$where: no trace grammar for the calculator $calculator"
+    }
+    set number {-?[0-9]+(?:\.[0-9]+)?(?:e[-+]?[0-9]+)?}
     set blocks {}
     set block {}
-    set number 0
-    set number_pattern {-?[0-9]+(?:\.[0-9]+)?(?:e[-+]?[0-9]+)?}
+    set count 0
     foreach line [split $text \n] {
-        incr number
+        incr count
         if {![regexp {^ccs_dcalc:} $line]} {
             continue
         }
@@ -185,26 +193,41 @@ proc ::weft::sta::trace {text where} {
             if {[dict size $block] > 0} {
                 lappend blocks $block
             }
-            set block [dict create cell $cell edge [dict get $edge_names $symbol] pins {} complete 0]
+            set block [dict create cell $cell edge [dict get $edge_names $symbol] pins {} loads {} \
+                gate_delay {} drvr_slew {} complete [expr {$calculator eq "ccs_ceff"}]]
             continue
         }
         if {[dict size $block] == 0} {
-            error "$where line $number comes before any driver line of the trace: $line"
+            error "$where line $count comes before any driver line of the trace: $line"
         }
-        if {[regexp {^ccs_dcalc: pin (\S+) node ([0-9]+)$} $line -> pin node]} {
-            if {[dict get $block complete]} {
-                error "$where line $number names a pin after the time step: $line"
+        if {$calculator eq "prima"} {
+            if {[regexp {^ccs_dcalc: pin (\S+) node ([0-9]+)$} $line -> pin node]} {
+                if {[dict get $block complete]} {
+                    error "$where line $count names a pin after the time step: $line"
+                }
+                dict lappend block pins $pin
+            } elseif {[regexp "^ccs_dcalc: time step ${number}\$" $line]} {
+                dict set block complete 1
+            } elseif {[regexp "^ccs_dcalc: \\S+ gate delay ${number} slew ${number}\$" $line]
+                      || [regexp "^ccs_dcalc: load (\\S+) \[v^\] delay ${number} slew ${number}\$" $line -> load]} {
+                if {![dict get $block complete]} {
+                    error "$where line $count gives a delay before the time step: $line"
+                }
+                if {[string match "ccs_dcalc: load *" $line]} {
+                    dict lappend block loads $load
+                }
+            } else {
+                error "$where line $count is garbled: $line"
             }
-            dict lappend block pins $pin
-        } elseif {[regexp "^ccs_dcalc: time step ($number_pattern)\$" $line]} {
-            dict set block complete 1
-        } elseif {[regexp "^ccs_dcalc: \\S+ gate delay $number_pattern slew $number_pattern\$" $line]
-                  || [regexp "^ccs_dcalc: load \\S+ \[v^\] delay $number_pattern slew $number_pattern\$" $line]} {
-            if {![dict get $block complete]} {
-                error "$where line $number gives a delay before the time step: $line"
-            }
-        } else {
-            error "$where line $number is garbled: $line"
+            continue
+        }
+        if {[regexp "^ccs_dcalc: gate_delay (${number}) drvr_slew (${number})(?: \\(initial\\))?\$" $line -> delay slew]} {
+            dict set block gate_delay $delay
+            dict set block drvr_slew $slew
+        } elseif {[regexp "^ccs_dcalc: load (\\S+) delay ${number} slew ${number}\$" $line -> pin]} {
+            dict lappend block loads $pin
+        } elseif {![regexp "^ccs_dcalc: (?:iteration \[0-9\]+|ceff ${number})\$" $line]} {
+            error "$where line $count is garbled: $line"
         }
     }
     if {[dict size $block] > 0} {

@@ -202,7 +202,8 @@ ccs_dcalc: weft_inv_2 ^
 ccs_dcalc: gate_delay 0.020 drvr_slew 0.030 (initial)
 ccs_dcalc: gate_delay 0.021 drvr_slew 0.031
 ccs_dcalc: load e2/TE_B delay 0.001 slew 0.032
-ccs_dcalc: weft_inv_1 ^
+}
+set ::bench_test::prima_text {ccs_dcalc: weft_inv_1 ^
 ccs_dcalc: pin u9/Y node 0
 ccs_dcalc: pin u3/A node 1
 ccs_dcalc: time step 0.001
@@ -210,18 +211,21 @@ ccs_dcalc: u9/Y gate delay 0.033 slew 0.043
 ccs_dcalc: load u3/A ^ delay 0.003 slew 0.043
 }
 
-tcltest::test bench-7 {the trace reader keeps each block's cell, edge, pins, loads and last gate delay, and a garbled or early line fails naming its line} -body {
+tcltest::test bench-7 {the trace reader keeps each block's cell, edge, pins, loads and last gate delay under each calculator, and a garbled line, an early line or the other calculator's line fails naming its line} -body {
     puts "bench: trace blocks"
-    set blocks [weft::bench::trace $::bench_test::trace_text net_log]
+    set blocks [weft::sta::trace $::bench_test::trace_text net_log ccs_ceff]
+    set prima [weft::sta::trace $::bench_test::prima_text net_log prima]
     list [llength $blocks] [lmap block $blocks {list [dict get $block cell] [dict get $block edge] [dict get $block loads]}] \
-        [dict get [lindex $blocks 2] gate_delay] [dict get [lindex $blocks 4] pins] \
-        [bench_test::failure {weft::bench::trace "ccs_dcalc: weft_inv_1 ^\nccs_dcalc: load u3/A delay 0.0x1 slew 0.043" "net bus_enable, log"}] \
-        [bench_test::failure {weft::bench::trace "ccs_dcalc: load u3/A delay 0.001 slew 0.043" "net bus_enable, log"}]
-} -result {5 {{weft_inv_2 fall {u1/TE_B u2/TE_B}} {weft_inv_2 fall x/A} {weft_nand2_1 rise {}} {weft_inv_2 rise e2/TE_B} {weft_inv_1 rise u3/A}} 0.106 {u9/Y u3/A} {net bus_enable, log line 2 is garbled: ccs_dcalc: load u3/A delay 0.0x1 slew 0.043} {net bus_enable, log line 1 comes before any driver line of the trace: ccs_dcalc: load u3/A delay 0.001 slew 0.043}}
+        [dict get [lindex $blocks 2] gate_delay] [dict get [lindex $prima 0] pins] [dict get [lindex $prima 0] loads] \
+        [bench_test::failure {weft::sta::trace "ccs_dcalc: weft_inv_1 ^\nccs_dcalc: load u3/A delay 0.0x1 slew 0.043" "net bus_enable, log" ccs_ceff}] \
+        [bench_test::failure {weft::sta::trace "ccs_dcalc: load u3/A delay 0.001 slew 0.043" "net bus_enable, log" ccs_ceff}] \
+        [bench_test::failure {weft::sta::trace $::bench_test::prima_text "net sense_long, log" ccs_ceff}] \
+        [bench_test::failure {weft::sta::trace $::bench_test::trace_text "net bus_enable, log" prima}]
+} -result {4 {{weft_inv_2 fall {u1/TE_B u2/TE_B}} {weft_inv_2 fall x/A} {weft_nand2_1 rise {}} {weft_inv_2 rise e2/TE_B}} 0.106 {u9/Y u3/A} u3/A {net bus_enable, log line 2 is garbled: ccs_dcalc: load u3/A delay 0.0x1 slew 0.043} {net bus_enable, log line 1 comes before any driver line of the trace: ccs_dcalc: load u3/A delay 0.001 slew 0.043} {net sense_long, log line 2 is garbled: ccs_dcalc: pin u9/Y node 0} {net bus_enable, log line 2 is garbled: ccs_dcalc: gate_delay 0.040 drvr_slew 0.060 (initial)}}
 
 tcltest::test bench-8 {the evidence takes a block whose load lines name exactly the net's pins, and fails on another net's pins, a part of them or prima without the driver's pin node, naming the net} -body {
     puts "bench: evidence from load lines"
-    set blocks [weft::bench::trace $::bench_test::trace_text log]
+    set blocks [concat [weft::sta::trace $::bench_test::trace_text log ccs_ceff] [weft::sta::trace $::bench_test::prima_text log prima]]
     set timing {delay 0 slew 0 loads {}}
     list [weft::bench::evidence $blocks ccs_ceff weft_inv_2 fall d/Y {u2/TE_B u1/TE_B} $timing "net bus_enable"] \
         [bench_test::failure {weft::bench::evidence $blocks ccs_ceff weft_inv_2 fall d/Y {y/A} $timing "net bus_enable"}] \
@@ -233,7 +237,7 @@ tcltest::test bench-8 {the evidence takes a block whose load lines name exactly 
 
 tcltest::test bench-9 {a ccs_ceff block with some or no load lines stands for the net where it names no other pin, its gate delay and driver slew are OpenSTA's own within the printed digit and every load takes the driver's slew} -body {
     puts "bench: evidence from values"
-    set blocks [weft::bench::trace $::bench_test::trace_text log]
+    set blocks [weft::sta::trace $::bench_test::trace_text log ccs_ceff]
     set results {}
     foreach {delay slew load} {0.1064 0.0686 0.0686  0.1066 0.069 0.069  0.106 0.0696 0.0696  0.106 0.069 0.0691} {
         set timing [dict create delay $delay slew $slew loads [dict create n/A $load]]
