@@ -23,7 +23,7 @@ LIBS := $(foreach corner,$(CI_CORNERS),build/liberty/$(corner)/weft__$(corner).l
 KIT_LIB := build/liberty/kit/$(KIT_CORNER)/kit__$(KIT_CORNER).lib
 SAMPLES := build/samples/weft__GtKttTtVt.lib build/samples/weft_ccs__GtKttTtVt.lib
 
-.PHONY: all lib libs kit kit-reference samples extract glue nets nets-all spef views corners verilog unit test clean \
+.PHONY: all lib libs kit kit-reference samples extract glue nets nets-all spef views corners verilog unit test clean relib respef \
 	release release-libs release-part mc mc-off report
 
 # Remove a target whose recipe fails, so a half-written Liberty or cache is
@@ -141,6 +141,18 @@ build/spef_rules.mk: char/weft.tcl char/grids.tcl corners/names.tcl bin/weft $(E
 $(KIT_EXTRACTED) &: signoff/kit.toml signoff/kit.limits.toml
 	signoff extract signoff/kit.toml $(KIT_CELLS)
 
+# The CI corners' Liberty written again from their caches as they stand,
+# and the SPEF of the named corners from their extractions, with no rule
+# of the corners read. A planted fault's build patches a writer or the
+# corner names and must remake these files alone, where the rules would
+# hold the names to the locked corners and stop.
+relib:
+	for corner in $(CI_CORNERS); do bin/weft lib $$corner -ccs || exit 1; done
+
+SPEF_CORNERS ?= $(CI_CORNERS)
+respef:
+	for corner in $(SPEF_CORNERS); do bin/weft spef $$corner -detailed && bin/weft spef $$corner -reduced || exit 1; done
+
 # Layout and LEF from each cell's Magic script, on request only, for the
 # same reason as the corners
 views:
@@ -174,7 +186,7 @@ build/kit_rules.mk: char/kit.tcl char/grids.tcl corners/names.tcl bin/weft $(KIT
 	bin/weft rules $(KIT_CORNER) -library char/kit.tcl > $@.part
 	mv $@.part $@
 
-ifeq ($(filter clean unit test views corners glue nets nets-all,$(MAKECMDGOALS)),)
+ifeq ($(filter clean unit test views corners glue nets nets-all relib respef,$(MAKECMDGOALS)),)
 include build/rules.mk build/kit_rules.mk build/spef_rules.mk
 endif
 

@@ -38,7 +38,9 @@ First review
        three allowances (proof-68, 69). The nets bench plays every
        receiver of the five glue nets back at every CI corner
        (``NET.receiver_delay``, ``tests/unit/bench.test`` bench-12 against
-       a hand calculation). The fault: ``plan:faults:receiver_exchanged``.
+       a hand calculation). The ``[[fault]]`` entry ``receiver_exchanged``
+       of ``signoff/weft.toml`` exchanges them in the Liberty writer and
+       fails ``bus_enable_receiver_delay`` at every CI corner.
    * - R2
      - On the kit's ``ebufn_1`` ``TE_B`` the full-swing rise and fall
        charges differ by little more than 1 %, so exchanging them moves
@@ -61,7 +63,10 @@ First review
        at ``GtKttTtVt``, 2.761 and 2.177 fF at ``GtKssThVl``, and 2.799
        and 2.128 fF at ``GtKhlTtVl`` and ``GtKlhTtVl`` (``make libs`` at
        commit f626f64); with ``A`` low the two differ by about 5 % only.
-       The fault: ``plan:faults:receiver_exchanged``.
+       Before the fault entry was added, a patched copy moved
+       ``bus_enable``'s playback delay by +2.03 to +2.11 allowances at the
+       four CI corners (README, "Planted faults"), and the
+       ``receiver_exchanged`` run of the faults check fails it.
    * - R3
      - With eight ``TE_B`` loads no single pin capacitance gives both the
        delay and the load-pin slew. The full-swing value makes the delay
@@ -76,7 +81,8 @@ First review
        ``bus_enable`` at every CI corner (``bus_enable_sta_delay``), and its
        pi run hangs the receiver models at the far node, since the pins'
        threshold capacitance made the pi's driver slew 6.1 % fast there.
-       The stage bound and the path: ``plan:bench:two_stage``,
+       ``NET.stage_delay`` bounds OpenSTA through each ``TE_B`` load to its
+       ``Z`` within 10 % at every CI corner. The path:
        ``plan:path:timed``.
    * - R4
      - Outside a CCS table's axes ``prima`` falls back to NLDM with no
@@ -161,8 +167,10 @@ First review
        measurement cache, so the four CI corners need three.
      - The Makefile rules from ``bin/weft rules`` (``tests/unit/weft.test``),
        the cache keys in ``tests/unit/corners.test``, and the timed run on
-       two cores in ``doc/ci_times.md``. The fault builds:
-       ``plan:faults:rc_exchanged``.
+       two cores in ``doc/ci_times.md``. The three fault builds run
+       ``make respef`` or ``make relib``, which rewrite SPEF or Liberty
+       from the extractions and caches and read no corner rule, and the
+       faults check of ``signoff/weft.toml`` runs them in every CI run.
    * - R9
      - A reduced SPEF net is read with no pin capacitance, so a pi model of
        the wire alone makes ``bus_enable`` 66 % fast.
@@ -182,9 +190,9 @@ First review
      - The Liberty names its supplies ``VDD`` and ``VSS``, with VPWR and VPB
        on ``VDD`` and VGND and VNB on ``VSS``.
      - ``tests/unit/liberty.test`` (the written maps and pg_pins, and
-       OpenSTA reading the file with no warning). Timing a net with
-       ``prima`` on the written file needs the CCS tables:
-       ``plan:ccs:output_current``.
+       OpenSTA reading the file with no warning). The nets bench times
+       every proof net under ``prima`` and ``ccs_ceff`` on the written
+       Liberty at every CI corner.
    * - R11
      - ``write_sdf`` rounds to 1 ps by default.
      - moderate
@@ -208,8 +216,8 @@ First review
      - moderate
      - The release budget counts 60 device corners and the sign-off, and is
        replaced by the measured time of one corner.
-     - The measured time of each CI step in ``doc/ci_times.md``. The
-       release run: ``plan:release:all_corners``.
+     - The measured time of each CI step in ``doc/ci_times.md``, and the
+       release run over the 108 corners in ``doc/release.md``.
 
 Second review
 -------------
@@ -269,7 +277,11 @@ kit's metal resistor model, and the others hold for the plan as it stands.
        a planted fault doubles ``receiver_capacitance2``.
      - ``NET.receiver_slew`` of the nets bench at every CI corner. C2 is
        the charge from the threshold to the slew's upper threshold (U14).
-       The fault: ``plan:faults:receiver2_doubled``.
+       The ``[[fault]]`` entry ``receiver2_doubled`` doubles every
+       ``receiver_capacitance2`` in the Liberty writer and fails
+       ``bus_enable_receiver_slew``: on the clean numbers the patch moved
+       the playback transition by +7.70 to +8.14 allowances at the four CI
+       corners (README, "Planted faults").
    * - R17
      - A reduced SPEF of an enabled ``weft_ebufn_1`` is looked up at the
        external load alone, because OpenSTA adds no pin capacitance to a
@@ -281,8 +293,10 @@ kit's metal resistor model, and the others hold for the plan as it stands.
        measurement cache to C2 of ``bus`` (16.92 fF at ``GtKttTtVt``, 1.31 fF
        of it ``C_Z``, ``make spef`` at commit 8d3b613), ``tests/unit/reduce.test`` reduce-9 and
        reduce-10 hold ``-c_z`` to C2 alone, and ``tests/pi_check.tcl`` runs
-       the pi without it. The bound on the reduced delay:
-       ``plan:bench:bus_reduced_delay``.
+       the pi without it. ``bus.reduced_delay`` of the nets bench bounds
+       ``ccs_ceff`` on the reduced model, loaded by
+       ``sta/read_reduced.tcl``, on both edges at every CI corner
+       (``tests/unit/bench.test`` bench-20 for the session).
    * - R18
      - On a 1.5 ns path the 10 % bound is about 150 ps, which hides a wrong
        buffer stage after ``bus_enable``, and no row bounds OpenSTA's
@@ -290,7 +304,13 @@ kit's metal resistor model, and the others hold for the plan as it stands.
      - serious
      - ``NET_stage_delay`` holds OpenSTA from each driver's input to each
        load cell's output within 10 % of that two-stage delay.
-     - Not built: ``plan:bench:two_stage``.
+     - ``NET.stage_delay`` of the nets bench on every net at every CI
+       corner, from the path through the edges of the case, with each load
+       cell's arc held to the evidence rule; ``tests/unit/bench.test``
+       bench-4 to 4e (worst of unequal stages in both orders, 9.9 % and
+       10.1 %) and bench-17; step ``stage_check``, a second simulation of
+       ``logic_short``'s two stages with a plain capacitor at the NOR2's
+       output (``tests/unit/stage.test``).
    * - R19
      - Refined tables carry 11 to 17 points under 8-point templates, and
        ``yosys-abc`` stops on the assertion
@@ -341,7 +361,13 @@ kit's metal resistor model, and the others hold for the plan as it stands.
        edge, with each ``Z`` set opposite its ``A``. The disabling edge is
        held by the disable replay and is exempt from the evidence rule by
        name.
-     - Not built: ``plan:bench:enable_edge``.
+     - ``bus_enable``'s stage figures are taken on the rising input alone,
+       each ``Z`` started opposite its ``A`` in the reference run, and the
+       bench prints the disabling edge as held by the disable replay (step
+       ``disable``), never as a pass. OpenSTA's stage comes from the path
+       through the falling ``TE_B``, because the pin's own worst rise comes
+       from the disabling arc (``tests/unit/bench.test`` bench-17: 289.90
+       against 314.65 ps on the Liberty sample).
    * - R23
      - Under ``ccs_ceff`` the trace names the cell and edge but no pin
        node, so the evidence rule could never pass the reduced net, and
@@ -353,8 +379,11 @@ kit's metal resistor model, and the others hold for the plan as it stands.
        ``weft::bench::evidence`` requires ``load`` lines naming exactly the
        net's pins (U15 for the pins that ``ccs_ceff`` leaves out);
        ``tests/unit/bench.test`` bench-7 and 8 (the lines, another net's
-       pins, a garbled line). The reduced model's own session:
-       ``plan:bench:bus_reduced_delay``.
+       pins, a garbled line). The reduced model has a session of its own
+       in which only ``bus`` is loaded, and its evidence takes ``load``
+       lines alone (bench-19 fails a block that stands for the net by its
+       values, bench-20 times a reduced net and fails a net the SPEF
+       lacks).
    * - R24
      - Both receiver faults patched the stored measurement, but their
        builds rewrite Liberty from the clean cache, so the patch would never
@@ -363,8 +392,14 @@ kit's metal resistor model, and the others hold for the plan as it stands.
      - Both patches touch the Liberty writer where it emits the receiver
        values, and the budget counts three fault builds that rewrite only
        Liberty or SPEF.
-     - Not built: ``plan:faults:receiver_exchanged``,
-       ``plan:faults:receiver2_doubled``.
+     - ``tests/faults/receiver_exchanged.patch`` and
+       ``receiver2_doubled.patch`` patch ``tcl/weft/liberty.tcl``, their
+       builds run ``make relib``, and the faults check of
+       ``signoff/weft.toml`` fails ``bus_enable_receiver_delay`` and
+       ``bus_enable_receiver_slew`` with them in every CI run. Step
+       ``faults_check`` holds each patch to apply exactly
+       (``tests/unit/faults.test``). The CI time of the three fault runs is
+       in ``doc/ci_times.md``.
    * - R25
      - A CCS sample of ``weft_inv_1`` alone can't be mapped by ABC, and a
        corner library without ``weft_ebufn_1`` can't map the three-state
@@ -453,8 +488,9 @@ Yosys run on the same build (R30 to R34).
      - The eleven port nets are routed to pins on the far edge, extracted,
        written in the SPEF and loaded by 10 fF, which the nets bench's
        reference and OpenSTA share. ``axes_check`` holds their C2 and total
-       inside the driving arcs' axes at every CI corner. The stage and path
-       figures: ``plan:bench:two_stage``, ``plan:path:timed``.
+       inside the driving arcs' axes at every CI corner.
+       ``NET.stage_delay`` times every load cell into its port net with its
+       trace evidence. The path: ``plan:path:timed``.
    * - R31
      - At ``GtKssThVl`` ``sense_long`` delivers 2.454 ns at
        ``sense_repeater/A`` from a 0.1 ns ramp, 1.9 % inside the 2.5 ns
@@ -513,8 +549,9 @@ U10 were found by a random draw of twelve single-line changes to
 ``tcl/weft/*.tcl`` (seed 122301, out of 528 candidates), each applied to a
 copy and run against ``make unit``. U11 was found by the first release
 run over every corner of the specification, U12 when the mismatch
-samples with the switch off were held to the typical cache, and U13 to
-U19 while the nets bench was built on the routed glue block.
+samples with the switch off were held to the typical cache, U13 to
+U19 while the nets bench was built on the routed glue block, and U20 and
+U21 while its stage figures and planted faults were added.
 
 .. list-table::
    :header-rows: 1
@@ -717,8 +754,8 @@ U19 while the nets bench was built on the routed glue block.
      - ``tests/unit/measure.test`` measure-2b (a cell of 2 fF to 80 % and
        6 fF above gives C2 of 2 fF and 2.8 fF over the full swing);
        ``NET.receiver_slew`` of the nets bench; ``tests/unit/ccs.test``
-       ccs-19, a listed miss, since a doubled C2 now passes step ``ccs``
-       and waits for ``plan:faults:receiver2_doubled``.
+       ccs-19, a listed miss, since a doubled C2 now passes step ``ccs``;
+       the ``receiver2_doubled`` fault of the nets bench holds it.
    * - U15
      - ``ccs_ceff`` prints no ``load`` line for a pin whose Elmore delay
        lies below a thousandth of the driver's slew, and takes the driver's
@@ -782,3 +819,33 @@ U19 while the nets bench was built on the routed glue block.
        length; a larger one still fails.
      - ``tests/unit/net.test`` net-21b (1.5 µm on 1500 µm is taken, 1.51
        µm fails).
+   * - U20
+     - OpenSTA keeps one arrival for each pin and edge, the worst over its
+       incoming arcs. A three-state ``Z`` rises on the enabling arc from a
+       falling ``TE_B`` and on the disabling arc from a rising one, so the
+       worst rise of ``port_driver_1/Z`` at ``GtKttTtVt`` is 2.954 ns, from
+       the disabling arc, where the path through the enabling edge reaches
+       it at 2.378 ns (the bench on ``bus_enable`` at this change). A stage
+       figure read from pin arrivals would compare the wrong arc.
+     - serious
+     - ``sta/bench_net.tcl`` reads each stage from the path through the
+       driver's input, the load pin and the load cell's output on the edges
+       of the case (``find_timing_paths -unconstrained`` with
+       ``-rise_through`` and ``-fall_through``), and fails where the path's
+       points take another edge.
+     - ``tests/unit/bench.test`` bench-17 (on the Liberty sample, ``Z``
+       rises at 289.90 ps through the falling ``TE_B`` and at worst at
+       314.65 ps), and ``NET.stage_delay`` of ``bus_enable`` at every CI
+       corner.
+   * - U21
+     - A sign-off patch that no longer applies to the tree it was written
+       for would reach the sign-off's faults check, whose treatment of it
+       is the command's own and is not tested by the project.
+     - moderate
+     - Step ``faults_check`` holds every ``[[fault]]`` patch of
+       ``signoff/weft.toml`` to apply exactly, with no offset and no fuzz,
+       in a dry run, and to say in its first lines that it is a deliberate
+       test bug.
+     - ``tests/unit/faults.test`` faults-1 to 14 (a good patch leaves the
+       tree unchanged; a stale, shifted, already applied, unmarked, missing
+       or empty patch fails, and a patch of a missing file fails).

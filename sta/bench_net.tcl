@@ -13,6 +13,11 @@ set driver_output [weft_setting DRIVER_OUTPUT]
 set watched [weft_setting WATCH]
 set loads [weft_setting LOADS]
 set cases [weft_setting CASES]
+set stages [expr {[info exists ::env(WEFT_STAGES)] ? $::env(WEFT_STAGES) : ""}]
+set stage_watched [expr {[info exists ::env(WEFT_STAGE_WATCH)] ? $::env(WEFT_STAGE_WATCH) : ""}]
+if {[llength $stages] % 6} {
+    error "WEFT_STAGES holds [llength $stages] words, not six for each stage"
+}
 
 # Read the design and its detailed parasitics
 foreach liberty $liberties {
@@ -44,28 +49,57 @@ sta::set_debug ccs_dcalc 0
 set scene [lindex [sta::scenes] 0]
 
 # Print the driver's arcs with their input slew and load
-set from_pin [get_pins $driver_input]
-set to_pin [get_pins $driver_output]
-set lines {}
-set inputs [arc_inputs $from_pin $to_pin]
-set instance [$to_pin instance]
-set cell [[$instance liberty_cell] name]
-foreach edge [get_timing_edges -from $from_pin -to $to_pin] {
-    foreach arc [$edge timing_arcs] {
-        set key "[[$arc from] name] [$arc from_edge_name] [[$arc to] name] [$arc to_edge_name]"
-        if {![dict exists $inputs $key]} {
-            error "no slew and load for $cell $key at $driver_output"
+set lines [weft_arc_lines [get_pins $driver_input] [get_pins $driver_output] $driver_output]
+
+# Print each load cell's arc and the arrivals along the two stages. The
+# path is found through the edge at each pin, because an output may be
+# reached by more than one arc for an edge: a three-state Z rises on the
+# enabling arc from a falling TE_B and on the disabling arc from a rising one.
+set symbols {rise ^ fall v}
+foreach {input input_edge load load_edge output output_edge} $stages {
+    set load_pin [get_pins $load]
+    set output_pin [get_pins $output]
+    lappend lines {*}[weft_arc_lines $load_pin $output_pin $output]
+    set ends [find_timing_paths -unconstrained -path_delay max -${input_edge}_through [get_pins $input] \
+        -${load_edge}_through $load_pin -${output_edge}_through $output_pin]
+    if {[llength $ends] == 0} {
+        error "no path through $input $input_edge, $load $load_edge and $output $output_edge"
+    }
+    set times [dict create]
+    foreach point [get_property [lindex $ends 0] points] {
+        set name [get_full_name [$point pin]]
+        foreach {pin edge} [list $input $input_edge $load $load_edge $output $output_edge] {
+            if {$name eq $pin} {
+                if {[$point edge] ne [dict get $symbols $edge]} {
+                    error "the path through $pin takes its [$point edge] edge, not $edge"
+                }
+                dict set times $pin [expr {[$point arrival] * 1e9}]
+            }
         }
-        lappend lines [format "weft: arc %s %s %s %s %s %s %s %s" $driver_output $cell \
-            [[$arc from] name] [[$arc to] name] [$arc from_edge_name] [$arc to_edge_name] {*}[dict get $inputs $key]]
+    }
+    foreach pin [list $input $load $output] {
+        if {![dict exists $times $pin]} {
+            error "the path through $input, $load and $output names no point $pin"
+        }
+    }
+    lappend lines [format "weft: stage %s %s %s %s %.7g %s %s %.7g %.7g" $output $output_edge $input $input_edge \
+        [dict get $times $input] $load $load_edge [dict get $times $load] [dict get $times $output]]
+}
+
+# Print the arrival and slew of the driver's pins, each watched pin, each
+# load cell's output and the pins its net drives
+set pins [concat [list $driver_input $driver_output] $watched]
+foreach {input input_edge load load_edge output output_edge} $stages {
+    if {$output ni $pins} {
+        lappend pins $output
     }
 }
-set net [$to_pin net]
-lappend lines [format "weft: load %s %s %.7g" $driver_output [get_full_name $net] [expr {[$net capacitance $scene max] * 1e12}]]
-
-# Print the arrival and slew of the driver's pins and each watched pin
-set pins [concat [list $driver_input $driver_output] $watched]
-lappend lines {*}[weft_arrival_lines [lmap pin $pins {get_pins $pin}] $pins]
+foreach pin $stage_watched {
+    if {$pin ni $pins} {
+        lappend pins $pin
+    }
+}
+lappend lines {*}[weft_arrival_lines [lmap pin $pins {weft_pin $pin}] $pins]
 foreach line $lines {
     puts $line
 }

@@ -69,3 +69,29 @@ proc arc_inputs {from_pin to_pin} {
     }
     return $inputs
 }
+
+# Lines of each arc of a cell from one input pin to its output, with the
+# arc's input slew and load
+proc weft_arc_lines {from_pin to_pin name} {
+    set lines {}
+    set inputs [arc_inputs $from_pin $to_pin]
+    set cell [[[$to_pin instance] liberty_cell] name]
+    foreach edge [get_timing_edges -from $from_pin -to $to_pin] {
+        foreach arc [$edge timing_arcs] {
+            set key "[[$arc from] name] [$arc from_edge_name] [[$arc to] name] [$arc to_edge_name]"
+            if {![dict exists $inputs $key]} {
+                error "no slew and load for $cell $key at $name"
+            }
+            lappend lines [format "weft: arc %s %s %s %s %s %s %s %s" $name $cell \
+                [[$arc from] name] [[$arc to] name] [$arc from_edge_name] [$arc to_edge_name] {*}[dict get $inputs $key]]
+        }
+    }
+    set net [$to_pin net]
+    lappend lines [format "weft: load %s %s %.7g" $name [get_full_name $net] [expr {[$net capacitance $::scene max] * 1e12}]]
+    return $lines
+}
+
+# A pin of an instance, or the pin of a port, by name
+proc weft_pin {name} {
+    return [sta::get_port_pin_error pin $name]
+}

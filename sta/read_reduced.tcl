@@ -178,8 +178,13 @@ set top [weft_setting TOP]
 set spef [weft_setting SPEF]
 set loader [weft_setting LOADER own]
 set input [expr {[info exists ::env(WEFT_INPUT)] ? $::env(WEFT_INPUT) : ""}]
+set driver_input [expr {[info exists ::env(WEFT_DRIVER_INPUT)] ? $::env(WEFT_DRIVER_INPUT) : ""}]
+set only [expr {[info exists ::env(WEFT_NETS)] ? $::env(WEFT_NETS) : ""}]
 if {$loader ni {own read_spef}} {
     error "WEFT_LOADER is $loader, not own or read_spef"
+}
+if {$input ne "" && $driver_input ne ""} {
+    error "WEFT_INPUT and WEFT_DRIVER_INPUT are both set"
 }
 
 # Read the design and the reduced nets
@@ -189,7 +194,17 @@ foreach liberty $liberties {
 read_verilog $verilog
 link_design $top
 set nets [read_reduced $spef]
-puts "weft: read [llength $nets] reduced nets from $spef"
+set lines [list "weft: read [llength $nets] reduced nets from $spef"]
+
+# Keep the named nets alone, where some are named
+if {$only ne ""} {
+    foreach name $only {
+        if {[lsearch -exact [lmap net $nets {dict get $net net}] $name] < 0} {
+            error "net $name is not in $spef"
+        }
+    }
+    set nets [lmap net $nets {expr {[dict get $net net] in $only ? $net : [continue]}}]
+}
 
 # Load each net's pi and Elmore delays on both edges
 # read_spef stores an *R_NET pi under the rising output only, so a falling
@@ -227,7 +242,6 @@ foreach net $nets {
 # OpenSTA gives a reduced net's wire capacitance as the pi less the edge's
 # pin capacitance, and no less than zero, so unequal rise and fall pin
 # capacitances make a range of their own. Only a range past that one fails.
-set lines {}
 foreach net $nets {
     set name [dict get $net net]
     set total [expr {[dict get $net c2] + [dict get $net c1]}]
@@ -294,6 +308,31 @@ if {$input ne ""} {
         }
         lappend lines {*}$found
     }
+}
+# Time from a driver's input pin where one is given, as the nets bench
+# times a net on its detailed SPEF, with the delay calculator traced
+if {$driver_input ne ""} {
+    set calculator [weft_setting CALCULATOR]
+    set driver_output [weft_setting DRIVER_OUTPUT]
+    set watched [weft_setting WATCH]
+    foreach {port load} [weft_setting LOADS] {
+        set_load [expr {$load * 1e-12 / $capacitance}] [get_ports $port]
+    }
+    foreach {name level} [expr {[info exists ::env(WEFT_CASES)] ? $::env(WEFT_CASES) : ""}] {
+        set objects [get_ports -quiet $name]
+        if {$objects eq ""} {
+            set objects [get_pins $name]
+        }
+        set_case_analysis $level $objects
+    }
+    set_assigned_transition [expr {[weft_setting SLEW] * 1e-9 / $time}] [get_pins $driver_input]
+    set_delay_calculator $calculator
+    sta::set_debug ccs_dcalc 2
+    sta::find_timing_cmd 1
+    sta::set_debug ccs_dcalc 0
+    lappend lines {*}[weft_arc_lines [get_pins $driver_input] [get_pins $driver_output] $driver_output]
+    set pins [concat [list $driver_input $driver_output] $watched]
+    lappend lines {*}[weft_arrival_lines [lmap pin $pins {weft_pin $pin}] $pins]
 }
 foreach line $lines {
     puts $line

@@ -31,6 +31,7 @@ summary() {
 
 step tools tests/tools.sh || { summary; exit 1; }
 step unit make unit
+step faults_check tclsh tests/faults_check.tcl signoff/weft.toml
 step extract make -j"$jobs" extract || { summary; exit 1; }
 step glue make glue
 step nets make -j"$jobs" nets
@@ -51,6 +52,7 @@ step ladder tclsh tests/ladder.tcl
 step verilog bin/weft check-verilog GtKttTtVt
 step abc tclsh tests/abc_read.tcl build/liberty/*/*.lib build/liberty/kit/*/*.lib build/samples/*.lib
 step signoff-weft signoff run signoff/weft.toml
+step stage_check tclsh tests/stage_check.tcl GtKttTtVt logic_short
 step signoff-weft_models signoff run signoff/weft_models.toml
 step report make report
 step signoff-kit signoff run signoff/kit.toml

@@ -6,13 +6,13 @@ namespace eval ::weft::bench {
     # Proof nets: the driver, its timed input and the input edges taken.
     # bus_enable is taken on the rising input alone, whose falling TE_B
     # enables the buffers; the disabling edge leaves every Z floating and
-    # is held by the disable replay.
+    # is held by the disable replay. bus is timed again on its reduced model.
     variable cases {
-        sense_long  {driver sense_driver input A edges {rise fall}}
-        sense_tree  {driver sense_repeater input A edges {rise fall}}
-        bus_enable  {driver enable_driver input A edges rise}
-        bus         {driver bus_driver input A edges {rise fall}}
-        logic_short {driver logic_nand input A edges {rise fall}}
+        sense_long  {driver sense_driver input A edges {rise fall} reduced 0}
+        sense_tree  {driver sense_repeater input A edges {rise fall} reduced 0}
+        bus_enable  {driver enable_driver input A edges rise reduced 0}
+        bus         {driver bus_driver input A edges {rise fall} reduced 1}
+        logic_short {driver logic_nand input A edges {rise fall} reduced 0}
     }
 
     # Levels of the block's inputs that no case times, and of inner pins
@@ -37,6 +37,8 @@ namespace eval ::weft::bench {
         receiver_delay {0.05 2e-12}
         receiver_slew  {0.05 2e-12}
         pi_delay       {0.05 2e-12}
+        stage_delay    {0.10 2e-12}
+        reduced_delay  {0.05 2e-12}
     }
 
     # Transient settings. The time step is held to 0.2 ps, because at 1 ps
@@ -55,7 +57,21 @@ namespace eval ::weft::bench {
         {high low} hrlc
         {low high} lrhc
     }
-    variable figure_names {sta_delay prima_delay receiver_delay receiver_slew pi_delay}
+    variable figure_names {sta_delay prima_delay receiver_delay receiver_slew pi_delay stage_delay}
+}
+
+# Figures of a proof net: the common ones, and the reduced delay where the
+# net is timed on its reduced model
+proc ::weft::bench::net_figures {name} {
+    variable cases
+    variable figure_names
+    if {![dict exists $cases $name]} {
+        error "net $name is not a proof net ([join [dict keys $cases] {, }])"
+    }
+    if {[dict get $cases $name reduced]} {
+        return [concat $figure_names reduced_delay]
+    }
+    return $figure_names
 }
 
 # Cells, pins and nets of a flat structural netlist with named connections
@@ -368,6 +384,15 @@ proc ::weft::bench::net_case {settings} {
             set prefix n[incr count]
             set out_names [node_names $prefix $out_network]
             dict set load_nodes $out [dict get $out_names [dict get $out_network driver node]]
+            dict set load output_node [dict get $load_nodes $out]
+            dict set load output_net $out_net
+            set driven {}
+            foreach pin [dict get $out_network loads] {
+                if {[dict get $pin direction] ne "output"} {
+                    lappend driven [dict get $pin instance]/[dict get $pin pin]
+                }
+            }
+            dict set load output_loads [concat $driven [dict get $out_network ports]]
 
             # Pins on the load's output net as their Liberty capacitance for
             # the edge they see, and the port load at each port
@@ -409,6 +434,11 @@ proc ::weft::bench::net_case {settings} {
 # Load pins that receive the edge: the inputs, not the parked outputs
 proc ::weft::bench::timed_loads {case} {
     return [lmap load [dict get $case loads] {expr {[dict get $load direction] eq "output" ? [continue] : $load}}]
+}
+
+# Load pins whose cell passes the edge on to its output: the second stages
+proc ::weft::bench::stage_loads {case} {
+    return [lmap load [timed_loads $case] {expr {[dict exists $load output_edge] && [dict get $load output_edge] ne "" ? $load : [continue]}}]
 }
 
 # Measure cards of a node's 50, 20 and 80 % crossings and its final level
@@ -529,6 +559,14 @@ proc ::weft::bench::deck {case run settings values stop} {
         }
     }
 
+    # Measure each load cell's output in the reference
+    if {$run eq "reference"} {
+        set count 0
+        foreach load [stage_loads $case] {
+            lappend measures {*}[crossing_cards s[incr count] [dict get $load output_node] [dict get $load output_edge] $vdd $stop]
+        }
+    }
+
     set lines [list "* weft nets bench: [dict get $case name] at [dict get $settings corner], $run run, [dict get {rise rising fall falling} $edge] input" \
         ".include [file normalize [dict get $settings header]]" \
         [format ".param t0=%.10g slew=%.10g" $t0 $slew] $weft::measure::options {*}$includes "" \
@@ -539,10 +577,13 @@ proc ::weft::bench::deck {case run settings values stop} {
     return [join $lines \n]
 }
 
-# One run, stretched fourfold until the driver pin and every load pin settle
+# One run, stretched fourfold until the driver pin, every load pin and each
+# load cell's output settle
 #
-# Returns delays and 20 to 80 % transitions in s: drv {delay T transition T}
-# and, but for pi, loads {INSTANCE/PIN {delay T transition T} ...}.
+# Returns delays and 20 to 80 % transitions in s: drv {delay T transition T},
+# but for pi loads {INSTANCE/PIN {delay T transition T} ...}, and for the
+# reference stages {INSTANCE/OUTPUT {delay T transition T} ...} at each load
+# cell's output, delays from the input.
 proc ::weft::bench::simulate {case run settings folder {values {}}} {
     variable t0
     variable slew
@@ -552,12 +593,21 @@ proc ::weft::bench::simulate {case run settings folder {values {}}} {
     set vdd [dict get $settings vdd]
     set edge [dict get $case edge]
     set where "net [dict get $case name] at [dict get $settings corner], [dict get {rise rising fall falling} $edge] input, $run run"
-    set final [expr {[dict get $case pin_edge] eq "rise" ? $vdd : 0.0}]
+    set pin_final [expr {[dict get $case pin_edge] eq "rise" ? $vdd : 0.0}]
     set names [list drv]
+    set finals [dict create drv $pin_final]
     if {$run ne "pi"} {
         set count 0
         foreach load [timed_loads $case] {
             lappend names l[incr count]
+            dict set finals l$count $pin_final
+        }
+    }
+    if {$run eq "reference"} {
+        set count 0
+        foreach load [stage_loads $case] {
+            lappend names s[incr count]
+            dict set finals s$count [expr {[dict get $load output_edge] eq "rise" ? $vdd : 0.0}]
         }
     }
     try {
@@ -576,7 +626,7 @@ proc ::weft::bench::simulate {case run settings folder {values {}}} {
             set measured [weft::proof::measures $lines]
             set settled 1
             foreach name $names {
-                if {![dict exists $measured end_$name] || abs([dict get $measured end_$name] - $final) > $settle_share * $vdd} {
+                if {![dict exists $measured end_$name] || abs([dict get $measured end_$name] - [dict get $finals $name]) > $settle_share * $vdd} {
                     set settled 0
                 }
             }
@@ -602,14 +652,24 @@ proc ::weft::bench::simulate {case run settings folder {values {}}} {
     set t_in [dict get $measured t_in]
     set result [dict create]
     set loads [timed_loads $case]
+    set stages [stage_loads $case]
     foreach name $names {
         set timing [dict create delay [expr {[dict get $measured t_$name] - $t_in}] \
             transition [expr {abs([dict get $measured t_${name}_high] - [dict get $measured t_${name}_low])}]]
         if {$name eq "drv"} {
             dict set result drv $timing
-        } else {
-            set load [lindex $loads [expr {[string range $name 1 end] - 1}]]
-            dict set result loads [dict get $load instance]/[dict get $load pin] $timing
+            continue
+        }
+        set index [expr {[string range $name 1 end] - 1}]
+        switch -- [string index $name 0] {
+            l {
+                set load [lindex $loads $index]
+                dict set result loads [dict get $load instance]/[dict get $load pin] $timing
+            }
+            s {
+                set load [lindex $stages $index]
+                dict set result stages [dict get $load instance]/[dict get $load output] $timing
+            }
         }
     }
     return $result
@@ -664,26 +724,35 @@ proc ::weft::bench::pi_model {case library instances receivers} {
 
 # Figures of a net from its runs
 #
-# Runs hold, for each input edge, reference, playback, pi, and the OpenSTA
-# delays of ccs_ceff and prima (INSTANCE/PIN -> s). Returns each figure's
-# items and worst.
-proc ::weft::bench::figures {runs} {
+# Runs hold, for each input edge, reference, playback, pi, the OpenSTA
+# delays of ccs_ceff and prima (INSTANCE/PIN -> s), the two-stage delays of
+# ccs_ceff as ccs_ceff_stage (INSTANCE/OUTPUT -> s) and, where the net is
+# timed on its reduced model, those delays as reduced. Names are the
+# figures to give. Returns each figure's items and worst.
+proc ::weft::bench::figures {runs {names ""}} {
     variable figure_names
+    if {$names eq ""} {
+        set names $figure_names
+    }
     set items [dict create]
-    foreach figure $figure_names {
+    foreach figure $names {
         dict set items $figure {}
+    }
+    set sources {
+        sta_delay ccs_ceff delay
+        prima_delay prima delay
+        receiver_delay playback delay
+        receiver_slew playback transition
+        reduced_delay reduced delay
     }
     dict for {edge run} $runs {
         set reference [dict get $run reference]
         dict for {pin timing} [dict get $reference loads] {
-            set delay [dict get $timing delay]
-            foreach {figure source quantity} {
-                sta_delay ccs_ceff delay
-                prima_delay prima delay
-                receiver_delay playback delay
-                receiver_slew playback transition
-            } {
-                if {$source in {ccs_ceff prima}} {
+            foreach {figure source quantity} $sources {
+                if {$figure ni $names} {
+                    continue
+                }
+                if {$source in {ccs_ceff prima reduced}} {
                     if {![dict exists $run $source $pin]} {
                         error "$edge input: OpenSTA $source gives no delay to $pin"
                     }
@@ -699,11 +768,29 @@ proc ::weft::bench::figures {runs} {
                     reference $base value $value share [share $value $base $figure]]
             }
         }
-        foreach quantity {delay transition} {
-            set base [dict get $reference drv $quantity]
-            set value [dict get $run pi drv $quantity]
-            dict lappend items pi_delay [dict create edge $edge pin driver quantity $quantity \
-                reference $base value $value share [share $value $base pi_delay]]
+        if {"pi_delay" in $names} {
+            foreach quantity {delay transition} {
+                set base [dict get $reference drv $quantity]
+                set value [dict get $run pi drv $quantity]
+                dict lappend items pi_delay [dict create edge $edge pin driver quantity $quantity \
+                    reference $base value $value share [share $value $base pi_delay]]
+            }
+        }
+
+        # Two stages, from the driver's input to each load cell's output
+        if {"stage_delay" in $names} {
+            if {![dict exists $reference stages]} {
+                error "$edge input: the reference run gives no load cell's output"
+            }
+            dict for {pin timing} [dict get $reference stages] {
+                if {![dict exists $run ccs_ceff_stage $pin]} {
+                    error "$edge input: OpenSTA ccs_ceff gives no delay through two stages to $pin"
+                }
+                set value [dict get $run ccs_ceff_stage $pin]
+                set base [dict get $timing delay]
+                dict lappend items stage_delay [dict create edge $edge pin $pin quantity delay \
+                    reference $base value $value share [share $value $base stage_delay]]
+            }
         }
     }
     set result [dict create]
@@ -731,9 +818,10 @@ proc ::weft::bench::item_line {name figure item} {
 # name only some of the net's pins, or none, stands for the net only where
 # it names no other pin, its final gate delay and driver slew are
 # OpenSTA's own for this driver, and every pin it leaves out has the
-# driver's slew. Timing is {delay NS slew NS loads {PIN NS ...}} from the
-# run's arrivals. Returns how the block was found: loads or values.
-proc ::weft::bench::evidence {blocks calculator cell edge driver loads timing where} {
+# driver's slew. A strict check takes load lines alone. Timing is
+# {delay NS slew NS loads {PIN NS ...}} from the run's arrivals. Returns
+# how the block was found: loads or values.
+proc ::weft::bench::evidence {blocks calculator cell edge driver loads timing where {strict 0}} {
     set wanted [lsort -unique $loads]
     foreach block $blocks {
         if {[dict get $block cell] ne $cell || [dict get $block edge] ne $edge} {
@@ -746,7 +834,7 @@ proc ::weft::bench::evidence {blocks calculator cell edge driver loads timing wh
             return loads
         }
     }
-    if {$calculator eq "ccs_ceff"} {
+    if {$calculator eq "ccs_ceff" && !$strict} {
         foreach block $blocks {
             if {[dict get $block cell] ne $cell || [dict get $block edge] ne $edge || [dict get $block gate_delay] eq ""} {
                 continue
@@ -778,28 +866,59 @@ proc ::weft::bench::evidence {blocks calculator cell edge driver loads timing wh
         [join $wanted {, }][expr {$calculator eq "prima" ? " and the pin node of $driver" : ""}], so $calculator did not time $driver on CCS"
 }
 
-# OpenSTA run of a net under one calculator
-#
-# The cases are the net's, one for each input edge. Returns arrivals,
-# slews, loads and arcs of weft::sta::results and the trace's blocks, after
-# the checks of evidence and axes.
-proc ::weft::bench::sta_run {cases settings calculator} {
-    variable root
+# Check that an arc's input slew and load, as the OpenSTA log prints them
+# for its driver pin, lie inside the axes of its output current tables
+proc ::weft::bench::arc_axes {text log library cell pin related output edge {input_edge ""}} {
+    set axes [weft::sta::ccs_axes [list $library] $cell $related $output $edge]
+    set arc "$cell $related->$output $edge at $pin"
+    set found 0
+    foreach line [split $text \n] {
+        if {[regexp {^weft: arc (\S+) \S+ (\S+) \S+ (rise|fall) (rise|fall) (\S+) (\S+)$} $line \
+                -> at from from_edge to_edge input_slew load]
+                && $at eq $pin && $from eq $related && $to_edge eq $edge && ($input_edge eq "" || $from_edge eq $input_edge)} {
+            weft::sta::within $input_slew [dict get $axes slew] "$from_edge input slew" $arc ns
+            weft::sta::within $load [dict get $axes load] load $arc pF
+            incr found
+        }
+    }
+    if {$found == 0} {
+        error "$log gives no slew and load of $arc"
+    }
+    return $found
+}
+
+# Run an OpenSTA script with settings in its environment, and read its log
+proc ::weft::bench::sta_script {script log settings} {
+    global env
+    set saved [array get env WEFT_*]
+    array unset env WEFT_*
+    array set env $settings
+    try {
+        set code [catch {exec sta -no_init -no_splash -exit $script >& $log} message]
+    } finally {
+        array unset env WEFT_*
+        array set env $saved
+    }
+    if {$code} {
+        error "OpenSTA failed, see $log: [lindex [split $message \n] end]"
+    }
+    set text [weft::proof::slurp $log "OpenSTA log"]
+    set problems [weft::sta::problems $text]
+    if {[llength $problems] > 0} {
+        error "OpenSTA reported [llength $problems] problems in $log, the first: [lindex $problems 0]"
+    }
+    return $text
+}
+
+# Settings of OpenSTA that every run of a net shares: the port loads, the
+# held pins, the driver's pins and the timed loads
+proc ::weft::bench::sta_settings {case settings calculator} {
     variable slew
     variable levels
     variable held
     variable port_load
-    set case [lindex $cases 0]
     set name [dict get $case name]
-    set folder [dict get $settings folder]
-    set log [file join $folder sta_$calculator.log]
-    set where "net $name at [dict get $settings corner], OpenSTA $calculator"
-    if {[auto_execok sta] eq ""} {
-        error "$where: sta is not on PATH"
-    }
     set driver [dict get $case driver]
-    set driver_input [dict get $driver instance]/[dict get $driver input]
-    set driver_output [dict get $driver instance]/[dict get $driver output]
     set constants {}
     dict for {port level} $levels {
         if {$port ne [dict get $case input_net]} {
@@ -816,77 +935,161 @@ proc ::weft::bench::sta_run {cases settings calculator} {
         }
     }
     set watched [lmap load [timed_loads $case] {expr {"[dict get $load instance]/[dict get $load pin]"}}]
+    return [list WEFT_LIBERTY [file normalize [dict get $settings liberty]] \
+        WEFT_VERILOG [file normalize [dict get $settings verilog]] WEFT_TOP glue WEFT_CALCULATOR $calculator \
+        WEFT_SLEW [format %.6g [expr {$slew * 1e9}]] WEFT_DRIVER_INPUT [dict get $driver instance]/[dict get $driver input] \
+        WEFT_DRIVER_OUTPUT [dict get $driver instance]/[dict get $driver output] WEFT_WATCH $watched \
+        WEFT_LOADS $loads WEFT_CASES $constants]
+}
 
-    global env
-    set saved [array get env WEFT_*]
-    array unset env WEFT_*
-    array set env [list WEFT_LIBERTY [file normalize [dict get $settings liberty]] \
-        WEFT_VERILOG [file normalize [dict get $settings verilog]] WEFT_TOP glue \
-        WEFT_SPEF [file normalize [dict get $settings spef]] WEFT_CALCULATOR $calculator \
-        WEFT_SLEW [format %.6g [expr {$slew * 1e9}]] WEFT_DRIVER_INPUT $driver_input \
-        WEFT_DRIVER_OUTPUT $driver_output WEFT_WATCH $watched WEFT_LOADS $loads WEFT_CASES $constants]
-    try {
-        set code [catch {exec sta -no_init -no_splash -exit [file join $root sta bench_net.tcl] >& $log} message]
-    } finally {
-        array unset env WEFT_*
-        array set env $saved
+# Check a driver's arc on one edge: CCS in the trace, and its input slew
+# and load inside the axes of its output current tables. Returns how the
+# trace was found, as evidence does.
+proc ::weft::bench::driver_check {case result blocks text log library calculator where {strict 0}} {
+    set driver [dict get $case driver]
+    set driver_input [dict get $driver instance]/[dict get $driver input]
+    set driver_output [dict get $driver instance]/[dict get $driver output]
+    set pin_edge [dict get $case pin_edge]
+    set watched [lmap load [timed_loads $case] {expr {"[dict get $load instance]/[dict get $load pin]"}}]
+    set timing [dict create delay [expr {[dict get $result arrival $driver_output $pin_edge] \
+        - [dict get $result arrival $driver_input [dict get $case edge]]}] slew [dict get $result slew $driver_output $pin_edge] \
+        loads [dict map {pin entry} [dict filter [dict get $result slew] key {*}$watched] {dict get $entry $pin_edge}]]
+    set found [evidence $blocks $calculator [dict get $driver cell] $pin_edge $driver_output $watched $timing $where $strict]
+    arc_axes $text $log $library [dict get $driver cell] $driver_output [dict get $driver input] [dict get $driver output] $pin_edge
+    return $found
+}
+
+# OpenSTA run of a net under one calculator
+#
+# The cases are the net's, one for each input edge. Returns arrivals,
+# slews, loads and arcs of weft::sta::results and the trace's blocks, after
+# the checks of evidence and axes. Under ccs_ceff it also times the two
+# stages from the driver's input to each load cell's output, each found
+# through the edges of the case, and holds each load cell's arc to the
+# same evidence and axes as the driver's.
+proc ::weft::bench::sta_run {cases settings calculator} {
+    variable root
+    set case [lindex $cases 0]
+    set name [dict get $case name]
+    set folder [dict get $settings folder]
+    set log [file join $folder sta_$calculator.log]
+    set where "net $name at [dict get $settings corner], OpenSTA $calculator"
+    if {[auto_execok sta] eq ""} {
+        error "$where: sta is not on PATH"
     }
+    set driver [dict get $case driver]
+    set driver_input [dict get $driver instance]/[dict get $driver input]
+    set environment [sta_settings $case $settings $calculator]
+    lappend environment WEFT_SPEF [file normalize [dict get $settings spef]]
+
+    # Stages of each input edge, and the pins that each load cell drives
+    set stages {}
+    set stage_watched {}
+    if {$calculator eq "ccs_ceff"} {
+        foreach edge_case $cases {
+            foreach load [stage_loads $edge_case] {
+                lappend stages $driver_input [dict get $edge_case edge] [dict get $load instance]/[dict get $load pin] \
+                    [dict get $edge_case pin_edge] [dict get $load instance]/[dict get $load output] [dict get $load output_edge]
+                foreach pin [dict get $load output_loads] {
+                    if {$pin ni $stage_watched} {
+                        lappend stage_watched $pin
+                    }
+                }
+            }
+        }
+        lappend environment WEFT_STAGES $stages WEFT_STAGE_WATCH $stage_watched
+    }
+
     try {
-        if {$code} {
-            error "OpenSTA failed, see $log: [lindex [split $message \n] end]"
-        }
-        set text [weft::proof::slurp $log "OpenSTA log"]
-        set problems [weft::sta::problems $text]
-        if {[llength $problems] > 0} {
-            error "OpenSTA reported [llength $problems] problems in $log, the first: [lindex $problems 0]"
-        }
+        set text [sta_script [file join $root sta bench_net.tcl] $log $environment]
         set result [weft::sta::results $text $log]
         set blocks [weft::sta::trace $text $log $calculator]
         set library [dict get $settings library]
-        foreach case $cases {
-            set pin_edge [dict get $case pin_edge]
-
-            # CCS on the edge, with the driver's input slew and load inside
-            # the axes of its output current tables
-            set input_edge [dict get $case edge]
-            set timing [dict create delay [expr {[dict get $result arrival $driver_output $pin_edge] \
-                - [dict get $result arrival $driver_input $input_edge]}] slew [dict get $result slew $driver_output $pin_edge] \
-                loads [dict map {pin entry} [dict filter [dict get $result slew] key {*}$watched] {dict get $entry $pin_edge}]]
-            dict set result evidence $pin_edge [evidence $blocks $calculator [dict get $driver cell] $pin_edge \
-                $driver_output $watched $timing $where]
-            set axes [weft::sta::ccs_axes [list $library] [dict get $driver cell] [dict get $driver input] \
-                [dict get $driver output] $pin_edge]
-            set arc "[dict get $driver cell] [dict get $driver input]->[dict get $driver output] $pin_edge"
-            set found 0
-            foreach line [split $text \n] {
-                if {[regexp {^weft: arc \S+ \S+ (\S+) \S+ (rise|fall) (rise|fall) (\S+) (\S+)$} $line \
-                        -> related input_edge output_edge input_slew load]
-                        && $related eq [dict get $driver input] && $output_edge eq $pin_edge} {
-                    weft::sta::within $input_slew [dict get $axes slew] "$input_edge input slew" $arc ns
-                    weft::sta::within $load [dict get $axes load] load $arc pF
-                    incr found
-                }
-            }
-            if {$found == 0} {
-                error "$log gives no slew and load of $arc"
-            }
+        foreach edge_case $cases {
+            set pin_edge [dict get $edge_case pin_edge]
+            set input_edge [dict get $edge_case edge]
+            dict set result evidence $pin_edge [driver_check $edge_case $result $blocks $text $log $library $calculator $where]
 
             # Each load pin's slew inside the slew axis of the arcs it drives
-            foreach load [timed_loads $case] {
-                if {[dict get $load output_edge] eq ""} {
-                    continue
-                }
+            foreach load [stage_loads $edge_case] {
                 set pin [dict get $load instance]/[dict get $load pin]
                 set axes [weft::sta::ccs_axes [list $library] [dict get $load cell] [dict get $load pin] \
                     [dict get $load output] [dict get $load output_edge]]
                 weft::sta::within [dict get $result slew $pin $pin_edge] [dict get $axes slew] \
                     "$pin_edge slew at the load pin $pin" "[dict get $load cell] [dict get $load pin]->[dict get $load output]" ns
             }
+            if {$calculator ne "ccs_ceff"} {
+                continue
+            }
+
+            # Each load cell's arc on CCS, as the driver's
+            foreach load [stage_loads $edge_case] {
+                set pin [dict get $load instance]/[dict get $load pin]
+                set output [dict get $load instance]/[dict get $load output]
+                set output_edge [dict get $load output_edge]
+                if {![dict exists $result stage $output $input_edge]} {
+                    error "$log gives no stage to $output on the $input_edge input"
+                }
+                set stage [dict get $result stage $output $input_edge]
+                set timing [dict create delay [expr {[dict get $stage output_time] - [dict get $stage load_time]}] \
+                    slew [dict get $result slew $output $output_edge] \
+                    loads [dict map {key entry} [dict filter [dict get $result slew] key {*}[dict get $load output_loads]] {
+                        dict get $entry $output_edge
+                    }]]
+                dict set result stage_evidence $input_edge $output [evidence $blocks $calculator [dict get $load cell] $output_edge \
+                    $output [dict get $load output_loads] $timing "$where, the stage through $pin"]
+                arc_axes $text $log $library [dict get $load cell] $output [dict get $load pin] [dict get $load output] \
+                    $output_edge $pin_edge
+            }
         }
     } on error {message} {
         error "$where: $message"
     }
     dict set result blocks $blocks
+    return $result
+}
+
+# OpenSTA run of a net on its reduced model, one session for each input
+# edge, because the reduced SPEF of an edge holds the receivers of that
+# edge at the load pins
+#
+# sta/read_reduced.tcl loads the net alone from the edge's reduced SPEF
+# with set_pi_model and set_elmore, and times it under ccs_ceff. The
+# trace's load lines must name exactly the net's load pins. Returns, for
+# each input edge, the delay from the driver's input to each load pin in s.
+proc ::weft::bench::reduced_run {cases settings} {
+    variable root
+    set result [dict create]
+    foreach case $cases {
+        set name [dict get $case name]
+        set input_edge [dict get $case edge]
+        set pin_edge [dict get $case pin_edge]
+        set where "net $name at [dict get $settings corner], OpenSTA ccs_ceff on the reduced model, [dict get {rise rising fall falling} $input_edge] input"
+        try {
+            if {[auto_execok sta] eq ""} {
+                error "sta is not on PATH"
+            }
+            set spef [file join [dict get $settings reduced] glue_$pin_edge.spef]
+            if {![file readable $spef]} {
+                error "cannot read the reduced SPEF $spef"
+            }
+            set log [file join [dict get $settings folder] sta_reduced_$input_edge.log]
+            set environment [sta_settings $case $settings ccs_ceff]
+            lappend environment WEFT_SPEF [file normalize $spef] WEFT_NETS $name
+            set text [sta_script [file join $root sta read_reduced.tcl] $log $environment]
+            set timed [weft::sta::results $text $log]
+            set blocks [weft::sta::trace $text $log ccs_ceff]
+            driver_check $case $timed $blocks $text $log [dict get $settings library] ccs_ceff $where 1
+            set driver [dict get $case driver]
+            set start [dict get $timed arrival [dict get $driver instance]/[dict get $driver input] $input_edge]
+            foreach load [timed_loads $case] {
+                set pin [dict get $load instance]/[dict get $load pin]
+                dict set result $input_edge $pin [expr {([dict get $timed arrival $pin $pin_edge] - $start) * 1e-9}]
+            }
+        } on error {message} {
+            error "$where: $message"
+        }
+    }
     return $result
 }
 
@@ -903,7 +1106,7 @@ proc ::weft::bench::environment {name} {
         res $::env(SIGNOFF_RES) cap $::env(SIGNOFF_CAP) temp $::env(SIGNOFF_TEMP) vdd $::env(SIGNOFF_VDD) \
         folder $::env(SIGNOFF_DIR) extractions [file join $root build nets] \
         liberty [file join $root build liberty $corner weft__$corner.lib] \
-        spef [file join $root build spef $corner glue.spef] \
+        spef [file join $root build spef $corner glue.spef] reduced [file join $root build spef $corner] \
         verilog [file join $root nets glue.v] cells [file join $root build extracted]]
 }
 
@@ -914,7 +1117,6 @@ proc ::weft::bench::environment {name} {
 # netlist_path and the other cells from the extracted folder cells.
 proc ::weft::bench::run {settings} {
     variable cases
-    variable figure_names
     set name [dict get $settings name]
     if {![dict exists $cases $name]} {
         error "net $name is not a proof net ([join [dict keys $cases] {, }])"
@@ -1008,14 +1210,32 @@ proc ::weft::bench::run {settings} {
                 dict set runs $edge $calculator $pin [expr {([dict get $timed arrival $pin $pin_edge] - $start) * 1e-9}]
                 dict set runs $edge ${calculator}_slew $pin [expr {[dict get $timed slew $pin $pin_edge] * 1e-9}]
             }
+            if {$calculator eq "ccs_ceff"} {
+                dict for {output stage} [dict get $timed stage] {
+                    if {[dict exists $stage $edge]} {
+                        set times [dict get $stage $edge]
+                        dict set runs $edge ccs_ceff_stage $output \
+                            [expr {([dict get $times output_time] - [dict get $times input_time]) * 1e-9}]
+                    }
+                }
+            }
+        }
+    }
+
+    # OpenSTA on the reduced model, where the net has one
+    if {[dict get $cases $name reduced]} {
+        puts "$name $corner: OpenSTA ccs_ceff on the reduced model"
+        dict for {edge delays} [reduced_run $edge_cases $sta_settings] {
+            dict set runs $edge reduced $delays
         }
     }
 
     # Figures, each item printed and the worst as the figure
+    set names [net_figures $name]
     set figures [figures [dict map {edge run} $runs {
-        dict filter $run key reference playback pi ccs_ceff prima
-    }]]
-    foreach figure $figure_names {
+        dict filter $run key reference playback pi ccs_ceff prima ccs_ceff_stage reduced
+    }] $names]
+    foreach figure $names {
         foreach item [dict get $figures $figure items] {
             puts [item_line $name $figure $item]
         }
@@ -1029,7 +1249,7 @@ proc ::weft::bench::run {settings} {
     set channel [open [file join $folder nets.dict] w]
     puts $channel $result
     close $channel
-    foreach figure $figure_names {
+    foreach figure $names {
         set worst [dict get $figures $figure worst]
         puts [format "%s %s worst: %s input, %s %s" $name $figure [dict get $worst edge] [dict get $worst pin] [dict get $worst quantity]]
         puts [format "%s = %.4f" $figure [dict get $worst share]]

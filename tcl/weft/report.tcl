@@ -845,7 +845,18 @@ proc ::weft::report::corner_page {corner loaded models nets run} {
 namespace eval ::weft::report {
     # Proof nets and figures of the nets bench, in the order of the tables
     variable proof_nets {sense_long sense_tree bus_enable bus logic_short}
-    variable net_figures {sta_delay prima_delay receiver_delay receiver_slew pi_delay}
+    variable net_figures {sta_delay prima_delay receiver_delay receiver_slew pi_delay stage_delay reduced_delay}
+    variable reduced_nets {bus}
+}
+
+# Figures that the bench gives a proof net, in the order of the tables
+proc ::weft::report::figures_of_net {net} {
+    variable net_figures
+    variable reduced_nets
+    if {$net in $reduced_nets} {
+        return $net_figures
+    }
+    return [lsearch -all -inline -exact -not $net_figures reduced_delay]
 }
 
 # Figures of every proof net at each corner of a list, from the nets.dict
@@ -854,7 +865,6 @@ namespace eval ::weft::report {
 # (corner, then net, to the bench's commit).
 proc ::weft::report::load_nets {folder corners} {
     variable proof_nets
-    variable net_figures
     if {[llength $corners] == 0} {
         error "no corner to read the nets bench at"
     }
@@ -882,8 +892,16 @@ proc ::weft::report::load_nets {folder corners} {
             if {[dict get $held net] ne $net || [dict get $held corner] ne $corner} {
                 error "$where: $path holds net [dict get $held net] at [dict get $held corner]"
             }
-            foreach figure $net_figures {
+            set figures [figures_of_net $net]
+            foreach figure $figures {
                 dict set result figures $corner $net $figure [net_figure [dict get $held figures] $figure "$where: $path"]
+            }
+
+            # Refuse figures the net does not have
+            foreach figure [dict keys [dict get $held figures]] {
+                if {$figure ni $figures} {
+                    error "$where: $path holds the figure $figure, which the net does not have"
+                }
             }
             dict set result commits $corner $net [dict get $held commit]
         }
@@ -935,11 +953,15 @@ proc ::weft::report::net_figure {figures figure where} {
     return [dict create items $items worst $printed]
 }
 
-# Items of one figure at a corner, each with its net, in the order of the nets
+# Items of one figure at a corner, each with its net, in the order of the
+# nets that have the figure
 proc ::weft::report::net_items {nets corner figure} {
     variable proof_nets
     set items {}
     foreach net $proof_nets {
+        if {$figure ni [figures_of_net $net]} {
+            continue
+        }
         foreach item [dict get $nets figures $corner $net $figure items] {
             lappend items [dict replace $item net $net corner $corner figure $figure]
         }
@@ -989,7 +1011,7 @@ proc ::weft::report::net_proof {corner nets} {
         return $lines
     }
 
-    lappend lines "Each item of the nets bench compares a delay or transition of a proof net with the reference run, ngspice on the net's full extracted RC, as a share of the allowance of 5 % of the reference or 2 ps, the larger (10 % or 4 ps for prima_delay). A figure passes at a share of 1.0 or less, and sign-off takes its worst item. The items come from the `nets.dict` files of `signoff run` on the configuration `weft`, at [net_commits $nets $corner]. Note that `bus_enable` is taken on its enabling edge alone, because the disabling edge leaves every Z floating and is held by the disable replay (`tests/replay.tcl disable`)." ""
+    lappend lines "Each item of the nets bench compares a delay or transition of a proof net with the reference run, ngspice on the net's full extracted RC, as a share of the allowance of 5 % of the reference or 2 ps, the larger (10 % or 4 ps for prima_delay, 10 % or 2 ps for stage_delay). The stage_delay items run from the driver's input through each load cell to its output. Only `bus` is timed on its reduced model, so the reduced_delay column holds the items of `bus` alone. A figure passes at a share of 1.0 or less, and sign-off takes its worst item. The items come from the `nets.dict` files of `signoff run` on the configuration `weft`, at [net_commits $nets $corner]. Note that `bus_enable` is taken on its enabling edge alone, because the disabling edge leaves every Z floating and is held by the disable replay (`tests/replay.tcl disable`)." ""
 
     # Worst item and histogram column of each figure
     set columns {}
@@ -1013,7 +1035,6 @@ proc ::weft::report::net_proof {corner nets} {
 # that load_nets read, and every item
 proc ::weft::report::nets_page {nets run} {
     variable proof_nets
-    variable net_figures
     set corners [dict keys [dict get $nets figures]]
     set lines [list "# Net proof" "" \
         "Written by `bin/weft report`.[expr {$run eq "" ? "" : " Run: $run."}] The nets bench runs each proof net of the glue block under `signoff run` on the configuration `weft`, and the figures below come from its `nets.dict` files at [net_commits $nets $corners]. Each item compares a delay or transition with the reference run, ngspice on the net's full extracted RC, as a share of the allowance. The allowance is a part of the reference or a floor, the larger, and a figure passes at a share of 1.0 or less." "" \
@@ -1022,12 +1043,15 @@ proc ::weft::report::nets_page {nets run} {
         "| prima_delay | OpenSTA prima delay from the driver's input to each load pin | 10 % or 4 ps |" \
         "| receiver_delay | receiver playback delay from the driver's input to each load pin | 5 % or 2 ps |" \
         "| receiver_slew | receiver playback 20 to 80 % transition at each load pin | 5 % or 2 ps |" \
-        "| pi_delay | pi model delay and transition at the driver pin | 5 % or 2 ps |" "" \
+        "| pi_delay | pi model delay and transition at the driver pin | 5 % or 2 ps |" \
+        "| stage_delay | OpenSTA ccs_ceff delay from the driver's input to the output of each load cell, against the same two stages | 10 % or 2 ps |" \
+        "| reduced_delay | OpenSTA ccs_ceff delay from the driver's input to each load pin of `bus` on its reduced model, on both edges | 5 % or 2 ps |" "" \
+        "The reduced model of `bus` is a pi at the driver and an Elmore delay to each load pin, loaded by `sta/read_reduced.tcl` with `sta::set_pi_model` and `sta::set_elmore`. No other net is timed on a reduced model, so no other net has reduced_delay." "" \
         "Note that `bus_enable` is taken on its enabling edge alone, because the disabling edge leaves every Z floating and is held by the disable replay (`tests/replay.tcl disable`)." "" \
         "## Worst shares" "" "A share past 1.0 is marked." "" \
         "| Net | Figure | [join [lmap corner $corners {format `%s` $corner}] { | }] |" "|---|---|[string repeat ---| [llength $corners]]"]
     foreach net $proof_nets {
-        foreach figure $net_figures {
+        foreach figure [figures_of_net $net] {
             set shares [lmap corner $corners {share_text [dict get [worst [dict get $nets figures $corner $net $figure items]] share]}]
             lappend lines "| `$net` | $figure | [join $shares { | }] |"
         }
@@ -1039,7 +1063,7 @@ proc ::weft::report::nets_page {nets run} {
         "|---|---|---|---|---|---|---|---|---|---|"
     foreach net $proof_nets {
         foreach corner $corners {
-            foreach figure $net_figures {
+            foreach figure [figures_of_net $net] {
                 foreach item [dict get $nets figures $corner $net $figure items] {
                     set reference [dict get $item reference]
                     set value [dict get $item value]

@@ -105,6 +105,7 @@ proc ::weft::sta::results {text {where log}} {
     set arrival [dict create]
     set slew [dict create]
     set load [dict create]
+    set stage [dict create]
     set arcs {}
     foreach line [split $text \n] {
         incr number
@@ -127,6 +128,27 @@ proc ::weft::sta::results {text {where log}} {
             if {[list $cell $related $output $edge $pin] ni $arcs} {
                 lappend arcs [list $cell $related $output $edge $pin]
             }
+        } elseif {[regexp {^weft: stage (\S+) (rise|fall) (\S+) (rise|fall) (\S+) (\S+) (rise|fall) (\S+) (\S+)$} $line \
+                       -> output output_edge input input_edge input_time load_pin load_edge load_time output_time]} {
+            foreach time [list $input_time $load_time $output_time] {
+                if {![string is double -strict $time] || [regexp -nocase {nan|inf} $time]} {
+                    error "$where line $number holds no number: $line"
+                }
+            }
+            if {[dict exists $stage $output $input_edge]} {
+                error "$where line $number gives the stage to $output on the $input_edge input twice"
+            }
+            dict set stage $output $input_edge [dict create output_edge $output_edge input $input input_time $input_time \
+                load $load_pin load_edge $load_edge load_time $load_time output_time $output_time]
+        } elseif {[regexp {^weft: read (\d+) reduced nets from \S+$} $line]} {
+        } elseif {[regexp {^weft: caps \S+ pin (\S+) (\S+) wire (\S+) (\S+) pi (\S+)$} $line -> {*}{a b c d e}]
+                  || [regexp {^weft: pi \S+ \S+ (?:rise|fall) (\S+) (\S+) (\S+)$} $line -> a b c]} {
+            foreach value [regexp -all -inline {\S+} [regsub {^weft: (caps \S+|pi \S+ \S+ \S+) } $line ""]] {
+                if {$value ni {pin wire pi} && (![string is double -strict $value] || [regexp -nocase {nan|inf} $value])} {
+                    error "$where line $number holds no number: $line"
+                }
+            }
+            set value ""
         } elseif {[regexp {^weft: done (\d+)$} $line -> done]} {
             continue
         } else {
@@ -162,7 +184,7 @@ proc ::weft::sta::results {text {where log}} {
             error "$where holds no load of the driver [lindex $arc 4]"
         }
     }
-    return [dict create arrival $arrival slew $slew load $load arcs $arcs]
+    return [dict create arrival $arrival slew $slew load $load arcs $arcs stage $stage]
 }
 
 # Blocks of the level-2 ccs_dcalc trace in OpenSTA 3.1.0

@@ -106,7 +106,7 @@ tcltest::test bench-1 {a miss of 0.99 allowance stays below one and 1.01 goes pa
         }
     }
     list [dict keys $weft::bench::allowances] [lsort -unique $results] [llength $results]
-} -result {{sta_delay prima_delay receiver_delay receiver_slew pi_delay} 1 40}
+} -result {{sta_delay prima_delay receiver_delay receiver_slew pi_delay stage_delay reduced_delay} 1 56}
 
 tcltest::test bench-1b {the prima allowance is 10 % or 4 ps, twice the others' 5 % or 2 ps} -body {
     lmap share [list [weft::bench::share 110e-12 100e-12 prima_delay] [weft::bench::share 105e-12 100e-12 sta_delay] \
@@ -132,33 +132,78 @@ tcltest::test bench-3 {the worst item is the greatest share in either order, the
 } -result {0.7 0.7 u/A v/A {sta_delay has no item to take the worst of} {sta_delay: the item 'edge rise' has no share}}
 
 # Runs of one input edge: reference, playback and pi at the driver and at
-# two load pins, and OpenSTA's delays, in ps
-proc ::bench_test::edge_run {delays} {
+# two load pins, OpenSTA's delays, the two stages through u and v, and the
+# reduced model's delays, in ps
+proc ::bench_test::edge_run {delays {stages {500 500 400 400}} {reduced {100 100}}} {
     lassign $delays reference playback sta prima
+    lassign $stages reference_u sta_u reference_v sta_v
+    lassign $reduced reduced_u reduced_v
     dict create reference [dict create drv {delay 5e-11 transition 8e-11} \
             loads [dict create u/A [dict create delay [expr {$reference * 1e-12}] transition 1e-10] \
-                v/A [dict create delay 1e-10 transition 1e-10]]] \
+                v/A [dict create delay 1e-10 transition 1e-10]] \
+            stages [dict create u/Y [dict create delay [expr {$reference_u * 1e-12}] transition 2e-10] \
+                v/Y [dict create delay [expr {$reference_v * 1e-12}] transition 2e-10]]] \
         playback [dict create drv {delay 5e-11 transition 8e-11} \
             loads [dict create u/A [dict create delay [expr {$playback * 1e-12}] transition 1e-10] \
                 v/A [dict create delay 1e-10 transition 1.03e-10]]] \
         pi {drv {delay 5.1e-11 transition 8e-11}} \
-        ccs_ceff [dict create u/A [expr {$sta * 1e-12}] v/A 1e-10] prima [dict create u/A [expr {$prima * 1e-12}] v/A 1e-10]
+        ccs_ceff [dict create u/A [expr {$sta * 1e-12}] v/A 1e-10] prima [dict create u/A [expr {$prima * 1e-12}] v/A 1e-10] \
+        ccs_ceff_stage [dict create u/Y [expr {$sta_u * 1e-12}] v/Y [expr {$sta_v * 1e-12}]] \
+        reduced [dict create u/A [expr {$reduced_u * 1e-12}] v/A [expr {$reduced_v * 1e-12}]]
 }
 
 tcltest::test bench-4 {each figure takes its worst over edges and load pins, whichever edge comes first} -body {
     puts "bench: figures over two edges"
-    set rise [bench_test::edge_run {100 100 104 100}]
-    set fall [bench_test::edge_run {100 103 100 108}]
+    set rise [bench_test::edge_run {100 100 104 100} {500 520 400 400} {103 100}]
+    set fall [bench_test::edge_run {100 103 100 108} {500 500 400 428} {100 100}]
     set results {}
     foreach runs [list [dict create rise $rise fall $fall] [dict create fall $fall rise $rise]] {
-        set figures [weft::bench::figures $runs]
-        lappend results [lmap figure {sta_delay prima_delay receiver_delay receiver_slew pi_delay} {
+        set figures [weft::bench::figures $runs [weft::bench::net_figures bus]]
+        lappend results [lmap figure {sta_delay prima_delay receiver_delay receiver_slew pi_delay stage_delay reduced_delay} {
             set worst [dict get $figures $figure worst]
             list [dict get $worst edge] [dict get $worst pin] [format %.2f [dict get $worst share]]
         }]
     }
     set results
-} -result {{{rise u/A 0.80} {fall u/A 0.80} {fall u/A 0.60} {rise v/A 0.60} {rise driver 0.40}} {{rise u/A 0.80} {fall u/A 0.80} {fall u/A 0.60} {fall v/A 0.60} {fall driver 0.40}}}
+} -result {{{rise u/A 0.80} {fall u/A 0.80} {fall u/A 0.60} {rise v/A 0.60} {rise driver 0.40} {fall v/Y 0.70} {rise u/A 0.60}} {{rise u/A 0.80} {fall u/A 0.80} {fall u/A 0.60} {fall v/A 0.60} {fall driver 0.40} {fall v/Y 0.70} {rise u/A 0.60}}}
+
+tcltest::test bench-4c {the stage figure takes the worst of unequal stages in both orders, and the first of equal ones} -body {
+    puts "bench: worst of two stages"
+    set results {}
+    foreach stages {{500 530 400 412} {500 510 400 424} {500 540 500 540} {500 460 500 540}} {
+        set figures [weft::bench::figures [dict create rise [bench_test::edge_run {100 100 100 100} $stages]]]
+        set worst [dict get $figures stage_delay worst]
+        lappend results [dict get $worst pin] [format %.2f [dict get $worst share]]
+    }
+    set results
+} -result {u/Y 0.60 v/Y 0.60 u/Y 0.80 u/Y 0.80}
+
+tcltest::test bench-4d {a two-stage delay 9.9 % off its reference is within the stage allowance and 10.1 % is past it, either way} -body {
+    puts "bench: the stage allowance"
+    set results {}
+    foreach sta {549.5 550.5 450.5 449.5} {
+        set figures [weft::bench::figures [dict create fall [bench_test::edge_run {100 100 100 100} [list 500 $sta 400 400]]]]
+        lappend results [format %.3f [dict get $figures stage_delay worst share]]
+    }
+    set results
+} -result {0.990 1.010 0.990 1.010}
+
+tcltest::test bench-4e {a net gives the stage figure, bus the reduced delay besides, and a stage or reduced delay that OpenSTA leaves out fails naming the edge and the pin} -body {
+    puts "bench: stage and reduced delays present"
+    set run [bench_test::edge_run {100 100 100 100}]
+    set no_stage [dict remove $run ccs_ceff_stage]
+    dict set no_stage ccs_ceff_stage [dict create u/Y 5e-10]
+    set no_reduced $run
+    dict unset no_reduced reduced v/A
+    set no_reference $run
+    dict unset no_reference reference stages
+    list [weft::bench::net_figures sense_long] [weft::bench::net_figures bus] \
+        [dict keys [weft::bench::figures [dict create rise $run] [weft::bench::net_figures logic_short]]] \
+        [bench_test::failure {weft::bench::figures [dict create rise $no_stage]}] \
+        [bench_test::failure {weft::bench::figures [dict create fall $no_reduced] [weft::bench::net_figures bus]}] \
+        [bench_test::failure {weft::bench::figures [dict create fall $no_reference]}] \
+        [bench_test::failure {weft::bench::net_figures nokit_net}]
+} -result {{sta_delay prima_delay receiver_delay receiver_slew pi_delay stage_delay} {sta_delay prima_delay receiver_delay receiver_slew pi_delay stage_delay reduced_delay} {sta_delay prima_delay receiver_delay receiver_slew pi_delay stage_delay} {rise input: OpenSTA ccs_ceff gives no delay through two stages to v/Y} {fall input: OpenSTA reduced gives no delay to v/A} {fall input: the reference run gives no load cell's output} {net nokit_net is not a proof net (sense_long, sense_tree, bus_enable, bus, logic_short)}}
 
 tcltest::test bench-4b {a load pin that OpenSTA or the playback leaves without a value fails naming the edge and the pin} -body {
     set run [bench_test::edge_run {100 100 100 100}]
@@ -376,3 +421,79 @@ tcltest::test bench-16 {the capacitors of a SPEF net may miss its total by the r
     }
     set results
 } -match glob -result {4.500044e-14 {*, net n: the capacitors add up to 45 fF, not the total 45.0005 fF}}
+
+tcltest::test bench-17 {the two stages through a three-state buffer take the enabling arc from the falling TE_B, where the pin's own worst rise comes from the disabling arc of the rising one} -body {
+    puts "bench: stage path through TE_B on the Liberty sample"
+    set case [file join $::root tests cases nets stage]
+    set text [weft::bench::sta_script [file join $::root sta bench_net.tcl] [file join $::bench_test::folder stage.log] \
+        [list WEFT_LIBERTY $::bench_test::sample WEFT_VERILOG [file join $case stage.v] WEFT_TOP stage \
+            WEFT_SPEF [file join $case stage.spef] WEFT_CALCULATOR ccs_ceff WEFT_SLEW 0.1 WEFT_DRIVER_INPUT u1/A \
+            WEFT_DRIVER_OUTPUT u1/Y WEFT_WATCH u2/TE_B WEFT_LOADS {out 0.01} WEFT_CASES {data 1} \
+            WEFT_STAGES {u1/A rise u2/TE_B fall u2/Z rise} WEFT_STAGE_WATCH out]]
+    set result [weft::sta::results $text stage.log]
+    set stage [dict get $result stage u2/Z rise]
+    set worst [dict get $result arrival u2/Z rise]
+    puts [format "  Z rises at %.2f ps through the falling TE_B, and at worst at %.2f ps" \
+        [expr {[dict get $stage output_time] * 1e3}] [expr {$worst * 1e3}]]
+    list [dict get $stage load_edge] [dict get $stage output_edge] \
+        [expr {[dict get $stage load_time] == [dict get $result arrival u2/TE_B fall]}] \
+        [expr {[dict get $stage output_time] < $worst - 0.01}] [dict keys [dict get $result stage]]
+} -result {fall rise 1 1 u2/Z}
+
+tcltest::test bench-18 {the OpenSTA results take stage, reduced-net and pi lines, and fail on a stage without a number, a stage given twice or a pi without a number, naming the line} -body {
+    puts "bench: result lines of stages and reduced nets"
+    set lines {
+        "weft: read 1 reduced nets from /a/b.spef"
+        "weft: caps n1 pin 2 2 wire 20 20 pi 22"
+        "weft: pi n1 u1/Y rise 12 600 10"
+        "weft: arrival u1/A rise 0"
+        "weft: slew u1/A rise 0.1"
+        "weft: arrival u1/A fall 0"
+        "weft: slew u1/A fall 0.1"
+        "weft: stage u2/Y fall u1/A rise 0 u2/A rise 0.05 0.09"
+    }
+    set text "[join $lines \n]\nweft: done [llength $lines]\n"
+    set good [weft::sta::results $text log]
+    set results [list [dict get $good stage u2/Y rise]]
+    foreach {from to} {"0.05 0.09" "0.05 nan" "rise 0 u2/A" "up 0 u2/A" "12 600 10" "12 600 x"} {
+        lappend results [bench_test::failure {weft::sta::results [string map [list $from $to] $text] log}]
+    }
+    set twice "[join [linsert $lines end [lindex $lines end]] \n]\nweft: done [expr {[llength $lines] + 1}]\n"
+    lappend results [bench_test::failure {weft::sta::results $twice log}]
+} -result {{output_edge fall input u1/A input_time 0 load u2/A load_edge rise load_time 0.05 output_time 0.09} {log line 8 holds no number: weft: stage u2/Y fall u1/A rise 0 u2/A rise 0.05 nan} {log line 8 is not a result line: weft: stage u2/Y fall u1/A up 0 u2/A rise 0.05 0.09} {log line 3 holds no number: weft: pi n1 u1/Y rise 12 600 x} {log line 9 gives the stage to u2/Y on the rise input twice}}
+
+tcltest::test bench-19 {a strict check takes load lines alone, so a block that stands for the net by its values fails it} -body {
+    puts "bench: strict evidence"
+    set blocks [weft::sta::trace $::bench_test::trace_text log ccs_ceff]
+    set timing [dict create delay 0.1064 slew 0.0686 loads [dict create n/A 0.0686]]
+    set loads {delay 0 slew 0 loads {}}
+    list [weft::bench::evidence $blocks ccs_ceff weft_nand2_1 rise d/Y {n/A} $timing "net logic_short"] \
+        [bench_test::failure {weft::bench::evidence $blocks ccs_ceff weft_nand2_1 rise d/Y {n/A} $timing "net logic_short" 1}] \
+        [weft::bench::evidence $blocks ccs_ceff weft_inv_2 fall d/Y {u1/TE_B u2/TE_B} $loads "net bus" 1] \
+        [bench_test::failure {weft::bench::evidence $blocks ccs_ceff weft_inv_2 fall d/Y {u1/TE_B u2/TE_B x/A} $loads "net bus" 1}]
+} -result {values {net logic_short: the ccs_dcalc trace names no weft_nand2_1 ^ with load lines of exactly n/A, so ccs_ceff did not time d/Y on CCS} loads {net bus: the ccs_dcalc trace names no weft_inv_2 v with load lines of exactly u1/TE_B, u2/TE_B, x/A, so ccs_ceff did not time d/Y on CCS}}
+
+# Run sta/read_reduced.tcl on the tiny netlist of two inverters
+proc ::bench_test::read_reduced {name settings} {
+    set base [list WEFT_LIBERTY [file join $::root tests cases sta tiny_ccs.lib] \
+        WEFT_VERILOG [file join $::root tests cases sta tiny.v] WEFT_TOP tiny \
+        WEFT_SPEF [file join $::root tests cases spef pi.spef]]
+    weft::bench::sta_script [file join $::root sta read_reduced.tcl] [file join $::bench_test::folder $name.log] [concat $base $settings]
+}
+
+tcltest::test bench-20 {read_reduced times one named net from a driver's input under ccs_ceff, with the load lines of its pins traced, and fails on a net the SPEF lacks or two inputs} -body {
+    puts "bench: a reduced net timed from the driver's input"
+    set timing {WEFT_CALCULATOR ccs_ceff WEFT_SLEW 0.05 WEFT_DRIVER_INPUT u1/A WEFT_DRIVER_OUTPUT u1/Y WEFT_WATCH u2/A
+        WEFT_LOADS {out 0.002}}
+    set text [bench_test::read_reduced reduced_timed [concat $timing WEFT_NETS n1]]
+    set result [weft::sta::results $text reduced_timed.log]
+    set blocks [weft::sta::trace $text reduced_timed.log ccs_ceff]
+    set found [weft::bench::evidence $blocks ccs_ceff tiny_inv rise u1/Y {u2/A} {delay 0 slew 0 loads {}} "net n1" 1]
+    set delay [expr {[dict get $result arrival u2/A rise] - [dict get $result arrival u1/A fall]}]
+    list $found [expr {$delay > 0}] [lsort [dict keys [dict get $result arrival]]] \
+        [bench_test::failure {bench_test::read_reduced reduced_missing [concat $timing WEFT_NETS nokit_net]}] \
+        [bench_test::failure {bench_test::read_reduced reduced_both [concat $timing WEFT_INPUT in]}] \
+        [lmap name {reduced_missing reduced_both} {
+            regsub {^Error: read_reduced.tcl, \d+ } [lindex [weft::sta::problems [weft::proof::slurp [file join $::bench_test::folder $name.log] log]] 0] ""
+        }]
+} -match glob -result {loads 1 {u1/A u1/Y u2/A} {OpenSTA failed, see *reduced_missing.log*} {OpenSTA failed, see *reduced_both.log*} {{net nokit_net is not in */pi.spef} {WEFT_INPUT and WEFT_DRIVER_INPUT are both set}}}

@@ -221,13 +221,23 @@ tcltest::test summary-9 {a share on a bin's upper edge counts in that bin, and o
     weft::report::histogram {0.1 0.1000001 1.0 1.5 0.0} {0.1 0.5 1.0}
 } -result {2 1 1 1}
 
-# Nets bench results: the hand-written logic_short run at GtKttTtVt,
-# renamed to each net and corner
-proc ::summary_test::net_run {net corner} {
-    set channel [open [file join $::root tests cases nets_report nets.dict]]
-    set held [read $channel]
+# Text of a file of the nets report cases
+proc ::summary_test::net_case {name} {
+    set channel [open [file join $::root tests cases nets_report $name]]
+    set text [read $channel]
     close $channel
-    return [dict replace $held net $net corner $corner]
+    return $text
+}
+
+# Nets bench results: the hand-written logic_short run at GtKttTtVt,
+# renamed to each net and corner, and for bus with the hand-written
+# reduced_delay of bus added
+proc ::summary_test::net_run {net corner} {
+    set held [dict replace [net_case nets.dict] net $net corner $corner]
+    if {$net eq "bus"} {
+        dict set held figures reduced_delay [net_case bus_reduced_delay.dict]
+    }
+    return $held
 }
 
 # A run with the shares of one figure's items replaced, its worst the
@@ -383,14 +393,15 @@ tcltest::test summary-15 {the net proof's histogram counts a share on a bin's up
         "bus GtKttTtVt" [summary_test::net_shares [summary_test::net_run bus GtKttTtVt] receiver_slew {1.0 1.0000001}]]
     set nets [weft::report::load_nets [summary_test::net_folder fifteen GtKttTtVt $changes] GtKttTtVt]
     join [lsearch -all -inline -regexp [weft::report::net_proof GtKttTtVt $nets] {^\| (Share|0\.0 to|0\.1 to|0\.9 to|past)}] \n
-} -result {| Share | sta_delay | prima_delay | receiver_delay | receiver_slew | pi_delay |
-| 0.0 to 0.1 | 0 | 0 | 10 | 1 | 0 |
-| 0.1 to 0.2 | 0 | 0 | 0 | 1 | 10 |
-| 0.9 to 1.0 | 0 | 0 | 0 | 1 | 0 |
-| past 1.0 | 0 | 0 | 0 | 1 | 0 |}
+} -result {| Share | sta_delay | prima_delay | receiver_delay | receiver_slew | pi_delay | stage_delay | reduced_delay |
+| 0.0 to 0.1 | 0 | 0 | 10 | 1 | 0 | 0 | 0 |
+| 0.1 to 0.2 | 0 | 0 | 0 | 1 | 10 | 0 | 0 |
+| 0.9 to 1.0 | 0 | 0 | 0 | 1 | 0 | 0 | 0 |
+| past 1.0 | 0 | 0 | 0 | 1 | 0 | 0 | 0 |}
 
 # The hand-written run's worst prima_delay is 0.81, of pi_delay 0.395, and
-# it holds 12 items, so five nets at two corners give 120
+# it holds 14 items, bus 4 more for reduced_delay, so five nets at two
+# corners give 148
 tcltest::test summary-16 {nets.md gives the worst share of each net and figure at each of two corners, and every item} -body {
     puts "  nets.md over GtKttTtVt and GtKssThVl"
     set changes [dict create "bus GtKssThVl" [summary_test::net_shares [summary_test::net_run bus GtKssThVl] pi_delay {0.2 1.25 0.4 0.1}] \
@@ -399,6 +410,69 @@ tcltest::test summary-16 {nets.md gives the worst share of each net and figure a
     set lines [weft::report::nets_page $nets "a test run"]
     list [string match "*Run: a test run.*at commit `0123456789ab`.*" [lindex $lines 2]] [llength [lsearch -all $lines "| `*` | `*` | *"]] \
         {*}[lsearch -all -inline -regexp $lines {^\| (Net \| Figure|`bus` \| pi_delay|`sense_tree` \| prima_delay|`bus` \| `GtKssThVl` \| pi_delay \| rise \| driver \| transition)}]
-} -result {1 120 {| Net | Figure | `GtKttTtVt` | `GtKssThVl` |} {| `sense_tree` | prima_delay | 0.13 | 0.81 |} {| `bus` | pi_delay | 0.40 | **1.25 past** |} {| `bus` | `GtKssThVl` | pi_delay | rise | driver | transition | 38.22 | 39.01 | +2.07 | **1.25 past** |}}
+} -result {1 148 {| Net | Figure | `GtKttTtVt` | `GtKssThVl` |} {| `sense_tree` | prima_delay | 0.13 | 0.81 |} {| `bus` | pi_delay | 0.40 | **1.25 past** |} {| `bus` | `GtKssThVl` | pi_delay | rise | driver | transition | 38.22 | 39.01 | +2.07 | **1.25 past** |}}
+
+tcltest::test summary-17 {the nets bench's reader fails on bus without reduced_delay, on sense_long without stage_delay and on sense_long with a reduced_delay, each with the net, corner and figure named} -body {
+    set results {}
+    foreach {case net change} {
+        "bus without reduced_delay" bus {dict unset held figures reduced_delay}
+        "sense_long without stage_delay" sense_long {dict unset held figures stage_delay}
+        "sense_long with the reduced_delay of bus" sense_long {dict set held figures reduced_delay [dict get [summary_test::net_run bus GtKttTtVt] figures reduced_delay]}
+    } {
+        puts "  $net at GtKttTtVt: $case"
+        set path [summary_test::net_folder seventeen GtKttTtVt]
+        set held [summary_test::net_run $net GtKttTtVt]
+        eval $change
+        summary_test::write seventeen/$net/GtKttTtVt/nets.dict $held
+        catch {weft::report::load_nets $path GtKttTtVt} message
+        lappend results [string map [list $path FOLDER] $message]
+    }
+    join $results \n
+} -result {net bus at GtKttTtVt: FOLDER/bus/GtKttTtVt/nets.dict holds no figure reduced_delay
+net sense_long at GtKttTtVt: FOLDER/sense_long/GtKttTtVt/nets.dict holds no figure stage_delay
+net sense_long at GtKttTtVt: FOLDER/sense_long/GtKttTtVt/nets.dict holds the figure reduced_delay, which the net does not have}
+
+# The hand-written run's stage_delay shares are 0.34 and 0.21, so the
+# changed nets hold the worst
+tcltest::test summary-18 {the worst stage_delay at a corner is found from unequal items in both orders, and in either net} -body {
+    set results {}
+    foreach {case sense_tree bus} {
+        "bus falling worst" {0.3 0.8} {0.1 0.9}
+        "the same, reversed" {0.8 0.3} {0.9 0.1}
+        "sense_tree worst" {0.9 0.1} {0.3 0.8}
+    } {
+        puts "  stage_delay at GtKttTtVt: $case"
+        set changes [dict create "sense_tree GtKttTtVt" [summary_test::net_shares [summary_test::net_run sense_tree GtKttTtVt] stage_delay $sense_tree] \
+            "bus GtKttTtVt" [summary_test::net_shares [summary_test::net_run bus GtKttTtVt] stage_delay $bus]]
+        set nets [weft::report::load_nets [summary_test::net_folder eighteen GtKttTtVt $changes] GtKttTtVt]
+        lappend results [lsearch -inline [weft::report::net_proof GtKttTtVt $nets] "- Worst stage_delay*"]
+    }
+    join $results \n
+} -result {- Worst stage_delay: 0.90, `bus` fall input, logic_nor/Y delay
+- Worst stage_delay: 0.90, `bus` rise input, logic_nor/Y delay
+- Worst stage_delay: 0.90, `sense_tree` rise input, logic_nor/Y delay}
+
+# stage_delay holds 0.21 and 0.34 on each of five nets, reduced_delay
+# 0.365, 0.49, 0.335 and 0.295 on bus alone
+tcltest::test summary-19 {the net proof gives the worst stage_delay and reduced_delay and their histogram columns, the latter of bus alone, and names their allowances} -body {
+    puts "  net proof at GtKttTtVt with stage_delay and reduced_delay"
+    set nets [weft::report::load_nets [summary_test::net_folder nineteen GtKttTtVt] GtKttTtVt]
+    set lines [weft::report::net_proof GtKttTtVt $nets]
+    list [string match "*10 % or 2 ps for stage_delay*reduced_delay column holds the items of `bus` alone*`bus_enable` is taken on its enabling edge alone*" [lindex $lines 2]] \
+        {*}[lsearch -all -inline -regexp $lines {^(- Worst (stage|reduced)_delay|\| (0\.2 to|0\.3 to|0\.4 to))}]
+} -result {1 {- Worst stage_delay: 0.34, `sense_long` rise input, logic_nor/Y delay} {- Worst reduced_delay: 0.49, `bus` rise input, bus_load_2/A delay} {| 0.2 to 0.3 | 0 | 0 | 0 | 5 | 0 | 5 | 1 |} {| 0.3 to 0.4 | 0 | 0 | 0 | 5 | 10 | 5 | 2 |} {| 0.4 to 0.5 | 0 | 5 | 0 | 0 | 0 | 0 | 1 |}}
+
+tcltest::test summary-20 {nets.md describes stage_delay and reduced_delay, gives reduced_delay a worst-share row for bus alone, and lists the new items} -body {
+    puts "  nets.md over GtKttTtVt and GtKssThVl with stage_delay and reduced_delay"
+    set nets [weft::report::load_nets [summary_test::net_folder twenty {GtKttTtVt GtKssThVl}] {GtKttTtVt GtKssThVl}]
+    set lines [weft::report::nets_page $nets ""]
+    list [lsearch -inline $lines "| stage_delay *"] [lsearch -inline $lines "| reduced_delay *"] \
+        [string match "*`sta/read_reduced.tcl` with `sta::set_pi_model` and `sta::set_elmore`*" [lsearch -inline $lines "The reduced model*"]] \
+        [lsearch -all -inline -regexp $lines {^\| `[a-z_]+` \| reduced_delay \|}] \
+        [llength [lsearch -all -regexp $lines {^\| `[a-z_]+` \| stage_delay \|}]] \
+        [llength [lsearch -all -regexp $lines {^\| `[a-z_]+` \| `[A-Za-z]+` \| stage_delay \|}]] \
+        [llength [lsearch -all -regexp $lines {^\| `[a-z_]+` \| `[A-Za-z]+` \| reduced_delay \|}]] \
+        [lsearch -inline $lines "| `bus` | `GtKssThVl` | reduced_delay | rise | bus_load_2/A *"]
+} -result {{| stage_delay | OpenSTA ccs_ceff delay from the driver's input to the output of each load cell, against the same two stages | 10 % or 2 ps |} {| reduced_delay | OpenSTA ccs_ceff delay from the driver's input to each load pin of `bus` on its reduced model, on both edges | 5 % or 2 ps |} 1 {{| `bus` | reduced_delay | 0.49 | 0.49 |}} 5 20 8 {| `bus` | `GtKssThVl` | reduced_delay | rise | bus_load_2/A | delay | 34.05 | 35.03 | +2.88 | 0.49 |}}
 
 namespace delete ::summary_test

@@ -1,0 +1,3 @@
+[[fault]]
+name = "rc_exchanged
+patch = "tests/faults/rc_exchanged.patch"

@@ -38,11 +38,11 @@ make lib     # characterise the library at GtKttTtVt into build/liberty/
 make test    # everything that CI checks
 ```
 
-`make lib` extracts the cells with `signoff extract`, measures them at the typical corner and writes `build/liberty/GtKttTtVt/weft__GtKttTtVt.lib`. `make test` runs the unit tests, extracts the own cells and the kit's, places, routes and extracts the glue block and prints each net's R and C at each CI corner, checks one wire's temperature scaling, characterises the four CI corners and the kit cells side by side, runs the 50 mismatch samples and checks them, writes the glue block's SPEF files and has OpenSTA read them, compares a pi model with its net, checks the CCS groups, replays the three-state arcs, proves the nets, checks the Verilog delays and ABC's reading of each library, runs `signoff run` on `signoff/weft.toml`, `signoff/weft_models.toml` and `signoff/kit.toml`, writes the summary, the corner pages and the kit reference report into `build/reports/`, and prints the pending list with the time of each step. It fails when any step fails, when a sign-off fails, or when a pending row names an accuracy figure. `.ci/run` installs what is missing and calls `make test` with an empty home folder.
+`make lib` extracts the cells with `signoff extract`, measures them at the typical corner and writes `build/liberty/GtKttTtVt/weft__GtKttTtVt.lib`. `make test` runs the unit tests, extracts the own cells and the kit's, places, routes and extracts the glue block and prints each net's R and C at each CI corner, checks one wire's temperature scaling, characterises the four CI corners and the kit cells side by side, runs the 50 mismatch samples and checks them, writes the glue block's SPEF files and has OpenSTA read them, compares a pi model with its net, checks the CCS groups, replays the three-state arcs, proves the nets, checks the Verilog delays and ABC's reading of each library, checks that each planted fault's patch still applies, runs `signoff run` on `signoff/weft.toml` (with the nets bench and the planted faults), `signoff/weft_models.toml` and `signoff/kit.toml`, simulates one stage of the nets bench a second time, writes the summary, the corner pages and the kit reference report into `build/reports/`, and prints the pending list with the time of each step. It fails when any step fails, when a sign-off fails, or when a pending row names an accuracy figure. `.ci/run` installs what is missing and calls `make test` with an empty home folder.
 
 ## Tests
 
-`make unit` runs the unit tests in `tests/unit/` and ends with the line `N passed, N failed`. The tests cover the corner names and model sections, the names file held to the specification's locked corner lists, the library commands, interpolation and refinement, the measurements and the deck bound, the Liberty writer and reader, the CCS groups and their checks, the OpenSTA timing and its CCS evidence, the net proof decks, the Verilog models, the three-state replay, the kit description and reference report, the gmin ladder of the leakage, the mismatch samples and their reductions (median, real extremes, mean and σ by hand), the summary and corner pages, the corners report, the command line and the pending list. The measurements are compared with hand calculations on the test cells of `tests/cases/cells/` (a plain 2 fF input capacitor, an ideal inverter and an inverter of switches), whose answers are known exactly. The runner fails when it finds no test file, when a file defines no test, when a test is skipped, and when a test fails. A failing case that can't be mended yet stays in and is named in `tests/unit/misses.txt` with its reason, where it is printed as a listed miss and does not fail the run.
+`make unit` runs the unit tests in `tests/unit/` and ends with the line `N passed, N failed`. The tests cover the corner names and model sections, the names file held to the specification's locked corner lists, the library commands, interpolation and refinement, the measurements and the deck bound, the Liberty writer and reader, the CCS groups and their checks, the OpenSTA timing and its CCS evidence, the net proof decks, the Verilog models, the three-state replay, the kit description and reference report, the gmin ladder of the leakage, the mismatch samples and their reductions (median, real extremes, mean and σ by hand), the summary and corner pages, the corners report, the nets bench's figures, traces, stages and reduced session, the second simulation of a stage, the check of the planted faults' patches, the command line and the pending list. The measurements are compared with hand calculations on the test cells of `tests/cases/cells/` (a plain 2 fF input capacitor, an ideal inverter and an inverter of switches), whose answers are known exactly. The runner fails when it finds no test file, when a file defines no test, when a test is skipped, and when a test fails. A failing case that can't be mended yet stays in and is named in `tests/unit/misses.txt` with its reason, where it is printed as a listed miss and does not fail the run.
 
 ## Corners
 
@@ -269,6 +269,7 @@ For each input edge the bench drives the driver's input with a straight ramp of 
 | receiver playback | the network with each input pin replaced by its receiver model at the slew that the reference gave it, C1 below the 50 % crossing and C2 above, and each parked `Z` by its `capacitance` |
 | pi | the net's pi model for the edge at the load pins, `C_Z` left out; each input pin's receiver model hangs at the far node in place of its share of C1 |
 | OpenSTA | `ccs_ceff`, then `prima`, on the corner's Liberty and detailed SPEF with `set_assigned_transition` of the same slew on the driver's input pin, the side levels by `set_case_analysis` and 10 fF on every output port |
+| OpenSTA, reduced | `bus` alone: `ccs_ceff` on its reduced model, one session for each input edge, with the same ramp, side levels and port loads |
 
 The pi run carries the receivers because a single capacitance for each pin and edge can't give both the delay and the slew where receivers make most of the load (design review R3): with the pins' capacitance to the threshold the pi's driver slew on `bus_enable` came out 6.1 % fast at `GtKssThVl`, where the receivers are 17 of the 23 fF (a run of the bench on the models of commit ba5e49f before the receivers were added to the pi). ngspice takes time steps of at most 0.2 ps, because at 1 ps a step through 10 kΩ into 2 fF crossed its 50 % level 0.21 ps late.
 
@@ -281,8 +282,22 @@ Each figure is the worst share of its allowance over the edges and load pins, an
 | `NET.receiver_delay` | receiver playback, the same delays | 5 % or 2 ps |
 | `NET.receiver_slew` | receiver playback, 20 to 80 % transition at each load pin | 5 % or 2 ps |
 | `NET.pi_delay` | pi run, delay and transition at the driver pin | 5 % or 2 ps |
+| `NET.stage_delay` | OpenSTA `ccs_ceff`, driver input to each load cell's output, against the same two stages of the reference run | 10 % or 2 ps |
+| `bus.reduced_delay` | OpenSTA `ccs_ceff` on the reduced model of `bus`, driver input to each load pin | 5 % or 2 ps |
 
 `prima` has the wider bound for the measured reason of the architecture: it drives the node from a current against voltage table and lands late even on a lumped capacitor at a table point (listed misses sta-22 and sta-23). `bus_enable` is taken on the enabling edge only. The disabling edge leaves every `Z` floating and is held by the disable replay (step `disable`), and the bench prints that line for it.
+
+### Two stages
+
+A path's allowance of 10 % can hide a wrong short stage entirely, so each net is also timed through its load cells. The reference run already holds every load cell with its output driving its own extracted net, and the bench measures each load cell's output there. The stage figure compares that delay, from the driver's input, with OpenSTA's under `ccs_ceff` in the same session as `sta_delay`. `TE_B` loads are taken on the enabling edge, with each `Z` started at the rail opposite its `A` (`drive_data` high, so the seven port drivers rise, and `bus_data` low, so `bus_driver` falls).
+
+OpenSTA's delay is read from the path that passes the driver's input, the load pin and the load cell's output on the edges of the case (`find_timing_paths -unconstrained` with `-rise_through` and `-fall_through`), and not from the output pin's worst arrival. A three-state `Z` rises on the enabling arc from a falling `TE_B` and on the disabling arc from a rising one, and OpenSTA keeps the later of the two. At `GtKttTtVt` the worst rise of `port_driver_1/Z` is 2.954 ns, from the disabling arc, where the path through the falling `TE_B` reaches it at 2.378 ns (a run of the bench at this change, before its commit; `tests/unit/bench.test` bench-17 shows the same on the Liberty sample).
+
+Each load cell's arc is held to the evidence rule as the driver's is: the trace must hold a block of the load cell and its output edge whose `load` lines name exactly the pins and ports that its output drives, and the arc's input slew and load must lie inside the axes of its output current tables. Step `stage_check` (`tests/stage_check.tcl`) simulates the two stages of `logic_short` at `GtKttTtVt` a second time, as a deck of its own with the net's SPEF resistors and capacitors and a plain capacitor of the whole `logic_out` net and its port load at the NOR2's output, and holds the bench's reference and OpenSTA's delay to it within the stage allowance on both edges.
+
+### Reduced bus
+
+`bus` is timed once more on its reduced model, which OpenSTA would otherwise see only through `read_spef`. For each input edge `sta/read_reduced.tcl` loads `bus` alone from the reduced SPEF of that edge at the load pins (`glue_rise.spef` for the rising input, because the buffer's data arc is positive unate) with `sta::set_pi_model` and `sta::set_elmore`, and times it from `bus_driver/A` under `ccs_ceff` with the same ramp, side levels and port loads as the detailed session. Every other net has no parasitics in that session. The trace must hold a block of `weft_ebufn_1` whose `load` lines name exactly `bus_load_1/A` and `bus_load_2/A`, and a block that stands for the net by its values alone does not count here.
 
 OpenSTA falls back to the NLDM tables without a message, so every OpenSTA run reads the level-2 `ccs_dcalc` trace. For each timed edge of the driver the trace must hold a block of the driver's cell and edge whose `load` lines name exactly the net's load pins, and under `prima` a pin node line of the driver's pin. `ccs_ceff` prints no `load` line for a pin whose Elmore delay lies below a thousandth of the driver's slew, and then gives that pin the driver's slew (seen on `logic_short` and on the four `TE_B` pins nearest `enable_driver`). A block that names only some of the net's pins, or none, therefore stands for the net only where it names no other pin, its last gate delay and driver slew are OpenSTA's own for this driver to the printed picosecond, and each pin it leaves out has exactly the driver's slew. The driver's input slew and load must lie inside the axes of its output current tables, and every load pin's slew inside the slew axis of the arcs it drives. The net must stand in the detailed SPEF with the driver's pin as its driving connection, which `bus`, with three parked outputs, needs named. A missing or garbled trace line, a missing net or netlist and a failed ngspice run fail the net with its name.
 
@@ -297,6 +312,29 @@ Each run writes `nets.dict` with every item into its run folder, and `bin/weft r
 | `pi_delay` | 0.57 | `bus_enable` | `GtKttTtVt` | rising input, driver transition | 81.48 ps | 79.15 ps (−2.86 %) |
 
 `reports/nets.md` holds every figure and item of that run. The bench adds about 250 s to `signoff-weft` on two cores (`doc/ci_times.md`).
+
+### Planted faults
+
+Three faults are planted by `signoff run` in a copy of the project, each as a patch of `tests/faults/` whose first lines say that it is a deliberate test bug. Each fault's build remakes only what its patch touches, through `make respef` or `make relib`, which write the SPEF or the Liberty of the CI corners again from the extractions or the caches as they stand, without reading the corner rules, and the one spec row named must then fail.
+
+| Fault | Patch | Build | Must fail |
+|---|---|---|---|
+| `rc_exchanged` | `Khl` and `Klh` exchanged in `corners/names.tcl` | the SPEF of `GtKhlTtVl` and `GtKlhTtVl` | `sense_long_sta_delay` |
+| `receiver_exchanged` | rise and fall exchanged where the Liberty writer emits each input's `rise_capacitance`, `fall_capacitance` and receiver tables | the four CI Liberty files | `bus_enable_receiver_delay` |
+| `receiver2_doubled` | every `receiver_capacitance2` doubled where the Liberty writer emits it | the four CI Liberty files | `bus_enable_receiver_slew` |
+
+Each patch moves its figure by at least twice the allowance on the clean design. The numbers below come from the nets bench run on a patched copy of the tree at this change, against the clean run of the same tree, and name the worst item's move.
+
+| Fault | Corner | Clean share | Patched share | Move |
+|---|---|---|---|---|
+| `rc_exchanged` | `GtKhlTtVl` | 0.37 | 3.34 | +2.97 allowances (1563.9 to 1792.0 ps, falling input) |
+| `rc_exchanged` | `GtKlhTtVl` | 0.39 | 2.20 | −2.60 allowances (1792.0 to 1563.9 ps, falling input) |
+| `receiver_exchanged` | each CI corner | 0.02 to 0.04 | 2.00 to 2.08 | +2.03 to +2.11 allowances (about +10.3 %) |
+| `receiver2_doubled` | each CI corner | 0.39 to 0.58 | 7.20 to 7.73 | +7.70 to +8.14 allowances (about +40 %) |
+
+The exchanged RC corners give `sense_long` exactly each other's wires in OpenSTA, while the reference keeps the variant of the sign-off's own res and cap. On `weft_ebufn_1`'s `TE_B` the charges to 50 % differ by less than on the kit's buffer, so an exchange moves the receiver-dominated delay by about 10 % where the kit's moved 14 to 15 %, which is still twice the allowance at every CI corner.
+
+Step `faults_check` (`tests/faults_check.tcl`) holds every patch of a `[[fault]]` entry to apply exactly to the tree as it stands, in a dry run of `patch` with no offset and no fuzz, and to say in its first lines that it is a deliberate test bug. A patch that no longer applies fails that step, so a stale patch can't reach the sign-off's faults check unnoticed. How the sign-off command treats a patch that does not apply is its own and is not tested here.
 
 ## Three-state arcs
 
@@ -325,9 +363,9 @@ Each cell's Verilog model, `cells/CELL/CELL.v`, is written by `make verilog` fro
 | `cells/` | one folder for each cell: schematic, Magic script, layout, LEF and Verilog model |
 | `nets/` | the glue block: netlist, placement and routing, GDS and extraction scripts |
 | `char/` | the library descriptions of the own cells (`weft.tcl`) and of the kit's (`kit.tcl`), and the grids they share (`grids.tcl`) |
-| `sta/` | OpenSTA scripts: `time_net.tcl`, `read_reduced.tcl`, which loads a reduced SPEF on both edges, and `common.tcl`, the settings and arrival lines they share |
+| `sta/` | OpenSTA scripts: `time_net.tcl`, `bench_net.tcl`, which times one proof net and its stages for the nets bench, `read_reduced.tcl`, which loads a reduced SPEF on both edges, and `common.tcl`, the settings, arc and arrival lines they share |
 | `signoff/` | sign-off configurations, the locked limits and `pending` |
 | `liberty/` | the committed Liberty samples |
-| `tests/` | unit tests, the flow script and its checks (`ccs_check.tcl`, `replay.tcl`, `ladder.tcl`, `abc_read.tcl`, `pending.tcl`), `cases/` (inputs the project writes) and `fixtures/` (files taken from elsewhere) |
+| `tests/` | unit tests, the flow script and its checks (`ccs_check.tcl`, `replay.tcl`, `ladder.tcl`, `abc_read.tcl`, `faults_check.tcl`, `stage_check.tcl`, `pending.tcl`), `faults/` (the planted faults' patches), `cases/` (inputs the project writes) and `fixtures/` (files taken from elsewhere) |
 | `reports/` | the kit reference report (`kit_reference.md`), written by `make kit-reference` |
 | `doc/` | the design review table (`design_review.rst`) and the measured CI step times (`ci_times.md`) |
