@@ -887,29 +887,6 @@ proc ::weft::bench::arc_axes {text log library cell pin related output edge {inp
     return $found
 }
 
-# Run an OpenSTA script with settings in its environment, and read its log
-proc ::weft::bench::sta_script {script log settings} {
-    global env
-    set saved [array get env WEFT_*]
-    array unset env WEFT_*
-    array set env $settings
-    try {
-        set code [catch {exec sta -no_init -no_splash -exit $script >& $log} message]
-    } finally {
-        array unset env WEFT_*
-        array set env $saved
-    }
-    if {$code} {
-        error "OpenSTA failed, see $log: [lindex [split $message \n] end]"
-    }
-    set text [weft::proof::slurp $log "OpenSTA log"]
-    set problems [weft::sta::problems $text]
-    if {[llength $problems] > 0} {
-        error "OpenSTA reported [llength $problems] problems in $log, the first: [lindex $problems 0]"
-    }
-    return $text
-}
-
 # Settings of OpenSTA that every run of a net shares: the port loads, the
 # held pins, the driver's pins and the timed loads
 proc ::weft::bench::sta_settings {case settings calculator} {
@@ -1001,7 +978,7 @@ proc ::weft::bench::sta_run {cases settings calculator} {
     }
 
     try {
-        set text [sta_script [file join $root sta bench_net.tcl] $log $environment]
+        set text [weft::sta::run_script [file join $root sta bench_net.tcl] $log $environment]
         set result [weft::sta::results $text $log]
         set blocks [weft::sta::trace $text $log $calculator]
         set library [dict get $settings library]
@@ -1076,7 +1053,7 @@ proc ::weft::bench::reduced_run {cases settings} {
             set log [file join [dict get $settings folder] sta_reduced_$input_edge.log]
             set environment [sta_settings $case $settings ccs_ceff]
             lappend environment WEFT_SPEF [file normalize $spef] WEFT_NETS $name
-            set text [sta_script [file join $root sta read_reduced.tcl] $log $environment]
+            set text [weft::sta::run_script [file join $root sta read_reduced.tcl] $log $environment]
             set timed [weft::sta::results $text $log]
             set blocks [weft::sta::trace $text $log ccs_ceff]
             driver_check $case $timed $blocks $text $log [dict get $settings library] ccs_ceff $where 1
@@ -1255,6 +1232,30 @@ proc ::weft::bench::run {settings} {
         puts [format "%s = %.4f" $figure [dict get $worst share]]
     }
     return $result
+}
+
+# Results of one net and corner from the nets.dict of a bench run, with
+# the keys given present and the net and corner its own
+proc ::weft::bench::read_result {path net corner keys} {
+    set where "net $net at $corner"
+    if {![file isfile $path] || ![file readable $path]} {
+        error "$where: no nets bench result $path"
+    }
+    set channel [open $path]
+    set held [read $channel]
+    close $channel
+    if {[catch {dict size $held}]} {
+        error "$where: $path is not a readable dict"
+    }
+    foreach key [concat net corner $keys] {
+        if {![dict exists $held $key]} {
+            error "$where: $path holds no $key"
+        }
+    }
+    if {[dict get $held net] ne $net || [dict get $held corner] ne $corner} {
+        error "$where: $path holds net [dict get $held net] at [dict get $held corner]"
+    }
+    return $held
 }
 
 # Each glue net's pi against the load axes of its driver's CCS arcs

@@ -873,25 +873,7 @@ proc ::weft::report::load_nets {folder corners} {
         foreach net $proof_nets {
             set path [file join $folder $net $corner nets.dict]
             set where "net $net at $corner"
-            if {![file readable $path]} {
-                error "$where: no nets bench result $path"
-            }
-            set channel [open $path]
-            set held [read $channel]
-            close $channel
-            if {[catch {dict size $held}]} {
-                error "$where: $path is not a readable dict"
-            }
-            foreach key {net corner commit figures} {
-                if {![dict exists $held $key]} {
-                    error "$where: $path holds no $key"
-                }
-            }
-
-            # The folder names the run; the dict must name the same one
-            if {[dict get $held net] ne $net || [dict get $held corner] ne $corner} {
-                error "$where: $path holds net [dict get $held net] at [dict get $held corner]"
-            }
+            set held [weft::bench::read_result $path $net $corner {commit figures}]
             set figures [figures_of_net $net]
             foreach figure $figures {
                 dict set result figures $corner $net $figure [net_figure [dict get $held figures] $figure "$where: $path"]

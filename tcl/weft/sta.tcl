@@ -35,25 +35,40 @@ proc ::weft::sta::time_net {args} {
     set log [dict get $options -log]
     file mkdir [file dirname $log]
 
-    # Run OpenSTA with the settings in its environment, and put the old ones back
-    global env
-    set saved [array get env WEFT_*]
-    array unset env WEFT_*
+    # Run OpenSTA with the settings in its environment
+    set environment {}
     foreach {name variable} $settings {
         set value [dict get $options $name]
         if {$name in {-liberty -verilog -spef}} {
             set value [lmap path $value {file normalize $path}]
         }
-        set env(WEFT_$variable) $value
+        lappend environment WEFT_$variable $value
     }
+    set text [run_script $script $log $environment]
+
+    # Read the results, then the evidence of CCS under prima
+    set result [results $text $log]
+    if {[dict get $options -calculator] eq "prima"} {
+        evidence $log [dict get $options -liberty] [dict get $result arcs]
+    }
+    return $result
+}
+
+# Run an OpenSTA script with WEFT_ settings in its environment, putting
+# the old ones back, and return its log once it holds no warning or error
+proc ::weft::sta::run_script {script log settings} {
+    global env
+    set saved [array get env WEFT_*]
+    array unset env WEFT_*
+    array set env $settings
     try {
-        set code [catch {exec sta -no_init -no_splash -exit $script >& $log} message]
+        set code [catch {exec sta -no_init -no_splash -exit $script >& $log} message options]
     } finally {
         array unset env WEFT_*
         array set env $saved
     }
     if {$code} {
-        lassign $::errorCode kind pid status
+        lassign [dict get $options -errorcode] kind pid status
         if {$kind eq "CHILDSTATUS"} {
             error "OpenSTA exited with status $status, see $log"
         } elseif {$kind eq "CHILDKILLED"} {
@@ -61,18 +76,12 @@ proc ::weft::sta::time_net {args} {
         }
         error "OpenSTA did not run: $message"
     }
-
-    # Read the log, then the evidence of CCS under prima
     set text [slurp $log]
     set problems [problems $text]
     if {[llength $problems] > 0} {
         error "OpenSTA reported [llength $problems] problems in $log, the first: [lindex $problems 0]"
     }
-    set result [results $text $log]
-    if {[dict get $options -calculator] eq "prima"} {
-        evidence $log [dict get $options -liberty] [dict get $result arcs]
-    }
-    return $result
+    return $text
 }
 
 # Text of a file

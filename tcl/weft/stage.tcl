@@ -264,28 +264,7 @@ proc ::weft::stage::bench_delays {folder corner net} {
         error "$where: no second simulation of this net ([join [dict keys $cases] {, }])"
     }
     set path [file join $folder nets.dict]
-    if {![file isfile $path] || ![file readable $path]} {
-        error "$where: cannot read $path"
-    }
-    set channel [open $path]
-    set data [read $channel]
-    close $channel
-
-    # Net and corner of the file
-    if {[catch {dict size $data}]} {
-        error "$where: $path is not a Tcl dict"
-    }
-    foreach key {net corner temp runs} {
-        if {![dict exists $data $key]} {
-            error "$where: $path has no $key"
-        }
-    }
-    if {[dict get $data net] ne $net} {
-        error "$where: $path holds net [dict get $data net]"
-    }
-    if {[dict get $data corner] ne $corner} {
-        error "$where: $path holds corner [dict get $data corner]"
-    }
+    set data [weft::bench::read_result $path $net $corner {temp runs}]
     set temp [dict get $data temp]
     if {![string is double -strict $temp]} {
         error "$where: $path gives temp as '$temp', not a number"

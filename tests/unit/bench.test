@@ -425,7 +425,7 @@ tcltest::test bench-16 {the capacitors of a SPEF net may miss its total by the r
 tcltest::test bench-17 {the two stages through a three-state buffer take the enabling arc from the falling TE_B, where the pin's own worst rise comes from the disabling arc of the rising one} -body {
     puts "bench: stage path through TE_B on the Liberty sample"
     set case [file join $::root tests cases nets stage]
-    set text [weft::bench::sta_script [file join $::root sta bench_net.tcl] [file join $::bench_test::folder stage.log] \
+    set text [weft::sta::run_script [file join $::root sta bench_net.tcl] [file join $::bench_test::folder stage.log] \
         [list WEFT_LIBERTY $::bench_test::sample WEFT_VERILOG [file join $case stage.v] WEFT_TOP stage \
             WEFT_SPEF [file join $case stage.spef] WEFT_CALCULATOR ccs_ceff WEFT_SLEW 0.1 WEFT_DRIVER_INPUT u1/A \
             WEFT_DRIVER_OUTPUT u1/Y WEFT_WATCH u2/TE_B WEFT_LOADS {out 0.01} WEFT_CASES {data 1} \
@@ -478,7 +478,7 @@ proc ::bench_test::read_reduced {name settings} {
     set base [list WEFT_LIBERTY [file join $::root tests cases sta tiny_ccs.lib] \
         WEFT_VERILOG [file join $::root tests cases sta tiny.v] WEFT_TOP tiny \
         WEFT_SPEF [file join $::root tests cases spef pi.spef]]
-    weft::bench::sta_script [file join $::root sta read_reduced.tcl] [file join $::bench_test::folder $name.log] [concat $base $settings]
+    weft::sta::run_script [file join $::root sta read_reduced.tcl] [file join $::bench_test::folder $name.log] [concat $base $settings]
 }
 
 tcltest::test bench-20 {read_reduced times one named net from a driver's input under ccs_ceff, with the load lines of its pins traced, and fails on a net the SPEF lacks or two inputs} -body {
@@ -496,4 +496,4 @@ tcltest::test bench-20 {read_reduced times one named net from a driver's input u
         [lmap name {reduced_missing reduced_both} {
             regsub {^Error: read_reduced.tcl, \d+ } [lindex [weft::sta::problems [weft::proof::slurp [file join $::bench_test::folder $name.log] log]] 0] ""
         }]
-} -match glob -result {loads 1 {u1/A u1/Y u2/A} {OpenSTA failed, see *reduced_missing.log*} {OpenSTA failed, see *reduced_both.log*} {{net nokit_net is not in */pi.spef} {WEFT_INPUT and WEFT_DRIVER_INPUT are both set}}}
+} -match glob -result {loads 1 {u1/A u1/Y u2/A} {OpenSTA exited with status 1, see *reduced_missing.log} {OpenSTA exited with status 1, see *reduced_both.log} {{net nokit_net is not in */pi.spef} {WEFT_INPUT and WEFT_DRIVER_INPUT are both set}}}

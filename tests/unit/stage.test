@@ -227,7 +227,7 @@ tcltest::test stage-8 {a missing, garbled or foreign nets.dict, or one lacking a
     lmap {name path} $folders {
         stage_test::failure {weft::stage::check $path GtKttTtVt logic_short $scratch}
     }
-} -result {{net logic_short at GtKttTtVt: cannot read SCRATCH/missing/nets.dict} {net logic_short at GtKttTtVt: SCRATCH/garbled/nets.dict is not a Tcl dict} {net logic_short at GtKttTtVt: SCRATCH/other_net/nets.dict holds net sense_long} {net logic_short at GtKttTtVt: SCRATCH/other_corner/nets.dict holds corner GtKssThVl} {net logic_short at GtKttTtVt, falling input: SCRATCH/no_reference/nets.dict gives no fall reference stages logic_nor/Y delay} {net logic_short at GtKttTtVt, rising input: SCRATCH/no_ccs/nets.dict gives no rise ccs_ceff_stage logic_nor/Y}}
+} -result {{net logic_short at GtKttTtVt: no nets bench result SCRATCH/missing/nets.dict} {net logic_short at GtKttTtVt: SCRATCH/garbled/nets.dict is not a readable dict} {net logic_short at GtKttTtVt: SCRATCH/other_net/nets.dict holds net sense_long at GtKttTtVt} {net logic_short at GtKttTtVt: SCRATCH/other_corner/nets.dict holds net logic_short at GtKssThVl} {net logic_short at GtKttTtVt, falling input: SCRATCH/no_reference/nets.dict gives no fall reference stages logic_nor/Y delay} {net logic_short at GtKttTtVt, rising input: SCRATCH/no_ccs/nets.dict gives no rise ccs_ceff_stage logic_nor/Y}}
 
 tcltest::test stage-9 {a missing header, or one of another supply or temperature, fails naming the net before any run} -body {
     puts "stage: header faults"
