@@ -825,7 +825,8 @@ U21 while its stage figures and planted faults were added.
        falling ``TE_B`` and on the disabling arc from a rising one, so the
        worst rise of ``port_driver_1/Z`` at ``GtKttTtVt`` is 2.954 ns, from
        the disabling arc, where the path through the enabling edge reaches
-       it at 2.378 ns (the bench on ``bus_enable`` at this change). A stage
+       it at 2.378 ns (the bench on ``bus_enable`` just before commit
+       36d164e). A stage
        figure read from pin arrivals would compare the wrong arc.
      - serious
      - ``sta/bench_net.tcl`` reads each stage from the path through the

@@ -846,17 +846,11 @@ namespace eval ::weft::report {
     # Proof nets and figures of the nets bench, in the order of the tables
     variable proof_nets {sense_long sense_tree bus_enable bus logic_short}
     variable net_figures {sta_delay prima_delay receiver_delay receiver_slew pi_delay stage_delay reduced_delay}
-    variable reduced_nets {bus}
 }
 
 # Figures that the bench gives a proof net, in the order of the tables
 proc ::weft::report::figures_of_net {net} {
-    variable net_figures
-    variable reduced_nets
-    if {$net in $reduced_nets} {
-        return $net_figures
-    }
-    return [lsearch -all -inline -exact -not $net_figures reduced_delay]
+    return [weft::bench::net_figures $net]
 }
 
 # Figures of every proof net at each corner of a list, from the nets.dict

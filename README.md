@@ -291,7 +291,7 @@ Each figure is the worst share of its allowance over the edges and load pins, an
 
 A path's allowance of 10 % can hide a wrong short stage entirely, so each net is also timed through its load cells. The reference run already holds every load cell with its output driving its own extracted net, and the bench measures each load cell's output there. The stage figure compares that delay, from the driver's input, with OpenSTA's under `ccs_ceff` in the same session as `sta_delay`. `TE_B` loads are taken on the enabling edge, with each `Z` started at the rail opposite its `A` (`drive_data` high, so the seven port drivers rise, and `bus_data` low, so `bus_driver` falls).
 
-OpenSTA's delay is read from the path that passes the driver's input, the load pin and the load cell's output on the edges of the case (`find_timing_paths -unconstrained` with `-rise_through` and `-fall_through`), and not from the output pin's worst arrival. A three-state `Z` rises on the enabling arc from a falling `TE_B` and on the disabling arc from a rising one, and OpenSTA keeps the later of the two. At `GtKttTtVt` the worst rise of `port_driver_1/Z` is 2.954 ns, from the disabling arc, where the path through the falling `TE_B` reaches it at 2.378 ns (a run of the bench at this change, before its commit; `tests/unit/bench.test` bench-17 shows the same on the Liberty sample).
+OpenSTA's delay is read from the path that passes the driver's input, the load pin and the load cell's output on the edges of the case (`find_timing_paths -unconstrained` with `-rise_through` and `-fall_through`), and not from the output pin's worst arrival. A three-state `Z` rises on the enabling arc from a falling `TE_B` and on the disabling arc from a rising one, and OpenSTA keeps the later of the two. At `GtKttTtVt` the worst rise of `port_driver_1/Z` is 2.954 ns, from the disabling arc, where the path through the falling `TE_B` reaches it at 2.378 ns (the bench on `bus_enable` in the working tree just before commit 36d164e; `tests/unit/bench.test` bench-17 shows the same on the Liberty sample).
 
 Each load cell's arc is held to the evidence rule as the driver's is: the trace must hold a block of the load cell and its output edge whose `load` lines name exactly the pins and ports that its output drives, and the arc's input slew and load must lie inside the axes of its output current tables. Step `stage_check` (`tests/stage_check.tcl`) simulates the two stages of `logic_short` at `GtKttTtVt` a second time, as a deck of its own with the net's SPEF resistors and capacitors and a plain capacitor of the whole `logic_out` net and its port load at the NOR2's output, and holds the bench's reference and OpenSTA's delay to it within the stage allowance on both edges.
 
@@ -301,7 +301,7 @@ Each load cell's arc is held to the evidence rule as the driver's is: the trace 
 
 OpenSTA falls back to the NLDM tables without a message, so every OpenSTA run reads the level-2 `ccs_dcalc` trace. For each timed edge of the driver the trace must hold a block of the driver's cell and edge whose `load` lines name exactly the net's load pins, and under `prima` a pin node line of the driver's pin. `ccs_ceff` prints no `load` line for a pin whose Elmore delay lies below a thousandth of the driver's slew, and then gives that pin the driver's slew (seen on `logic_short` and on the four `TE_B` pins nearest `enable_driver`). A block that names only some of the net's pins, or none, therefore stands for the net only where it names no other pin, its last gate delay and driver slew are OpenSTA's own for this driver to the printed picosecond, and each pin it leaves out has exactly the driver's slew. The driver's input slew and load must lie inside the axes of its output current tables, and every load pin's slew inside the slew axis of the arcs it drives. The net must stand in the detailed SPEF with the driver's pin as its driving connection, which `bus`, with three parked outputs, needs named. A missing or garbled trace line, a missing net or netlist and a failed ngspice run fail the net with its name.
 
-Each run writes `nets.dict` with every item into its run folder, and `bin/weft report` reads them for the corner pages and `nets.md`. In the CI run at commit ba5e49f every figure of every net passed at every CI corner, and the worst of each was:
+Each run writes `nets.dict` with every item into its run folder, and `bin/weft report` reads them for the corner pages and `nets.md`. In the CI run at commit 36d164e every figure of every net passed at every CI corner, and the worst of each was:
 
 | Figure | Worst share | Net | Corner | Item | Reference | Model |
 |---|---|---|---|---|---|---|
@@ -310,8 +310,10 @@ Each run writes `nets.dict` with every item into its run folder, and `bin/weft r
 | `receiver_delay` | 0.04 | `bus_enable` | `GtKlhTtVl` | rising input, `port_driver_6/TE_B` delay | 103.16 ps | 102.97 ps (−0.18 %) |
 | `receiver_slew` | 0.58 | `bus_enable` | `GtKttTtVt` | rising input, `port_driver_5/TE_B` transition | 81.57 ps | 79.20 ps (−2.91 %) |
 | `pi_delay` | 0.57 | `bus_enable` | `GtKttTtVt` | rising input, driver transition | 81.48 ps | 79.15 ps (−2.86 %) |
+| `stage_delay` | 0.54 | `sense_long` | `GtKhlTtVl` | rising input, `sense_repeater/Y` delay | 1656.05 ps | 1567.04 ps (−5.37 %) |
+| `reduced_delay` | 0.35 | `bus` | `GtKssThVl` | rising input, `bus_load_2/A` delay | 1274.70 ps | 1297.13 ps (+1.76 %) |
 
-`reports/nets.md` holds every figure and item of that run. The bench adds about 250 s to `signoff-weft` on two cores (`doc/ci_times.md`).
+The five figures that the bench had before the stages agree with the CI run at commit ba5e49f to the printed digit. The stage through `sense_repeater` is the largest at three corners: `sense_long` delivers a slew of about 2 ns to the `weft_inv_4`, and OpenSTA's stage is 4.5 to 5.4 % early on the rising input there. `reports/nets.md` holds every figure and item of that run. The bench and its three planted faults take about 630 s of `signoff-weft` on two cores (`doc/ci_times.md`).
 
 ### Planted faults
 
@@ -323,7 +325,7 @@ Three faults are planted by `signoff run` in a copy of the project, each as a pa
 | `receiver_exchanged` | rise and fall exchanged where the Liberty writer emits each input's `rise_capacitance`, `fall_capacitance` and receiver tables | the four CI Liberty files | `bus_enable_receiver_delay` |
 | `receiver2_doubled` | every `receiver_capacitance2` doubled where the Liberty writer emits it | the four CI Liberty files | `bus_enable_receiver_slew` |
 
-Each patch moves its figure by at least twice the allowance on the clean design. The numbers below come from the nets bench run on a patched copy of the tree at this change, against the clean run of the same tree, and name the worst item's move.
+Each patch moves its figure by at least twice the allowance on the clean design. The numbers below come from the nets bench run on a patched copy of the working tree just before commit 36d164e, against the clean run of the same tree, and name the worst item's move. The faults check of the CI run at commit 36d164e gave the same patched shares.
 
 | Fault | Corner | Clean share | Patched share | Move |
 |---|---|---|---|---|

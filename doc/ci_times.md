@@ -74,6 +74,20 @@ The `.ci/run` on a clean clone of commit ba5e49f, pinned to cores 2 and 3 of an 
 
 The nets bench adds about 250 s to `signoff-weft`, which took 69 s at d222a2d without it. The lower first loads add 202 s to characterisation against the last run at commit 790ef4e (1296 s).
 
+## Run at commit 36d164e
+
+The `.ci/run` on a clean clone of commit 36d164e, pinned to cores 6 and 7 with `taskset -c 6,7` and an empty home folder, added the stage and reduced-bus figures of the nets bench, its three planted faults and steps `faults_check` and `stage_check`. It passed every step in 2403 s (40 min 3 s), with 67 min 24 s of user time. The steps that changed:
+
+| Step | Command | Time (s) |
+|---|---|---|
+| unit | `make unit`, 874 tests passed and 5 listed misses | 81 |
+| faults_check | `tests/faults_check.tcl signoff/weft.toml`, a dry run of each patch | 0 |
+| characterise | `make -j2 libs kit samples` | 1266 |
+| signoff-weft | `signoff run signoff/weft.toml`, of which the spec check (the nets bench, 31 rows) took 349 s and the faults check 281 s | 632 |
+| stage_check | `tests/stage_check.tcl GtKttTtVt logic_short` | 2 |
+
+The faults check runs each fault's spec row alone in a patched copy, at the four CI corners: the `sense_long` bench once and the `bus_enable` bench twice, after `make respef` or `make relib`. Against the run at commit 37500b9 (2282 s, `signoff-weft` 293 s) the stages, the reduced bus and the faults add 339 s to `signoff-weft` and 2 s of new steps, 281 s of it for the faults and the rest for the reduced sessions of `bus` and the stage paths. Characterisation took 1266 s, against 1244 s and 1554 s in two earlier runs of the same characteriser, so the total moves with it more than with these parts.
+
 ## Accuracy of the three inverters
 
 The refinement and arcs figures below come from the run at commit 3bc949a, on the three inverters alone, before the CCS groups. The worst refinement centre of each cache is printed by `bin/weft lib`. A centre's error is bilinear interpolation against the simulated centre, over the target of 2.5 % or 1 ps, whichever is larger.

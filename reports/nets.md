@@ -1,6 +1,6 @@
 # Net proof
 
-Written by `bin/weft report`. The nets bench runs each proof net of the glue block under `signoff run` on the configuration `weft`, and the figures below come from its `nets.dict` files at commit `ba5e49fc49fc`. Each item compares a delay or transition with the reference run, ngspice on the net's full extracted RC, as a share of the allowance. The allowance is a part of the reference or a floor, the larger, and a figure passes at a share of 1.0 or less.
+Written by `bin/weft report`. The nets bench runs each proof net of the glue block under `signoff run` on the configuration `weft`, and the figures below come from its `nets.dict` files at commit `36d164e7dbf6`. Each item compares a delay or transition with the reference run, ngspice on the net's full extracted RC, as a share of the allowance. The allowance is a part of the reference or a floor, the larger, and a figure passes at a share of 1.0 or less.
 
 | Figure | Compared with the reference run | Allowance |
 |---|---|---|
@@ -9,6 +9,10 @@ Written by `bin/weft report`. The nets bench runs each proof net of the glue blo
 | receiver_delay | receiver playback delay from the driver's input to each load pin | 5 % or 2 ps |
 | receiver_slew | receiver playback 20 to 80 % transition at each load pin | 5 % or 2 ps |
 | pi_delay | pi model delay and transition at the driver pin | 5 % or 2 ps |
+| stage_delay | OpenSTA ccs_ceff delay from the driver's input to the output of each load cell, against the same two stages | 10 % or 2 ps |
+| reduced_delay | OpenSTA ccs_ceff delay from the driver's input to each load pin of `bus` on its reduced model, on both edges | 5 % or 2 ps |
+
+The reduced model of `bus` is a pi at the driver and an Elmore delay to each load pin, loaded by `sta/read_reduced.tcl` with `sta::set_pi_model` and `sta::set_elmore`. No other net is timed on a reduced model, so no other net has reduced_delay.
 
 Note that `bus_enable` is taken on its enabling edge alone, because the disabling edge leaves every Z floating and is held by the disable replay (`tests/replay.tcl disable`).
 
@@ -23,26 +27,32 @@ A share past 1.0 is marked.
 | `sense_long` | receiver_delay | 0.01 | 0.01 | 0.01 | 0.01 |
 | `sense_long` | receiver_slew | 0.06 | 0.05 | 0.09 | 0.04 |
 | `sense_long` | pi_delay | 0.03 | 0.02 | 0.05 | 0.01 |
+| `sense_long` | stage_delay | 0.45 | 0.33 | 0.54 | 0.53 |
 | `sense_tree` | sta_delay | 0.47 | 0.52 | 0.59 | 0.33 |
 | `sense_tree` | prima_delay | 0.12 | 0.06 | 0.06 | 0.13 |
 | `sense_tree` | receiver_delay | 0.02 | 0.02 | 0.02 | 0.01 |
 | `sense_tree` | receiver_slew | 0.20 | 0.21 | 0.26 | 0.18 |
 | `sense_tree` | pi_delay | 0.06 | 0.15 | 0.14 | 0.06 |
+| `sense_tree` | stage_delay | 0.33 | 0.17 | 0.47 | 0.47 |
 | `bus_enable` | sta_delay | 0.42 | 0.42 | 0.41 | 0.40 |
 | `bus_enable` | prima_delay | 0.46 | 0.31 | 0.24 | 0.59 |
 | `bus_enable` | receiver_delay | 0.03 | 0.02 | 0.03 | 0.04 |
 | `bus_enable` | receiver_slew | 0.58 | 0.40 | 0.53 | 0.49 |
 | `bus_enable` | pi_delay | 0.57 | 0.38 | 0.51 | 0.49 |
+| `bus_enable` | stage_delay | 0.15 | 0.15 | 0.20 | 0.16 |
 | `bus` | sta_delay | 0.33 | 0.35 | 0.34 | 0.35 |
 | `bus` | prima_delay | 0.32 | 0.31 | 0.31 | 0.35 |
 | `bus` | receiver_delay | 0.00 | 0.00 | 0.00 | 0.00 |
 | `bus` | receiver_slew | 0.17 | 0.09 | 0.16 | 0.11 |
 | `bus` | pi_delay | 0.15 | 0.08 | 0.14 | 0.10 |
+| `bus` | stage_delay | 0.36 | 0.35 | 0.41 | 0.41 |
+| `bus` | reduced_delay | 0.33 | 0.35 | 0.34 | 0.35 |
 | `logic_short` | sta_delay | 0.27 | 0.25 | 0.25 | 0.25 |
 | `logic_short` | prima_delay | 0.57 | 0.52 | 0.47 | 0.58 |
 | `logic_short` | receiver_delay | 0.02 | 0.02 | 0.02 | 0.02 |
 | `logic_short` | receiver_slew | 0.30 | 0.32 | 0.27 | 0.26 |
 | `logic_short` | pi_delay | 0.30 | 0.32 | 0.26 | 0.26 |
+| `logic_short` | stage_delay | 0.11 | 0.09 | 0.10 | 0.11 |
 
 ## Items
 
@@ -60,6 +70,8 @@ A share past 1.0 is marked.
 | `sense_long` | `GtKttTtVt` | pi_delay | rise | driver | transition | 913.96 | 913.39 | -0.06 | 0.01 |
 | `sense_long` | `GtKttTtVt` | pi_delay | fall | driver | delay | 1432.34 | 1433.16 | +0.06 | 0.01 |
 | `sense_long` | `GtKttTtVt` | pi_delay | fall | driver | transition | 2100.05 | 2096.77 | -0.16 | 0.03 |
+| `sense_long` | `GtKttTtVt` | stage_delay | rise | sense_repeater/Y | delay | 1685.92 | 1609.72 | -4.52 | 0.45 |
+| `sense_long` | `GtKttTtVt` | stage_delay | fall | sense_repeater/Y | delay | 2235.20 | 2275.24 | +1.79 | 0.18 |
 | `sense_long` | `GtKssThVl` | sta_delay | rise | sense_repeater/A | delay | 1115.42 | 1133.04 | +1.58 | 0.32 |
 | `sense_long` | `GtKssThVl` | sta_delay | fall | sense_repeater/A | delay | 1911.33 | 1946.56 | +1.84 | 0.37 |
 | `sense_long` | `GtKssThVl` | prima_delay | rise | sense_repeater/A | delay | 1115.42 | 1118.75 | +0.30 | 0.03 |
@@ -72,6 +84,8 @@ A share past 1.0 is marked.
 | `sense_long` | `GtKssThVl` | pi_delay | rise | driver | transition | 1383.35 | 1382.79 | -0.04 | 0.01 |
 | `sense_long` | `GtKssThVl` | pi_delay | fall | driver | delay | 1731.73 | 1732.82 | +0.06 | 0.01 |
 | `sense_long` | `GtKssThVl` | pi_delay | fall | driver | transition | 2597.30 | 2595.80 | -0.06 | 0.01 |
+| `sense_long` | `GtKssThVl` | stage_delay | rise | sense_repeater/Y | delay | 2350.44 | 2272.49 | -3.32 | 0.33 |
+| `sense_long` | `GtKssThVl` | stage_delay | fall | sense_repeater/Y | delay | 2920.79 | 2971.71 | +1.74 | 0.17 |
 | `sense_long` | `GtKhlTtVl` | sta_delay | rise | sense_repeater/A | delay | 735.34 | 747.83 | +1.70 | 0.34 |
 | `sense_long` | `GtKhlTtVl` | sta_delay | fall | sense_repeater/A | delay | 1535.40 | 1563.93 | +1.86 | 0.37 |
 | `sense_long` | `GtKhlTtVl` | prima_delay | rise | sense_repeater/A | delay | 735.34 | 741.00 | +0.77 | 0.08 |
@@ -84,6 +98,8 @@ A share past 1.0 is marked.
 | `sense_long` | `GtKhlTtVl` | pi_delay | rise | driver | transition | 872.66 | 872.19 | -0.05 | 0.01 |
 | `sense_long` | `GtKhlTtVl` | pi_delay | fall | driver | delay | 1417.19 | 1417.78 | +0.04 | 0.01 |
 | `sense_long` | `GtKhlTtVl` | pi_delay | fall | driver | transition | 2065.81 | 2061.02 | -0.23 | 0.05 |
+| `sense_long` | `GtKhlTtVl` | stage_delay | rise | sense_repeater/Y | delay | 1656.05 | 1567.04 | -5.37 | 0.54 |
+| `sense_long` | `GtKhlTtVl` | stage_delay | fall | sense_repeater/Y | delay | 2253.75 | 2290.79 | +1.64 | 0.16 |
 | `sense_long` | `GtKlhTtVl` | sta_delay | rise | sense_repeater/A | delay | 830.09 | 844.08 | +1.69 | 0.34 |
 | `sense_long` | `GtKlhTtVl` | sta_delay | fall | sense_repeater/A | delay | 1757.52 | 1791.97 | +1.96 | 0.39 |
 | `sense_long` | `GtKlhTtVl` | prima_delay | rise | sense_repeater/A | delay | 830.09 | 838.80 | +1.05 | 0.10 |
@@ -96,6 +112,8 @@ A share past 1.0 is marked.
 | `sense_long` | `GtKlhTtVl` | pi_delay | rise | driver | transition | 1010.78 | 1010.31 | -0.05 | 0.01 |
 | `sense_long` | `GtKlhTtVl` | pi_delay | fall | driver | delay | 1661.66 | 1662.21 | +0.03 | 0.01 |
 | `sense_long` | `GtKlhTtVl` | pi_delay | fall | driver | transition | 2391.05 | 2389.91 | -0.05 | 0.01 |
+| `sense_long` | `GtKlhTtVl` | stage_delay | rise | sense_repeater/Y | delay | 1949.49 | 1846.57 | -5.28 | 0.53 |
+| `sense_long` | `GtKlhTtVl` | stage_delay | fall | sense_repeater/Y | delay | 2645.32 | 2684.06 | +1.46 | 0.15 |
 | `sense_tree` | `GtKttTtVt` | sta_delay | rise | sense_receiver/A | delay | 353.40 | 348.18 | -1.48 | 0.30 |
 | `sense_tree` | `GtKttTtVt` | sta_delay | rise | enable_driver/A | delay | 326.44 | 331.05 | +1.41 | 0.28 |
 | `sense_tree` | `GtKttTtVt` | sta_delay | fall | sense_receiver/A | delay | 625.48 | 637.11 | +1.86 | 0.37 |
@@ -104,8 +122,8 @@ A share past 1.0 is marked.
 | `sense_tree` | `GtKttTtVt` | prima_delay | rise | enable_driver/A | delay | 326.44 | 330.32 | +1.19 | 0.12 |
 | `sense_tree` | `GtKttTtVt` | prima_delay | fall | sense_receiver/A | delay | 625.48 | 630.46 | +0.80 | 0.08 |
 | `sense_tree` | `GtKttTtVt` | prima_delay | fall | enable_driver/A | delay | 598.52 | 604.09 | +0.93 | 0.09 |
-| `sense_tree` | `GtKttTtVt` | receiver_delay | rise | sense_receiver/A | delay | 353.40 | 353.14 | -0.07 | 0.01 |
-| `sense_tree` | `GtKttTtVt` | receiver_delay | rise | enable_driver/A | delay | 326.44 | 326.42 | -0.01 | 0.00 |
+| `sense_tree` | `GtKttTtVt` | receiver_delay | rise | sense_receiver/A | delay | 353.40 | 353.16 | -0.07 | 0.01 |
+| `sense_tree` | `GtKttTtVt` | receiver_delay | rise | enable_driver/A | delay | 326.44 | 326.43 | -0.00 | 0.00 |
 | `sense_tree` | `GtKttTtVt` | receiver_delay | fall | sense_receiver/A | delay | 625.48 | 624.70 | -0.12 | 0.02 |
 | `sense_tree` | `GtKttTtVt` | receiver_delay | fall | enable_driver/A | delay | 598.52 | 598.18 | -0.06 | 0.01 |
 | `sense_tree` | `GtKttTtVt` | receiver_slew | rise | sense_receiver/A | transition | 421.23 | 419.29 | -0.46 | 0.09 |
@@ -116,6 +134,10 @@ A share past 1.0 is marked.
 | `sense_tree` | `GtKttTtVt` | pi_delay | rise | driver | transition | 300.21 | 299.88 | -0.11 | 0.02 |
 | `sense_tree` | `GtKttTtVt` | pi_delay | fall | driver | delay | 439.03 | 439.35 | +0.07 | 0.01 |
 | `sense_tree` | `GtKttTtVt` | pi_delay | fall | driver | transition | 752.80 | 750.54 | -0.30 | 0.06 |
+| `sense_tree` | `GtKttTtVt` | stage_delay | rise | sense_receiver/Y | delay | 740.92 | 724.50 | -2.22 | 0.22 |
+| `sense_tree` | `GtKttTtVt` | stage_delay | rise | enable_driver/Y | delay | 710.80 | 687.25 | -3.31 | 0.33 |
+| `sense_tree` | `GtKttTtVt` | stage_delay | fall | sense_receiver/Y | delay | 880.07 | 898.21 | +2.06 | 0.21 |
+| `sense_tree` | `GtKttTtVt` | stage_delay | fall | enable_driver/Y | delay | 818.52 | 836.05 | +2.14 | 0.21 |
 | `sense_tree` | `GtKssThVl` | sta_delay | rise | sense_receiver/A | delay | 533.12 | 519.28 | -2.60 | 0.52 |
 | `sense_tree` | `GtKssThVl` | sta_delay | rise | enable_driver/A | delay | 488.29 | 492.35 | +0.83 | 0.17 |
 | `sense_tree` | `GtKssThVl` | sta_delay | fall | sense_receiver/A | delay | 812.40 | 817.67 | +0.65 | 0.13 |
@@ -136,6 +158,10 @@ A share past 1.0 is marked.
 | `sense_tree` | `GtKssThVl` | pi_delay | rise | driver | transition | 457.11 | 456.03 | -0.24 | 0.05 |
 | `sense_tree` | `GtKssThVl` | pi_delay | fall | driver | delay | 495.22 | 495.33 | +0.02 | 0.00 |
 | `sense_tree` | `GtKssThVl` | pi_delay | fall | driver | transition | 946.62 | 945.50 | -0.12 | 0.02 |
+| `sense_tree` | `GtKssThVl` | stage_delay | rise | sense_receiver/Y | delay | 1076.16 | 1063.54 | -1.17 | 0.12 |
+| `sense_tree` | `GtKssThVl` | stage_delay | rise | enable_driver/Y | delay | 1005.51 | 989.88 | -1.55 | 0.16 |
+| `sense_tree` | `GtKssThVl` | stage_delay | fall | sense_receiver/Y | delay | 1212.69 | 1233.36 | +1.70 | 0.17 |
+| `sense_tree` | `GtKssThVl` | stage_delay | fall | enable_driver/Y | delay | 1110.80 | 1130.23 | +1.75 | 0.17 |
 | `sense_tree` | `GtKhlTtVl` | sta_delay | rise | sense_receiver/A | delay | 346.63 | 336.32 | -2.97 | 0.59 |
 | `sense_tree` | `GtKhlTtVl` | sta_delay | rise | enable_driver/A | delay | 318.43 | 319.80 | +0.43 | 0.09 |
 | `sense_tree` | `GtKhlTtVl` | sta_delay | fall | sense_receiver/A | delay | 617.72 | 622.78 | +0.82 | 0.16 |
@@ -156,6 +182,10 @@ A share past 1.0 is marked.
 | `sense_tree` | `GtKhlTtVl` | pi_delay | rise | driver | transition | 272.30 | 271.67 | -0.23 | 0.05 |
 | `sense_tree` | `GtKhlTtVl` | pi_delay | fall | driver | delay | 421.07 | 421.29 | +0.05 | 0.01 |
 | `sense_tree` | `GtKhlTtVl` | pi_delay | fall | driver | transition | 722.27 | 721.00 | -0.18 | 0.04 |
+| `sense_tree` | `GtKhlTtVl` | stage_delay | rise | sense_receiver/Y | delay | 770.03 | 742.40 | -3.59 | 0.36 |
+| `sense_tree` | `GtKhlTtVl` | stage_delay | rise | enable_driver/Y | delay | 732.22 | 697.94 | -4.68 | 0.47 |
+| `sense_tree` | `GtKhlTtVl` | stage_delay | fall | sense_receiver/Y | delay | 904.89 | 919.15 | +1.58 | 0.16 |
+| `sense_tree` | `GtKhlTtVl` | stage_delay | fall | enable_driver/Y | delay | 837.80 | 851.48 | +1.63 | 0.16 |
 | `sense_tree` | `GtKlhTtVl` | sta_delay | rise | sense_receiver/A | delay | 376.08 | 375.87 | -0.05 | 0.01 |
 | `sense_tree` | `GtKlhTtVl` | sta_delay | rise | enable_driver/A | delay | 352.34 | 358.09 | +1.63 | 0.33 |
 | `sense_tree` | `GtKlhTtVl` | sta_delay | fall | sense_receiver/A | delay | 705.36 | 715.36 | +1.42 | 0.28 |
@@ -176,6 +206,10 @@ A share past 1.0 is marked.
 | `sense_tree` | `GtKlhTtVl` | pi_delay | rise | driver | transition | 354.98 | 354.78 | -0.06 | 0.01 |
 | `sense_tree` | `GtKlhTtVl` | pi_delay | fall | driver | delay | 543.00 | 543.23 | +0.04 | 0.01 |
 | `sense_tree` | `GtKlhTtVl` | pi_delay | fall | driver | transition | 874.59 | 871.82 | -0.32 | 0.06 |
+| `sense_tree` | `GtKlhTtVl` | stage_delay | rise | sense_receiver/Y | delay | 828.86 | 798.08 | -3.71 | 0.37 |
+| `sense_tree` | `GtKlhTtVl` | stage_delay | rise | enable_driver/Y | delay | 786.27 | 749.26 | -4.71 | 0.47 |
+| `sense_tree` | `GtKlhTtVl` | stage_delay | fall | sense_receiver/Y | delay | 1027.52 | 1045.84 | +1.78 | 0.18 |
+| `sense_tree` | `GtKlhTtVl` | stage_delay | fall | enable_driver/Y | delay | 955.46 | 970.37 | +1.56 | 0.16 |
 | `bus_enable` | `GtKttTtVt` | sta_delay | rise | port_driver_3/TE_B | delay | 94.97 | 96.95 | +2.09 | 0.42 |
 | `bus_enable` | `GtKttTtVt` | sta_delay | rise | bus_driver/TE_B | delay | 94.96 | 96.94 | +2.09 | 0.42 |
 | `bus_enable` | `GtKttTtVt` | sta_delay | rise | port_driver_2/TE_B | delay | 94.93 | 96.92 | +2.10 | 0.42 |
@@ -210,6 +244,14 @@ A share past 1.0 is marked.
 | `bus_enable` | `GtKttTtVt` | receiver_slew | rise | port_driver_4/TE_B | transition | 81.56 | 79.19 | -2.90 | 0.58 |
 | `bus_enable` | `GtKttTtVt` | pi_delay | rise | driver | delay | 94.66 | 94.55 | -0.12 | 0.02 |
 | `bus_enable` | `GtKttTtVt` | pi_delay | rise | driver | transition | 81.48 | 79.15 | -2.86 | 0.57 |
+| `bus_enable` | `GtKttTtVt` | stage_delay | rise | port_driver_3/Z | delay | 809.15 | 806.31 | -0.35 | 0.04 |
+| `bus_enable` | `GtKttTtVt` | stage_delay | rise | bus_driver/Z | delay | 493.04 | 485.48 | -1.53 | 0.15 |
+| `bus_enable` | `GtKttTtVt` | stage_delay | rise | port_driver_2/Z | delay | 791.63 | 788.38 | -0.41 | 0.04 |
+| `bus_enable` | `GtKttTtVt` | stage_delay | rise | port_driver_1/Z | delay | 686.28 | 680.95 | -0.78 | 0.08 |
+| `bus_enable` | `GtKttTtVt` | stage_delay | rise | port_driver_7/Z | delay | 685.39 | 679.98 | -0.79 | 0.08 |
+| `bus_enable` | `GtKttTtVt` | stage_delay | rise | port_driver_6/Z | delay | 688.00 | 682.63 | -0.78 | 0.08 |
+| `bus_enable` | `GtKttTtVt` | stage_delay | rise | port_driver_5/Z | delay | 730.24 | 725.74 | -0.62 | 0.06 |
+| `bus_enable` | `GtKttTtVt` | stage_delay | rise | port_driver_4/Z | delay | 689.14 | 683.81 | -0.77 | 0.08 |
 | `bus_enable` | `GtKssThVl` | sta_delay | rise | port_driver_3/TE_B | delay | 124.59 | 127.21 | +2.10 | 0.42 |
 | `bus_enable` | `GtKssThVl` | sta_delay | rise | bus_driver/TE_B | delay | 124.57 | 127.19 | +2.10 | 0.42 |
 | `bus_enable` | `GtKssThVl` | sta_delay | rise | port_driver_2/TE_B | delay | 124.53 | 127.15 | +2.10 | 0.42 |
@@ -244,6 +286,14 @@ A share past 1.0 is marked.
 | `bus_enable` | `GtKssThVl` | receiver_slew | rise | port_driver_4/TE_B | transition | 116.60 | 114.32 | -1.96 | 0.39 |
 | `bus_enable` | `GtKssThVl` | pi_delay | rise | driver | delay | 123.84 | 123.77 | -0.06 | 0.01 |
 | `bus_enable` | `GtKssThVl` | pi_delay | rise | driver | transition | 116.42 | 114.22 | -1.89 | 0.38 |
+| `bus_enable` | `GtKssThVl` | stage_delay | rise | port_driver_3/Z | delay | 1096.60 | 1087.44 | -0.84 | 0.08 |
+| `bus_enable` | `GtKssThVl` | stage_delay | rise | bus_driver/Z | delay | 777.40 | 765.42 | -1.54 | 0.15 |
+| `bus_enable` | `GtKssThVl` | stage_delay | rise | port_driver_2/Z | delay | 1069.57 | 1059.90 | -0.90 | 0.09 |
+| `bus_enable` | `GtKssThVl` | stage_delay | rise | port_driver_1/Z | delay | 927.45 | 915.57 | -1.28 | 0.13 |
+| `bus_enable` | `GtKssThVl` | stage_delay | rise | port_driver_7/Z | delay | 925.15 | 913.12 | -1.30 | 0.13 |
+| `bus_enable` | `GtKssThVl` | stage_delay | rise | port_driver_6/Z | delay | 924.29 | 912.25 | -1.30 | 0.13 |
+| `bus_enable` | `GtKssThVl` | stage_delay | rise | port_driver_5/Z | delay | 992.07 | 981.14 | -1.10 | 0.11 |
+| `bus_enable` | `GtKssThVl` | stage_delay | rise | port_driver_4/Z | delay | 926.03 | 914.04 | -1.29 | 0.13 |
 | `bus_enable` | `GtKhlTtVl` | sta_delay | rise | port_driver_3/TE_B | delay | 99.16 | 101.18 | +2.04 | 0.41 |
 | `bus_enable` | `GtKhlTtVl` | sta_delay | rise | bus_driver/TE_B | delay | 99.14 | 101.17 | +2.04 | 0.41 |
 | `bus_enable` | `GtKhlTtVl` | sta_delay | rise | port_driver_2/TE_B | delay | 99.12 | 101.14 | +2.04 | 0.41 |
@@ -278,6 +328,14 @@ A share past 1.0 is marked.
 | `bus_enable` | `GtKhlTtVl` | receiver_slew | rise | port_driver_4/TE_B | transition | 82.72 | 80.55 | -2.63 | 0.53 |
 | `bus_enable` | `GtKhlTtVl` | pi_delay | rise | driver | delay | 98.50 | 98.42 | -0.08 | 0.02 |
 | `bus_enable` | `GtKhlTtVl` | pi_delay | rise | driver | transition | 82.55 | 80.45 | -2.54 | 0.51 |
+| `bus_enable` | `GtKhlTtVl` | stage_delay | rise | port_driver_3/Z | delay | 911.71 | 906.50 | -0.57 | 0.06 |
+| `bus_enable` | `GtKhlTtVl` | stage_delay | rise | bus_driver/Z | delay | 529.51 | 519.17 | -1.95 | 0.20 |
+| `bus_enable` | `GtKhlTtVl` | stage_delay | rise | port_driver_2/Z | delay | 894.20 | 888.59 | -0.63 | 0.06 |
+| `bus_enable` | `GtKhlTtVl` | stage_delay | rise | port_driver_1/Z | delay | 745.98 | 737.52 | -1.13 | 0.11 |
+| `bus_enable` | `GtKhlTtVl` | stage_delay | rise | port_driver_7/Z | delay | 758.13 | 749.80 | -1.10 | 0.11 |
+| `bus_enable` | `GtKhlTtVl` | stage_delay | rise | port_driver_6/Z | delay | 757.84 | 749.50 | -1.10 | 0.11 |
+| `bus_enable` | `GtKhlTtVl` | stage_delay | rise | port_driver_5/Z | delay | 805.23 | 797.83 | -0.92 | 0.09 |
+| `bus_enable` | `GtKhlTtVl` | stage_delay | rise | port_driver_4/Z | delay | 750.05 | 741.59 | -1.13 | 0.11 |
 | `bus_enable` | `GtKlhTtVl` | sta_delay | rise | port_driver_3/TE_B | delay | 103.11 | 105.18 | +2.01 | 0.40 |
 | `bus_enable` | `GtKlhTtVl` | sta_delay | rise | bus_driver/TE_B | delay | 103.10 | 105.18 | +2.01 | 0.40 |
 | `bus_enable` | `GtKlhTtVl` | sta_delay | rise | port_driver_2/TE_B | delay | 103.08 | 105.16 | +2.01 | 0.40 |
@@ -312,6 +370,14 @@ A share past 1.0 is marked.
 | `bus_enable` | `GtKlhTtVl` | receiver_slew | rise | port_driver_4/TE_B | transition | 87.21 | 85.06 | -2.46 | 0.49 |
 | `bus_enable` | `GtKlhTtVl` | pi_delay | rise | driver | delay | 103.02 | 102.85 | -0.17 | 0.03 |
 | `bus_enable` | `GtKlhTtVl` | pi_delay | rise | driver | transition | 87.19 | 85.05 | -2.45 | 0.49 |
+| `bus_enable` | `GtKlhTtVl` | stage_delay | rise | port_driver_3/Z | delay | 1003.23 | 999.65 | -0.36 | 0.04 |
+| `bus_enable` | `GtKlhTtVl` | stage_delay | rise | bus_driver/Z | delay | 582.98 | 573.60 | -1.61 | 0.16 |
+| `bus_enable` | `GtKlhTtVl` | stage_delay | rise | port_driver_2/Z | delay | 978.43 | 974.29 | -0.42 | 0.04 |
+| `bus_enable` | `GtKlhTtVl` | stage_delay | rise | port_driver_1/Z | delay | 844.00 | 837.18 | -0.81 | 0.08 |
+| `bus_enable` | `GtKlhTtVl` | stage_delay | rise | port_driver_7/Z | delay | 842.16 | 835.27 | -0.82 | 0.08 |
+| `bus_enable` | `GtKlhTtVl` | stage_delay | rise | port_driver_6/Z | delay | 841.08 | 834.16 | -0.82 | 0.08 |
+| `bus_enable` | `GtKlhTtVl` | stage_delay | rise | port_driver_5/Z | delay | 904.82 | 899.20 | -0.62 | 0.06 |
+| `bus_enable` | `GtKlhTtVl` | stage_delay | rise | port_driver_4/Z | delay | 843.22 | 836.35 | -0.81 | 0.08 |
 | `bus` | `GtKttTtVt` | sta_delay | rise | bus_load_2/A | delay | 935.43 | 950.87 | +1.65 | 0.33 |
 | `bus` | `GtKttTtVt` | sta_delay | rise | bus_load_1/A | delay | 935.35 | 950.78 | +1.65 | 0.33 |
 | `bus` | `GtKttTtVt` | sta_delay | fall | bus_load_2/A | delay | 444.96 | 450.94 | +1.35 | 0.27 |
@@ -332,6 +398,14 @@ A share past 1.0 is marked.
 | `bus` | `GtKttTtVt` | pi_delay | rise | driver | transition | 1162.59 | 1153.64 | -0.77 | 0.15 |
 | `bus` | `GtKttTtVt` | pi_delay | fall | driver | delay | 438.54 | 438.55 | +0.00 | 0.00 |
 | `bus` | `GtKttTtVt` | pi_delay | fall | driver | transition | 382.09 | 381.81 | -0.07 | 0.01 |
+| `bus` | `GtKttTtVt` | stage_delay | rise | bus_load_2/Y | delay | 1365.78 | 1388.63 | +1.67 | 0.17 |
+| `bus` | `GtKttTtVt` | stage_delay | rise | bus_load_1/Y | delay | 1356.67 | 1378.42 | +1.60 | 0.16 |
+| `bus` | `GtKttTtVt` | stage_delay | fall | bus_load_2/Y | delay | 941.58 | 907.56 | -3.61 | 0.36 |
+| `bus` | `GtKttTtVt` | stage_delay | fall | bus_load_1/Y | delay | 931.72 | 898.32 | -3.58 | 0.36 |
+| `bus` | `GtKttTtVt` | reduced_delay | rise | bus_load_2/A | delay | 935.43 | 950.87 | +1.65 | 0.33 |
+| `bus` | `GtKttTtVt` | reduced_delay | rise | bus_load_1/A | delay | 935.35 | 950.78 | +1.65 | 0.33 |
+| `bus` | `GtKttTtVt` | reduced_delay | fall | bus_load_2/A | delay | 444.96 | 450.95 | +1.35 | 0.27 |
+| `bus` | `GtKttTtVt` | reduced_delay | fall | bus_load_1/A | delay | 444.88 | 450.87 | +1.35 | 0.27 |
 | `bus` | `GtKssThVl` | sta_delay | rise | bus_load_2/A | delay | 1274.70 | 1297.14 | +1.76 | 0.35 |
 | `bus` | `GtKssThVl` | sta_delay | rise | bus_load_1/A | delay | 1274.53 | 1296.98 | +1.76 | 0.35 |
 | `bus` | `GtKssThVl` | sta_delay | fall | bus_load_2/A | delay | 699.73 | 710.07 | +1.48 | 0.30 |
@@ -352,6 +426,14 @@ A share past 1.0 is marked.
 | `bus` | `GtKssThVl` | pi_delay | rise | driver | transition | 1585.88 | 1579.78 | -0.38 | 0.08 |
 | `bus` | `GtKssThVl` | pi_delay | fall | driver | delay | 686.93 | 686.98 | +0.01 | 0.00 |
 | `bus` | `GtKssThVl` | pi_delay | fall | driver | transition | 666.12 | 665.71 | -0.06 | 0.01 |
+| `bus` | `GtKssThVl` | stage_delay | rise | bus_load_2/Y | delay | 1961.10 | 1989.33 | +1.44 | 0.14 |
+| `bus` | `GtKssThVl` | stage_delay | rise | bus_load_1/Y | delay | 1943.84 | 1973.69 | +1.54 | 0.15 |
+| `bus` | `GtKssThVl` | stage_delay | fall | bus_load_2/Y | delay | 1436.58 | 1386.75 | -3.47 | 0.35 |
+| `bus` | `GtKssThVl` | stage_delay | fall | bus_load_1/Y | delay | 1418.60 | 1371.22 | -3.34 | 0.33 |
+| `bus` | `GtKssThVl` | reduced_delay | rise | bus_load_2/A | delay | 1274.70 | 1297.13 | +1.76 | 0.35 |
+| `bus` | `GtKssThVl` | reduced_delay | rise | bus_load_1/A | delay | 1274.53 | 1296.97 | +1.76 | 0.35 |
+| `bus` | `GtKssThVl` | reduced_delay | fall | bus_load_2/A | delay | 699.73 | 710.08 | +1.48 | 0.30 |
+| `bus` | `GtKssThVl` | reduced_delay | fall | bus_load_1/A | delay | 699.57 | 709.93 | +1.48 | 0.30 |
 | `bus` | `GtKhlTtVl` | sta_delay | rise | bus_load_2/A | delay | 1036.43 | 1053.85 | +1.68 | 0.34 |
 | `bus` | `GtKhlTtVl` | sta_delay | rise | bus_load_1/A | delay | 1036.32 | 1053.74 | +1.68 | 0.34 |
 | `bus` | `GtKhlTtVl` | sta_delay | fall | bus_load_2/A | delay | 480.44 | 486.69 | +1.30 | 0.26 |
@@ -372,6 +454,14 @@ A share past 1.0 is marked.
 | `bus` | `GtKhlTtVl` | pi_delay | rise | driver | transition | 1272.74 | 1263.89 | -0.70 | 0.14 |
 | `bus` | `GtKhlTtVl` | pi_delay | fall | driver | delay | 471.60 | 471.63 | +0.01 | 0.00 |
 | `bus` | `GtKhlTtVl` | pi_delay | fall | driver | transition | 405.74 | 405.55 | -0.05 | 0.01 |
+| `bus` | `GtKhlTtVl` | stage_delay | rise | bus_load_2/Y | delay | 1533.11 | 1556.37 | +1.52 | 0.15 |
+| `bus` | `GtKhlTtVl` | stage_delay | rise | bus_load_1/Y | delay | 1524.03 | 1546.41 | +1.47 | 0.15 |
+| `bus` | `GtKhlTtVl` | stage_delay | fall | bus_load_2/Y | delay | 1027.12 | 985.14 | -4.09 | 0.41 |
+| `bus` | `GtKhlTtVl` | stage_delay | fall | bus_load_1/Y | delay | 1017.23 | 975.77 | -4.08 | 0.41 |
+| `bus` | `GtKhlTtVl` | reduced_delay | rise | bus_load_2/A | delay | 1036.43 | 1053.85 | +1.68 | 0.34 |
+| `bus` | `GtKhlTtVl` | reduced_delay | rise | bus_load_1/A | delay | 1036.32 | 1053.74 | +1.68 | 0.34 |
+| `bus` | `GtKhlTtVl` | reduced_delay | fall | bus_load_2/A | delay | 480.44 | 486.70 | +1.30 | 0.26 |
+| `bus` | `GtKhlTtVl` | reduced_delay | fall | bus_load_1/A | delay | 480.33 | 486.59 | +1.30 | 0.26 |
 | `bus` | `GtKlhTtVl` | sta_delay | rise | bus_load_2/A | delay | 1173.56 | 1194.15 | +1.75 | 0.35 |
 | `bus` | `GtKlhTtVl` | sta_delay | rise | bus_load_1/A | delay | 1173.49 | 1194.08 | +1.76 | 0.35 |
 | `bus` | `GtKlhTtVl` | sta_delay | fall | bus_load_2/A | delay | 524.33 | 531.74 | +1.41 | 0.28 |
@@ -392,6 +482,14 @@ A share past 1.0 is marked.
 | `bus` | `GtKlhTtVl` | pi_delay | rise | driver | transition | 1460.50 | 1453.04 | -0.51 | 0.10 |
 | `bus` | `GtKlhTtVl` | pi_delay | fall | driver | delay | 518.80 | 518.77 | -0.00 | 0.00 |
 | `bus` | `GtKlhTtVl` | pi_delay | fall | driver | transition | 464.70 | 464.54 | -0.03 | 0.01 |
+| `bus` | `GtKlhTtVl` | stage_delay | rise | bus_load_2/Y | delay | 1745.87 | 1772.82 | +1.54 | 0.15 |
+| `bus` | `GtKlhTtVl` | stage_delay | rise | bus_load_1/Y | delay | 1732.02 | 1760.03 | +1.62 | 0.16 |
+| `bus` | `GtKlhTtVl` | stage_delay | fall | bus_load_2/Y | delay | 1152.14 | 1105.15 | -4.08 | 0.41 |
+| `bus` | `GtKlhTtVl` | stage_delay | fall | bus_load_1/Y | delay | 1137.01 | 1091.09 | -4.04 | 0.40 |
+| `bus` | `GtKlhTtVl` | reduced_delay | rise | bus_load_2/A | delay | 1173.56 | 1194.15 | +1.75 | 0.35 |
+| `bus` | `GtKlhTtVl` | reduced_delay | rise | bus_load_1/A | delay | 1173.49 | 1194.08 | +1.76 | 0.35 |
+| `bus` | `GtKlhTtVl` | reduced_delay | fall | bus_load_2/A | delay | 524.33 | 531.74 | +1.41 | 0.28 |
+| `bus` | `GtKlhTtVl` | reduced_delay | fall | bus_load_1/A | delay | 524.27 | 531.68 | +1.41 | 0.28 |
 | `logic_short` | `GtKttTtVt` | sta_delay | rise | logic_nor/A | delay | 60.86 | 61.58 | +1.19 | 0.24 |
 | `logic_short` | `GtKttTtVt` | sta_delay | fall | logic_nor/A | delay | 104.22 | 105.61 | +1.33 | 0.27 |
 | `logic_short` | `GtKttTtVt` | prima_delay | rise | logic_nor/A | delay | 60.86 | 62.45 | +2.63 | 0.26 |
@@ -404,6 +502,8 @@ A share past 1.0 is marked.
 | `logic_short` | `GtKttTtVt` | pi_delay | rise | driver | transition | 39.15 | 38.55 | -1.54 | 0.30 |
 | `logic_short` | `GtKttTtVt` | pi_delay | fall | driver | delay | 104.18 | 104.13 | -0.05 | 0.01 |
 | `logic_short` | `GtKttTtVt` | pi_delay | fall | driver | transition | 66.04 | 65.74 | -0.45 | 0.09 |
+| `logic_short` | `GtKttTtVt` | stage_delay | rise | logic_nor/Y | delay | 614.50 | 621.15 | +1.08 | 0.11 |
+| `logic_short` | `GtKttTtVt` | stage_delay | fall | logic_nor/Y | delay | 285.88 | 284.47 | -0.49 | 0.05 |
 | `logic_short` | `GtKssThVl` | sta_delay | rise | logic_nor/A | delay | 83.02 | 83.03 | +0.02 | 0.00 |
 | `logic_short` | `GtKssThVl` | sta_delay | fall | logic_nor/A | delay | 116.98 | 118.47 | +1.27 | 0.25 |
 | `logic_short` | `GtKssThVl` | prima_delay | rise | logic_nor/A | delay | 83.02 | 82.78 | -0.29 | 0.03 |
@@ -416,6 +516,8 @@ A share past 1.0 is marked.
 | `logic_short` | `GtKssThVl` | pi_delay | rise | driver | transition | 54.94 | 54.07 | -1.58 | 0.32 |
 | `logic_short` | `GtKssThVl` | pi_delay | fall | driver | delay | 116.87 | 116.78 | -0.08 | 0.02 |
 | `logic_short` | `GtKssThVl` | pi_delay | fall | driver | transition | 80.27 | 79.95 | -0.40 | 0.08 |
+| `logic_short` | `GtKssThVl` | stage_delay | rise | logic_nor/Y | delay | 835.15 | 842.68 | +0.90 | 0.09 |
+| `logic_short` | `GtKssThVl` | stage_delay | fall | logic_nor/Y | delay | 397.55 | 394.02 | -0.89 | 0.09 |
 | `logic_short` | `GtKhlTtVl` | sta_delay | rise | logic_nor/A | delay | 66.66 | 67.32 | +0.99 | 0.20 |
 | `logic_short` | `GtKhlTtVl` | sta_delay | fall | logic_nor/A | delay | 111.78 | 113.18 | +1.25 | 0.25 |
 | `logic_short` | `GtKhlTtVl` | prima_delay | rise | logic_nor/A | delay | 66.66 | 67.78 | +1.68 | 0.17 |
@@ -428,6 +530,8 @@ A share past 1.0 is marked.
 | `logic_short` | `GtKhlTtVl` | pi_delay | rise | driver | transition | 39.61 | 39.08 | -1.33 | 0.26 |
 | `logic_short` | `GtKhlTtVl` | pi_delay | fall | driver | delay | 111.68 | 111.63 | -0.04 | 0.01 |
 | `logic_short` | `GtKhlTtVl` | pi_delay | fall | driver | transition | 69.35 | 69.08 | -0.39 | 0.08 |
+| `logic_short` | `GtKhlTtVl` | stage_delay | rise | logic_nor/Y | delay | 671.50 | 677.97 | +0.96 | 0.10 |
+| `logic_short` | `GtKhlTtVl` | stage_delay | fall | logic_nor/Y | delay | 301.49 | 299.35 | -0.71 | 0.07 |
 | `logic_short` | `GtKlhTtVl` | sta_delay | rise | logic_nor/A | delay | 67.81 | 68.43 | +0.91 | 0.18 |
 | `logic_short` | `GtKlhTtVl` | sta_delay | fall | logic_nor/A | delay | 113.44 | 114.86 | +1.25 | 0.25 |
 | `logic_short` | `GtKlhTtVl` | prima_delay | rise | logic_nor/A | delay | 67.81 | 70.07 | +3.33 | 0.33 |
@@ -440,3 +544,5 @@ A share past 1.0 is marked.
 | `logic_short` | `GtKlhTtVl` | pi_delay | rise | driver | transition | 40.68 | 40.16 | -1.29 | 0.26 |
 | `logic_short` | `GtKlhTtVl` | pi_delay | fall | driver | delay | 113.43 | 113.36 | -0.06 | 0.01 |
 | `logic_short` | `GtKlhTtVl` | pi_delay | fall | driver | transition | 71.48 | 71.27 | -0.29 | 0.06 |
+| `logic_short` | `GtKlhTtVl` | stage_delay | rise | logic_nor/Y | delay | 766.91 | 775.48 | +1.12 | 0.11 |
+| `logic_short` | `GtKlhTtVl` | stage_delay | fall | logic_nor/Y | delay | 329.51 | 327.69 | -0.55 | 0.06 |
