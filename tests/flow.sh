@@ -42,6 +42,8 @@ step mc_check tclsh tests/mc_check.tcl
 step ccs tclsh tests/ccs_check.tcl build/liberty/*/*.lib build/liberty/kit/*/*.lib build/samples/weft_ccs__GtKttTtVt.lib
 step spef make -j"$jobs" spef
 step spef_check tclsh tests/spef_check.tcl GtKttTtVt GtKssThVl GtKhlTtVl GtKlhTtVl
+step segment_check tclsh tests/segment_check.tcl GtKttTtVt GtKssThVl
+step sdf_check tclsh tests/sdf_check.tcl GtKttTtVt GtKssThVl GtKhlTtVl GtKlhTtVl
 step pi_check tclsh tests/pi_check.tcl
 step axes_check tclsh tests/axes_check.tcl GtKttTtVt GtKssThVl GtKhlTtVl GtKlhTtVl
 step disable tclsh tests/replay.tcl disable build/liberty/*/weft__*.lib
@@ -53,6 +55,7 @@ step verilog bin/weft check-verilog GtKttTtVt
 step abc tclsh tests/abc_read.tcl build/liberty/*/*.lib build/liberty/kit/*/*.lib build/samples/*.lib
 step signoff-weft signoff run signoff/weft.toml
 step stage_check tclsh tests/stage_check.tcl GtKttTtVt logic_short
+step path_check tclsh tests/path_check.tcl GtKttTtVt
 step signoff-weft_models signoff run signoff/weft_models.toml
 step report make report
 step signoff-kit signoff run signoff/kit.toml

@@ -12,7 +12,9 @@ proc main {root} {
         puts "wire_temperature: FAIL: no typical extraction in $run (make nets)"
         return 1
     }
-    set networks [weft::net::networks $run glue [weft::net::glue_lefs $root] sense_long]
+    # Read the extraction's own resistors, since the kit model is compared
+    # with the one drawn wire and not with its segments
+    set networks [weft::net::networks $run glue [weft::net::glue_lefs $root] sense_long -segment 0]
     set wire [weft::net::longest_wire sense_long [dict get $networks sense_long] m1]
     set coefficients [weft::net::coefficients]
     set nominal [dict get $coefficients m1 tref]

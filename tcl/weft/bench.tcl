@@ -38,8 +38,16 @@ namespace eval ::weft::bench {
         receiver_slew  {0.05 2e-12}
         pi_delay       {0.05 2e-12}
         stage_delay    {0.10 2e-12}
+        path_delay     {0.10 2e-12}
         reduced_delay  {0.05 2e-12}
     }
+
+    # Simulator options. KLU's pivot ratio is raised from 1e-3 to 1e-2,
+    # because the default stopped the playback of bus at GtKssThVl on the
+    # falling input with a time step too small at 8 fs, where a contact's
+    # 0.004 ohm fragments meet 4 aF nodes; at 1e-2 it gives the default
+    # solver's 832.349 ps.
+    variable options "$weft::measure::options pivrel=1e-2"
 
     # Transient settings. The time step is held to 0.2 ps, because at 1 ps
     # a step through 10 kohm into 2 fF crosses its 50 % level 0.21 ps late.
@@ -61,10 +69,13 @@ namespace eval ::weft::bench {
 }
 
 # Figures of a proof net: the common ones, and the reduced delay where the
-# net is timed on its reduced model
+# net is timed on its reduced model, or the path's figure
 proc ::weft::bench::net_figures {name} {
     variable cases
     variable figure_names
+    if {$name eq "path"} {
+        return path_delay
+    }
     if {![dict exists $cases $name]} {
         error "net $name is not a proof net ([join [dict keys $cases] {, }])"
     }
@@ -569,7 +580,7 @@ proc ::weft::bench::deck {case run settings values stop} {
 
     set lines [list "* weft nets bench: [dict get $case name] at [dict get $settings corner], $run run, [dict get {rise rising fall falling} $edge] input" \
         ".include [file normalize [dict get $settings header]]" \
-        [format ".param t0=%.10g slew=%.10g" $t0 $slew] $weft::measure::options {*}$includes "" \
+        [format ".param t0=%.10g slew=%.10g" $t0 $slew] $weft::bench::options {*}$includes "" \
         "v_vdd vdd 0 [format %.10g $vdd]" \
         [format "v_in in 0 pwl(0 %s {t0} %s {t0+slew/0.6} %s)" $low $low $high] "" {*}$cards "" \
         [format ".tran %.6g %.10g 0 %.6g" [expr {$stop / 4000}] $stop [expr {min($stop / 2000, $max_step)}]] \
@@ -888,7 +899,8 @@ proc ::weft::bench::arc_axes {text log library cell pin related output edge {inp
 }
 
 # Settings of OpenSTA that every run of a net shares: the port loads, the
-# held pins, the driver's pins and the timed loads
+# held pins, the driver's pins and the timed loads. A slew in the settings,
+# in s, takes the place of the bench's ramp at the driver's input.
 proc ::weft::bench::sta_settings {case settings calculator} {
     variable slew
     variable levels
@@ -914,7 +926,7 @@ proc ::weft::bench::sta_settings {case settings calculator} {
     set watched [lmap load [timed_loads $case] {expr {"[dict get $load instance]/[dict get $load pin]"}}]
     return [list WEFT_LIBERTY [file normalize [dict get $settings liberty]] \
         WEFT_VERILOG [file normalize [dict get $settings verilog]] WEFT_TOP glue WEFT_CALCULATOR $calculator \
-        WEFT_SLEW [format %.6g [expr {$slew * 1e9}]] WEFT_DRIVER_INPUT [dict get $driver instance]/[dict get $driver input] \
+        WEFT_SLEW [format %.7g [expr {([dict exists $settings slew] ? [dict get $settings slew] : $slew) * 1e9}]] WEFT_DRIVER_INPUT [dict get $driver instance]/[dict get $driver input] \
         WEFT_DRIVER_OUTPUT [dict get $driver instance]/[dict get $driver output] WEFT_WATCH $watched \
         WEFT_LOADS $loads WEFT_CASES $constants]
 }
@@ -1087,6 +1099,59 @@ proc ::weft::bench::environment {name} {
         verilog [file join $root nets glue.v] cells [file join $root build extracted]]
 }
 
+# Settings of the runs at a corner: the networks of its RC variant at its
+# temperature, the Liberty group, the block's netlist and each cell's SPICE
+# netlist, the driver's cell from the sign-off and the others extracted.
+# Each net given must stand in the detailed SPEF, driven from its driver.
+proc ::weft::bench::prepare {settings where driver nets} {
+    variable root
+
+    # Read the networks of the corner's variant
+    set variant [variant [dict get $settings res] [dict get $settings cap]]
+    set extraction [file join [dict get $settings extractions] $variant]
+    if {![file readable [file join $extraction glue.res.ext]]} {
+        error "$where: no extraction of variant $variant in $extraction (make nets)"
+    }
+    set networks [weft::net::networks $extraction glue [weft::net::glue_lefs $root] \
+        $weft::net::glue_nets -drivers $weft::net::glue_drivers]
+    set networks [weft::net::at_temperature $networks [dict get $settings temp] [weft::net::coefficients]]
+    foreach key {liberty spef verilog} {
+        if {![file readable [dict get $settings $key]]} {
+            error "$where: cannot read the $key file [dict get $settings $key]"
+        }
+    }
+    set library [weft::proof::library [dict get $settings liberty]]
+    set netlist [read_netlist [dict get $settings verilog]]
+    set instances [dict get $netlist instances]
+    if {![dict exists $instances $driver]} {
+        error "$where: the netlist [dict get $settings verilog] holds no driver $driver"
+    }
+
+    # Check each net in the detailed SPEF
+    foreach net $nets {
+        if {![dict exists $networks $net]} {
+            error "$where: the extraction holds no network of $net"
+        }
+        set source [dict get $networks $net driver]
+        try {
+            weft::proof::read_spef [dict get $settings spef] $net [dict get $source instance]:[dict get $source pin]
+        } on error {message} {
+            error "$where: $message"
+        }
+    }
+
+    # Take the driver's netlist from the sign-off
+    set driver_cell [dict get $instances $driver cell]
+    set netlists [dict create $driver_cell [dict get $settings netlist_path]]
+    foreach cell [lsort -unique [lmap {key entry} $instances {dict get $entry cell}]] {
+        if {$cell ne $driver_cell} {
+            dict set netlists $cell [file join [dict get $settings cells] $cell.spice]
+        }
+    }
+    return [dict merge $settings [dict create netlist $netlist networks $networks library $library \
+        netlists $netlists variant $variant]]
+}
+
 # Every run of one net at one corner, its figures printed and its results
 # written to nets.dict in the run folder
 #
@@ -1107,51 +1172,10 @@ proc ::weft::bench::run {settings} {
         }
     }
 
-    # Networks of the corner's RC variant at its temperature
-    set variant [variant [dict get $settings res] [dict get $settings cap]]
-    set extraction [file join [dict get $settings extractions] $variant]
-    if {![file readable [file join $extraction glue.res.ext]]} {
-        error "net $name at $corner: no extraction of variant $variant in $extraction (make nets)"
-    }
-    set networks [weft::net::networks $extraction glue [weft::net::glue_lefs $::weft::bench::root] \
-        $weft::net::glue_nets -drivers $weft::net::glue_drivers]
-    set networks [weft::net::at_temperature $networks [dict get $settings temp] [weft::net::coefficients]]
-    foreach key {liberty spef verilog} {
-        if {![file readable [dict get $settings $key]]} {
-            error "net $name at $corner: cannot read the $key file [dict get $settings $key]"
-        }
-    }
-    set library [weft::proof::library [dict get $settings liberty]]
-    set netlist [read_netlist [dict get $settings verilog]]
-    set instances [dict get $netlist instances]
-
-    # The detailed SPEF's net, driven from the case's driver
-    set driver [dict get $cases $name driver]
-    if {![dict exists $instances $driver]} {
-        error "net $name at $corner: the netlist [dict get $settings verilog] holds no driver $driver"
-    }
-    set driver_pin ""
-    dict for {pin net} [dict get $instances $driver pins] {
-        if {$net eq $name} {
-            set driver_pin $driver:$pin
-        }
-    }
-    try {
-        weft::proof::read_spef [dict get $settings spef] $name $driver_pin
-    } on error {message} {
-        error "net $name at $corner: $message"
-    }
-
-    # Netlists: the driver's from the sign-off, the others extracted
-    set driver_cell [dict get $instances [dict get $cases $name driver] cell]
-    set netlists [dict create $driver_cell [dict get $settings netlist_path]]
-    foreach cell [lsort -unique [lmap {key entry} $instances {dict get $entry cell}]] {
-        if {$cell ne $driver_cell} {
-            dict set netlists $cell [file join [dict get $settings cells] $cell.spice]
-        }
-    }
-    set run_settings [dict merge $settings [dict create netlist $netlist networks $networks library $library \
-        netlists $netlists variant $variant]]
+    set run_settings [prepare $settings "net $name at $corner" [dict get $cases $name driver] [list $name]]
+    set variant [dict get $run_settings variant]
+    set library [dict get $run_settings library]
+    set instances [dict get $run_settings netlist instances]
 
     # ngspice: reference, receiver playback and pi for each input edge
     set edge_cases {}

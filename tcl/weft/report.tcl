@@ -844,8 +844,8 @@ proc ::weft::report::corner_page {corner loaded models nets run} {
 
 namespace eval ::weft::report {
     # Proof nets and figures of the nets bench, in the order of the tables
-    variable proof_nets {sense_long sense_tree bus_enable bus logic_short}
-    variable net_figures {sta_delay prima_delay receiver_delay receiver_slew pi_delay stage_delay reduced_delay}
+    variable proof_nets {sense_long sense_tree bus_enable bus logic_short path}
+    variable net_figures {sta_delay prima_delay receiver_delay receiver_slew pi_delay stage_delay reduced_delay path_delay}
 }
 
 # Figures that the bench gives a proof net, in the order of the tables
@@ -1013,7 +1013,7 @@ proc ::weft::report::nets_page {nets run} {
     variable proof_nets
     set corners [dict keys [dict get $nets figures]]
     set lines [list "# Net proof" "" \
-        "Written by `bin/weft report`.[expr {$run eq "" ? "" : " Run: $run."}] The nets bench runs each proof net of the glue block under `signoff run` on the configuration `weft`, and the figures below come from its `nets.dict` files at [net_commits $nets $corners]. Each item compares a delay or transition with the reference run, ngspice on the net's full extracted RC, as a share of the allowance. The allowance is a part of the reference or a floor, the larger, and a figure passes at a share of 1.0 or less." "" \
+        "Written by `bin/weft report`.[expr {$run eq "" ? "" : " Run: $run."}] The nets bench runs each proof net of the glue block, and the path bench the timed path, under `signoff run` on the configuration `weft`, and the figures below come from their `nets.dict` files at [net_commits $nets $corners]. Each item compares a delay or transition with the reference run, ngspice on the net's full extracted RC (for the path, every cell's transistors with every net's full network), as a share of the allowance. The allowance is a part of the reference or a floor, the larger, and a figure passes at a share of 1.0 or less." "" \
         "| Figure | Compared with the reference run | Allowance |" "|---|---|---|" \
         "| sta_delay | OpenSTA ccs_ceff delay from the driver's input to each load pin | 5 % or 2 ps |" \
         "| prima_delay | OpenSTA prima delay from the driver's input to each load pin | 10 % or 4 ps |" \
@@ -1021,7 +1021,8 @@ proc ::weft::report::nets_page {nets run} {
         "| receiver_slew | receiver playback 20 to 80 % transition at each load pin | 5 % or 2 ps |" \
         "| pi_delay | pi model delay and transition at the driver pin | 5 % or 2 ps |" \
         "| stage_delay | OpenSTA ccs_ceff delay from the driver's input to the output of each load cell, against the same two stages | 10 % or 2 ps |" \
-        "| reduced_delay | OpenSTA ccs_ceff delay from the driver's input to each load pin of `bus` on its reduced model, on both edges | 5 % or 2 ps |" "" \
+        "| reduced_delay | OpenSTA ccs_ceff delay from the driver's input to each load pin of `bus` on its reduced model, on both edges | 5 % or 2 ps |" \
+        "| path_delay | OpenSTA ccs_ceff arrival at `bus_out` from the input of `sense_driver` on the path through the enabling edge of `bus_enable`, with `bus_data` low and high | 10 % or 2 ps |" "" \
         "The reduced model of `bus` is a pi at the driver and an Elmore delay to each load pin, loaded by `sta/read_reduced.tcl` with `sta::set_pi_model` and `sta::set_elmore`. No other net is timed on a reduced model, so no other net has reduced_delay." "" \
         "Note that `bus_enable` is taken on its enabling edge alone, because the disabling edge leaves every Z floating and is held by the disable replay (`tests/replay.tcl disable`)." "" \
         "## Worst shares" "" "A share past 1.0 is marked." "" \

@@ -116,6 +116,7 @@ proc ::weft::sta::results {text {where log}} {
     set load [dict create]
     set stage [dict create]
     set arcs {}
+    set points {}
     foreach line [split $text \n] {
         incr number
         if {![regexp {^weft:} $line]} {
@@ -149,6 +150,11 @@ proc ::weft::sta::results {text {where log}} {
             }
             dict set stage $output $input_edge [dict create output_edge $output_edge input $input input_time $input_time \
                 load $load_pin load_edge $load_edge load_time $load_time output_time $output_time]
+        } elseif {[regexp {^weft: point (\S+) (rise|fall) (\S+) (\S+)$} $line -> pin edge time value]} {
+            if {![string is double -strict $time] || [regexp -nocase {nan|inf} $time]} {
+                error "$where line $number holds no number: $line"
+            }
+            lappend points [list $pin $edge $time $value]
         } elseif {[regexp {^weft: read (\d+) reduced nets from \S+$} $line]} {
         } elseif {[regexp {^weft: caps \S+ pin (\S+) (\S+) wire (\S+) (\S+) pi (\S+)$} $line -> {*}{a b c d e}]
                   || [regexp {^weft: pi \S+ \S+ (?:rise|fall) (\S+) (\S+) (\S+)$} $line -> a b c]} {
@@ -193,7 +199,7 @@ proc ::weft::sta::results {text {where log}} {
             error "$where holds no load of the driver [lindex $arc 4]"
         }
     }
-    return [dict create arrival $arrival slew $slew load $load arcs $arcs stage $stage]
+    return [dict create arrival $arrival slew $slew load $load arcs $arcs stage $stage points $points]
 }
 
 # Blocks of the level-2 ccs_dcalc trace in OpenSTA 3.1.0

@@ -3,7 +3,7 @@
 package require Tcl 8.6
 namespace eval ::weft {}
 
-foreach part {corners interp ngspice measure lib char mc liberty libread verilog ccs sta proof replay reference net reduce spef bench stage faults report} {
+foreach part {corners interp ngspice measure lib char mc liberty libread verilog ccs sta sdf proof replay reference net reduce spef bench path stage faults report} {
     source [file join [file dirname [info script]] $part.tcl]
 }
 package provide weft 0.1

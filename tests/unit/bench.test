@@ -106,7 +106,7 @@ tcltest::test bench-1 {a miss of 0.99 allowance stays below one and 1.01 goes pa
         }
     }
     list [dict keys $weft::bench::allowances] [lsort -unique $results] [llength $results]
-} -result {{sta_delay prima_delay receiver_delay receiver_slew pi_delay stage_delay reduced_delay} 1 56}
+} -result {{sta_delay prima_delay receiver_delay receiver_slew pi_delay stage_delay path_delay reduced_delay} 1 64}
 
 tcltest::test bench-1b {the prima allowance is 10 % or 4 ps, twice the others' 5 % or 2 ps} -body {
     lmap share [list [weft::bench::share 110e-12 100e-12 prima_delay] [weft::bench::share 105e-12 100e-12 sta_delay] \
@@ -117,8 +117,8 @@ tcltest::test bench-1b {the prima allowance is 10 % or 4 ps, twice the others' 5
 tcltest::test bench-2 {a garbled value, a garbled reference or an unknown figure fails naming the figure} -body {
     list [bench_test::failure {weft::bench::share nan 1e-10 sta_delay}] \
         [bench_test::failure {weft::bench::share 1e-10 x pi_delay}] \
-        [bench_test::failure {weft::bench::share 1e-10 1e-10 path_delay}]
-} -result {{sta_delay: the value 'nan' is not a number} {pi_delay: the reference 'x' is not a number} {no allowance for the figure path_delay}}
+        [bench_test::failure {weft::bench::share 1e-10 1e-10 nokit_delay}]
+} -result {{sta_delay: the value 'nan' is not a number} {pi_delay: the reference 'x' is not a number} {no allowance for the figure nokit_delay}}
 
 tcltest::test bench-3 {the worst item is the greatest share in either order, the first of equal ones, and no item or no share fails} -body {
     puts "bench: worst items"

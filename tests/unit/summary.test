@@ -230,9 +230,12 @@ proc ::summary_test::net_case {name} {
 }
 
 # Nets bench results: the hand-written logic_short run at GtKttTtVt,
-# renamed to each net and corner, and for bus with the hand-written
-# reduced_delay of bus added
+# renamed to each net and corner, the hand-written path run, and for bus
+# with the hand-written reduced_delay of bus added
 proc ::summary_test::net_run {net corner} {
+    if {$net eq "path"} {
+        return [dict replace [net_case path.dict] corner $corner]
+    }
     set held [dict replace [net_case nets.dict] net $net corner $corner]
     if {$net eq "bus"} {
         dict set held figures reduced_delay [net_case bus_reduced_delay.dict]
@@ -393,11 +396,11 @@ tcltest::test summary-15 {the net proof's histogram counts a share on a bin's up
         "bus GtKttTtVt" [summary_test::net_shares [summary_test::net_run bus GtKttTtVt] receiver_slew {1.0 1.0000001}]]
     set nets [weft::report::load_nets [summary_test::net_folder fifteen GtKttTtVt $changes] GtKttTtVt]
     join [lsearch -all -inline -regexp [weft::report::net_proof GtKttTtVt $nets] {^\| (Share|0\.0 to|0\.1 to|0\.9 to|past)}] \n
-} -result {| Share | sta_delay | prima_delay | receiver_delay | receiver_slew | pi_delay | stage_delay | reduced_delay |
-| 0.0 to 0.1 | 0 | 0 | 10 | 1 | 0 | 0 | 0 |
-| 0.1 to 0.2 | 0 | 0 | 0 | 1 | 10 | 0 | 0 |
-| 0.9 to 1.0 | 0 | 0 | 0 | 1 | 0 | 0 | 0 |
-| past 1.0 | 0 | 0 | 0 | 1 | 0 | 0 | 0 |}
+} -result {| Share | sta_delay | prima_delay | receiver_delay | receiver_slew | pi_delay | stage_delay | reduced_delay | path_delay |
+| 0.0 to 0.1 | 0 | 0 | 10 | 1 | 0 | 0 | 0 | 0 |
+| 0.1 to 0.2 | 0 | 0 | 0 | 1 | 10 | 0 | 0 | 0 |
+| 0.9 to 1.0 | 0 | 0 | 0 | 1 | 0 | 0 | 0 | 0 |
+| past 1.0 | 0 | 0 | 0 | 1 | 0 | 0 | 0 | 0 |}
 
 # The hand-written run's worst prima_delay is 0.81, of pi_delay 0.395, and
 # it holds 14 items, bus 4 more for reduced_delay, so five nets at two
@@ -410,7 +413,7 @@ tcltest::test summary-16 {nets.md gives the worst share of each net and figure a
     set lines [weft::report::nets_page $nets "a test run"]
     list [string match "*Run: a test run.*at commit `0123456789ab`.*" [lindex $lines 2]] [llength [lsearch -all $lines "| `*` | `*` | *"]] \
         {*}[lsearch -all -inline -regexp $lines {^\| (Net \| Figure|`bus` \| pi_delay|`sense_tree` \| prima_delay|`bus` \| `GtKssThVl` \| pi_delay \| rise \| driver \| transition)}]
-} -result {1 148 {| Net | Figure | `GtKttTtVt` | `GtKssThVl` |} {| `sense_tree` | prima_delay | 0.13 | 0.81 |} {| `bus` | pi_delay | 0.40 | **1.25 past** |} {| `bus` | `GtKssThVl` | pi_delay | rise | driver | transition | 38.22 | 39.01 | +2.07 | **1.25 past** |}}
+} -result {1 152 {| Net | Figure | `GtKttTtVt` | `GtKssThVl` |} {| `sense_tree` | prima_delay | 0.13 | 0.81 |} {| `bus` | pi_delay | 0.40 | **1.25 past** |} {| `bus` | `GtKssThVl` | pi_delay | rise | driver | transition | 38.22 | 39.01 | +2.07 | **1.25 past** |}}
 
 tcltest::test summary-17 {the nets bench's reader fails on bus without reduced_delay, on sense_long without stage_delay and on sense_long with a reduced_delay, each with the net, corner and figure named} -body {
     set results {}
@@ -460,7 +463,7 @@ tcltest::test summary-19 {the net proof gives the worst stage_delay and reduced_
     set lines [weft::report::net_proof GtKttTtVt $nets]
     list [string match "*10 % or 2 ps for stage_delay*reduced_delay column holds the items of `bus` alone*`bus_enable` is taken on its enabling edge alone*" [lindex $lines 2]] \
         {*}[lsearch -all -inline -regexp $lines {^(- Worst (stage|reduced)_delay|\| (0\.2 to|0\.3 to|0\.4 to))}]
-} -result {1 {- Worst stage_delay: 0.34, `sense_long` rise input, logic_nor/Y delay} {- Worst reduced_delay: 0.49, `bus` rise input, bus_load_2/A delay} {| 0.2 to 0.3 | 0 | 0 | 0 | 5 | 0 | 5 | 1 |} {| 0.3 to 0.4 | 0 | 0 | 0 | 5 | 10 | 5 | 2 |} {| 0.4 to 0.5 | 0 | 5 | 0 | 0 | 0 | 0 | 1 |}}
+} -result {1 {- Worst stage_delay: 0.34, `sense_long` rise input, logic_nor/Y delay} {- Worst reduced_delay: 0.49, `bus` rise input, bus_load_2/A delay} {| 0.2 to 0.3 | 0 | 0 | 0 | 5 | 0 | 5 | 1 | 1 |} {| 0.3 to 0.4 | 0 | 0 | 0 | 5 | 10 | 5 | 2 | 1 |} {| 0.4 to 0.5 | 0 | 5 | 0 | 0 | 0 | 0 | 1 | 0 |}}
 
 tcltest::test summary-20 {nets.md describes stage_delay and reduced_delay, gives reduced_delay a worst-share row for bus alone, and lists the new items} -body {
     puts "  nets.md over GtKttTtVt and GtKssThVl with stage_delay and reduced_delay"
