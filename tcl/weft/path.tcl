@@ -27,6 +27,11 @@ namespace eval ::weft::path {
     variable after 5e-9
     variable growth 2
     variable settle_tries 3
+
+    # Longest time step. The nets bench's 0.2 ps serves a short net's
+    # picoseconds; on the path at GtKttTtVt 1 ps moves no crossing by more
+    # than 0.07 ps, and the run takes 6.3 s in place of 28.4 s.
+    variable max_step 1e-12
 }
 
 # Level of each pin of an instance on a held net
@@ -258,7 +263,7 @@ proc ::weft::path::deck {case settings stop} {
         "v_vdd vdd 0 [format %.10g $vdd]" \
         [format "v_in in 0 pwl(0 %s {t0} %s {t0+slew/0.6} %s)" $low $low $high] "" \
         {*}[dict get $case instance_cards] "" {*}[dict get $case network_cards] "" {*}$initial "" \
-        [format ".tran %.6g %.10g 0 %.6g" [expr {$stop / 4000}] $stop [expr {min($stop / 2000, $weft::bench::max_step)}]] \
+        [format ".tran %.6g %.10g 0 %.6g" [expr {$stop / 4000}] $stop [expr {min($stop / 2000, $::weft::path::max_step)}]] \
         {*}$measures ".end"]
     return [join $lines \n]
 }
