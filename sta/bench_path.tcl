@@ -22,25 +22,10 @@ if {[llength $through] % 2 || [llength $arcs] % 2} {
 }
 
 # Read the design and its detailed parasitics
-foreach liberty $liberties {
-    read_liberty $liberty
-}
-read_verilog $verilog
-link_design $top
-read_spef $spef
-set_cmd_units -time ns -capacitance pF
+weft_read_design $liberties $verilog $top $spef
 
 # Load the ports, hold the side inputs and ramp the path's input
-foreach {port load} $loads {
-    set_load $load [get_ports $port]
-}
-foreach {name level} $cases {
-    set objects [get_ports -quiet $name]
-    if {$objects eq ""} {
-        set objects [get_pins $name]
-    }
-    set_case_analysis $level $objects
-}
+weft_load_and_hold $loads $cases
 set input_port [get_ports $input]
 if {$input_port eq ""} {
     error "the design $top has no port $input"

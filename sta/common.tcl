@@ -11,6 +11,31 @@ proc weft_setting {name {default ""}} {
     return $default
 }
 
+# Read the Liberty files, link the design and read its detailed SPEF
+proc weft_read_design {liberties verilog top spef} {
+    foreach liberty $liberties {
+        read_liberty $liberty
+    }
+    read_verilog $verilog
+    link_design $top
+    read_spef $spef
+    set_cmd_units -time ns -capacitance pF
+}
+
+# Load each port given and hold each port or pin given at its level
+proc weft_load_and_hold {loads cases} {
+    foreach {port load} $loads {
+        set_load $load [get_ports $port]
+    }
+    foreach {name level} $cases {
+        set objects [get_ports -quiet $name]
+        if {$objects eq ""} {
+            set objects [get_pins $name]
+        }
+        set_case_analysis $level $objects
+    }
+}
+
 # Lines of the worst arrival and slew of each pin and edge, in ns, under a
 # name for each pin
 proc weft_arrival_lines {pins names} {

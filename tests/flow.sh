@@ -36,7 +36,9 @@ step extract make -j"$jobs" extract || { summary; exit 1; }
 step glue make glue
 step nets make -j"$jobs" nets
 step wire_temperature tclsh tests/wire_temperature.tcl
-step characterise make -j"$jobs" libs kit samples || { summary; exit 1; }
+# Start the kit's cache first, since it is the longest and would otherwise
+# run alone at the end
+step characterise make -j"$jobs" kit libs samples || { summary; exit 1; }
 step mismatch make -j"$jobs" mc mc-off
 step mc_check tclsh tests/mc_check.tcl
 step ccs tclsh tests/ccs_check.tcl build/liberty/*/*.lib build/liberty/kit/*/*.lib build/samples/weft_ccs__GtKttTtVt.lib

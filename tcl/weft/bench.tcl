@@ -588,6 +588,20 @@ proc ::weft::bench::deck {case run settings values stop} {
     return [join $lines \n]
 }
 
+# Measures of one batch run of a deck in a folder, which fails with the
+# first error lines of ngspice, or its last lines where it names none
+proc ::weft::bench::measured_run {folder name text} {
+    lassign [weft::proof::batch $folder $name $text] status lines
+    set found [weft::proof::errors $lines]
+    if {$status != 0 || [llength $found] > 0} {
+        if {[llength $found] == 0} {
+            set found [lrange [lmap line $lines {expr {[string trim $line] eq "" ? [continue] : [string trim $line]}}] end-3 end]
+        }
+        error "ngspice failed on [file join $folder $name.sp] with exit status $status: [join [lrange $found 0 2] {; }]"
+    }
+    return [weft::proof::measures $lines]
+}
+
 # One run, stretched fourfold until the driver pin, every load pin and each
 # load cell's output settle
 #
@@ -625,16 +639,7 @@ proc ::weft::bench::simulate {case run settings folder {values {}}} {
         set waiting $after
         for {set try 0} {$try <= $settle_tries} {incr try} {
             set stop [expr {$t0 + $slew / 0.6 + $waiting}]
-            set text [deck $case $run $settings $values $stop]
-            lassign [weft::proof::batch $folder ${run}_$edge $text] status lines
-            set found [weft::proof::errors $lines]
-            if {$status != 0 || [llength $found] > 0} {
-                if {[llength $found] == 0} {
-                    set found [lrange [lmap line $lines {expr {[string trim $line] eq "" ? [continue] : [string trim $line]}}] end-3 end]
-                }
-                error "ngspice failed on [file join $folder ${run}_$edge.sp] with exit status $status: [join [lrange $found 0 2] {; }]"
-            }
-            set measured [weft::proof::measures $lines]
+            set measured [measured_run $folder ${run}_$edge [deck $case $run $settings $values $stop]]
             set settled 1
             foreach name $names {
                 if {![dict exists $measured end_$name] || abs([dict get $measured end_$name] - [dict get $finals $name]) > $settle_share * $vdd} {

@@ -283,16 +283,7 @@ proc ::weft::path::simulate {case settings folder name} {
         set waiting $after
         for {set try 0} {$try <= $settle_tries} {incr try} {
             set stop [expr {$weft::bench::t0 + $weft::bench::slew / 0.6 + $waiting}]
-            set text [deck $case $settings $stop]
-            lassign [weft::proof::batch $folder $name $text] status lines
-            set found [weft::proof::errors $lines]
-            if {$status != 0 || [llength $found] > 0} {
-                if {[llength $found] == 0} {
-                    set found [lrange [lmap line $lines {expr {[string trim $line] eq "" ? [continue] : [string trim $line]}}] end-3 end]
-                }
-                error "ngspice failed on [file join $folder $name.sp] with exit status $status: [join [lrange $found 0 2] {; }]"
-            }
-            set measured [weft::proof::measures $lines]
+            set measured [weft::bench::measured_run $folder $name [deck $case $settings $stop]]
             set settled 1
             set count 0
             foreach point $points {
