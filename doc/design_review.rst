@@ -82,8 +82,9 @@ First review
        pi run hangs the receiver models at the far node, since the pins'
        threshold capacitance made the pi's driver slew 6.1 % fast there.
        ``NET.stage_delay`` bounds OpenSTA through each ``TE_B`` load to its
-       ``Z`` within 10 % at every CI corner. The path:
-       ``plan:path:timed``.
+       ``Z`` within 10 % at every CI corner, and ``path.delay`` holds the
+       path through the enabling edge of ``bus_enable`` to ``bus_out``
+       within 10 % of ngspice on the whole path.
    * - R4
      - Outside a CCS table's axes ``prima`` falls back to NLDM with no
        message, and ``sta::set_debug prima`` prints nothing, so an empty
@@ -197,7 +198,15 @@ First review
      - ``write_sdf`` rounds to 1 ps by default.
      - moderate
      - SDF is written with ``-digits 6`` and read back within 0.01 ps.
-     - Not built: ``plan:sdf:round_trip``.
+       OpenSTA 3.1.0's writer also leaves the three-state arcs
+       unannotated (U22), so the project completes them before the file
+       is read back.
+     - Step ``sdf_check`` at every CI corner, every min and max arrival of
+       every pin on both edges, and at the first corner the file written
+       with the default digits, which must fail;
+       ``tests/unit/sdf.test`` (0.0099 ps passes and 0.0101 ps fails in
+       both orders, for max and min, a missing pin or edge, a garbled or
+       cut-short arrival, a warning and a crash).
    * - R12
      - Inverter leakage at the default gmin of 1e-12 is more than ten times
        the value at 1e-15, and the sign-off factor of 1.35 would not notice.
@@ -310,7 +319,9 @@ kit's metal resistor model, and the others hold for the plan as it stands.
        bench-4 to 4e (worst of unequal stages in both orders, 9.9 % and
        10.1 %) and bench-17; step ``stage_check``, a second simulation of
        ``logic_short``'s two stages with a plain capacitor at the NOR2's
-       output (``tests/unit/stage.test``).
+       output (``tests/unit/stage.test``). The path bench prints every
+       stage of the path through ``bus_enable`` against ngspice, and
+       ``path.delay`` holds the whole path within 10 % at every CI corner.
    * - R19
      - Refined tables carry 11 to 17 points under 8-point templates, and
        ``yosys-abc`` stops on the assertion
@@ -466,7 +477,12 @@ Yosys run on the same build (R30 to R34).
      - The network reader splits wire resistors longer than 50 µm and
        spreads the wire's capacitance along them, in the SPEF and the
        reference alike.
-     - Not built: ``plan:net:distributed_wires``.
+     - Step ``segment_check`` at ``GtKttTtVt`` and ``GtKssThVl`` (the
+       reference delay of ``sense_long`` lumped, at 50 µm and at 25 µm,
+       which must move by less than 0.2 %), and ``tests/unit/net.test``
+       net-23 to 31 (totals within 0.01 %, the Elmore delay and second
+       moment of a split line by hand, 50.01 µm splits and 50 µm does
+       not, a resistor without a length fails with the net named).
    * - R29
      - Yosys 0.69's default ABC script stops in ``&nf`` ("ABC failed with
        status B") on every library that CI writes, with the warning that
@@ -490,7 +506,8 @@ Yosys run on the same build (R30 to R34).
        reference and OpenSTA share. ``axes_check`` holds their C2 and total
        inside the driving arcs' axes at every CI corner.
        ``NET.stage_delay`` times every load cell into its port net with its
-       trace evidence. The path: ``plan:path:timed``.
+       trace evidence, and the path bench holds ``bus_load_1`` into
+       ``bus_out`` to the same evidence rule.
    * - R31
      - At ``GtKssThVl`` ``sense_long`` delivers 2.454 ns at
        ``sense_repeater/A`` from a 0.1 ns ramp, 1.9 % inside the 2.5 ns
@@ -550,8 +567,10 @@ U10 were found by a random draw of twelve single-line changes to
 copy and run against ``make unit``. U11 was found by the first release
 run over every corner of the specification, U12 when the mismatch
 samples with the switch off were held to the typical cache, U13 to
-U19 while the nets bench was built on the routed glue block, and U20 and
-U21 while its stage figures and planted faults were added.
+U19 while the nets bench was built on the routed glue block, U20 and
+U21 while its stage figures and planted faults were added, U22 and U23
+while the SDF round trip, the split of long wires and the timed path were
+added, and U24 when the split wires of the port nets were looked at.
 
 .. list-table::
    :header-rows: 1
@@ -787,9 +806,10 @@ U21 while its stage figures and planted faults were added.
      - Step ``axes_check`` at every CI corner; ``tests/unit/kit.test``
        kit-5 and kit-5b.
    * - U17
-     - ``sense_out``'s route doubles back at its port, so its network holds
-       a loop, and the reduction refused it as not a tree, which stopped
-       ``make spef``.
+     - ``sense_out``'s network holds a loop, and the reduction refused it
+       as not a tree, which stopped ``make spef``. The loop was read as the
+       route doubling back at its port; it came from the reader joining
+       the two places that Magic gives the port net's name (U24).
      - moderate
      - A net with a loop takes its moments and Elmore delays from its
        nodal equations, solved by Gaussian elimination; a tree keeps the
@@ -850,3 +870,52 @@ U21 while its stage figures and planted faults were added.
      - ``tests/unit/faults.test`` faults-1 to 14 (a good patch leaves the
        tree unchanged; a stale, shifted, already applied, unmarked, missing
        or empty patch fails, and a patch of a missing file fails).
+   * - U22
+     - OpenSTA 3.1.0's ``write_sdf`` writes the enable arcs of a
+       three-state output into the rise and fall slots of its IOPATH and
+       leaves out the disable arcs, and ``read_sdf`` places each value by
+       its arc's transition, so none of the four ``TE_B`` to ``Z`` arcs is
+       annotated, with no warning. Read back at ``GtKttTtVt``, 22 timing
+       edges had no delay and 63 of 280 arrivals missed by up to 437.32 ps
+       (step ``sdf_check`` of the CI run at commit 43f11fd).
+     - serious
+     - The project completes each three-state IOPATH with all six values
+       from the writing session's own arc delays and keeps every other
+       line; the file as OpenSTA wrote it is read back at the first corner
+       and must fail.
+     - Step ``sdf_check`` at every CI corner; ``tests/unit/sdf.test``
+       sdf-28, 29 and 34 to 47 (the six values with unequal rise, fall,
+       min and max in both orders, every other line unchanged byte for
+       byte, a missing arc, a garbled line and an unknown instance).
+   * - U23
+     - After the long wires were split, KLU's default pivot ratio of 1e-3
+       stopped the playback run of ``bus`` at ``GtKssThVl`` on the falling
+       input with a time step too small at 8 fs, where a contact's
+       0.004 Ω fragments meet 4 aF nodes (the sign-off spec run in the
+       working tree before commit ed1d56d).
+     - moderate
+     - The nets bench and the path bench run ngspice with a pivot ratio of
+       1e-2, which gives that run the default solver's 832.349 ps, and the
+       path deck the same crossings as the default ratio in the same
+       time.
+     - Every run of the nets bench and the path bench at every CI corner.
+   * - U24
+     - Magic names a port net's node both at the port and at the net label
+       on the route. The reader joined the two places into one node, so on
+       ``sense_out``, ``bus_copy`` and ``drive_1`` to ``drive_7`` the port
+       hung from the middle of the met1 route, and the met2 wire to the
+       port closed a loop and was taken for a ``via1``, neither split nor
+       scaled with met2's temperature coefficients. On ``bus_out`` and
+       ``logic_out`` the wire between the two places was dropped as a
+       resistor from a node to itself (1.02 Ω and 26.68 Ω in the typical
+       extraction).
+     - moderate
+     - The place at the port's rectangle keeps the name and every other
+       place is a node of its own. Each resistor end goes to the place
+       whose layer agrees with the wire and that lies on its track within
+       2.5 µm, and an end that no place or two places fit fails with the
+       net named.
+     - ``tests/unit/net.test`` net-32 to 38 (the shapes of ``sense_out``,
+       ``bus_out`` and ``logic_out``, a tie, an end with no place, and a
+       pin node at two places still one node); no glue net holds a loop at
+       any variant.

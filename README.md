@@ -38,11 +38,11 @@ make lib     # characterise the library at GtKttTtVt into build/liberty/
 make test    # everything that CI checks
 ```
 
-`make lib` extracts the cells with `signoff extract`, measures them at the typical corner and writes `build/liberty/GtKttTtVt/weft__GtKttTtVt.lib`. `make test` runs the unit tests, extracts the own cells and the kit's, places, routes and extracts the glue block and prints each net's R and C at each CI corner, checks one wire's temperature scaling, characterises the four CI corners and the kit cells side by side, runs the 50 mismatch samples and checks them, writes the glue block's SPEF files and has OpenSTA read them, compares a pi model with its net, checks the CCS groups, replays the three-state arcs, proves the nets, checks the Verilog delays and ABC's reading of each library, checks that each planted fault's patch still applies, runs `signoff run` on `signoff/weft.toml` (with the nets bench and the planted faults), `signoff/weft_models.toml` and `signoff/kit.toml`, simulates one stage of the nets bench a second time, writes the summary, the corner pages and the kit reference report into `build/reports/`, and prints the pending list with the time of each step. It fails when any step fails, when a sign-off fails, or when a pending row names an accuracy figure. `.ci/run` installs what is missing and calls `make test` with an empty home folder.
+`make lib` extracts the cells with `signoff extract`, measures them at the typical corner and writes `build/liberty/GtKttTtVt/weft__GtKttTtVt.lib`. `make test` runs the unit tests, extracts the own cells and the kit's, places, routes and extracts the glue block and prints each net's R and C at each CI corner, checks one wire's temperature scaling, characterises the four CI corners and the kit cells side by side, runs the 50 mismatch samples and checks them, writes the glue block's SPEF files and has OpenSTA read them, checks the split of the long wires, writes and reads back the block's SDF, compares a pi model with its net, checks the CCS groups, replays the three-state arcs, proves the nets, checks the Verilog delays and ABC's reading of each library, checks that each planted fault's patch still applies, runs `signoff run` on `signoff/weft.toml` (with the nets bench, the timed path and the planted faults), `signoff/weft_models.toml` and `signoff/kit.toml`, simulates one stage of the nets bench a second time, holds the timed path to the nets bench along it, writes the summary, the corner pages and the kit reference report into `build/reports/`, and prints the pending list with the time of each step. It fails when any step fails, when a sign-off fails, or when a pending row names an accuracy figure. `.ci/run` installs what is missing and calls `make test` with an empty home folder.
 
 ## Tests
 
-`make unit` runs the unit tests in `tests/unit/` and ends with the line `N passed, N failed`. The tests cover the corner names and model sections, the names file held to the specification's locked corner lists, the library commands, interpolation and refinement, the measurements and the deck bound, the Liberty writer and reader, the CCS groups and their checks, the OpenSTA timing and its CCS evidence, the net proof decks, the Verilog models, the three-state replay, the kit description and reference report, the gmin ladder of the leakage, the mismatch samples and their reductions (median, real extremes, mean and σ by hand), the summary and corner pages, the corners report, the nets bench's figures, traces, stages and reduced session, the second simulation of a stage, the check of the planted faults' patches, the command line and the pending list. The measurements are compared with hand calculations on the test cells of `tests/cases/cells/` (a plain 2 fF input capacitor, an ideal inverter and an inverter of switches), whose answers are known exactly. The runner fails when it finds no test file, when a file defines no test, when a test is skipped, and when a test fails. A failing case that can't be mended yet stays in and is named in `tests/unit/misses.txt` with its reason, where it is printed as a listed miss and does not fail the run.
+`make unit` runs the unit tests in `tests/unit/` and ends with the line `N passed, N failed`. The tests cover the corner names and model sections, the names file held to the specification's locked corner lists, the library commands, interpolation and refinement, the measurements and the deck bound, the Liberty writer and reader, the CCS groups and their checks, the OpenSTA timing and its CCS evidence, the net proof decks, the Verilog models, the three-state replay, the kit description and reference report, the gmin ladder of the leakage, the mismatch samples and their reductions (median, real extremes, mean and σ by hand), the summary and corner pages, the corners report, the wire networks and the split of long wires, the nets bench's figures, traces, stages and reduced session, the timed path's case, points and figure, the SDF round trip and its completion of three-state arcs, the second simulation of a stage, the check of the planted faults' patches, the command line and the pending list. The measurements are compared with hand calculations on the test cells of `tests/cases/cells/` (a plain 2 fF input capacitor, an ideal inverter and an inverter of switches), whose answers are known exactly. The runner fails when it finds no test file, when a file defines no test, when a test is skipped, and when a test fails. A failing case that can't be mended yet stays in and is named in `tests/unit/misses.txt` with its reason, where it is printed as a listed miss and does not fail the run.
 
 ## Corners
 
@@ -227,6 +227,8 @@ The routed lengths above are from `make glue` at commit bd40bef. At commit ba5e4
 
 Magic's network does not name a resistor's layer, so the reader finds it from the nodes. A label node's name gives its layer and a pin node takes its pin's LEF layer. Any other node takes the layer that most of its neighbours have, once two have one, and otherwise the layer of neighbours that all agree. A resistor whose ends lie on adjacent layers is that contact (`mcon`, `via1` to `via4`), and any other takes the layer its ends share. On the glue block every contact resistor comes out at the kit's value (`mcon` 9.3 Ω, `via1` 4.5 Ω).
 
+Magic gives a port net's name both to the port and to the net label that it places on the route, so the network file names that node at two places. The reader keeps the place within one unit of the port's rectangle in `glue.ext` as the port node and gives every other place a node of its own. Each resistor end that names such a node goes to the place whose layer agrees with the wire and that lies on the wire's track within 2.5 µm (a port's met2 jog along the edge reaches 1.98 µm on `drive_7`), and an end that no place or two places fit stops the reader with the net named. Before this, the two places were one node: on `sense_out`, `bus_copy` and `drive_1` to `drive_7` the port hung from the middle of the met1 route, the met2 wire to the port closed a loop and was taken for a `via1`, and on `bus_out` and `logic_out` the wire between the two places was dropped as a resistor from a node to itself (26.7 Ω on `logic_out` in the typical extraction).
+
 Each resistor is scaled to the corner's temperature with the `tc1` and `tc2` of its layer's resistor model in the kit's `libs.tech/combined` files, read at run time, about the model's `tref` of 30 °C, at which Magic's sheet and contact resistances are taken to hold. `bin/weft nets CORNER ...` prints each net's total resistance and capacitance (coupling included) at the corner's variant and temperature. From `make nets` at commit 16db587:
 
 | Net | `GtKttTtVt` (typical, 27 °C) | `GtKssThVl` (hrhc, 125 °C) | `GtKhlTtVl` (hrlc, 27 °C) | `GtKlhTtVl` (lrhc, 27 °C) |
@@ -239,9 +241,24 @@ Each resistor is scaled to the corner's temperature with the `tc1` and `tc2` of 
 
 The short nets are mostly contacts, whose resistance moves most between the variants. Step `wire_temperature` (`tests/wire_temperature.tcl`) takes the longest met1 resistor of `sense_long` in the typical extraction, 1502.0 µm with a jog of 1.04 µm across its run at commit ba5e49f, and compares it at 125 °C and −40 °C with the kit's `sky130_fd_pr__res_generic_m1` of the same length and 0.14 µm width in a second ngspice run. Against each one's 30 °C value the two agree within 0.25 %, and a jog longer than a thousandth of the run fails the step, and the step fails beyond 1 %. In ohms the extraction lies 28 % below the model at both temperatures, because the kit's model narrows a drawn 0.14 µm wire by 0.039 µm and Magic's sheet resistance does not. That gap is not corrected and stands on the pending list as `plan:glue:wire_width`.
 
+### Long wires
+
+`extresist` gives a straight wire as one resistor with its capacitance lumped at its two ends, half at each, so the 1.5 mm met1 wire of `sense_long` is one resistor between two 64.5 fF nodes. The reader therefore splits every wire resistor longer than 50 µm into equal segments of at most 50 µm and spreads the wire's share of the capacitance along them, C/n at each inner node and C/2n at each end, in the SPEF and in the reference runs alike. Contacts are never split, and coupling to other nets moves in the same proportion as the capacitance to ground. An end node also holds half of every other wire that meets there, so the wire's share at each end is estimated as the node's capacitance times the wire's part of the total length of the wire resistors at that node. The smaller of the two estimates is taken at both ends, so that no capacitance that another wire put at a node is moved. On the typical extraction the two estimates agree within 0.02 % on the six wires over 50 µm whose ends are both label nodes, and `sense_long` grows from 11 resistors to 41 and `sense_tree` from 24 to 61, with the same total R and C. `weft::net::networks` takes `-segment UM`, and 0 keeps the extraction's own resistors, as step `wire_temperature` does for its one drawn wire.
+
+A split line with C/2n at its ends has the Elmore delay R·C/2 of the lumped wire at every n. The split shows in the second moment, R²C²(5 + 1/n²)/24 against the line's 5R²C²/24, and so in the pi model and in the waveform at the load (`tests/unit/net.test` net-24). Step `segment_check` (`tests/segment_check.tcl`) runs the reference of `sense_long` from its driver's input to `sense_repeater/A` lumped, split at 50 µm and split at 25 µm, and fails when halving the segment moves the delay by 0.2 % or more. In the CI run at commit 43f11fd the delays were:
+
+| Corner | Input | Lumped | 50 µm | 25 µm | 50 to 25 µm |
+|---|---|---|---|---|---|
+| `GtKttTtVt` | rising | 759.965 ps | 747.186 ps (−1.682 %) | 747.176 ps | −0.0013 % |
+| `GtKttTtVt` | falling | 1544.367 ps | 1532.587 ps (−0.763 %) | 1532.577 ps | −0.0007 % |
+| `GtKssThVl` | rising | 1115.417 ps | 1095.037 ps (−1.827 %) | 1095.017 ps | −0.0018 % |
+| `GtKssThVl` | falling | 1911.327 ps | 1892.327 ps (−0.994 %) | 1892.307 ps | −0.0011 % |
+
+The split moves the delay by as much as a split into 20 segments did when the plan was reviewed (−1.6 % rising and −0.7 % falling at `GtKttTtVt`, the document titled "weft-drive architecture", section "Routed nets"), and halving the segment moves it by a hundredth of the bound, as the 1/n² of the second moment leads you to expect. Step `wire_temperature` reads its wire unsplit and prints what it printed before, so the gap of `plan:glue:wire_width` and listed miss net-15 are unchanged.
+
 ### Pi models, Elmore delays and SPEF
 
-`tcl/weft/reduce.tcl` adds each load pin's capacitance for the edge at the load pin to its node, computes the first three moments y1, y2 and y3 of the admittance seen from the driver pin with the tree recursion of O'Brien and Savarino, and reduces the net to their pi model: C1 = y2²/y3 at the far end, R1 = −y3²/y2³, and C2 = y1 − C1 at the driver. A net of capacitance alone has no y2 and y3, and all of it is C2. It also gives the Elmore delay to each load pin. Coupling capacitors count to ground. A net with a loop (`sense_out` has one where its route doubles back at the port) takes its moments and Elmore delays from its nodal equations instead, solved by Gaussian elimination. A load with no path from the driver, a resistor from a node to itself, a zero or negative element and a garbled network stop the reduction with the net named.
+`tcl/weft/reduce.tcl` adds each load pin's capacitance for the edge at the load pin to its node, computes the first three moments y1, y2 and y3 of the admittance seen from the driver pin with the tree recursion of O'Brien and Savarino, and reduces the net to their pi model: C1 = y2²/y3 at the far end, R1 = −y3²/y2³, and C2 = y1 − C1 at the driver. A net of capacitance alone has no y2 and y3, and all of it is C2. It also gives the Elmore delay to each load pin. Coupling capacitors count to ground. A net with a loop takes its moments and Elmore delays from its nodal equations instead, solved by Gaussian elimination. No glue net has one since the reader keeps a port net's two named places apart (below), but the nodal solution stays for any that would. A load with no path from the driver, a resistor from a node to itself, a zero or negative element and a garbled network stop the reduction with the net named.
 
 `make spef` writes, for each CI corner, `build/spef/CORNER/glue.spef` with a `*D_NET` of each net (wires only, at the corner's temperature; OpenSTA adds the pins from Liberty), and `glue_rise.spef` and `glue_fall.spef` with an `*R_NET` of each net for that edge at the load pins: `*C2_R1_C1` with the receivers included and `*RC` Elmore delays. The receivers' capacitance comes from the corner's measurement cache, as the Liberty writer takes it, so the SPEF files hang on the networks, the corner and the cache, and a change to the Liberty writer remakes none of them. `bus`, whose driver is the enabled `bus_driver`, gets that driver's `C_Z` in C2, because its tables are indexed by the whole net and OpenSTA adds no pin capacitance to a reduced net.
 
@@ -301,19 +318,19 @@ Each load cell's arc is held to the evidence rule as the driver's is: the trace 
 
 OpenSTA falls back to the NLDM tables without a message, so every OpenSTA run reads the level-2 `ccs_dcalc` trace. For each timed edge of the driver the trace must hold a block of the driver's cell and edge whose `load` lines name exactly the net's load pins, and under `prima` a pin node line of the driver's pin. `ccs_ceff` prints no `load` line for a pin whose Elmore delay lies below a thousandth of the driver's slew, and then gives that pin the driver's slew (seen on `logic_short` and on the four `TE_B` pins nearest `enable_driver`). A block that names only some of the net's pins, or none, therefore stands for the net only where it names no other pin, its last gate delay and driver slew are OpenSTA's own for this driver to the printed picosecond, and each pin it leaves out has exactly the driver's slew. The driver's input slew and load must lie inside the axes of its output current tables, and every load pin's slew inside the slew axis of the arcs it drives. The net must stand in the detailed SPEF with the driver's pin as its driving connection, which `bus`, with three parked outputs, needs named. A missing or garbled trace line, a missing net or netlist and a failed ngspice run fail the net with its name.
 
-Each run writes `nets.dict` with every item into its run folder, and `bin/weft report` reads them for the corner pages and `nets.md`. In the CI run at commit 36d164e every figure of every net passed at every CI corner, and the worst of each was:
+Each run writes `nets.dict` with every item into its run folder, and `bin/weft report` reads them for the corner pages and `nets.md`. In the CI run at commit 43f11fd every figure of every net passed at every CI corner, and the worst of each was:
 
 | Figure | Worst share | Net | Corner | Item | Reference | Model |
 |---|---|---|---|---|---|---|
-| `sta_delay` | 0.59 | `sense_tree` | `GtKhlTtVl` | rising input, `sense_receiver/A` delay | 346.63 ps | 336.32 ps (−2.97 %) |
-| `prima_delay` | 0.59 | `bus_enable` | `GtKlhTtVl` | rising input, `port_driver_2/TE_B` delay | 103.08 ps | 109.13 ps (+5.87 %) |
-| `receiver_delay` | 0.04 | `bus_enable` | `GtKlhTtVl` | rising input, `port_driver_6/TE_B` delay | 103.16 ps | 102.97 ps (−0.18 %) |
-| `receiver_slew` | 0.58 | `bus_enable` | `GtKttTtVt` | rising input, `port_driver_5/TE_B` transition | 81.57 ps | 79.20 ps (−2.91 %) |
-| `pi_delay` | 0.57 | `bus_enable` | `GtKttTtVt` | rising input, driver transition | 81.48 ps | 79.15 ps (−2.86 %) |
-| `stage_delay` | 0.54 | `sense_long` | `GtKhlTtVl` | rising input, `sense_repeater/Y` delay | 1656.05 ps | 1567.04 ps (−5.37 %) |
-| `reduced_delay` | 0.35 | `bus` | `GtKssThVl` | rising input, `bus_load_2/A` delay | 1274.70 ps | 1297.13 ps (+1.76 %) |
+| `sta_delay` | 0.71 | `sense_tree` | `GtKhlTtVl` | rising input, `sense_receiver/A` delay | 340.93 ps | 328.90 ps (−3.53 %) |
+| `prima_delay` | 0.59 | `bus_enable` | `GtKlhTtVl` | rising input, `port_driver_3/TE_B` delay | 103.11 ps | 109.16 ps (+5.87 %) |
+| `receiver_delay` | 0.04 | `bus_enable` | `GtKlhTtVl` | rising input, `port_driver_3/TE_B` delay | 103.11 ps | 102.93 ps (−0.18 %) |
+| `receiver_slew` | 0.58 | `bus_enable` | `GtKttTtVt` | rising input, `port_driver_3/TE_B` transition | 81.56 ps | 79.19 ps (−2.91 %) |
+| `pi_delay` | 0.57 | `bus_enable` | `GtKttTtVt` | rising input, `driver` transition | 81.48 ps | 79.15 ps (−2.87 %) |
+| `stage_delay` | 0.55 | `sense_long` | `GtKhlTtVl` | rising input, `sense_repeater/Y` delay | 1642.22 ps | 1552.02 ps (−5.49 %) |
+| `reduced_delay` | 0.35 | `bus` | `GtKssThVl` | rising input, `bus_load_2/A` delay | 1274.11 ps | 1296.48 ps (+1.76 %) |
 
-The five figures that the bench had before the stages agree with the CI run at commit ba5e49f to the printed digit. The stage through `sense_repeater` is the largest at three corners: `sense_long` delivers a slew of about 2 ns to the `weft_inv_4`, and OpenSTA's stage is 4.5 to 5.4 % early on the rising input there. `reports/nets.md` holds every figure and item of that run. The bench and its three planted faults take about 630 s of `signoff-weft` on two cores (`doc/ci_times.md`).
+Against the run at commit 36d164e, with the long wires still lumped, the split moves the reference and OpenSTA alike. The largest change is `sense_tree`'s `sta_delay` at `GtKhlTtVl`, from 0.59 to 0.71: the reference to `sense_receiver/A` comes down from 346.63 to 340.93 ps and OpenSTA's delay from 336.32 to 328.90 ps. The stage through `sense_repeater` is still the largest stage figure, 3.6 to 5.5 % early on the rising input, where `sense_long` delivers the RC-shaped fall of a long line (933 ps from 20 to 80 % at `GtKttTtVt`) to the `weft_inv_4` and OpenSTA drives the cell from a ramp of that slew. `reports/nets.md` holds every figure and item of that run. The nets bench and the path bench took 516 s of `signoff-weft` on two cores in that run, and the three planted faults 406 s (`doc/ci_times.md`).
 
 ### Planted faults
 
@@ -338,6 +355,54 @@ The exchanged RC corners give `sense_long` exactly each other's wires in OpenSTA
 
 Step `faults_check` (`tests/faults_check.tcl`) holds every patch of a `[[fault]]` entry to apply exactly to the tree as it stands, in a dry run of `patch` with no offset and no fuzz, and to say in its first lines that it is a deliberate test bug. A patch that no longer applies fails that step, so a stale patch can't reach the sign-off's faults check unnoticed. How the sign-off command treats a patch that does not apply is its own and is not tested here.
 
+## Timed path
+
+The path bench times the path from port `sense_in` to port `bus_out` through five cells and four proof nets, on the edge that enables the bus:
+
+| Cell | Arc | Net it drives |
+|---|---|---|
+| `sense_driver`, `weft_inv_1` | `A` rise to `Y` fall | `sense_long` |
+| `sense_repeater`, `weft_inv_4` | `A` fall to `Y` rise | `sense_tree` |
+| `enable_driver`, `weft_inv_2` | `A` rise to `Y` fall | `bus_enable` |
+| `bus_driver`, `weft_ebufn_1` | `TE_B` fall to `Z`, enabling | `bus` |
+| `bus_load_1`, `weft_inv_1` | `A` to `Y` | `bus_out` |
+
+It is a command bench of `signoff/weft.toml` named `path`, with `cell = "weft_inv_1"`, and `bin/weft bench path` (`tcl/weft/path.tcl`) runs it once for each corner. The path is taken twice, with `bus_data` low (`Z` falls from high, `bus_out` rises) and high (`Z` rises, `bus_out` falls). The other side levels are those of the nets bench.
+
+The reference run is ngspice on the whole path. Every instance with a pin on a net between two cells of the path is simulated from its extracted netlist, 17 cells in all (the seven port drivers and the three parked drivers among them), and every net that those cells touch takes its full network at the corner's temperature, with 10 fF at each port. Each enabled `Z` starts at the rail opposite its `A`, as `three_state_enable` is defined. The input is the nets bench's ramp of 0.1 ns at `sense_driver/A`, and the run lasts 5 ns after the ramp and is doubled, at most three times, until every point of the path has settled.
+
+OpenSTA times the same path under `ccs_ceff` on the corner's Liberty and detailed SPEF, with an input transition of 0.1 ns on `sense_in`, the side levels by `set_case_analysis` and 10 fF on every output port. The path is found with `find_timing_paths -unconstrained` through every pin on the edge of the case, so that the enabling arc of `bus_driver` is taken and not its disabling one. The run fails when a point of the path is missing, takes another edge or comes out of order, and every cell's arc must pass the nets bench's evidence rule (a `ccs_dcalc` block of its cell and edge whose `load` lines name the pins and ports that its output drives) and hold its input slew and load inside the axes of its current tables.
+
+`path.delay` is the worse of the two cases of |OpenSTA − ngspice| at `bus_out`, from `sense_driver/A`, over the allowance of 10 % or 2 ps, and the spec row `path_delay` holds it to at most 1.0 at every corner. The bench prints every point of the path with both delays and transitions, and writes its items to `nets.dict`, so `bin/weft report` lists them with the nets. In the CI run at commit 43f11fd it passed at every CI corner:
+
+| Corner | `bus_data` low, `bus_out` rising: ngspice | OpenSTA | `bus_data` high, `bus_out` falling: ngspice | OpenSTA | `path.delay` |
+|---|---|---|---|---|---|
+| `GtKttTtVt` | 2997.30 ps | 2881.11 ps (−3.88 %) | 3400.95 ps | 3329.14 ps (−2.11 %) | 0.39 |
+| `GtKssThVl` | 4397.33 ps | 4239.81 ps (−3.58 %) | 4883.64 ps | 4788.09 ps (−1.96 %) | 0.36 |
+| `GtKhlTtVl` | 3095.25 ps | 2952.09 ps (−4.62 %) | 3573.90 ps | 3485.66 ps (−2.47 %) | 0.46 |
+| `GtKlhTtVl` | 3519.82 ps | 3361.92 ps (−4.49 %) | 4087.53 ps | 3994.48 ps (−2.28 %) | 0.45 |
+
+OpenSTA is early at every corner, and most of it comes from two stages whose input is the RC-shaped edge at the end of a long line, which OpenSTA takes as a ramp of the same 20 to 80 % slew. At `GtKttTtVt` with `bus_data` low, `sense_repeater` takes 924.66 ps from its input to its output in ngspice and 835.51 ps in OpenSTA (−9.64 %), and `bus_load_1`, whose input is the falling `bus`, takes 486.98 ps and 447.44 ps (−8.12 %). The other three cells lie within 1.4 % of the reference, and no wire between them moves the arrival by more than 2.5 ps. With `bus_data` high, `bus` rises in 1.17 ns through the enabling arc and `bus_load_1`'s stage is 1.3 % late, so that case misses by less.
+
+Step `path_check` (`tests/path_check.tcl`) holds the path at `GtKttTtVt` to the nets bench along it. The reference delay to `sense_repeater/A` must lie within 1 % of the nets bench's reference of `sense_long`, which runs the same ramp into the same driver and network with `sense_tree`'s loads as their pin capacitance. OpenSTA's arrival at `bus_driver/TE_B` must lie within 1 % of the sum of the nets bench's delays of `sense_long`, `sense_tree` and `bus_enable`, each timed again in a session of its own with `set_assigned_transition` of the slew that the path gives its driver's input. `bus` is not in that sum, because the nets bench times `bus_driver` from `A`. In the CI run at commit 43f11fd the path's reference reached `sense_repeater/A` at 747.17 ps and the nets bench's at 747.19 ps, and the nets' delays at the path's slews (757.88, 986.29 and 229.46 ps) added up to 1973.63 ps, the path's own arrival at `bus_driver/TE_B`.
+
+## SDF
+
+Step `sdf_check` (`tests/sdf_check.tcl`) times the routed block in OpenSTA at each CI corner under `ccs_ceff`, on the corner's Liberty and detailed SPEF, with 10 fF on every output port and an input transition of 0.1 ns on every input port, and writes its SDF with `write_sdf -digits 6` into `build/sdf/CORNER/`. The default of OpenSTA 3.1.0 is three decimals of a nanosecond, which rounds an arrival of 183.470 ps to 183 ps.
+
+OpenSTA 3.1.0 also writes the enable arcs of a three-state output into the rise and fall slots of its IOPATH and leaves out the disable arcs. `read_sdf` places each value by the transition of its arc (`0Z`, `Z1`, `1Z`, `Z0`), so none of the four arcs of `TE_B` to `Z` is annotated, and no warning is printed. The project therefore completes the file: each IOPATH whose pins a `three_state_enable` or `three_state_disable` group of the Liberty joins is written again with all six values (01, 10, 0Z, Z1, 1Z and Z0), each taken from the arc delays of the writing session at the file's digits, and every other line is kept byte for byte (`weft::sdf::complete`). A fresh OpenSTA session then reads the Liberty, the netlist and the completed SDF, with no SPEF, and must annotate every arc with no warning and give every pin's min and max arrival on both edges within 0.01 ps of the first session. At the first corner the file as OpenSTA wrote it, and a completed file written with the default digits, are read back the same way, and each must fail. In the CI run at commit 43f11fd the completed files held every arrival:
+
+| Corner | Arrivals, max and min | Largest difference, max | Largest difference, min |
+|---|---|---|---|
+| `GtKttTtVt` | 140 and 140 | 0.002 ps (`drive_5` falling) | 0.00178 ps (`bus_copy` falling) |
+| `GtKssThVl` | 140 and 140 | 0.00178 ps (`bus_copy` falling) | 0.00134 ps (`bus_driver/TE_B` rising) |
+| `GtKhlTtVl` | 140 and 140 | 0.00222 ps (`bus_copy` rising) | 0.00134 ps (`port_driver_6/TE_B` rising) |
+| `GtKlhTtVl` | 140 and 140 | 0.00178 ps (`drive_4` falling) | 0.00122 ps (`bus_out` rising) |
+
+At `GtKttTtVt` the file as OpenSTA wrote it left 22 timing edges without a delay, all of them three-state, and missed 63 of 280 arrivals by up to 437.32 ps (`bus_copy` falling, max). The completed file with the default digits missed by up to 1.655 ps (`bus_load_1/Y` falling, max), past 0.01 ps at 173 arrivals that the `-digits 6` file holds. The check on the completion's values allows the enable values of OpenSTA's file to lie one unit of the last digit off the session's own arc delays, because `write_sdf` and `report_edges` round differently (one value at each corner: `bus_park_1`'s Z1 is 0.870217 ns in the file and 0.870218 ns from `report_edges`, of an arc of 0.8702174537 ns).
+
+Your own SDF of a design with three-state outputs, written by OpenSTA 3.1.0, has the same gap: check it with `report_annotated_delay`, which lists the unannotated `TE_B` to `Z` arcs.
+
 ## Three-state arcs
 
 The sign-off arcs check simulates a three-state output's arcs with the load index outside the pin, while the tables hold the index less the pin's own capacitance, as OpenSTA times them, so its `weft_ebufn_1` items fail and stand on the pending list as `tool:` rows. Step `output_replay` (`tests/replay.tcl output`) stands in: it simulates every data and enable arc of a three-state output again at the first load index and at the centre of the first load interval, at the middle slew, and holds delay and transition within 5 % or 2 ps. The sign-off check does not simulate `three_state_disable` arcs, so step `disable` (`tests/replay.tcl disable`) simulates each again at one grid point and one point between. The disable tables follow the 100 kΩ pull's RC more than the cell, and the level that the driver holds against it sags by up to 12 % of the swing at `GtKssThVl`.
@@ -359,15 +424,15 @@ Each cell's Verilog model, `cells/CELL/CELL.v`, is written by `make verilog` fro
 | Folder | Contents |
 |---|---|
 | `bin/weft` | the command line |
-| `tcl/weft/` | the Tcl package: corners, library commands, measurement, ngspice session, interpolation, characterisation, Liberty writer and reader, Verilog models, three-state replay, kit reference report, wire networks (`net`), their reduction (`reduce`) and SPEF (`spef`) |
+| `tcl/weft/` | the Tcl package: corners, library commands, measurement, ngspice session, interpolation, characterisation, Liberty writer and reader, Verilog models, three-state replay, kit reference report, wire networks (`net`), their reduction (`reduce`) and SPEF (`spef`), the nets bench (`bench`), the timed path (`path`) and the SDF round trip (`sdf`) |
 | `templates/` | SPICE deck templates |
 | `corners/` | corner names, their generator and the generated `corners.spi` |
 | `cells/` | one folder for each cell: schematic, Magic script, layout, LEF and Verilog model |
 | `nets/` | the glue block: netlist, placement and routing, GDS and extraction scripts |
 | `char/` | the library descriptions of the own cells (`weft.tcl`) and of the kit's (`kit.tcl`), and the grids they share (`grids.tcl`) |
-| `sta/` | OpenSTA scripts: `time_net.tcl`, `bench_net.tcl`, which times one proof net and its stages for the nets bench, `read_reduced.tcl`, which loads a reduced SPEF on both edges, and `common.tcl`, the settings, arc and arrival lines they share |
+| `sta/` | OpenSTA scripts: `time_net.tcl`, `bench_net.tcl`, which times one proof net and its stages for the nets bench, `bench_path.tcl`, which times the path, `read_reduced.tcl`, which loads a reduced SPEF on both edges, `sdf.tcl`, which writes and reads back the SDF, and `common.tcl`, the settings, arc and arrival lines they share |
 | `signoff/` | sign-off configurations, the locked limits and `pending` |
 | `liberty/` | the committed Liberty samples |
-| `tests/` | unit tests, the flow script and its checks (`ccs_check.tcl`, `replay.tcl`, `ladder.tcl`, `abc_read.tcl`, `faults_check.tcl`, `stage_check.tcl`, `pending.tcl`), `faults/` (the planted faults' patches), `cases/` (inputs the project writes) and `fixtures/` (files taken from elsewhere) |
+| `tests/` | unit tests, the flow script and its checks (`ccs_check.tcl`, `replay.tcl`, `ladder.tcl`, `abc_read.tcl`, `faults_check.tcl`, `segment_check.tcl`, `sdf_check.tcl`, `stage_check.tcl`, `path_check.tcl`, `pending.tcl`), `faults/` (the planted faults' patches), `cases/` (inputs the project writes) and `fixtures/` (files taken from elsewhere) |
 | `reports/` | the kit reference report (`kit_reference.md`), written by `make kit-reference` |
 | `doc/` | the design review table (`design_review.rst`) and the measured CI step times (`ci_times.md`) |

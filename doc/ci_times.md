@@ -108,3 +108,20 @@ The sign-off arcs check of `signoff/weft_models.toml` simulates each delay and s
 | `GtKssThVl` | `weft_inv_1` rise slew, −0.50 % | 0.10 | `weft_inv_2` fall delay, −1.46 % | 0.29 |
 | `GtKhlTtVl` | `weft_inv_1` rise slew, −1.03 % | 0.21 | `weft_inv_4` rise slew, −0.58 % | 0.12 |
 | `GtKlhTtVl` | `weft_inv_4` rise slew, −0.56 % | 0.11 | `weft_inv_2` rise slew, +1.26 % | 0.17 |
+
+## Run at commit 43f11fd
+
+The `.ci/run` on a clean clone of commit 43f11fd, pinned to cores 6 and 7 with `taskset -c 6,7` and an empty home folder, added the split of the long wires, the timed path and the SDF round trip, with steps `segment_check`, `sdf_check` and `path_check`. It passed every step in 3300 s (55 min 0 s). The steps that changed:
+
+| Step | Command | Time (s) |
+|---|---|---|
+| unit | `make unit`, 946 tests passed and 5 listed misses | 89 |
+| characterise | `make -j2 libs kit samples` | 1617 |
+| segment_check | `tests/segment_check.tcl GtKttTtVt GtKssThVl`, twelve reference runs of `sense_long` | 127 |
+| sdf_check | `tests/sdf_check.tcl` at the four CI corners | 3 |
+| signoff-weft | `signoff run signoff/weft.toml`, of which the spec check (the nets bench and the path bench, 32 rows) took 516 s and the faults check 406 s | 924 |
+| path_check | `tests/path_check.tcl GtKttTtVt` | 5 |
+
+Against the run at commit 36d164e (2403 s) the new steps add 135 s and `signoff-weft` 292 s, of which the path bench takes about 90 s of ngspice on one core (the last run of each reference) and the faults check 125 s more on the split networks. The characteriser did not change, but it took 1617 s against 1266 s, and 1844 s in the run at commit ed1d56d. In both runs the kit's cache started last and ran alone for its last 16 minutes, so the flow now starts it first.
+
+The run at commit ed1d56d, whose path reference ran at the nets bench's time step of at most 0.2 ps, took 3942 s, past the hour: its path runs took 476 s of ngspice and `signoff-weft` 1271 s. Commit 43f11fd holds the path to 1 ps, which moves no crossing by more than 0.07 ps.

@@ -1,6 +1,6 @@
 # GtKlhTtVl
 
-Written by `bin/weft report`. The Liberty header names commit `36d164e7dbf6` and the measurement cache `tt_Tt_Vl`. The sign-off items come from `weft_models` (verdict OPEN), the models configuration.
+Written by `bin/weft report`. The Liberty header names commit `43f11fd9cddf` and the measurement cache `tt_Tt_Vl`. The sign-off items come from `weft_models` (verdict OPEN), the models configuration.
 
 Left out of the Liberty: none.
 
@@ -50,26 +50,27 @@ Each delay and slew item of the models configuration at this corner, the table a
 
 ## Net proof
 
-Each item of the nets bench compares a delay or transition of a proof net with the reference run, ngspice on the net's full extracted RC, as a share of the allowance of 5 % of the reference or 2 ps, the larger (10 % or 4 ps for prima_delay, 10 % or 2 ps for stage_delay). The stage_delay items run from the driver's input through each load cell to its output. Only `bus` is timed on its reduced model, so the reduced_delay column holds the items of `bus` alone. A figure passes at a share of 1.0 or less, and sign-off takes its worst item. The items come from the `nets.dict` files of `signoff run` on the configuration `weft`, at commit `36d164e7dbf6`. Note that `bus_enable` is taken on its enabling edge alone, because the disabling edge leaves every Z floating and is held by the disable replay (`tests/replay.tcl disable`).
+Each item of the nets bench compares a delay or transition of a proof net with the reference run, ngspice on the net's full extracted RC, as a share of the allowance of 5 % of the reference or 2 ps, the larger (10 % or 4 ps for prima_delay, 10 % or 2 ps for stage_delay). The stage_delay items run from the driver's input through each load cell to its output. Only `bus` is timed on its reduced model, so the reduced_delay column holds the items of `bus` alone. A figure passes at a share of 1.0 or less, and sign-off takes its worst item. The items come from the `nets.dict` files of `signoff run` on the configuration `weft`, at commit `43f11fd9cddf`. Note that `bus_enable` is taken on its enabling edge alone, because the disabling edge leaves every Z floating and is held by the disable replay (`tests/replay.tcl disable`).
 
 - Worst sta_delay: 0.40, `bus_enable` rise input, port_driver_2/TE_B delay
 - Worst prima_delay: 0.59, `bus_enable` rise input, port_driver_2/TE_B delay
 - Worst receiver_delay: 0.04, `bus_enable` rise input, port_driver_6/TE_B delay
 - Worst receiver_slew: 0.49, `bus_enable` rise input, port_driver_5/TE_B transition
 - Worst pi_delay: 0.49, `bus_enable` rise input, driver transition
-- Worst stage_delay: 0.53, `sense_long` rise input, sense_repeater/Y delay
+- Worst stage_delay: 0.55, `sense_long` rise input, sense_repeater/Y delay
 - Worst reduced_delay: 0.35, `bus` rise input, bus_load_1/A delay
+- Worst path_delay: 0.45, `path` rise input, bus_out (bus_data 0) delay
 
-| Share | sta_delay | prima_delay | receiver_delay | receiver_slew | pi_delay | stage_delay | reduced_delay |
-|---|---|---|---|---|---|---|---|
-| 0.0 to 0.1 | 1 | 2 | 20 | 7 | 15 | 8 | 0 |
-| 0.1 to 0.2 | 1 | 5 | 0 | 4 | 1 | 7 | 0 |
-| 0.2 to 0.3 | 5 | 1 | 0 | 1 | 1 | 0 | 2 |
-| 0.3 to 0.4 | 5 | 3 | 0 | 0 | 0 | 1 | 2 |
-| 0.4 to 0.5 | 8 | 0 | 0 | 8 | 1 | 3 | 0 |
-| 0.5 to 0.6 | 0 | 9 | 0 | 0 | 0 | 1 | 0 |
-| 0.6 to 0.7 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| 0.7 to 0.8 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| 0.8 to 0.9 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| 0.9 to 1.0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| past 1.0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| Share | sta_delay | prima_delay | receiver_delay | receiver_slew | pi_delay | stage_delay | reduced_delay | path_delay |
+|---|---|---|---|---|---|---|---|---|
+| 0.0 to 0.1 | 0 | 5 | 20 | 7 | 15 | 8 | 0 | 0 |
+| 0.1 to 0.2 | 3 | 3 | 0 | 4 | 1 | 7 | 0 | 0 |
+| 0.2 to 0.3 | 5 | 0 | 0 | 1 | 1 | 0 | 2 | 1 |
+| 0.3 to 0.4 | 4 | 3 | 0 | 0 | 0 | 1 | 2 | 0 |
+| 0.4 to 0.5 | 8 | 0 | 0 | 8 | 1 | 3 | 0 | 1 |
+| 0.5 to 0.6 | 0 | 9 | 0 | 0 | 0 | 1 | 0 | 0 |
+| 0.6 to 0.7 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| 0.7 to 0.8 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| 0.8 to 0.9 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| 0.9 to 1.0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| past 1.0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |

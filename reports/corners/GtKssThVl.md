@@ -1,6 +1,6 @@
 # GtKssThVl
 
-Written by `bin/weft report`. The Liberty header names commit `36d164e7dbf6` and the measurement cache `ss_Th_Vl`. The sign-off items come from `weft_models` (verdict OPEN), the models configuration.
+Written by `bin/weft report`. The Liberty header names commit `43f11fd9cddf` and the measurement cache `ss_Th_Vl`. The sign-off items come from `weft_models` (verdict OPEN), the models configuration.
 
 Left out of the Liberty: none.
 
@@ -50,26 +50,27 @@ Each delay and slew item of the models configuration at this corner, the table a
 
 ## Net proof
 
-Each item of the nets bench compares a delay or transition of a proof net with the reference run, ngspice on the net's full extracted RC, as a share of the allowance of 5 % of the reference or 2 ps, the larger (10 % or 4 ps for prima_delay, 10 % or 2 ps for stage_delay). The stage_delay items run from the driver's input through each load cell to its output. Only `bus` is timed on its reduced model, so the reduced_delay column holds the items of `bus` alone. A figure passes at a share of 1.0 or less, and sign-off takes its worst item. The items come from the `nets.dict` files of `signoff run` on the configuration `weft`, at commit `36d164e7dbf6`. Note that `bus_enable` is taken on its enabling edge alone, because the disabling edge leaves every Z floating and is held by the disable replay (`tests/replay.tcl disable`).
+Each item of the nets bench compares a delay or transition of a proof net with the reference run, ngspice on the net's full extracted RC, as a share of the allowance of 5 % of the reference or 2 ps, the larger (10 % or 4 ps for prima_delay, 10 % or 2 ps for stage_delay). The stage_delay items run from the driver's input through each load cell to its output. Only `bus` is timed on its reduced model, so the reduced_delay column holds the items of `bus` alone. A figure passes at a share of 1.0 or less, and sign-off takes its worst item. The items come from the `nets.dict` files of `signoff run` on the configuration `weft`, at commit `43f11fd9cddf`. Note that `bus_enable` is taken on its enabling edge alone, because the disabling edge leaves every Z floating and is held by the disable replay (`tests/replay.tcl disable`).
 
-- Worst sta_delay: 0.52, `sense_tree` rise input, sense_receiver/A delay
+- Worst sta_delay: 0.67, `sense_tree` rise input, sense_receiver/A delay
 - Worst prima_delay: 0.52, `logic_short` fall input, logic_nor/A delay
-- Worst receiver_delay: 0.02, `bus_enable` rise input, port_driver_7/TE_B delay
+- Worst receiver_delay: 0.02, `bus_enable` rise input, port_driver_5/TE_B delay
 - Worst receiver_slew: 0.40, `bus_enable` rise input, port_driver_5/TE_B transition
-- Worst pi_delay: 0.38, `bus_enable` rise input, driver transition
-- Worst stage_delay: 0.35, `bus` fall input, bus_load_2/Y delay
+- Worst pi_delay: 0.45, `sense_tree` rise input, driver delay
+- Worst stage_delay: 0.36, `sense_long` rise input, sense_repeater/Y delay
 - Worst reduced_delay: 0.35, `bus` rise input, bus_load_1/A delay
+- Worst path_delay: 0.36, `path` rise input, bus_out (bus_data 0) delay
 
-| Share | sta_delay | prima_delay | receiver_delay | receiver_slew | pi_delay | stage_delay | reduced_delay |
-|---|---|---|---|---|---|---|---|
-| 0.0 to 0.1 | 1 | 8 | 20 | 8 | 15 | 4 | 0 |
-| 0.1 to 0.2 | 2 | 1 | 0 | 2 | 1 | 13 | 0 |
-| 0.2 to 0.3 | 4 | 0 | 0 | 1 | 0 | 0 | 2 |
-| 0.3 to 0.4 | 4 | 10 | 0 | 9 | 2 | 3 | 2 |
-| 0.4 to 0.5 | 8 | 0 | 0 | 0 | 0 | 0 | 0 |
-| 0.5 to 0.6 | 1 | 1 | 0 | 0 | 0 | 0 | 0 |
-| 0.6 to 0.7 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| 0.7 to 0.8 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| 0.8 to 0.9 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| 0.9 to 1.0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| past 1.0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| Share | sta_delay | prima_delay | receiver_delay | receiver_slew | pi_delay | stage_delay | reduced_delay | path_delay |
+|---|---|---|---|---|---|---|---|---|
+| 0.0 to 0.1 | 3 | 8 | 20 | 8 | 14 | 4 | 0 | 0 |
+| 0.1 to 0.2 | 1 | 1 | 0 | 2 | 1 | 13 | 0 | 1 |
+| 0.2 to 0.3 | 4 | 2 | 0 | 1 | 0 | 0 | 2 | 0 |
+| 0.3 to 0.4 | 3 | 8 | 0 | 9 | 2 | 3 | 2 | 1 |
+| 0.4 to 0.5 | 8 | 0 | 0 | 0 | 1 | 0 | 0 | 0 |
+| 0.5 to 0.6 | 0 | 1 | 0 | 0 | 0 | 0 | 0 | 0 |
+| 0.6 to 0.7 | 1 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| 0.7 to 0.8 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| 0.8 to 0.9 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| 0.9 to 1.0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| past 1.0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
