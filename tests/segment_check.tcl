@@ -143,6 +143,10 @@ proc ::segment::main {root corners} {
         }
     }
     puts "segment_check: $passed passed, $failed failed"
+    if {$passed + $failed != 2 * [llength $corners]} {
+        puts "segment_check: FAIL: [expr {$passed + $failed}] verdicts for [llength $corners] corners, not one for each edge"
+        return 1
+    }
     return [expr {$failed > 0}]
 }
 

@@ -602,6 +602,44 @@ proc ::weft::bench::measured_run {folder name text} {
     return [weft::proof::measures $lines]
 }
 
+# Measures of a run stretched until every node named in finals ends within
+# the settle share of its final level, after the input and every such node
+# have crossed their 20, 50 and 80 % levels
+#
+# The deck is a command prefix that takes the stop time. Each longer run
+# waits growth times as long after the ramp, at most tries times.
+proc ::weft::bench::settled_run {folder name deck finals vdd after growth tries} {
+    variable t0
+    variable slew
+    variable settle_share
+    set waiting $after
+    for {set try 0} {$try <= $tries} {incr try} {
+        set stop [expr {$t0 + $slew / 0.6 + $waiting}]
+        set measured [measured_run $folder $name [{*}$deck $stop]]
+        set settled 1
+        dict for {node final} $finals {
+            if {![dict exists $measured end_$node] || abs([dict get $measured end_$node] - $final) > $settle_share * $vdd} {
+                set settled 0
+            }
+        }
+        if {$settled} {
+            break
+        }
+        set waiting [expr {$waiting * $growth}]
+    }
+    if {!$settled} {
+        error [format "the run had not settled at %.4g ns after %d longer runs" [expr {$stop * 1e9}] $tries]
+    }
+    foreach node [concat in [dict keys $finals]] {
+        foreach suffix [expr {$node eq "in" ? {{}} : {{} _low _high}}] {
+            if {![dict exists $measured t_$node$suffix]} {
+                error "no crossing t_$node$suffix in [format %.4g [expr {$stop * 1e9}]] ns"
+            }
+        }
+    }
+    return $measured
+}
+
 # One run, stretched fourfold until the driver pin, every load pin and each
 # load cell's output settle
 #
@@ -610,11 +648,8 @@ proc ::weft::bench::measured_run {folder name text} {
 # reference stages {INSTANCE/OUTPUT {delay T transition T} ...} at each load
 # cell's output, delays from the input.
 proc ::weft::bench::simulate {case run settings folder {values {}}} {
-    variable t0
-    variable slew
     variable after
     variable settle_tries
-    variable settle_share
     set vdd [dict get $settings vdd]
     set edge [dict get $case edge]
     set where "net [dict get $case name] at [dict get $settings corner], [dict get {rise rising fall falling} $edge] input, $run run"
@@ -636,31 +671,8 @@ proc ::weft::bench::simulate {case run settings folder {values {}}} {
         }
     }
     try {
-        set waiting $after
-        for {set try 0} {$try <= $settle_tries} {incr try} {
-            set stop [expr {$t0 + $slew / 0.6 + $waiting}]
-            set measured [measured_run $folder ${run}_$edge [deck $case $run $settings $values $stop]]
-            set settled 1
-            foreach name $names {
-                if {![dict exists $measured end_$name] || abs([dict get $measured end_$name] - [dict get $finals $name]) > $settle_share * $vdd} {
-                    set settled 0
-                }
-            }
-            if {$settled} {
-                break
-            }
-            set waiting [expr {$waiting * 4}]
-        }
-        if {!$settled} {
-            error [format "the run had not settled at %.4g ns after %d longer runs" [expr {$stop * 1e9}] $settle_tries]
-        }
-        foreach name [concat in $names] {
-            foreach suffix [expr {$name eq "in" ? {{}} : {{} _low _high}}] {
-                if {![dict exists $measured t_$name$suffix]} {
-                    error "no crossing t_$name$suffix in [format %.4g [expr {$stop * 1e9}]] ns"
-                }
-            }
-        }
+        set measured [settled_run $folder ${run}_$edge [list ::weft::bench::deck $case $run $settings $values] \
+            $finals $vdd $after 4 $settle_tries]
     } on error {message} {
         error "$where: $message"
     }

@@ -273,45 +273,20 @@ proc ::weft::path::deck {case settings stop} {
 # Returns each point's delay from the input's 50 % crossing and its 20 to
 # 80 % transition, in s: {PIN {delay T transition T} ...}.
 proc ::weft::path::simulate {case settings folder name} {
+    variable after
+    variable growth
+    variable settle_tries
     set vdd [dict get $settings vdd]
     set where "the path at [dict get $settings corner], $name"
     set points [dict get $case points]
+    set finals [dict create]
+    set count 0
+    foreach point $points {
+        dict set finals q[incr count] [expr {[lindex $point 1] eq "rise" ? $vdd : 0.0}]
+    }
     try {
-        variable after
-        variable growth
-        variable settle_tries
-        set waiting $after
-        for {set try 0} {$try <= $settle_tries} {incr try} {
-            set stop [expr {$weft::bench::t0 + $weft::bench::slew / 0.6 + $waiting}]
-            set measured [weft::bench::measured_run $folder $name [deck $case $settings $stop]]
-            set settled 1
-            set count 0
-            foreach point $points {
-                set final [expr {[lindex $point 1] eq "rise" ? $vdd : 0.0}]
-                set key end_q[incr count]
-                if {![dict exists $measured $key] || abs([dict get $measured $key] - $final) > $weft::bench::settle_share * $vdd} {
-                    set settled 0
-                }
-            }
-            if {$settled} {
-                break
-            }
-            set waiting [expr {$waiting * $growth}]
-        }
-        if {!$settled} {
-            error [format "the run had not settled at %.4g ns after %d longer runs" [expr {$stop * 1e9}] $settle_tries]
-        }
-        set names [list in]
-        for {set count 1} {$count <= [llength $points]} {incr count} {
-            lappend names q$count
-        }
-        foreach name $names {
-            foreach suffix [expr {$name eq "in" ? {{}} : {{} _low _high}}] {
-                if {![dict exists $measured t_$name$suffix]} {
-                    error "no crossing t_$name$suffix in [format %.4g [expr {$stop * 1e9}]] ns"
-                }
-            }
-        }
+        set measured [weft::bench::settled_run $folder $name [list ::weft::path::deck $case $settings] \
+            $finals $vdd $after $growth $settle_tries]
     } on error {message} {
         error "$where: $message"
     }

@@ -84,12 +84,7 @@ proc ::weft::sdf::results {text {where log}} {
     }
 
     # Check that every line arrived
-    if {$done < 0} {
-        error "$where holds no done line, so its results are cut short"
-    }
-    if {$done != $count} {
-        error "$where holds $count result lines, but its done line counts $done"
-    }
+    weft::sta::lines_arrived $where $done $count
     if {[dict size $arrival] == 0} {
         error "$where holds no arrival"
     }

@@ -106,6 +106,17 @@ proc ::weft::sta::problems {text} {
     return $found
 }
 
+# Check a log's result lines against the count of its done line, where a
+# done line of -1 means none was found
+proc ::weft::sta::lines_arrived {where done count} {
+    if {$done < 0} {
+        error "$where holds no done line, so its results are cut short"
+    }
+    if {$done != $count} {
+        error "$where holds $count result lines, but its done line counts $done"
+    }
+}
+
 # Result lines of the time_net script, checked for completeness
 proc ::weft::sta::results {text {where log}} {
     set number 0
@@ -176,12 +187,7 @@ proc ::weft::sta::results {text {where log}} {
     }
 
     # Check that every line arrived
-    if {$done < 0} {
-        error "$where holds no done line, so its results are cut short"
-    }
-    if {$done != $count} {
-        error "$where holds $count result lines, but its done line counts $done"
-    }
+    lines_arrived $where $done $count
     if {[dict size $arrival] == 0} {
         error "$where holds no arrival"
     }

@@ -497,3 +497,26 @@ tcltest::test bench-20 {read_reduced times one named net from a driver's input u
             regsub {^Error: read_reduced.tcl, \d+ } [lindex [weft::sta::problems [weft::proof::slurp [file join $::bench_test::folder $name.log] log]] 0] ""
         }]
 } -match glob -result {loads 1 {u1/A u1/Y u2/A} {OpenSTA exited with status 1, see *reduced_missing.log} {OpenSTA exited with status 1, see *reduced_both.log} {{net nokit_net is not in */pi.spef} {WEFT_INPUT and WEFT_DRIVER_INPUT are both set}}}
+
+# A deck of a ramp into an RC of the given time constant, measured at out
+# and at a node held at ground
+proc ::bench_test::rc_deck {tau stop} {
+    set lines [list "* settle test" ".param t0=5e-11 slew=1e-10" "v_in in 0 pwl(0 0 {t0} 0 {t0+slew/0.6} 1.8)" \
+        [format "r_1 in out %.10g" [expr {$tau / 1e-12}]] "c_1 out 0 1e-12" \
+        "r_2 flat 0 1" [format ".tran %.6g %.10g 0 %.6g" [expr {$stop / 4000}] $stop [expr {$stop / 2000}]] \
+        ".meas tran t_in when v(in)=0.9 rise=1" {*}[weft::bench::crossing_cards out out rise 1.8 $stop] \
+        {*}[weft::bench::crossing_cards flat flat rise 1.8 $stop] ".end"]
+    return [join $lines \n]
+}
+
+tcltest::test bench-21 {a run settles in a longer run where the first ends too soon, and one that never settles, settles off its final level or never crosses fails naming it} -body {
+    puts "bench: settling runs of an RC"
+    set folder [file join $bench_test::folder settle]
+    set results {}
+    # 1 ns settles within a 3 ns wait only on its second, 12 ns run
+    set measured [weft::bench::settled_run $folder slow [list bench_test::rc_deck 1e-9] {out 1.8} 1.8 3e-9 4 2]
+    lappend results [expr {abs([dict get $measured end_out] - 1.8) < 1.8e-3}] [expr {[dict get $measured t_out] > 0}]
+    lappend results [bench_test::failure {weft::bench::settled_run $folder slow [list bench_test::rc_deck 1e-9] {out 1.8} 1.8 3e-9 4 0}]
+    lappend results [bench_test::failure {weft::bench::settled_run $folder low [list bench_test::rc_deck 1e-12] {out 0.0} 1.8 3e-9 4 0}]
+    lappend results [bench_test::failure {weft::bench::settled_run $folder flat [list bench_test::rc_deck 1e-12] {out 1.8 flat 0.0} 1.8 3e-9 4 0}]
+} -result {1 1 {the run had not settled at 3.217 ns after 0 longer runs} {the run had not settled at 3.217 ns after 0 longer runs} {no crossing t_flat in 3.217 ns}}
