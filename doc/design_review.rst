@@ -570,7 +570,8 @@ samples with the switch off were held to the typical cache, U13 to
 U19 while the nets bench was built on the routed glue block, U20 and
 U21 while its stage figures and planted faults were added, U22 and U23
 while the SDF round trip, the split of long wires and the timed path were
-added, and U24 when the split wires of the port nets were looked at.
+added, U24 when the split wires of the port nets were looked at, and
+U25 when slews past the end of the axes were timed.
 
 .. list-table::
    :header-rows: 1
@@ -919,3 +920,10 @@ added, and U24 when the split wires of the port nets were looked at.
        ``bus_out`` and ``logic_out``, a tie, an end with no place, and a
        pin node at two places still one node); no glue net holds a loop at
        any variant.
+   * - U25
+     - With no slew limit and ``max_capacitance`` at the last load index,
+       OpenSTA timed a receiver at 6.0 ns, twice the axis end, silently.
+     - serious
+     - ``max_transition`` at the axis end; ``max_capacitance`` where an
+       output slew reaches it.
+     - ``slew_limit.test``, ``limits.test``, step ``limits_check``.

@@ -42,6 +42,7 @@ step characterise make -j"$jobs" kit libs samples || { summary; exit 1; }
 step mismatch make -j"$jobs" mc mc-off
 step mc_check tclsh tests/mc_check.tcl
 step ccs tclsh tests/ccs_check.tcl build/liberty/*/*.lib build/liberty/kit/*/*.lib build/samples/weft_ccs__GtKttTtVt.lib
+step limits tclsh tests/limits_check.tcl build/liberty/*/*.lib build/liberty/kit/*/*.lib build/samples/*.lib
 step spef make -j"$jobs" spef
 step spef_check tclsh tests/spef_check.tcl GtKttTtVt GtKssThVl GtKhlTtVl GtKlhTtVl
 step segment_check tclsh tests/segment_check.tcl GtKttTtVt GtKssThVl

@@ -138,6 +138,10 @@ proc ::weft::liberty::write_library {args} {
         error "cache $key was measured at [dict get $cache vdd] V, [dict get $cache temp] C, not at $corner"
     }
 
+    # Hold every slew of a design inside the slew axes, past whose ends
+    # OpenSTA extrapolates the tables with no message
+    set max_transition [slew_limit [weft::lib::selected]]
+
     # Cells, each table on a template of its own shape
     set shapes [dict create]
     set left_out [dict create]
@@ -152,7 +156,7 @@ proc ::weft::liberty::write_library {args} {
             dict set left_out $cell $problems
             continue
         }
-        lappend cell_lines {*}[cell_lines shapes $cell [dict get $weft::lib::cells $cell] $measured $ccs]
+        lappend cell_lines {*}[cell_lines shapes $cell [dict get $weft::lib::cells $cell] $measured $max_transition $ccs]
     }
 
     # Header and units
@@ -189,6 +193,7 @@ proc ::weft::liberty::write_library {args} {
     } {
         lappend lines "  $line"
     }
+    lappend lines "  default_max_transition : [number $max_transition "the slew limit"];"
     lappend lines "  nom_temperature : $temp;" "  nom_voltage : $vdd;"
     lappend lines "  operating_conditions ($corner) \{" "    process : 1;" "    temperature : $temp;" "    voltage : $vdd;" "  \}"
     lappend lines "  default_operating_conditions : $corner;"
@@ -257,7 +262,7 @@ proc ::weft::liberty::failures {cell settings measured} {
 }
 
 # Lines of one cell
-proc ::weft::liberty::cell_lines {shapesName cell settings measured {ccs 0}} {
+proc ::weft::liberty::cell_lines {shapesName cell settings measured max_transition {ccs 0}} {
     upvar 1 $shapesName shapes
     set lines [list "  cell ($cell) \{"]
     set lef [expr {[dict exists $settings lef] ? [dict get $settings lef] : ""}]
@@ -286,7 +291,9 @@ proc ::weft::liberty::cell_lines {shapesName cell settings measured {ccs 0}} {
     lappend lines "    pg_pin (VPB) \{" "      pg_type : nwell;" "      physical_connection : device_layer;" "      voltage_name : VDD;" "    \}"
     lappend lines "    pg_pin (VNB) \{" "      pg_type : pwell;" "      physical_connection : device_layer;" "      voltage_name : VSS;" "    \}"
 
-    # Inputs
+    # Inputs, each limited to the end of its cell's slew axis, since OpenSTA
+    # applies default_max_transition to outputs alone
+    set input_limit [lindex [dict get $weft::lib::templates [dict get $settings delay] index_1] end]
     foreach pin [dict get $settings input] {
         set what "$cell pin $pin"
         set charges [dict create]
@@ -300,7 +307,8 @@ proc ::weft::liberty::cell_lines {shapesName cell settings measured {ccs 0}} {
             "      related_power_pin : VPWR;" "      related_ground_pin : VGND;" \
             "      capacitance : [number $full $what];" \
             "      rise_capacitance : [dict get $charges rise first];" \
-            "      fall_capacitance : [dict get $charges fall first];"
+            "      fall_capacitance : [dict get $charges fall first];" \
+            "      max_transition : [number $input_limit "$what max_transition"];"
         if {$ccs} {
             lappend lines {*}[receiver_lines shapes [dict get $settings delay] $measured $pin $what]
         }
@@ -316,7 +324,6 @@ proc ::weft::liberty::cell_lines {shapesName cell settings measured {ccs 0}} {
         }
     }
     foreach pin [dict get $settings output] {
-        set template [dict get $weft::lib::templates $delay_template]
         lappend lines "    pin ($pin) \{" "      direction : output;" \
             "      function : \"[dict get $settings function $pin]\";"
 
@@ -326,8 +333,9 @@ proc ::weft::liberty::cell_lines {shapesName cell settings measured {ccs 0}} {
             lappend lines "      three_state : \"[dict get $settings three_state $pin]\";" \
                 "      capacitance : [number $capacitance "$cell pin $pin capacitance"];"
         }
+        set limit [max_capacitance $cell $pin $settings $measured $max_transition]
         lappend lines "      related_power_pin : VPWR;" "      related_ground_pin : VGND;" \
-            "      max_capacitance : [number [lindex [dict get $template index_2] end] "$cell $delay_template"];"
+            "      max_capacitance : $limit;"
         foreach arc [dict get $settings arcs] {
             if {[dict get $arc pin] ne $pin} {
                 continue
@@ -381,6 +389,80 @@ proc ::weft::liberty::cell_lines {shapesName cell settings measured {ccs 0}} {
     }
     lappend lines "  \}"
     return $lines
+}
+
+# Slew limit of a library, the earliest end of its cells' slew axes
+proc ::weft::liberty::slew_limit {cells} {
+    set ends {}
+    foreach cell $cells {
+        if {![dict exists $weft::lib::cells $cell]} {
+            error "no cell $cell in the library description"
+        }
+        set template [dict get $weft::lib::cells $cell delay]
+        lappend ends [lindex [dict get $weft::lib::templates $template index_1] end]
+    }
+    if {[llength $ends] == 0} {
+        error "no cell to take the slew limit from"
+    }
+    return [tcl::mathfunc::min {*}$ends]
+}
+
+# Least load at which a row of output slews reaches a limit, along the
+# straight lines between its points as OpenSTA interpolates; empty when
+# the row stays below it
+proc ::weft::liberty::crossing_load {loads slews limit what} {
+    if {[llength $loads] != [llength $slews] || [llength $loads] < 2} {
+        error "$what has [llength $slews] values for [llength $loads] loads"
+    }
+    if {[lindex $slews 0] >= $limit} {
+        error "$what is [lindex $slews 0] ns at the first load, [lindex $loads 0] pF, and already reaches the $limit ns slew limit"
+    }
+    foreach low [lrange $loads 0 end-1] high [lrange $loads 1 end] \
+            below [lrange $slews 0 end-1] above [lrange $slews 1 end] {
+        if {$above >= $limit} {
+            return [expr {$low + ($high - $low) * ($limit - $below) / double($above - $below)}]
+        }
+    }
+    return ""
+}
+
+# A positive number cut down to six significant digits, so that the
+# written value never passes it
+proc ::weft::liberty::floor_digits {value} {
+    if {!([string is double -strict $value] && $value > 0)} {
+        error "[list $value] is not a positive number"
+    }
+    set text [format %.6g $value]
+    if {$text > $value} {
+        set step [expr {10.0 ** (floor(log10($value)) - 5)}]
+        set text [format %.6g [expr {(round($text / $step) - 1) * $step}]]
+    }
+    return $text
+}
+
+# max_capacitance of an output, the least load at which any of its arcs'
+# output slews reaches the library's slew limit, or the last load index
+# where none does
+proc ::weft::liberty::max_capacitance {cell pin settings measured max_transition} {
+    set last [lindex [dict get $weft::lib::templates [dict get $settings delay] index_2] end]
+    set least $last
+    foreach arc [dict get $settings arcs] {
+        if {[dict get $arc pin] ne $pin || [dict get $arc type] eq "three_state_disable"} {
+            continue
+        }
+        foreach edge {rise fall} {
+            set what "$cell [string trimright [weft::lib::arc_name $arc $edge]]"
+            set table [lookup $measured $what arcs [weft::lib::arc_key $arc $edge]]
+            set loads [lookup $table $what index_2]
+            foreach slew [lookup $table $what index_1] row [lookup $table $what transition] {
+                set load [crossing_load $loads $row $max_transition "$what: transition at slew $slew ns"]
+                if {$load ne "" && $load < $least} {
+                    set least $load
+                }
+            }
+        }
+    }
+    return [floor_digits $least]
 }
 
 # Receiver capacitance tables of an input pin
@@ -514,4 +596,116 @@ proc ::weft::liberty::abc_check {path} {
         error "ABC reads $read cells of $path and skips $skipped ($skipped_names), but the file holds $cells, of which [llength $three_state] are three-state ([join $three_state {, }])"
     }
     return [list $read [llength $three_state]]
+}
+
+# Slew and load limits of a read library against its tables
+#
+# Every input pin must carry a max_transition no later than the end of the
+# slew axis of each table it indexes, and the library a
+# default_max_transition no later than any table's. At each output's
+# max_capacitance, every transition table must stay within that limit at
+# every slew, and reach it within a part in 10^4 unless the limit is the
+# last load index.
+proc ::weft::liberty::check_limits {library} {
+    set problems {}
+    set inputs 0
+    set outputs 0
+    set worst 0.0
+    set limit [limit_value $library default_max_transition "the library"]
+    foreach cell [weft::libread::groups $library cell] {
+        set name [lindex [dict get $cell args] 0]
+
+        # Slew axis ends of the tables that each input indexes
+        set ends [dict create]
+        foreach pin [weft::libread::groups $cell pin] {
+            foreach group [weft::libread::groups $pin receiver_capacitance] {
+                foreach table [dict get $group groups] {
+                    dict lappend ends [lindex [dict get $pin args] 0] \
+                        [lindex [dict get [weft::libread::table $table] index_1] end]
+                }
+            }
+            foreach timing [weft::libread::groups $pin timing] {
+                set related [weft::libread::unquote [weft::libread::attribute $timing related_pin]]
+                foreach table [dict get $timing groups] {
+                    if {[weft::libread::has $table index_1]} {
+                        dict lappend ends $related [lindex [dict get [weft::libread::table $table] index_1] end]
+                    }
+                }
+            }
+        }
+        dict for {pin values} $ends {
+            set end [tcl::mathfunc::min {*}$values]
+            if {$limit > $end} {
+                lappend problems "$name: default_max_transition $limit ns passes the end of $pin's slew axis at $end ns"
+            }
+        }
+
+        foreach pin [weft::libread::groups $cell pin] {
+            set pin_name [lindex [dict get $pin args] 0]
+            set what "$name pin $pin_name"
+            set direction [weft::libread::attribute $pin direction]
+            if {$direction eq "input"} {
+                incr inputs
+                set value [limit_value $pin max_transition $what]
+                if {[dict exists $ends $pin_name] && $value > [tcl::mathfunc::min {*}[dict get $ends $pin_name]]} {
+                    lappend problems "$what: max_transition $value ns passes the end of its slew axis at [tcl::mathfunc::min {*}[dict get $ends $pin_name]] ns"
+                }
+                continue
+            }
+            if {$direction ne "output"} {
+                lappend problems "$what: direction $direction is neither input nor output"
+                continue
+            }
+            incr outputs
+            set capacitance [limit_value $pin max_capacitance $what]
+            set highest 0.0
+            set last Inf
+            foreach timing [weft::libread::groups $pin timing] {
+                foreach table [dict get $timing groups] {
+                    if {![weft::libread::has $table index_2]} {
+                        continue
+                    }
+                    set values [weft::libread::table $table]
+                    set last [expr {min($last, [lindex [dict get $values index_2] end])}]
+                    if {[dict get $table type] ni {rise_transition fall_transition}} {
+                        continue
+                    }
+                    foreach slew [dict get $values index_1] {
+                        set slew_value [weft::interp::bilinear [dict get $values index_1] [dict get $values index_2] \
+                            [dict get $values values] $slew $capacitance]
+                        set highest [expr {max($highest, $slew_value)}]
+                    }
+                }
+            }
+            if {$last == Inf} {
+                lappend problems "$what: no output slew table to hold max_capacitance against"
+                continue
+            }
+            set worst [expr {max($worst, $highest / $limit)}]
+            if {$capacitance > $last} {
+                lappend problems "$what: max_capacitance $capacitance pF passes the last load index, $last pF"
+            }
+            if {$highest > $limit} {
+                lappend problems "$what: at max_capacitance $capacitance pF the output slew reaches $highest ns, past the $limit ns limit"
+            } elseif {$capacitance < $last && $highest < $limit * (1 - 1e-4)} {
+                lappend problems "$what: at max_capacitance $capacitance pF the output slew reaches only $highest ns, so the limit is lower than the $limit ns slew limit needs"
+            }
+        }
+    }
+    if {$inputs == 0 || $outputs == 0} {
+        lappend problems "the library holds $inputs input and $outputs output pins"
+    }
+    return [dict create problems $problems inputs $inputs outputs $outputs limit $limit worst $worst]
+}
+
+# A positive limit attribute of a group
+proc ::weft::liberty::limit_value {group name what} {
+    if {![weft::libread::has $group $name]} {
+        error "$what has no $name"
+    }
+    set value [weft::libread::attribute $group $name]
+    if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value] || !($value > 0)} {
+        error "$what: $name [list $value] is not a positive number"
+    }
+    return $value
 }

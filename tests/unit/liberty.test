@@ -41,7 +41,7 @@ namespace eval ::liberty_test {
     variable rise_loads {0.001 0.004 0.012}
     variable fall_slews {0.01 0.05 0.2}
     variable fall_loads {0.001 0.002 0.004 0.008 0.012}
-    variable bases {rise {delay 0.1 transition 0.2 energy 0.3} fall {delay 0.4 transition 0.5 energy 0.6}}
+    variable bases {rise {delay 0.1 transition 0.02 energy 0.3} fall {delay 0.4 transition 0.05 energy 0.6}}
 }
 
 # Measurements of one capin-like cell, every value distinct
@@ -455,3 +455,60 @@ tcltest::test liberty-43 {a macro without SIZE, or with a garbled one, fails} -b
 tcltest::test liberty-44 {a missing LEF fails} -body {
     weft::liberty::lef_area capin_1 [file join $::root tests cases cells absent.lef]
 } -returnCodes error -match glob -result {capin_1: no LEF */absent.lef to take the area from}
+
+# Slew and load limits
+tcltest::test liberty-45 {the slew limit is the end of the slew axis, on the library and on each input, and a load that no slew reaches it at is the last index} -body {
+    liberty_test::define
+    lassign [liberty_test::write limits [liberty_test::cache]] path text
+    set check [weft::liberty::check_limits [weft::libread::read $path]]
+    list [liberty_test::attribute $text default_max_transition] [liberty_test::attribute $text max_transition] \
+        [liberty_test::attribute $text max_capacitance] [dict get $check problems]
+} -result {0.2 0.2 0.012 {}}
+
+tcltest::test liberty-46 {the crossing load by hand, on a grid value and just either side of the last value} -body {
+    set loads {0.001 0.004 0.012}
+    list [weft::liberty::crossing_load $loads {0.05 0.1 0.3} 0.2 row] \
+        [weft::liberty::crossing_load $loads {0.05 0.2 0.3} 0.2 row] \
+        [format %.9f [weft::liberty::crossing_load $loads {0.05 0.1 0.2000001} 0.2 row]] \
+        [weft::liberty::crossing_load $loads {0.05 0.1 0.1999999} 0.2 row]
+} -result {0.008 0.004 0.011999992 {}}
+
+tcltest::test liberty-47 {a row at the limit from the first load, or with a value missing, fails} -body {
+    list [catch {weft::liberty::crossing_load {0.001 0.004} {0.2 0.3} 0.2 row} first] $first \
+        [catch {weft::liberty::crossing_load {0.001 0.004 0.012} {0.05 0.1} 0.2 row} second] $second
+} -result {1 {row is 0.2 ns at the first load, 0.001 pF, and already reaches the 0.2 ns slew limit} 1 {row has 2 values for 3 loads}}
+
+tcltest::test liberty-48 {max_capacitance is the least crossing of rise and fall, whichever edge holds it, and the written file agrees} -body {
+    liberty_test::define
+    set results {}
+    foreach {name rise fall} {
+        fall_least {0.05 0.1 0.3} {0.05 0.1 0.15 0.25 0.3}
+        rise_least {0.05 0.16 0.26} {0.05 0.1 0.15 0.18 0.23}
+    } {
+        set measured [liberty_test::cell]
+        foreach edge {rise fall} {
+            set rows [dict get $measured arcs [list A Y {} $edge] transition]
+            dict set measured arcs [list A Y {} $edge] transition [lreplace $rows end end [set $edge]]
+        }
+        lassign [liberty_test::write $name [liberty_test::cache [dict create capin $measured]]] path text
+        lappend results [liberty_test::attribute $text max_capacitance] \
+            [dict get [weft::liberty::check_limits [weft::libread::read $path]] problems]
+    }
+    set results
+} -result {0.006 {} 0.0072 {}}
+
+tcltest::test liberty-49 {a load limit is cut down, never rounded up, to six digits, and a value that is not positive fails} -body {
+    list [weft::liberty::floor_digits 0.21923199] [weft::liberty::floor_digits 0.2192314] [weft::liberty::floor_digits 0.3] \
+        [weft::liberty::floor_digits 1.25e-5] [catch {weft::liberty::floor_digits 0} message] $message \
+        [catch {weft::liberty::floor_digits fast}]
+} -result {0.219231 0.219231 0.3 1.25e-05 1 {0 is not a positive number} 1}
+
+tcltest::test liberty-50 {the library's slew limit is the earliest end of its cells' slew axes, in either order} -body {
+    liberty_test::define
+    weft::lib::define_template -type delay -index_1 {0.01 0.05 0.15} -index_2 {0.001 0.004 0.012} delay_short
+    weft::lib::define_template -type power -index_1 {0.01 0.05 0.15} -index_2 {0.001 0.004 0.012} power_short
+    weft::lib::define_cell -input {A} -output {Y} -pinlist {A Y VPWR VGND VPB VNB} -function {Y "!A"} \
+        -delay delay_short -power power_short -area 2.5 capin_short
+    list [weft::liberty::slew_limit {capin capin_short}] [weft::liberty::slew_limit {capin_short capin}] \
+        [weft::liberty::slew_limit capin] [catch {weft::liberty::slew_limit {capin absent}} message] $message
+} -result {0.15 0.15 0.2 1 {no cell absent in the library description}}

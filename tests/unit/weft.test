@@ -54,9 +54,9 @@ proc ::weft_test::cell {status problems target} {
     set arcs [dict create]
     foreach edge {rise fall} base {0.1 0.2} {
         set table [dict create index_1 $slews index_2 $loads]
-        foreach quantity {delay transition energy} offset {0 0.3 0.6} {
+        foreach quantity {delay transition energy} offset {0 0.3 0.6} scale {1 0.1 1} {
             dict set table $quantity [lmap slew $slews {
-                lmap load $loads {expr {$base + $offset + $slew + $load}}
+                lmap load $loads {expr {($base + $offset + $slew + $load) * $scale}}
             }]
         }
         dict set table centres [list [dict create target $target limit [expr {$target / 2}] \
