@@ -1,8 +1,7 @@
 # Grids of the project's libraries, shared by the own cells and the kit's
 
 # Slew (ns) and total output capacitance (pF) for each drive strength. The
-# slew axis ends at 3.0 ns, past the 2.53 ns that sense_long delivers at
-# sense_repeater/A at GtKssThVl from a 2.5 ns ramp, because OpenSTA's CCS
+# slew axis ends at 3.0 ns, the library's slew limit, because OpenSTA's CCS
 # calculators leave CCS for the NLDM tables past the end of an axis. Each
 # first load lies below the smallest near capacitance C2 of the pi models
 # of the nets that its cells drive in the glue block at the CI corners,

@@ -515,7 +515,9 @@ Yosys run on the same build (R30 to R34).
        the ``weft_inv_4`` trace line disappears.
      - serious
      - Every template's slew axis ends at 3.0 ns, and the bench holds
-       every load-pin slew inside the receiving arc's axis.
+       every load-pin slew inside the receiving arc's axis. At the cold
+       slow corners, such as ``GtKssTlVl``, that edge is slower and
+       reaches the end of the axis, and no CI corner covers them.
      - ``tests/unit/kit.test`` kit-5b; the release run at commit 8bf3904
        characterised all 108 corners on that axis
        (``reports/corners.md``). The nets bench holds every load-pin slew

@@ -86,7 +86,7 @@ make -j8 libs LAUNCH="bsub -I"      # LSF
 | `internal_power` | energy from VPWR and VPB over the run, less leakage, and less the load's C·V² on a rising output |
 | `leakage_power` | every listed input state, all supply and input currents, from an operating point at the first value of the gmin ladder (1e-16, then tenfold smaller values to 1e-20) that the next two values confirm |
 
-Each drive strength has its own template in `char/grids.tcl`. Every slew axis runs from 5 ps to 3.0 ns, past the 2.53 ns that the 1.5 mm `sense_long` route delivers at `GtKssThVl` from a 2.5 ns ramp, and each first load lies below the smallest near capacitance C2 of the pi models of the glue nets that its cells drive at the CI corners, port nets included (0.2 fF for the single-strength cells against 0.26 fF on `logic_short`, 0.5 fF for `weft_inv_2` against 0.89 fF on `bus_enable`, 2 fF for the three-state buffer against 2.5 fF on `drive_6`), because OpenSTA's CCS calculators leave the current tables for the NLDM ones outside the axes, silently (design review R27 and R31). The library keeps every slew of a design inside those axes, because OpenSTA extrapolates the tables past their ends with no message. `default_max_transition`, which OpenSTA applies to outputs, and each input's `max_transition` are 3.0 ns, the end of the slew axes. Each output's `max_capacitance` is the least load at which any of its arcs' output slews reaches 3.0 ns from an input slew inside the axis, or the last load index where none does (0.219 pF for `weft_inv_1` and 0.124 pF for `weft_ebufn_1` at `GtKttTtVt`). OpenSTA then reports a slew past the tables as a max slew violation, at the receiving pin too when a wire's resistance slows the edge, and step `limits_check` (`tests/limits_check.tcl`) holds every written library to these limits. An arc's `when` names its side state, and an arc without one takes the only side state that sensitises it; `define_arc` refuses a `when` that leaves several open, because taking the slowest of them is not built yet. The tables of a three-state output are indexed by total output capacitance, its own `capacitance` included, as OpenSTA adds it to the net, so each run puts the index less that capacitance outside the pin, and the written load current is scaled by the index over that external load. The smallest index of `delay_x1z` leaves room for the pin (1.2 to 1.4 fF) and 0.5 fF outside it, and the kit's buffer, whose `Z` holds 2.3 to 2.8 fF, has a template of its own that starts at 4 fF. Step `axes_check` (`tests/axes_check.tcl`) reduces every glue net at every CI corner with its load pins and port load, and fails where a pi's C2 lies below, or its total above, the load axis of an arc of the driving cell. A leakage value stands only when the next two values of the gmin ladder lie within 5 % of it. At −40 °C the off currents are femtoamperes, near gmin times the supply, so the ladder goes on down: in a probe at `GtKttTlVl`, the case of leakage-18 in `tests/unit/leakage.test`, the NAND2 with `A` low and `B` high gives 1.627 and 1.689 fW at gmin 1e-16 and 1e-17 and 2.503 fW at 1e-18, where the two smaller values confirm 2.503 fW, and a single tenfold step would have taken 1.627 fW. An operating point that KLU can't solve is solved again with the Sparse solver, which solves the floating node of an off stack there (the NOR2 with both inputs high). A state that the ladder can't confirm, whose value is not positive, or whose operating point neither solver solves fails its cell at that corner: the cell is left out of the Liberty with its values named, as a cell whose arc misses is. A measure that finds no crossing, a run that does not converge or settle, and a value outside its physical range stop the corner with the cell, arc and point named. No table entry is filled by default.
+Each drive strength has its own template in `char/grids.tcl`. Every slew axis runs from 5 ps to 3.0 ns, past the 2.53 ns that the 1.5 mm `sense_long` route delivers at `GtKssThVl` from a 2.5 ns ramp (at the cold slow corners, such as `GtKssTlVl`, that edge is slower and reaches the end of the axis), and each first load lies below the smallest near capacitance C2 of the pi models of the glue nets that its cells drive at the CI corners, port nets included (0.2 fF for the single-strength cells against 0.26 fF on `logic_short`, 0.5 fF for `weft_inv_2` against 0.89 fF on `bus_enable`, 2 fF for the three-state buffer against 2.5 fF on `drive_6`), because OpenSTA's CCS calculators leave the current tables for the NLDM ones outside the axes, silently (design review R27 and R31). The library keeps every slew of a design inside those axes, because OpenSTA extrapolates the tables past their ends with no message. `default_max_transition`, which OpenSTA applies to outputs, and each input's `max_transition` are 3.0 ns, the end of the slew axes. Each output's `max_capacitance` is the least load at which any of its arcs' output slews reaches 3.0 ns from an input slew inside the axis, or the last load index where none does (0.219 pF for `weft_inv_1` and 0.124 pF for `weft_ebufn_1` at `GtKttTtVt`). OpenSTA then reports a slew past the tables as a max slew violation, at the receiving pin too when a wire's resistance slows the edge, and step `limits_check` (`tests/limits_check.tcl`) holds every written library to these limits. An arc's `when` names its side state, and an arc without one takes the only side state that sensitises it; `define_arc` refuses a `when` that leaves several open, because taking the slowest of them is not built yet. The tables of a three-state output are indexed by total output capacitance, its own `capacitance` included, as OpenSTA adds it to the net, so each run puts the index less that capacitance outside the pin, and the written load current is scaled by the index over that external load. The smallest index of `delay_x1z` leaves room for the pin (1.2 to 1.4 fF) and 0.5 fF outside it, and the kit's buffer, whose `Z` holds 2.3 to 2.8 fF, has a template of its own that starts at 4 fF. Step `axes_check` (`tests/axes_check.tcl`) reduces every glue net at every CI corner with its load pins and port load, and fails where a pi's C2 lies below, or its total above, the load axis of an arc of the driving cell. A leakage value stands only when the next two values of the gmin ladder lie within 5 % of it. At −40 °C the off currents are femtoamperes, near gmin times the supply, so the ladder goes on down: in a probe at `GtKttTlVl`, the case of leakage-18 in `tests/unit/leakage.test`, the NAND2 with `A` low and `B` high gives 1.627 and 1.689 fW at gmin 1e-16 and 1e-17 and 2.503 fW at 1e-18, where the two smaller values confirm 2.503 fW, and a single tenfold step would have taken 1.627 fW. An operating point that KLU can't solve is solved again with the Sparse solver, which solves the floating node of an off stack there (the NOR2 with both inputs high). A state that the ladder can't confirm, whose value is not positive, or whose operating point neither solver solves fails its cell at that corner: the cell is left out of the Liberty with its values named, as a cell whose arc misses is. A measure that finds no crossing, a run that does not converge or settle, and a value outside its physical range stop the corner with the cell, arc and point named. No table entry is filled by default.
 
 After the first pass on the template's grid, every grid cell's centre is simulated and compared with bilinear interpolation in the index values, as OpenSTA interpolates. A centre that misses by more than 2.5 % or 1 ps (the larger) splits its slew or load interval, whichever the simulated edge midpoints show to be the more curved. Splitting repeats until every centre is within that target. An axis holds at most 24 points. An arc that reaches that limit with a centre still beyond 5 % or 2 ps is failed, its cell is left out of that corner's Liberty, and it must stand on the pending list as `weft_models:liberty:CELL/CORNER/present` with its error.
 
